@@ -1,0 +1,49 @@
+PYTHON ?= python3
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SIGNOFF ?= signoff
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export OMP_NUM_THREADS = 1
+
+SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
+
+.PHONY: all layout netlist sizing test check characterise tile-mismatch clean
+
+all: layout netlist
+
+# layouts
+layout:
+	$(PYTHON) -m padweave.layout --out build
+
+# netlists
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' \
+		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
+
+# sizing
+sizing:
+	$(PYTHON) -m padweave.sizing
+
+characterise:
+	$(PYTHON) -m padweave.characterise --out tests/cases/pfet_mismatch.csv
+
+tile-mismatch: all
+	$(SIGNOFF) extract signoff/dac8.toml unit_source_tile
+	$(PYTHON) -m padweave.tile_mismatch --netlist build/extracted/unit_source_tile.spice --out tests/cases/tile_mismatch.csv
+
+# tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q
+
+check: test
+	@status=0; $(SIGNOFF) run signoff/dac8.toml || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

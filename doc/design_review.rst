@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan of ``dac8`` was read once by three reviewers before any design work, each looking for one kind of failure: ordinary operation; limits, errors and mode changes; budgets. Each finding below was shown by a single-stack ngspice run on the kit's models or by a numpy script, and the plan was corrected for every one of them. The last column names the test or run that now covers the row. Where the part is not built yet, it names the step of the plan that builds it, and that step fills in the row.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``VBC`` taken from a diode to ``VSSA`` runs away at ss, 1.62 V, -40 C (``VBC`` 1.13 V, 3 mV of VSD left on the sources, 12 uA of 64 uA from an MSB source). A diode referred to ``VSSA`` moves the wrong way with temperature, so no size passes all five conditions.
+     - blocks sign-off
+     - ``VBC`` is taken from a diode-connected ``pfet_01v8_lvt`` (4 um x 2 um) on ``VDDA`` that carries a 16 uA NMOS copy of ``IREF``.
+     - Not built yet, step 2: the headroom table of ``make sizing`` at the five conditions, with a pytest case that fails on a negative margin, and the crossings run of step 7.
+   * - 2
+     - The headroom table placed the switch node 0.15 V too low because it left out body effect from the ``VDDA`` well. At slow and cold this closed the cascode window to 0 V.
+     - costs margin
+     - The table is rebuilt from operating points with body effect. The switch is 1 um wide per unit of current (16 um x 0.35 um for an MSB source) and the unit cascode is 2 um x 0.5 um.
+     - Not built yet, step 2, as row 1. The unit cascode of 2 um x 0.5 um is drawn now in ``padweave/layout/unit_source.py`` and held by LVS of ``unit_source_tile`` in ``signoff run``.
+   * - 3
+     - The acceptance test "SNR = 6.02N + 1.76 dB within 0.3 dB" fails a correct library on a 256-point record, whose quantisation error is not white (misses of up to 0.36 dB, 1.4 dB over start phases).
+     - blocks CI
+     - Acceptance records have 4096 points and an odd m, with a tolerance of 0.2 dB. The 256-point record serves the bench only.
+     - Not built yet, step 3: the pytest acceptance test at n = 4096 for N = 6, 8, 10 and 12.
+   * - 4
+     - A DAC with inverted sense, from one lost inversion in the shared latch and driver cell, gives falling levels with DNL and INL of exactly 0. Every row passes and LVS stays clean.
+     - costs margin
+     - ``inl_dnl`` refuses a transfer whose last level is not above its first. A code-mapping deck on the schematic counts the units steered to ``OUTP`` at every code.
+     - Not built yet: the reversed-ramp pytest case of ``padweave.metrics`` in step 3, and the code-mapping deck in step 2.
+   * - 5
+     - A crossing that fails outside CI cannot stand on ``signoff/pending``, because nothing fails under that row in a CI run and sign-off then rejects the row.
+     - blocks sign-off when used
+     - A failing crossing is mended and kept as an extra ``[[corner]]`` in ``signoff/dac8.toml``, or recorded as a miss in ``doc/crossings.rst`` and in the closing note of the step.
+     - Not built yet, step 7: the crossings run and ``doc/crossings.rst``.
+   * - 6
+     - "One MSB unit source 10 % narrower", read as one 4 uA unit, moves DNL by only -0.1 LSB, which the 0.5 LSB row cannot catch. The plan had silently widened it to all 16 units (-1.6 LSB).
+     - blocks sign-off
+     - Both readings are ``[[fault]]`` entries. The one-unit case stands as a listed miss, and the design is not weakened to catch it.
+     - Not built yet, step 6: both fault entries in ``signoff/dac8.toml``.
+   * - 7
+     - A switch-gate crossing at 40 % of ``VDDD`` turns both PMOS switches off together, because a switch turns off at 18 % to 32 % of ``VDDD`` across the corners. The common node then swings by about 0.5 V at each transition and the cascode leaves saturation at ss.
+     - costs margin
+     - The crossing is held at or below 15 % of ``VDDD`` at every corner. The ``settle`` bench prints ``crossing_frac``, a stretch row.
+     - Not built yet: the driver sizing of ``make sizing`` in step 2, and the ``switch_crossing`` row of the ``settle`` bench in step 5.
+   * - 8
+     - The binding PSRR row at code 128 cannot fail, because only a one-unit imbalance reaches the differential output there (96 dB to 103 dB against 48 dB to 55 dB at code 255 for the same sources).
+     - costs margin
+     - The row stays as specified. The stretch row ``psrr_full_scale`` at code 255 is printed beside it.
+     - Not built yet, step 4: the ``psrr`` bench.
+   * - 9
+     - One ``make check`` was estimated at about 120 CPU-minutes (65 to 173), so 35 to 90 minutes on a 2-core machine against the 60-minute limit of CI.
+     - blocks sign-off
+     - The budget is 95 CPU-minutes. Every bench is timed on the extracted netlist when it first exists, and ``make check`` is run once on 2 cores. CI extracts with ``parasitics = "c"``, and one ``"rc"`` run is compared outside CI.
+     - Not built yet, steps 4 and 5: the timing table in ``doc/ci_budget.rst`` and the 2-core run.
+   * - 10
+     - The ripple spur is read in bin 29, which already holds -62 dBFS to -79 dBFS of the ideal record's own quantisation, so the figure measures quantisation rather than ripple. Sampling once per period also hides timing modulation.
+     - costs margin
+     - The spur is taken on the residual after a least-squares fit of gain times code plus offset. ``fft`` and ``ripple`` use the per-period average of the output, which keeps glitch area.
+     - Not built yet: the pytest case of the residual method on a synthetic record in step 3, and the ``ripple`` bench in step 5.
+
+Smaller points
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Point
+     - Fix
+     - Covered by
+   * - Biased like live units, the 69 dummy units of the array would add 0.28 mA and break the 1.3 mA supply-current row.
+     - Every dummy unit has gate, source and drain on ``VDDA``.
+     - DUMMY_COVERAGE
+   * - The ``IREF`` pin sits at ``VBP``, about 0.26 V at slow and cold.
+     - The datasheet states a compliance of at least that for the external current sink.
+     - Not built yet, step 7: the datasheet.
+   * - The high resistor corner of the loads is +14 %.
+     - The full-scale swing is taken as 0.47 V at that corner.
+     - Not built yet, step 2.
+
+Second review
+-------------
+
+A second reading of the plan, with nothing simulated, raised the case below. It is kept here with the rule that the part must follow once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Rule for the part
+     - Status
+   * - The bias can stay off at power-up. ``IREF`` is sunk from a PMOS diode, so the NMOS copy that feeds the ``VBC`` diode needs a PMOS copy first. If that copy is a ``unit_source`` with a cascode gated by ``VBC``, a ``VDDA`` ramp from 0 V leaves ``VBC`` held at ``VDDA`` by its decoupling capacitors, every cascode stays off, and only leakage can pull ``VBC`` down (1 pA on 10 pF moves it 0.1 V per second at -40 C). No bench ramps the supply, so every row would still pass from a solved operating point.
+     - The PMOS copy that feeds the NMOS mirror of the ``VBC`` branch must have no cascode gated by ``VBC``, or the bias must have a start-up device. A bench ramps ``VDDA`` from 0 V with ``VBC`` starting at ``VDDA``, at ss and -40 C, and requires the sources to reach their current.
+     - Not built yet: the bias and its start-up bench belong to step 2.

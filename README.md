@@ -1,0 +1,43 @@
+# Padweave
+
+Padweave is a Python library that writes Magic Tcl for analog layout primitives on SKY130: a unit current source with dummies, P+ and N+ guard rings, and in later steps a common-centroid source array, a matched switch pair, shielded routes and a standard-cell row. Its first block is `dac8`, an 8-bit segmented current-steering DAC on the 1.8 V devices, meant to sit beside digital logic. The arrays, switch pairs and rings are regenerated from source, never redrawn by hand.
+
+## Use
+
+The flow needs the tools of the `chip` machine on `PATH` (Magic, Netgen, KLayout, xschem, ngspice) and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
+
+```
+python3 -m pip install -e '.[test]'
+mkdir -p ~/.xschem
+make          # every layout, netlist and view, from source into build/
+make check    # make, the tests, then sign-off
+```
+
+`make` writes `build/mag/CELL.mag` and `build/gds/CELL.gds` for every cell through Magic, and `build/netlist/CELL.spice` from the xschem schematics in `xschem/`. xschem needs a `.xschem` folder in `HOME`, which is why it is made first.
+
+| Command | Effect |
+|---|---|
+| `make` | Layouts, netlists and views into `build/` |
+| `make check` | `make`, pytest, `signoff run signoff/dac8.toml`, then the open items in `signoff/pending` |
+| `make sizing` | Prints the unit-source sizing tables |
+| `make characterise` | Re-runs the `pfet_01v8` mismatch characterisation into `tests/cases/pfet_mismatch.csv` |
+| `make tile-mismatch` | Re-runs the mismatch simulation of the extracted `unit_source_tile` into `tests/cases/tile_mismatch.csv` |
+
+The two result files in `tests/cases/` are committed. They are not rebuilt by `make check`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. Its configuration is `signoff/dac8.toml`, which includes the locked specification `signoff/dac8.limits.toml`. The last line of `signoff run` gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, which `make check` prints.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `padweave/tech/sky130.py` | Design rules, layers and device names of the kit |
+| `padweave/magic.py` | Magic Tcl writer and runner |
+| `padweave/layout/` | Primitives and test cells |
+| `padweave/sizing.py` | Mismatch budget and unit sizing |
+| `xschem/` | Schematics and symbols |
+| `signoff/` | Sign-off configuration, locked limits and open items |
+| `doc/` | Design notes |
+| `tests/` | pytest cases, `tests/cases/` for inputs the project writes |
