@@ -9,18 +9,24 @@ export OMP_NUM_THREADS = 1
 SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist sizing test check characterise tile-mismatch clean
+.PHONY: all layout netlist sizing test check characterise tile-mismatch results clean
 
 all: layout netlist
 
 # layouts
-layout:
-	$(PYTHON) -m padweave.layout --out build
+LAYOUTS := unit_source_tile guard_ring_p guard_ring_n
+LAYOUT_SOURCES := $(wildcard padweave/*.py padweave/tech/*.py padweave/layout/*.py)
+
+layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/mag/%.mag)
+
+build/gds/%.gds build/mag/%.mag: $(LAYOUT_SOURCES)
+	$(PYTHON) -m padweave.layout --out build $*
 
 # netlists
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+# a netlist holds the subcircuits of its symbols, so every schematic is a prerequisite
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' \
 		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
@@ -36,6 +42,8 @@ characterise:
 tile-mismatch: all
 	$(SIGNOFF) extract signoff/dac8.toml unit_source_tile
 	$(PYTHON) -m padweave.tile_mismatch --netlist build/extracted/unit_source_tile.spice --out tests/cases/tile_mismatch.csv
+
+results: characterise tile-mismatch
 
 # tests and sign-off
 test: all

@@ -78,7 +78,7 @@ Smaller points
      - Covered by
    * - Biased like live units, the 69 dummy units of the array would add 0.28 mA and break the 1.3 mA supply-current row.
      - Every dummy unit has gate, source and drain on ``VDDA``.
-     - DUMMY_COVERAGE
+     - ``tests/test_layout.py::test_dummy_unit_has_only_vdda_on_its_devices``, ``tests/test_sizing.py::test_supply_budget_with_dummies_off`` (printed by ``make sizing``), and LVS of ``unit_source_tile`` in ``signoff run``, whose 12 dummy units are extracted as pairs with every terminal on ``VDDA``.
    * - The ``IREF`` pin sits at ``VBP``, about 0.26 V at slow and cold.
      - The datasheet states a compliance of at least that for the external current sink.
      - Not built yet, step 7: the datasheet.

@@ -1,0 +1,3 @@
+from padweave.tech import sky130
+
+__all__ = ["sky130"]

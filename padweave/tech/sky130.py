@@ -1,0 +1,91 @@
+"""Design rules and names of the sky130A kit that the layout generators use.
+
+Lengths are integer nanometres on the 5 nm grid. A via1 is given as Magic
+draws it, the 0.15 um cut with its 0.055 um metal enclosure.
+"""
+
+KIT = "sky130A"
+GRID = 5
+
+# devices
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+
+# magic layer types
+NWELL = "nwell"
+NDIFF = "ndiff"
+NDIFF_CONTACT = "ndiffc"
+NFET_GATE = "nfet"
+PDIFF = "pdiff"
+PDIFF_CONTACT = "pdiffc"
+PFET_GATE = "pfet"
+PFET_LVT_GATE = "pfetlvt"
+POLY = "poly"
+POLY_CONTACT = "polycont"
+NTAP = "nsubdiff"
+NTAP_CONTACT = "nsubdiffcont"
+PTAP = "psubdiff"
+PTAP_CONTACT = "psubdiffcont"
+LI = "locali"
+MCON = "viali"
+MET1 = "metal1"
+VIA1 = "via1"
+MET2 = "metal2"
+
+# layers that carry a net, lowest first, for port labels
+ROUTING = (LI, MET1, MET2)
+
+# diffusion and tap (difftap.3, .8, .10, .11)
+DIFF_SPACE = 270
+NWELL_PDIFF_ENCLOSURE = 180
+NWELL_NTAP_ENCLOSURE = 180
+PTAP_NWELL_SPACE = 130
+
+# transistor width and length (difftap.2, poly.1a)
+MOS_MIN_WIDTH = 420
+MOS_MIN_LENGTH = 150
+
+# n-well (nwell.1)
+NWELL_WIDTH = 840
+
+# poly (poly.2, .4, .7, .8)
+POLY_SPACE = 210
+POLY_DIFF_SPACE = 75
+DIFF_GATE_EXTENSION = 250
+POLY_GATE_EXTENSION = 130
+
+# lvt gate, as magic checks it (lvtn.3b, poly.1b)
+LVT_GATE_SPACE_SD = 415
+LVT_MIN_LENGTH = 350
+
+# licon (licon.1, .5c, .7, .8, .8a, .9, .11, .14)
+LICON = 170
+DIFF_LICON_ENCLOSURE_ONE = 60
+TAP_LICON_ENCLOSURE_ONE = 120
+POLY_LICON_ENCLOSURE = 50
+POLY_LICON_ENCLOSURE_ONE = 80
+LICON_GATE_SPACE = 55
+POLY_LICON_PDIFF_SPACE = 235
+POLY_LICON_DIFF_SPACE = 190
+
+# local interconnect (li.3, .5)
+LI_SPACE = 170
+LI_LICON_ENCLOSURE_ONE = 80
+
+# mcon (ct.1, .2)
+MCON_SIZE = 170
+MCON_SPACE = 190
+
+# metal1 (met1.2, .4, .5)
+MET1_SPACE = 140
+MET1_MCON_ENCLOSURE = 30
+MET1_MCON_ENCLOSURE_ONE = 60
+
+# via1 as magic draws it, cut and enclosure together (via.1a, .4a, .5a)
+VIA1_SIZE = 260
+MET1_VIA1_ENCLOSURE_ONE = 30
+MET2_VIA1_ENCLOSURE_ONE = 30
+
+# metal2 (met2.2, .5)
+MET2_SPACE = 140

@@ -1,0 +1,16 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=VSSA}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=VBP}
+C {iopin.sym} -300 -110 0 0 {name=p4 lab=VBC}
+C {iopin.sym} -300 -80 0 0 {name=p5 lab=OUT}
+C {unit_source.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} -60 0 0 0 {name=l1 lab=VDDA}
+C {lab_pin.sym} -60 20 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} -60 40 0 0 {name=l3 lab=VBC}
+C {lab_pin.sym} -60 60 0 0 {name=l4 lab=OUT}
