@@ -1,0 +1,71 @@
+Layout primitives
+=================
+
+Every primitive is a Python function that returns a ``padweave.magic.Cell`` with its geometry, ports and bounding box. ``padweave.magic.build`` writes one Magic Tcl script per cell into ``build/tcl/``, runs Magic on it with the PDK's ``sky130A.magicrc``, and moves ``CELL.mag`` and ``CELL.gds`` into ``build/mag/`` and ``build/gds/``. Devices are painted from layers, never from Magic's device generators. Every rule value, layer type and device name comes from ``padweave.tech.sky130``, in integer nanometres on the 5 nm grid, so a second kit needs a second module and no change to the generators.
+
+A Magic run fails the build when Magic exits with an error, prints anything on standard error, stops before the end of its script, or leaves a missing or empty view.
+
+Unit current source
+-------------------
+
+``unit_source(dummy=False)`` draws one ``sky130_fd_pr__pfet_01v8`` current source (4 um x 2 um) in series with one ``sky130_fd_pr__pfet_01v8_lvt`` cascode (2 um x 0.5 um) on a single diffusion. The diffusion narrows from 4 um to 2 um in the node between the gates, and that node is contacted. Gates run horizontally with their contacts on the left, and one strip of dummy poly lies on field below and above the diffusion, tied to ``VDDA``. The unit is 5.15 um x 4.59 um in its own N-well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net in the unit
+   * - ``VDDA``
+     - met1 strap across the unit
+     - source of the current source, dummy poly
+   * - ``VBP``
+     - met1 strap across the unit
+     - gate of the current source
+   * - ``VBC``
+     - met1 strap across the unit
+     - gate of the cascode
+   * - ``OUT``
+     - met1 drain bar, with a via to one met2 track
+     - drain of the cascode
+
+The straps run the full width of the unit, so units abut into rows with continuous ``VDDA``, ``VBP`` and ``VBC`` lines. The drain bar carries 12 met2 tracks at a pitch of 0.4 um, and ``track`` selects the one that the unit's via lands on, so that each source of an array can have its own vertical drain line. A dummy unit (``dummy=True``) has the same devices and contacts, with gate, source, middle node and drain all tied to ``VDDA`` in local interconnect, so it draws no current.
+
+Guard rings
+-----------
+
+``guard_ring(kind, inner_width, inner_height)`` draws a closed tap ring around an opening of the given size. Kind ``"p"`` is a P+ substrate tap for ``VSSA``. Kind ``"n"`` is an N+ well tap for ``VDDA``, with the N-well over the ring and its whole inside. The tap is contacted all round through licon, local interconnect and mcon to a closed met1 ring.
+
+Test cells
+----------
+
+Each primitive is built alone as a test cell with its own taps and an xschem schematic in ``xschem/``, and each test cell is a ``[[cell]]`` of ``signoff/dac8.toml``. A ring test cell encloses one device whose body reaches its supply only through the ring, so LVS fails when the ring is cut or missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - Ports
+     - Area (um2)
+   * - ``unit_source_tile``
+     - 2 x 2 live units inside a ring of 12 dummy units, in an N+ ring and a P+ ring
+     - ``VDDA VSSA VBP VBC OUT0 OUT1 OUT2 OUT3``
+     - 694.12
+   * - ``guard_ring_n``
+     - One live unit inside an N+ ring, inside a P+ ring
+     - ``VDDA VSSA VBP VBC OUT``
+     - 138.22
+   * - ``guard_ring_p``
+     - One ``nfet_01v8`` (1 um x 0.5 um) with its source on ``VSSA``, inside a P+ ring
+     - ``VSSA G D``
+     - 30.183
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml`` on this version, which also passed DRC, LVS and extraction for all three cells.
+
+Build
+-----
+
+``python3 -m padweave.layout --out build [CELL ...]`` builds the named test cells, or all of them, together with their subcells. ``make`` runs it and netlists the schematics.
+
+The whole array will need taps inside it, because the latch-up rule of the PDK (LU.3, diffusion within 15 um of an N tap, as Magic checks it) is met in the tile by its ring alone and cannot be met that way in an 18 x 18 array of about 93 um x 83 um.
