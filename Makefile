@@ -38,6 +38,8 @@ sizing:
 
 characterise:
 	$(PYTHON) -m padweave.characterise --out tests/cases/pfet_mismatch.csv
+	$(PYTHON) -m padweave.characterise --corner ss --out tests/cases/pfet_mismatch_ss.csv
+	$(PYTHON) -m padweave.characterise --corner ff --out tests/cases/pfet_mismatch_ff.csv
 
 tile-mismatch: all
 	$(SIGNOFF) extract signoff/dac8.toml unit_source_tile

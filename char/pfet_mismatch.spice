@@ -4,11 +4,11 @@ pfet_01v8 unit source at 4 uA, one device, drain held at the cascode node
 * ngspice 45 reseeds from the process id after it reads .spiceinit, so a seed
 * set there never reaches agauss. the seed must go in as an option of the deck.
 .option seed=@seed@
-.temp 27
+.temp @temp@
 
-vsource s 0 1.8
-vgate g 0 {1.8 - @vsg@}
-vdrain d 0 {1.8 - @vsd@}
+vsource s 0 @supply@
+vgate g 0 {@supply@ - @vsg@}
+vdrain d 0 {@supply@ - @vsd@}
 xunit d g s s sky130_fd_pr__pfet_01v8 w=@w@ l=@l@
 
 .control

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,32 @@ MASTER_SEED = 1301
 SEED_LIMIT = 2 ** 31 - 1
 DEVICE_STREAM = 1
 TILE_STREAM = 2
+
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    supply: float
+    temperature: float
+    seed_key: tuple
+
+    @property
+    def nominal_section(self):
+        return self.name
+
+    @property
+    def mismatch_section(self):
+        return f"{self.name}_mm"
+
+
+# the tt key has no corner part, so the committed tt file keeps its seeds. ss and ff append a
+# number of their own, so the corners draw independently.
+CORNERS = {
+    "tt": Corner("tt", 1.8, 27, ()),
+    "ss": Corner("ss", 1.62, 125, (1,)),
+    "ff": Corner("ff", 1.98, -40, (2,)),
+}
 
 SIZES = [
     (2.0, 1.0),
@@ -132,13 +159,13 @@ def read_columns(path):
     return table
 
 
-def three_points(table, columns, vsg):
+def three_points(table, columns, vsg, supply=SUPPLY):
     # the sweep runs the gate source from low to high, so VSG falls along the rows
     sweep = table["v-sweep"]
     if len(sweep) != 3:
         raise RuntimeError(f"expected 3 sweep points, got {len(sweep)}")
-    if abs(SUPPLY - sweep[1] - vsg) > 1e-6:
-        raise RuntimeError(f"sweep centre {SUPPLY - sweep[1]:.6f} V is not VSG {vsg:.6f} V")
+    if abs(supply - sweep[1] - vsg) > 1e-6:
+        raise RuntimeError(f"sweep centre {supply - sweep[1]:.6f} V is not VSG {vsg:.6f} V")
     missing = [column for column in columns if column not in table]
     if missing:
         raise RuntimeError(f"ngspice output lacks {', '.join(missing)}")
@@ -169,28 +196,37 @@ def correlation_text(values):
 
 
 class Size:
-    def __init__(self, width, length):
+    def __init__(self, width, length, corner=CORNERS["tt"]):
         self.width = width
         self.length = length
+        self.corner = corner
 
     @property
     def name(self):
         return f"w{self.width:g}_l{self.length:g}"
 
+    @property
+    def folder(self):
+        return RUNS / self.corner.name / self.name
+
     def seed(self, sample):
-        return run_seed(DEVICE_STREAM, nanometres(self.width), nanometres(self.length), sample)
+        return run_seed(DEVICE_STREAM, nanometres(self.width), nanometres(self.length), sample,
+                        *self.corner.seed_key)
 
     def deck(self, vsg, section, seed):
+        supply = self.corner.supply
         values = {
             "models": models(),
             "section": section,
             "seed": seed,
+            "temp": f"{self.corner.temperature:g}",
+            "supply": f"{supply:g}",
             "vsg": f"{vsg:.6f}",
             "vsd": f"{DRAIN_VSD:.3f}",
             "w": f"{self.width:g}",
             "l": f"{self.length:g}",
-            "vgate_low": f"{SUPPLY - vsg - GATE_STEP:.6f}",
-            "vgate_high": f"{SUPPLY - vsg + GATE_STEP:.6f}",
+            "vgate_low": f"{supply - vsg - GATE_STEP:.6f}",
+            "vgate_high": f"{supply - vsg + GATE_STEP:.6f}",
             "vgate_step": f"{GATE_STEP:g}",
             "out": "out.txt",
         }
@@ -198,24 +234,25 @@ class Size:
 
     def point(self, folder, vsg, section, seed):
         table = run_ngspice(folder, self.deck(vsg, section, seed))
-        (current,), gm_over_i = three_points(table, ["i(vdrain)"], vsg)
+        (current,), gm_over_i = three_points(table, ["i(vdrain)"], vsg, self.corner.supply)
         return current, gm_over_i
 
     def nominal(self):
         # newton on log current, mismatch off
         vsg = FIRST_VSG
         for step in range(1, NEWTON_LIMIT + 1):
-            current, gm_over_i = self.point(RUNS / self.name / f"nominal_{step}", vsg, "tt", 1)
+            current, gm_over_i = self.point(self.folder / f"nominal_{step}", vsg,
+                                            self.corner.nominal_section, 1)
             error = math.log(TARGET_CURRENT / current)
             if abs(error) < NEWTON_TOLERANCE:
                 return vsg, gm_over_i, current
             vsg += error / gm_over_i
-        raise RuntimeError(f"{self.name}: no VSG for {TARGET_CURRENT * 1e6:g} uA "
-                           f"in {NEWTON_LIMIT} steps")
+        raise RuntimeError(f"{self.name} at {self.corner.name}: no VSG for "
+                           f"{TARGET_CURRENT * 1e6:g} uA in {NEWTON_LIMIT} steps")
 
     def sample(self, vsg, sample, folder=None):
-        folder = folder or RUNS / self.name / f"sample_{sample:02d}"
-        return self.point(folder, vsg, "tt_mm", self.seed(sample))
+        folder = folder or self.folder / f"sample_{sample:02d}"
+        return self.point(folder, vsg, self.corner.mismatch_section, self.seed(sample))
 
 
 def parse_size(text):
@@ -229,6 +266,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m padweave.characterise")
     parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--size", action="append", type=parse_size,
@@ -239,7 +277,8 @@ def main(argv=None):
     if args.samples < 2:
         parser.error("--samples must be at least 2")
 
-    sizes = [Size(w, l) for w, l in (args.size or SIZES)]
+    corner = CORNERS[args.corner]
+    sizes = [Size(w, l, corner) for w, l in (args.size or SIZES)]
     start = time.monotonic()
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -253,7 +292,7 @@ def main(argv=None):
 
         # repeat of sample 1 at the first size, to show a seed fixes the draw
         check_size, (check_vsg, _, _) = sizes[0], nominal[0]
-        repeat, _ = check_size.sample(check_vsg, 1, RUNS / check_size.name / "seed_repeat")
+        repeat, _ = check_size.sample(check_vsg, 1, check_size.folder / "seed_repeat")
     total_time = time.monotonic() - start
 
     currents = {}
@@ -273,8 +312,10 @@ def main(argv=None):
     args.out.parent.mkdir(parents=True, exist_ok=True)
     with open(args.out, "w", newline="") as handle:
         handle.write(f"# generated by: python3 -m padweave.characterise {' '.join(argv)}\n")
-        handle.write(f"# sky130_fd_pr__pfet_01v8, combined models tt (nominal) and tt_mm "
-                     f"(mismatch), 27 C, source and bulk {SUPPLY} V, VSD {DRAIN_VSD} V, "
+        handle.write(f"# sky130_fd_pr__pfet_01v8, combined models {corner.nominal_section} "
+                     f"(nominal) and {corner.mismatch_section} (mismatch), "
+                     f"{corner.temperature:g} C, source and bulk {corner.supply:g} V, "
+                     f"VSD {DRAIN_VSD} V, "
                      f"one seed per size and sample via .option seed, hashed from master "
                      f"seed {MASTER_SEED}\n")
         handle.write(f"# seed check at {check_size.width:g} x {check_size.length:g} um: "
@@ -294,6 +335,7 @@ def main(argv=None):
                 writer.writerow(["sample", f"{size.width:g}", f"{size.length:g}", sample, seed,
                                  f"{vsg:.6f}", f"{gm_over_i:.4f}", f"{current:.6e}", ""])
 
+    print(f"corner {corner.name}, {corner.temperature:g} C, {corner.supply:g} V")
     print(f"{'W x L (um)':>11}  {'VSG (V)':>8}  {'gm/I (1/V)':>10}  {'mean I (uA)':>11}  "
           f"{'sigma(I)/I':>10}")
     for size, (vsg, gm_over_i, _) in zip(sizes, nominal):

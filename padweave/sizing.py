@@ -1,6 +1,8 @@
 import csv
+import dataclasses
 import functools
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -8,10 +10,18 @@ from pathlib import Path
 
 import numpy as np
 
+from padweave import characterise
+
 ROOT = Path(__file__).resolve().parent.parent
-CHARACTERISATION = ROOT / "tests" / "cases" / "pfet_mismatch.csv"
-TILE = ROOT / "tests" / "cases" / "tile_mismatch.csv"
+CASES = ROOT / "tests" / "cases"
+CORNERS = tuple(characterise.CORNERS)
+CHARACTERISATIONS = {corner: CASES / ("pfet_mismatch.csv" if corner == "tt"
+                                      else f"pfet_mismatch_{corner}.csv")
+                     for corner in CORNERS}
+CHARACTERISATION = CHARACTERISATIONS["tt"]
+TILE = CASES / "tile_mismatch.csv"
 LIMITS = ROOT / "signoff" / "dac8.limits.toml"
+CORNER_ROWS = ("inl", "dnl_mismatch")
 
 UNIT_CURRENT = 4e-6
 MSB_SOURCES = 15
@@ -128,6 +138,8 @@ class Assessment:
     inl_yield: float
     dnl_p95: float
     dnl_yield: float
+    corner: str | None = None
+    corners: dict = dataclasses.field(default_factory=dict)
 
     @property
     def accepted(self):
@@ -162,9 +174,15 @@ def _number(text, where):
     return value
 
 
-def read_characterisation(path=CHARACTERISATION):
+def read_characterisation(path=CHARACTERISATION, corner=None):
     path = Path(path)
-    reader = csv.DictReader(_data_lines(path))
+    lines = _data_lines(path)
+    if corner is not None:
+        named = _named_corner(path)
+        if named != corner:
+            raise ValueError(f"{path}: expected models of corner {corner}, the file names "
+                             f"{named or 'none'}")
+    reader = csv.DictReader(lines)
     missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
     if missing:
         raise ValueError(f"{path}: missing column(s) {', '.join(missing)}")
@@ -202,6 +220,14 @@ def read_characterisation(path=CHARACTERISATION):
     if len(sizes) < MIN_SIZES:
         raise ValueError(f"{path}: {len(sizes)} size(s), at least {MIN_SIZES} needed")
     return sorted(sizes, key=lambda size: (size.area, size.width))
+
+
+def _named_corner(path):
+    match = re.search(r"^# .*combined models (\w+) \(nominal\) and (\w+)_mm \(mismatch\)",
+                      Path(path).read_text(), re.M)
+    if not match or match.group(1) != match.group(2):
+        return None
+    return match.group(1)
 
 
 def _data_lines(path):
@@ -312,14 +338,71 @@ def fit_gm_over_i(sizes):
     return GmRelation(coefficients)
 
 
-def fit(path=CHARACTERISATION):
-    sizes = read_characterisation(path)
+def fit(path=CHARACTERISATION, corner=None):
+    sizes = read_characterisation(path, corner)
     return Model(fit_pelgrom(sizes), fit_gm_over_i(sizes), sizes)
+
+
+def fit_corners(paths=None, corners=CORNERS):
+    paths = CHARACTERISATIONS if paths is None else paths
+    models = {}
+    for corner in corners:
+        path = paths.get(corner)
+        if path is None or not Path(path).is_file():
+            target = CHARACTERISATIONS.get(corner, CASES / f"pfet_mismatch_{corner}.csv")
+            raise ValueError(f"characterisation of corner {corner} not found: "
+                             f"{path or 'no file given'} (made by python3 -m padweave.characterise "
+                             f"--corner {corner} --out {_shown(target)})")
+        models[corner] = fit(path, corner)
+    return models
 
 
 @functools.lru_cache(maxsize=1)
 def default_model():
-    return fit()
+    return fit(corner="tt")
+
+
+@functools.lru_cache(maxsize=1)
+def default_models():
+    return fit_corners(corners=row_corners())
+
+
+# corners
+
+def worst_corner(predictions):
+    # highest sigma wins, and on a tie the corner listed first is named
+    if not predictions:
+        raise ValueError("worst corner of an empty set")
+    worst = None
+    for corner, sigma in predictions.items():
+        if not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma >= 0):
+            raise ValueError(f"corner {corner}: sigma must be finite and not negative, "
+                             f"got {sigma!r}")
+        if worst is None or sigma > worst[1]:
+            worst = (corner, float(sigma))
+    return worst
+
+
+def predictions(candidate, models):
+    return {corner: model.sigma(candidate) for corner, model in models.items()}
+
+
+def row_corners(path=LIMITS, rows=CORNER_ROWS):
+    limits = _limits(path)
+    named = {row.get("name"): row for row in limits.get("spec", [])}
+    corners = []
+    for name in rows:
+        if name not in named:
+            raise ValueError(f"{path}: no {name} row")
+        listed = named[name].get("corners")
+        if not listed:
+            raise ValueError(f"{path}: the {name} row names no corners")
+        corners += [corner for corner in listed if corner not in corners]
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        raise ValueError(f"{path}: no characterisation is defined for corner(s) "
+                         f"{', '.join(unknown)}")
+    return tuple(corner for corner in CORNERS if corner in corners)
 
 
 # behavioural dac
@@ -385,9 +468,12 @@ def monte_carlo(sigma, draws=DRAWS, seed=SEED):
     return peak_magnitude(inl), peak_magnitude(dnl)
 
 
-def assess(candidate, model=None, draws=DRAWS, seed=SEED):
-    model = model or default_model()
-    return assess_sigma(candidate, model.sigma(candidate), draws, seed)
+def assess(candidate, models=None, draws=DRAWS, seed=SEED):
+    models = models or default_models()
+    sigmas = predictions(candidate, models)
+    corner, predicted = worst_corner(sigmas)
+    result = assess_sigma(candidate, predicted, draws, seed)
+    return dataclasses.replace(result, corner=corner, corners=sigmas)
 
 
 def raised(sigma):
@@ -402,13 +488,13 @@ def assess_sigma(candidate, predicted, draws=DRAWS, seed=SEED):
                       float(np.percentile(dnl_peak, 95)), float(np.mean(dnl_peak <= DNL_LIMIT)))
 
 
-def accept(candidate, model=None):
-    result = assess(candidate, model)
+def accept(candidate, models=None):
+    result = assess(candidate, models)
     if not result.accepted:
         raise UnitRefused(f"unit {candidate.label} um refused: INL yield "
                           f"{result.inl_yield:.4f} is below {YIELD_TARGET} at sigma "
                           f"{100 * result.sigma:.2f} % (predicted {100 * result.predicted:.2f} % "
-                          f"+ {100 * MODEL_ALLOWANCE:.0f} %)")
+                          f"at {result.corner}, + {100 * MODEL_ALLOWANCE:.0f} %)")
     return result
 
 
@@ -427,24 +513,31 @@ def grid(widths=GRID_WIDTHS, aspect=ASPECT):
     return [Candidate(width, width / aspect) for width in widths]
 
 
-def choose_unit(model=None, candidates=None):
-    model = model or default_model()
+def choose_unit(models=None, candidates=None):
+    models = models or default_models()
     for candidate in sorted(candidates or grid(), key=lambda item: item.area):
-        result = assess(candidate, model)
+        result = assess(candidate, models)
         if result.refusal is None:
             return result
     raise UnitRefused(f"no candidate meets both the INL yield target and a chance of "
-                      f"{DNL_ROW_TARGET} for the DNL row")
+                      f"{DNL_ROW_TARGET} for the DNL row at its worst corner")
 
 
 # supply budget
 
-def supply_limit(path=LIMITS):
+def _limits(path=LIMITS):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"limits file not found: {path}")
-    with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def supply_limit(path=LIMITS):
+    limits = _limits(path)
     for row in limits.get("spec", []):
         if row.get("name") == "supply_current":
             if "max" not in row or row.get("unit") != "mA":
@@ -483,69 +576,93 @@ def table(headers, rows):
     return "\n".join(lines)
 
 
-def report(path=CHARACTERISATION, out=sys.stdout):
-    model = fit(path)
+def report(paths=None, out=sys.stdout):
+    paths = CHARACTERISATIONS if paths is None else paths
+    models = fit_corners(paths, row_corners())
     write = functools.partial(print, file=out)
 
-    write(f"characterisation: {_shown(path)}, {_origin(path)}")
-    write()
-    write("Pelgrom fit of pfet_01v8, (sigma(I)/I)^2 = (A_beta^2 + (gm/I)^2 A_vt^2) / (W L)")
-    write(f"  A_vt   = {1e3 * model.pelgrom.a_vt:.3f} mV um")
-    if model.pelgrom.terms == 2:
-        write(f"  A_beta = {100 * model.pelgrom.a_beta:.3f} % um")
-    else:
-        write("  A_beta = not resolved by the data, one-term fit")
-    names = ["", " x", " x^2", " ln(L/um)"]
-    terms = " ".join(f"{value:+.4f}{name}" for value, name in zip(model.relation.coefficients, names))
-    write(f"gm/I at {UNIT_CURRENT * 1e6:g} uA (1/V) = {terms.lstrip('+')}, x = ln(W/L)")
+    for corner in models:
+        write(f"characterisation at {corner}: {_shown(paths[corner])}, {_origin(paths[corner])}")
     write()
 
+    write("Pelgrom fit of pfet_01v8 per corner, (sigma(I)/I)^2 = (A_beta^2 + (gm/I)^2 A_vt^2) "
+          "/ (W L), gm/I at 4 uA fitted in x = ln(W/L) and ln(L/um)")
+    names = ["", " x", " x^2", " ln(L)"]
     rows = []
-    for size in model.sizes:
-        gm_fit = model.relation.gm_over_i(size.width, size.length)
-        rows.append([f"{size.width:g} x {size.length:g}", f"{size.vsg:.4f}",
-                     f"{size.gm_over_i:.2f}", f"{gm_fit:.2f}", len(size.currents),
-                     f"{100 * size.sigma_rel:.2f} %",
-                     f"{100 * model.pelgrom.sigma(size.gm_over_i, size.area):.2f} %"])
-    write(table(["W x L (um)", "VSG (V)", "gm/I (1/V)", "gm/I fit", "samples",
-                 "sigma(I)/I", "Pelgrom fit"], rows))
+    for corner, model in models.items():
+        conditions = characterise.CORNERS[corner]
+        a_beta = (f"{100 * model.pelgrom.a_beta:.3f}" if model.pelgrom.terms == 2
+                  else "not resolved")
+        terms = " ".join(f"{value:+.3f}{name}"
+                         for value, name in zip(model.relation.coefficients, names))
+        rows.append([corner, f"{conditions.supply:g}", f"{conditions.temperature:g}",
+                     f"{1e3 * model.pelgrom.a_vt:.3f}", a_beta, terms.lstrip("+")])
+    write(table(["corner", "VDD (V)", "T (C)", "A_vt (mV um)", "A_beta (% um)", "gm/I (1/V)"],
+                rows))
+    write()
+
+    sizes = {}
+    for corner, model in models.items():
+        for size in model.sizes:
+            sizes.setdefault((size.width, size.length), {})[corner] = (size, model)
+    rows = []
+    for (width, length), entries in sorted(sizes.items(), key=lambda item: (
+            item[0][0] * item[0][1], item[0][0])):
+        row = [f"{width:g} x {length:g}"]
+        for corner in models:
+            if corner not in entries:
+                row += ["-", "-", "-"]
+                continue
+            size, model = entries[corner]
+            row += [f"{size.gm_over_i:.2f}", f"{100 * size.sigma_rel:.2f} %",
+                    f"{100 * model.pelgrom.sigma(size.gm_over_i, size.area):.2f} %"]
+        rows.append(row)
+    headers = ["W x L (um)"]
+    for corner in models:
+        headers += [f"gm/I {corner}", f"sigma {corner}", f"fit {corner}"]
+    write(f"measured sigma(I)/I of {ROW_SAMPLES} samples per size and the Pelgrom fit")
+    write(table(headers, rows))
     write()
 
     write(f"candidates at W/L = {ASPECT:g}, {DRAWS} draws of the 4 + 4 segmented DAC, seed {SEED}, "
-          f"judged at the predicted sigma + {100 * MODEL_ALLOWANCE:.0f} %")
+          f"judged at the predicted sigma of the worst corner + {100 * MODEL_ALLOWANCE:.0f} %")
     rows = []
     chosen = None
     for candidate in grid():
-        result = assess(candidate, model)
+        result = assess(candidate, models)
         if result.refusal is None and chosen is None:
             chosen = result
             verdict = "chosen"
         else:
             verdict = f"refused, {result.refusal}" if result.refusal else "passes"
-        rows.append([candidate.label, f"{candidate.area:g}", f"{100 * result.predicted:.2f} %",
-                     f"{100 * result.sigma:.2f} %", f"{result.inl_p95:.3f}",
-                     f"{result.inl_yield:.4f}", f"{result.inl_row:.4f}",
-                     f"{result.dnl_p95:.3f}", f"{result.dnl_yield:.4f}",
-                     f"{result.dnl_row:.4f}", verdict])
-    write(table(["W x L (um)", "area (um2)", "predicted", "raised", "INL p95 (LSB)",
-                 "P(INL<=1)", "P(inl row)", "DNL p95 (LSB)", "P(DNL<=0.5)", "P(dnl row)",
-                 "result"], rows))
-    write(f"Yields and rows are taken at the raised sigma. A unit needs P(INL<=1) of at least "
-          f"{YIELD_TARGET} and P(dnl row) of at least {DNL_ROW_TARGET}. P(inl row) is the "
-          f"chance of {ROW_PASSES} of {ROW_SAMPLES} samples passing, P(dnl row) of all "
-          f"{ROW_SAMPLES}.")
+        rows.append([candidate.label, f"{candidate.area:g}"]
+                    + [f"{100 * result.corners[corner]:.2f} %" for corner in models]
+                    + [result.corner, f"{100 * result.sigma:.2f} %", f"{result.inl_p95:.3f}",
+                       f"{result.inl_yield:.4f}", f"{result.inl_row:.4f}",
+                       f"{result.dnl_p95:.3f}", f"{result.dnl_yield:.4f}",
+                       f"{result.dnl_row:.4f}", verdict])
+    write(table(["W x L (um)", "area (um2)"] + [f"predicted {corner}" for corner in models]
+                + ["worst", "raised", "INL p95 (LSB)", "P(INL<=1)", "P(inl row)",
+                   "DNL p95 (LSB)", "P(DNL<=0.5)", "P(dnl row)", "result"], rows))
+    write(f"Yields and rows are taken at the raised sigma of the worst corner. The behavioural "
+          f"draws are one seeded set scaled by sigma, so the highest sigma gives the lowest "
+          f"yields. A unit needs "
+          f"P(INL<=1) of at least {YIELD_TARGET} and P(dnl row) of at least {DNL_ROW_TARGET}. "
+          f"P(inl row) is the chance of {ROW_PASSES} of {ROW_SAMPLES} samples passing, "
+          f"P(dnl row) of all {ROW_SAMPLES}.")
     write()
     if chosen is None:
         raise UnitRefused(f"no candidate on the grid meets both the INL yield target and a "
-                          f"chance of {DNL_ROW_TARGET} for the DNL row")
-    write(f"chosen unit: {chosen.candidate.label} um, sigma_u predicted "
-          f"{100 * chosen.predicted:.2f} %, raised {100 * chosen.sigma:.2f} %, "
-          f"INL p95 {chosen.inl_p95:.3f} LSB, P(INL<=1) {chosen.inl_yield:.4f}, "
-          f"P(dnl row) {chosen.dnl_row:.4f}")
+                          f"chance of {DNL_ROW_TARGET} for the DNL row at its worst corner")
+    spread = ", ".join(f"{corner} {100 * sigma:.2f} %" for corner, sigma in chosen.corners.items())
+    write(f"chosen unit: {chosen.candidate.label} um, worst corner {chosen.corner}, sigma_u "
+          f"predicted {100 * chosen.predicted:.2f} % ({spread}), raised "
+          f"{100 * chosen.sigma:.2f} %, INL p95 {chosen.inl_p95:.3f} LSB, "
+          f"P(INL<=1) {chosen.inl_yield:.4f}, P(dnl row) {chosen.dnl_row:.4f}")
     if TILE.is_file():
-        candidate, measured, predicted, error = tile_agreement(model)
-        write(f"tile check ({_shown(TILE)}, {_origin(TILE)}): unit {candidate.label} um, measured "
-              f"{100 * measured:.2f} %, predicted {100 * predicted:.2f} %, "
+        candidate, measured, predicted, error = tile_agreement(models["tt"])
+        write(f"tile check at tt ({_shown(TILE)}, {_origin(TILE)}): unit {candidate.label} um, "
+              f"measured {100 * measured:.2f} %, predicted {100 * predicted:.2f} %, "
               f"difference {100 * error:+.1f} % (limit {100 * TILE_AGREEMENT:.0f} %)")
     else:
         write(f"tile check: {_shown(TILE)} not present, not run")
@@ -567,7 +684,7 @@ def report(path=CHARACTERISATION, out=sys.stdout):
           f"{budget['dummies_biased'] * 1e3:.2f} mA ({biased * 1e3:.3f} mA in all, "
           f"{'above' if biased > budget['limit'] else 'within'} the "
           f"{budget['limit'] * 1e3:g} mA limit)")
-    return model, chosen
+    return models, chosen
 
 
 def main():

@@ -1,4 +1,5 @@
 import csv
+import importlib
 import io
 import math
 
@@ -27,6 +28,23 @@ def write(tmp_path, text, name="pfet_mismatch.csv"):
     path = tmp_path / name
     path.write_text(text)
     return path
+
+
+def corner_text(corner, **options):
+    # the models line that characterise writes, which names the corner of the file
+    models = (f"# sky130_fd_pr__pfet_01v8, combined models {corner} (nominal) and "
+              f"{corner}_mm (mismatch)")
+    options.setdefault("sizes", ((2, 1), (4, 2), (3, 3), (2, 4)))
+    return models + "\n" + characterisation_text(**options)
+
+
+def corner_files(tmp_path, corners=("tt", "ss", "ff")):
+    return {corner: write(tmp_path, corner_text(corner), f"{corner}.csv") for corner in corners}
+
+
+def flat_model(a_vt, gm_over_i=7.7):
+    return sizing.Model(sizing.Pelgrom(0.0, a_vt, 1),
+                        sizing.GmRelation(np.array([gm_over_i, 0.0])), [])
 
 
 def exact_size(width, length, sigma, gm_over_i, samples=40):
@@ -98,6 +116,53 @@ def test_committed_characterisation_reads():
     assert all(len(size.currents) == 40 for size in sizes)
 
 
+@pytest.mark.parametrize("corner", sizing.CORNERS)
+def test_committed_characterisation_of_each_corner_reads(corner):
+    sizes = sizing.read_characterisation(sizing.CHARACTERISATIONS[corner], corner)
+    assert len(sizes) >= 4
+    assert all(len(size.currents) == 40 for size in sizes)
+
+
+def test_corner_files_fit_per_corner(tmp_path):
+    models = sizing.fit_corners(corner_files(tmp_path))
+    assert list(models) == ["tt", "ss", "ff"]
+
+
+@pytest.mark.parametrize("absent", ["tt", "ss", "ff"])
+def test_missing_corner_file_fails(tmp_path, absent):
+    paths = corner_files(tmp_path)
+    paths[absent].unlink()
+    with pytest.raises(ValueError, match=f"corner {absent} not found.*--corner {absent}"):
+        sizing.fit_corners(paths)
+
+
+def test_corner_without_a_file_fails(tmp_path):
+    paths = corner_files(tmp_path, ("tt", "ff"))
+    with pytest.raises(ValueError, match="corner ss not found: no file given"):
+        sizing.fit_corners(paths)
+
+
+def test_garbled_corner_file_fails(tmp_path):
+    paths = corner_files(tmp_path)
+    paths["ff"].write_text(paths["ff"].read_text().replace("e-06,\n", "e-0x,\n", 1))
+    with pytest.raises(ValueError, match="ff.csv data line .*current_a"):
+        sizing.fit_corners(paths)
+
+
+def test_file_of_another_corner_fails(tmp_path):
+    paths = corner_files(tmp_path)
+    paths["ss"] = paths["ff"]
+    with pytest.raises(ValueError, match="expected models of corner ss, the file names ff"):
+        sizing.fit_corners(paths)
+
+
+def test_file_without_a_corner_fails_where_one_is_expected(tmp_path):
+    path = write(tmp_path, characterisation_text())
+    assert len(sizing.read_characterisation(path)) == 2
+    with pytest.raises(ValueError, match="corner tt, the file names none"):
+        sizing.read_characterisation(path, "tt")
+
+
 # fits
 
 def test_one_term_fit_recovers_threshold_coefficient():
@@ -144,6 +209,21 @@ def test_committed_fit_agrees_with_each_size_within_sampling_error():
     assert sum(score ** 2 for score in scores) < chi2.ppf(0.999, freedom), scores
 
 
+@pytest.mark.parametrize("corner", sizing.CORNERS)
+def test_fit_of_each_corner_agrees_with_each_size_within_sampling_error(corner):
+    from scipy.stats import chi2
+
+    model = sizing.default_models()[corner]
+    scores = []
+    for size in model.sizes:
+        error = 1 / math.sqrt(2 * (len(size.currents) - 1))
+        predicted = model.sigma(Candidate(size.width, size.length))
+        scores.append((size.sigma_rel / predicted - 1) / error)
+    assert max(abs(score) for score in scores) < 3, scores
+    freedom = len(scores) - model.pelgrom.terms
+    assert sum(score ** 2 for score in scores) < chi2.ppf(0.999, freedom), scores
+
+
 # worst-value selection
 
 @pytest.mark.parametrize("values", [[0.3, -0.7], [-0.7, 0.3], [-0.3, 0.7], [0.7, -0.3]])
@@ -160,6 +240,39 @@ def test_peak_magnitude_per_row():
 def test_peak_magnitude_refuses_bad_input(values):
     with pytest.raises(ValueError):
         sizing.peak_magnitude(values)
+
+
+@pytest.mark.parametrize("predictions, worst", [
+    ({"tt": 0.020, "ff": 0.023}, ("ff", 0.023)),
+    ({"tt": 0.023, "ff": 0.020}, ("tt", 0.023)),
+    ({"ss": 0.021, "ff": 0.022, "tt": 0.020}, ("ff", 0.022)),
+    ({"ff": 0.022, "ss": 0.021, "tt": 0.020}, ("ff", 0.022)),
+    ({"tt": 0.020, "ss": 0.024, "ff": 0.022}, ("ss", 0.024)),
+    ({"ff": 0.022, "tt": 0.020, "ss": 0.024}, ("ss", 0.024)),
+])
+def test_worst_corner_takes_the_highest_sigma(predictions, worst):
+    assert sizing.worst_corner(predictions) == worst
+
+
+def test_worst_corner_on_a_tie_names_the_first():
+    assert sizing.worst_corner({"tt": 0.02, "ss": 0.02, "ff": 0.01}) == ("tt", 0.02)
+    assert sizing.worst_corner({"ff": 0.02, "tt": 0.02}) == ("ff", 0.02)
+
+
+@pytest.mark.parametrize("predictions", [{}, {"tt": float("nan")}, {"tt": 0.02, "ss": -0.01},
+                                         {"tt": 0.02, "ff": float("inf")}, {"tt": None}])
+def test_worst_corner_refuses_bad_input(predictions):
+    with pytest.raises(ValueError):
+        sizing.worst_corner(predictions)
+
+
+def test_assessment_names_the_worst_corner():
+    models = {"tt": flat_model(5e-3), "ss": flat_model(6e-3), "ff": flat_model(5.5e-3)}
+    result = sizing.assess(Candidate(4, 2), models)
+    assert result.corner == "ss"
+    assert result.predicted == pytest.approx(7.7 * 6e-3 / math.sqrt(8))
+    assert list(result.corners) == ["tt", "ss", "ff"]
+    assert result.sigma == pytest.approx(sizing.raised(result.predicted))
 
 
 # inl and dnl
@@ -282,54 +395,113 @@ def boundary_sigma(passes, low=0.02, high=0.05):
     return low
 
 
-def boundary_width(model, sigma):
+def passes_inl(result):
+    return result.accepted
+
+
+def passes_both(result):
+    return result.accepted and result.dnl_row >= sizing.DNL_ROW_TARGET
+
+
+@pytest.fixture(scope="module")
+def inl_boundary():
+    return boundary_sigma(passes_inl)
+
+
+@pytest.fixture(scope="module")
+def row_boundary():
+    return boundary_sigma(passes_both)
+
+
+def worst_sigma(models, candidate):
+    return sizing.worst_corner(sizing.predictions(candidate, models))[1]
+
+
+def boundary_width(models, sigma):
     low, high = 1.0, 8.0
     while high - low > 1e-4:
         middle = (low + high) / 2
-        if model.sigma(Candidate(middle, middle / sizing.ASPECT)) > sigma:
+        if worst_sigma(models, Candidate(middle, middle / sizing.ASPECT)) > sigma:
             low = middle
         else:
             high = middle
     return high
 
 
-def boundary_pair(model, passes):
-    width = boundary_width(model, boundary_sigma(passes))
+def boundary_pair(models, sigma):
+    width = boundary_width(models, sigma)
     return (Candidate(0.98 * width, 0.98 * width / sizing.ASPECT),
             Candidate(1.02 * width, 1.02 * width / sizing.ASPECT))
 
 
-def test_unit_just_too_small_is_refused_and_just_large_enough_accepted():
-    model = sizing.default_model()
-    small, large = boundary_pair(model, lambda result: result.accepted)
+def skewed_models(worst):
+    # one corner 18 % above the other two
+    return {corner: flat_model(6.5e-3 if corner == worst else 5.5e-3)
+            for corner in ("tt", "ss", "ff")}
+
+
+def test_unit_just_too_small_is_refused_and_just_large_enough_accepted(inl_boundary):
+    models = sizing.default_models()
+    small, large = boundary_pair(models, inl_boundary)
     with pytest.raises(UnitRefused, match="refused"):
-        sizing.accept(small, model)
-    result = sizing.accept(large, model)
+        sizing.accept(small, models)
+    result = sizing.accept(large, models)
     assert result.inl_yield >= sizing.YIELD_TARGET
+    assert result.corner == sizing.worst_corner(sizing.predictions(large, models))[0]
 
     # without the allowance the small unit would have passed
-    inl_peak, _ = sizing.monte_carlo(model.sigma(small))
+    inl_peak, _ = sizing.monte_carlo(worst_sigma(models, small))
     assert np.mean(inl_peak <= sizing.INL_LIMIT) >= sizing.YIELD_TARGET
 
+    # and so would it at tt alone
+    assert sizing.accept(small, {"tt": models["tt"]}).corner == "tt"
 
-def test_unit_just_short_of_the_dnl_row_is_refused_and_just_large_enough_chosen():
-    model = sizing.default_model()
-    small, large = boundary_pair(
-        model, lambda result: result.accepted and result.dnl_row >= sizing.DNL_ROW_TARGET)
-    assert sizing.accept(small, model).dnl_row < sizing.DNL_ROW_TARGET
+
+def test_unit_just_short_of_the_dnl_row_is_refused_and_just_large_enough_chosen(row_boundary):
+    models = sizing.default_models()
+    small, large = boundary_pair(models, row_boundary)
+    assert sizing.accept(small, models).dnl_row < sizing.DNL_ROW_TARGET
     with pytest.raises(UnitRefused, match="DNL row"):
-        sizing.choose_unit(model, [small])
-    chosen = sizing.choose_unit(model, [large, small])
+        sizing.choose_unit(models, [small])
+    chosen = sizing.choose_unit(models, [large, small])
     assert chosen.candidate == large
     assert chosen.dnl_row >= sizing.DNL_ROW_TARGET
+    assert sizing.choose_unit({"tt": models["tt"]}, [large, small]).candidate == small
+
+
+@pytest.mark.parametrize("worst", ["ss", "ff"])
+def test_accept_judges_the_worst_corner(inl_boundary, worst):
+    models = skewed_models(worst)
+    small, large = boundary_pair(models, inl_boundary)
+    with pytest.raises(UnitRefused, match=f"at {worst},"):
+        sizing.accept(small, models)
+    assert sizing.accept(large, models).corner == worst
+
+    # at tt alone the small unit passes
+    assert sizing.accept(small, {"tt": models["tt"]}).corner == "tt"
+
+
+@pytest.mark.parametrize("worst", ["ss", "ff"])
+def test_choose_unit_judges_the_dnl_row_at_the_worst_corner(row_boundary, worst):
+    models = skewed_models(worst)
+    small, large = boundary_pair(models, row_boundary)
+    result = sizing.assess(small, models)
+    assert result.accepted and result.dnl_row < sizing.DNL_ROW_TARGET
+    with pytest.raises(UnitRefused, match="DNL row"):
+        sizing.choose_unit(models, [small])
+    chosen = sizing.choose_unit(models, [large, small])
+    assert (chosen.candidate, chosen.corner) == (large, worst)
+
+    # at tt alone the small unit is chosen
+    assert sizing.choose_unit({"tt": models["tt"]}, [large, small]).candidate == small
 
 
 def test_chosen_unit_is_the_smallest_that_meets_both_criteria():
-    model = sizing.default_model()
-    chosen = sizing.choose_unit(model)
+    models = sizing.default_models()
+    chosen = sizing.choose_unit(models)
     assert chosen.refusal is None
     smaller = [item for item in sizing.grid() if item.area < chosen.candidate.area]
-    assert all(sizing.assess(item, model).refusal is not None for item in smaller)
+    assert all(sizing.assess(item, models).refusal is not None for item in smaller)
 
 
 @pytest.mark.parametrize("inl_yield, dnl_yield, refusal", [
@@ -348,8 +520,52 @@ def test_report_shows_both_sigmas_and_the_choice():
     _, chosen = sizing.report(out=out)
     text = out.getvalue()
     assert "predicted" in text and "raised" in text
-    assert f"chosen unit: {chosen.candidate.label} um" in text
+    assert f"chosen unit: {chosen.candidate.label} um, worst corner {chosen.corner}" in text
     assert "refused, " in text
+    for corner in sizing.CORNERS:
+        assert f"characterisation at {corner}: " in text
+        assert f"predicted {corner}" in text
+
+
+def test_report_fails_without_a_corner_file(tmp_path):
+    paths = dict(corner_files(tmp_path, ("tt", "ss")), ff=tmp_path / "absent.csv")
+    with pytest.raises(ValueError, match="corner ff not found"):
+        sizing.report(paths, out=io.StringIO())
+
+
+# corners of the rows
+
+def test_rows_are_judged_at_every_characterised_corner():
+    assert sizing.row_corners() == ("tt", "ss", "ff") == sizing.CORNERS
+
+
+def test_corner_conditions_follow_the_limits():
+    import tomllib
+
+    with open(sizing.LIMITS, "rb") as handle:
+        listed = {row["name"]: row for row in tomllib.load(handle)["corner"]}
+    for name, corner in characterise.CORNERS.items():
+        assert listed[name]["process"] == corner.nominal_section
+        assert listed[name]["vdd"] == corner.supply
+        assert listed[name]["temp"] == corner.temperature
+
+
+def test_row_with_an_unknown_corner_fails(tmp_path):
+    text = ('[[spec]]\nname = "inl"\ncorners = ["tt", "sf"]\n'
+            '[[spec]]\nname = "dnl_mismatch"\ncorners = ["tt"]\n')
+    with pytest.raises(ValueError, match="corner\\(s\\) sf"):
+        sizing.row_corners(write(tmp_path, text, "limits.toml"))
+
+
+def test_missing_row_fails(tmp_path):
+    text = '[[spec]]\nname = "inl"\ncorners = ["tt"]\n'
+    with pytest.raises(ValueError, match="no dnl_mismatch row"):
+        sizing.row_corners(write(tmp_path, text, "limits.toml"))
+
+
+def test_garbled_limits_fail(tmp_path):
+    with pytest.raises(ValueError, match="limits.toml"):
+        sizing.row_corners(write(tmp_path, "[[spec]\nname = \n", "limits.toml"))
 
 
 # supply current
@@ -419,6 +635,16 @@ def test_prediction_agrees_with_tile():
         f"{candidate.label} um: predicted {predicted:.4f}, tile {measured:.4f}")
 
 
+def test_tile_and_layout_hold_the_chosen_unit():
+    layout = importlib.import_module("padweave.layout.unit_source")
+
+    chosen = sizing.choose_unit().candidate
+    _, tile = sizing.read_tile()
+    drawn = sizing.Candidate(layout.SOURCE_WIDTH / 1000, layout.SOURCE_LENGTH / 1000)
+    assert tile == chosen, f"the tile holds {tile.label} um, the sizing chooses {chosen.label} um"
+    assert drawn == chosen, f"the layout draws {drawn.label} um, the sizing chooses {chosen.label} um"
+
+
 # seeds
 
 def committed_seeds(path, key_columns):
@@ -461,6 +687,63 @@ def test_committed_characterisation_uses_one_seed_per_run():
         assert seed == size.seed(int(sample))
 
 
+@pytest.mark.parametrize("corner", sizing.CORNERS)
+def test_committed_corner_uses_one_seed_per_run(corner):
+    seeds = committed_seeds(sizing.CHARACTERISATIONS[corner], ("w_um", "l_um", "sample"))
+    assert len({seed for _, seed in seeds}) == len(seeds) == 320
+    for (width, length, sample), seed in seeds:
+        size = characterise.Size(float(width), float(length), characterise.CORNERS[corner])
+        assert seed == size.seed(int(sample))
+
+
+def test_tt_seed_key_is_unchanged_and_other_corners_differ():
+    sizes = [characterise.Size(4, 2, corner) for corner in characterise.CORNERS.values()]
+    assert sizes[0].seed(1) == characterise.run_seed(characterise.DEVICE_STREAM, 4000, 2000, 1)
+    every = [size.seed(sample) for size in sizes for sample in range(1, 41)]
+    assert len(set(every)) == len(every)
+
+
+def test_no_two_corners_share_a_seed():
+    seeds = [seed for corner in sizing.CORNERS
+             for _, seed in committed_seeds(sizing.CHARACTERISATIONS[corner],
+                                            ("w_um", "l_um", "sample"))]
+    assert len(set(seeds)) == len(seeds)
+
+
+def test_corner_draws_do_not_correlate():
+    # the same size at two corners, sample by sample
+    by_corner = {corner: {(size.width, size.length): size.currents
+                          for size in sizing.read_characterisation(path, corner)}
+                 for corner, path in sizing.CHARACTERISATIONS.items()}
+    values = []
+    for first, second in [("tt", "ss"), ("tt", "ff"), ("ss", "ff")]:
+        for key in by_corner[first].keys() & by_corner[second].keys():
+            values.append(np.corrcoef(by_corner[first][key], by_corner[second][key])[0, 1])
+    assert len(values) == 24
+    assert abs(np.mean(values)) < 0.15
+    assert np.max(np.abs(values)) < 0.6
+
+
+@pytest.mark.parametrize("corner, lines", [
+    ("tt", [".lib /models.lib tt_mm", ".temp 27", "vsource s 0 1.8", "vgate g 0 {1.8 - 1.250000}"]),
+    ("ss", [".lib /models.lib ss_mm", ".temp 125", "vsource s 0 1.62",
+            "vdrain d 0 {1.62 - 0.370}"]),
+    ("ff", [".lib /models.lib ff_mm", ".temp -40", "vsource s 0 1.98",
+            "dc vgate 0.729000 0.731000 0.001"]),
+])
+def test_deck_carries_the_corner(monkeypatch, corner, lines):
+    monkeypatch.setattr(characterise, "models", lambda: "/models.lib")
+    size = characterise.Size(4, 2, characterise.CORNERS[corner])
+    text = size.deck(1.25, size.corner.mismatch_section, 17)
+    for line in lines:
+        assert line in text.splitlines()
+    assert ".option seed=17" in text.splitlines()
+
+
+def test_committed_deck_carries_no_literal_seed():
+    assert ".option seed=@seed@" in characterise.DECK.read_text().splitlines()
+
+
 def test_committed_tile_uses_one_seed_per_sample():
     seeds = committed_seeds(sizing.TILE, ("sample",))
     for (sample,), seed in seeds:
@@ -468,8 +751,9 @@ def test_committed_tile_uses_one_seed_per_sample():
     assert len(set(seeds)) == len({seed for _, seed in seeds}) == 40
 
 
-def test_committed_draws_do_not_correlate_between_sizes():
-    sizes = sizing.read_characterisation()
+@pytest.mark.parametrize("corner", sizing.CORNERS)
+def test_committed_draws_do_not_correlate_between_sizes(corner):
+    sizes = sizing.read_characterisation(sizing.CHARACTERISATIONS[corner], corner)
     correlation = characterise.size_correlation([size.currents for size in sizes])
     assert len(correlation) == len(sizes) * (len(sizes) - 1) // 2
     assert abs(np.mean(correlation)) < 0.15

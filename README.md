@@ -20,11 +20,11 @@ make check    # make, the tests, then sign-off
 | `make` | Layouts, netlists and views into `build/` |
 | `make check` | `make`, pytest, `signoff run signoff/dac8.toml`, then the open items in `signoff/pending` |
 | `make sizing` | Prints the unit-source sizing tables |
-| `make characterise` | Re-runs the `pfet_01v8` mismatch characterisation into `tests/cases/pfet_mismatch.csv` |
+| `make characterise` | Re-runs the `pfet_01v8` mismatch characterisation at tt, ss and ff into `tests/cases/pfet_mismatch*.csv` |
 | `make tile-mismatch` | Re-runs the mismatch simulation of the extracted `unit_source_tile` into `tests/cases/tile_mismatch.csv` |
 | `make results` | Both of the above |
 
-The two result files in `tests/cases/` are committed, each with the command that made it on its first line. `make check` reads them and does not rebuild them, because the characterisation alone takes about 24 CPU-minutes.
+The result files in `tests/cases/` are committed, each with the command that made it on its first line. `make check` reads them and does not rebuild them, because the characterisation takes about 25 CPU-minutes at each corner.
 
 ## Sign-off
 
