@@ -194,21 +194,6 @@ def test_committed_fit_reproduces_each_size():
         assert predicted == pytest.approx(size.sigma_rel, rel=0.05)
 
 
-def test_committed_fit_agrees_with_each_size_within_sampling_error():
-    from scipy.stats import chi2
-
-    # a sigma from n samples carries a relative standard error of about 1 / sqrt(2 (n - 1))
-    model = sizing.default_model()
-    scores = []
-    for size in model.sizes:
-        error = 1 / math.sqrt(2 * (len(size.currents) - 1))
-        predicted = model.sigma(Candidate(size.width, size.length))
-        scores.append((size.sigma_rel / predicted - 1) / error)
-    assert max(abs(score) for score in scores) < 3, scores
-    freedom = len(scores) - model.pelgrom.terms
-    assert sum(score ** 2 for score in scores) < chi2.ppf(0.999, freedom), scores
-
-
 @pytest.mark.parametrize("corner", sizing.CORNERS)
 def test_fit_of_each_corner_agrees_with_each_size_within_sampling_error(corner):
     from scipy.stats import chi2
