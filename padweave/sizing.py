@@ -290,6 +290,13 @@ def pooled_sigma(currents):
     return float(math.sqrt(variance) / currents.mean())
 
 
+def agrees(predicted, measured, tolerance=TILE_AGREEMENT):
+    for name, value in (("predicted", predicted), ("measured", measured)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} sigma {value!r} is not a positive number")
+    return abs(predicted / measured - 1) <= tolerance
+
+
 def tile_agreement(model=None, path=TILE):
     model = model or default_model()
     currents, candidate = read_tile(path)
@@ -663,7 +670,8 @@ def report(paths=None, out=sys.stdout):
         candidate, measured, predicted, error = tile_agreement(models["tt"])
         write(f"tile check at tt ({_shown(TILE)}, {_origin(TILE)}): unit {candidate.label} um, "
               f"measured {100 * measured:.2f} %, predicted {100 * predicted:.2f} %, "
-              f"difference {100 * error:+.1f} % (limit {100 * TILE_AGREEMENT:.0f} %)")
+              f"difference {100 * error:+.1f} % (limit {100 * TILE_AGREEMENT:.0f} %), "
+              f"{'agrees' if agrees(predicted, measured) else 'OUTSIDE THE LIMIT'}")
     else:
         write(f"tile check: {_shown(TILE)} not present, not run")
     write()

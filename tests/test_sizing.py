@@ -613,11 +613,22 @@ def test_tile_nine_samples_fail(tmp_path):
         sizing.read_tile(write(tmp_path, tile_text(samples=9), "tile.csv"))
 
 
+@pytest.mark.parametrize("predicted, expected", [(1.19, True), (1.21, False), (0.81, True), (0.79, False)])
+def test_agreement_just_inside_and_past_the_tolerance(predicted, expected):
+    assert sizing.agrees(predicted, 1.0) is expected
+
+
+@pytest.mark.parametrize("predicted, measured", [(0.0, 1.0), (1.0, 0.0), (float("nan"), 1.0), (1.0, -1.0)])
+def test_agreement_refuses_bad_sigma(predicted, measured):
+    with pytest.raises(ValueError):
+        sizing.agrees(predicted, measured)
+
+
 def test_prediction_agrees_with_tile():
     assert sizing.TILE.is_file(), f"{sizing.TILE} is missing; run padweave.tile_mismatch"
     candidate, measured, predicted, error = sizing.tile_agreement()
-    assert abs(error) <= sizing.TILE_AGREEMENT, (
-        f"{candidate.label} um: predicted {predicted:.4f}, tile {measured:.4f}")
+    assert sizing.agrees(predicted, measured), (
+        f"{candidate.label} um: predicted {predicted:.4f}, tile {measured:.4f}, {error:+.1%}")
 
 
 def test_tile_and_layout_hold_the_chosen_unit():
