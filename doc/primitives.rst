@@ -39,7 +39,7 @@ Guard rings
 Test cells
 ----------
 
-Each primitive is built alone as a test cell with its own taps and an xschem schematic in ``xschem/``, and each test cell is a ``[[cell]]`` of ``signoff/dac8.toml``. A ring test cell encloses one device whose body reaches its supply only through the ring, so LVS fails when the ring is cut or missing.
+Each primitive is built alone as a test cell with its own taps and an xschem schematic in ``xschem/``, and each test cell is a ``[[cell]]`` of ``signoff/dac8.toml``. A ring test cell encloses one device whose body reaches its supply only through the ring, because a ring with nothing inside gives LVS nothing to compare. With the ring erased, or its contacts to met1 removed, in a copy of each cell, Magic's extraction put that body on a net of its own.
 
 .. list-table::
    :header-rows: 1
