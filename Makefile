@@ -6,7 +6,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export OMP_NUM_THREADS = 1
 
-SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n
+SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n \
+	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
+	decoder dac8
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
 .PHONY: all layout netlist sizing test check characterise tile-mismatch results clean

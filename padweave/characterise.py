@@ -114,13 +114,13 @@ def render(template, values):
     return text
 
 
-def run_ngspice(folder, deck_text, output="out.txt"):
+def run_ngspice(folder, deck_text, output="out.txt", spiceinit=SPICEINIT):
     # every run gets a fresh folder so a stale result can never be read back
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / "deck.spice").write_text(deck_text)
 
     if shutil.which("ngspice") is None:

@@ -12,7 +12,7 @@ import numpy as np
 
 from padweave import characterise
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = characterise.ROOT
 CASES = ROOT / "tests" / "cases"
 CORNERS = tuple(characterise.CORNERS)
 CHARACTERISATIONS = {corner: CASES / ("pfet_mismatch.csv" if corner == "tt"
@@ -693,16 +693,3 @@ def report(paths=None, out=sys.stdout):
           f"{'above' if biased > budget['limit'] else 'within'} the "
           f"{budget['limit'] * 1e3:g} mA limit)")
     return models, chosen
-
-
-def main():
-    try:
-        report()
-    except ValueError as error:
-        print(f"sizing: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

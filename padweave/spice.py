@@ -1,0 +1,78 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from padweave import characterise
+
+ROOT = characterise.ROOT
+NETLISTS = ROOT / "build" / "netlist"
+
+# plain mode: the hsa mode of the characterisation decks expands the kit's subcircuits faster,
+# but a DC sweep through the digital part of dac8 then needs gmin stepping at most codes
+SPICEINIT = "set ng_nomodcheck\nset num_threads=1\n"
+OPTIONS = ".options itl1=500 itl2=500"
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    process: str
+    supply: float
+    temperature: float
+    res: str = "nom"
+    cap: str = "nom"
+
+
+CONDITIONS = {
+    "tt": Condition("tt", "tt", 1.8, 27),
+    "ss": Condition("ss", "ss", 1.62, 125, "high", "high"),
+    "ff": Condition("ff", "ff", 1.98, -40, "low", "low"),
+    "ss_cold": Condition("ss_cold", "ss", 1.62, -40),
+    "ff_hot": Condition("ff_hot", "ff", 1.62, 125),
+}
+CORNERS = ("tt", "ss", "ff")
+
+
+def kit():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(pdk) / os.environ.get("PDK", "sky130A")
+
+
+def stdcells():
+    path = kit() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise RuntimeError(f"standard-cell netlists not found: {path}")
+    return path
+
+
+def model_lines(condition):
+    """The combined models at a process, resistor and capacitor corner, mismatch off.
+
+    The kit's .lib sections tie the passives to the process, so the sections are written out.
+    """
+    folder = kit() / "libs.tech" / "combined" / "continuous"
+    files = [f"parameters_fet_{condition.process}", f"parameters_res_{condition.res}",
+             f"parameters_cap_{condition.cap}", "models_global", "models_fet", "models_diodes",
+             "models_resistors", "models_capacitors"]
+    paths = [folder / f"{name}.spice" for name in files]
+    missing = [path for path in paths if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"model file not found: {missing[0]}")
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 "
+             "mismatch_factor=1"]
+    lines += [f".include {path}" for path in paths]
+    lines.append(f".temp {condition.temperature:g}")
+    return lines
+
+
+def netlist(cell, folder=NETLISTS):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise RuntimeError(f"netlist not found: {path} (made by make netlist)")
+    return path
+
+
+def run(folder, deck_text, output="out.txt"):
+    return characterise.run_ngspice(folder, deck_text, output, spiceinit=SPICEINIT)
