@@ -11,7 +11,7 @@ SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_
 	decoder dac8
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist sizing test check characterise tile-mismatch results clean
+.PHONY: all layout netlist sizing codemap test check characterise tile-mismatch results clean
 
 all: layout netlist
 
@@ -35,8 +35,14 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 
 # sizing
-sizing:
+sizing: netlist
 	$(PYTHON) -m padweave.sizing
+
+# code mapping on the schematic
+codemap: netlist
+	$(PYTHON) -m padweave.codemap --corner tt
+	$(PYTHON) -m padweave.codemap --corner ss
+	$(PYTHON) -m padweave.codemap --corner ff
 
 characterise:
 	$(PYTHON) -m padweave.characterise --out tests/cases/pfet_mismatch.csv

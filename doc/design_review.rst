@@ -19,12 +19,12 @@ Findings
      - ``VBC`` taken from a diode to ``VSSA`` runs away at ss, 1.62 V, -40 C (``VBC`` 1.13 V, 3 mV of VSD left on the sources, 12 uA of 64 uA from an MSB source). A diode referred to ``VSSA`` moves the wrong way with temperature, so no size passes all five conditions.
      - blocks sign-off
      - ``VBC`` is taken from a diode-connected ``pfet_01v8_lvt`` (4 um x 2 um) on ``VDDA`` that carries a 16 uA NMOS copy of ``IREF``.
-     - Not built yet, step 2: the headroom table of ``make sizing`` at the five conditions, with a pytest case that fails on a negative margin, and the crossings run of step 7.
+     - The headroom table of ``make sizing`` (``padweave.sizing.headroom``) solves the bias, one MSB source and its 16 um switch pair at the five conditions, and ``tests/test_headroom.py::test_every_margin_is_positive_at_every_condition`` fails on a negative source or cascode margin. The least margin is +0.104 V, on the source at ss, 1.62 V, -40 C. The crossings run of step 7 is not built yet.
    * - 2
      - The headroom table placed the switch node 0.15 V too low because it left out body effect from the ``VDDA`` well. At slow and cold this closed the cascode window to 0 V.
      - costs margin
      - The table is rebuilt from operating points with body effect. The switch is 1 um wide per unit of current (16 um x 0.35 um for an MSB source) and the unit cascode is 2 um x 0.5 um.
-     - Not built yet, step 2, as row 1. The unit cascode of 2 um x 0.5 um is drawn now in ``padweave/layout/unit_source.py`` and held by LVS of ``unit_source_tile`` in ``signoff run``.
+     - As row 1, with body effect from the models, since every PMOS bulk is on ``VDDA``. With the 16 um switch the switch node lies at 0.57 V to 0.86 V over the five conditions and the cascode margin is at least +0.26 V. ``tests/test_driver.py::test_switch_netlist_holds_the_sizing`` holds the switch at 1 um per unit and L = 0.35 um. The unit cascode of 2 um x 0.5 um is drawn in ``padweave/layout/unit_source.py`` and held by LVS of ``unit_source_tile`` in ``signoff run``.
    * - 3
      - The acceptance test "SNR = 6.02N + 1.76 dB within 0.3 dB" fails a correct library on a 256-point record, whose quantisation error is not white (misses of up to 0.36 dB, 1.4 dB over start phases).
      - blocks CI
@@ -49,7 +49,7 @@ Findings
      - A switch-gate crossing at 40 % of ``VDDD`` turns both PMOS switches off together, because a switch turns off at 18 % to 32 % of ``VDDD`` across the corners. The common node then swings by about 0.5 V at each transition and the cascode leaves saturation at ss.
      - costs margin
      - The crossing is held at or below 15 % of ``VDDD`` at every corner. The ``settle`` bench prints ``crossing_frac``, a stretch row.
-     - Not built yet: the driver sizing of ``make sizing`` in step 2, and the ``switch_crossing`` row of the ``settle`` bench in step 5.
+     - The driver table of ``make sizing`` (``padweave.sizing.driver``) runs a transient of latch, driver and switch pair for each channel size at tt, ss and ff, and ``tests/test_driver.py::test_crossing_at_every_corner_is_low`` fails above 15 % of ``VDDD``. The highest crossing is 0.44 % of ``VDDD`` (1-unit channel at ff). The ``switch_crossing`` row of the ``settle`` bench is not built yet (step 5).
    * - 8
      - The binding PSRR row at code 128 cannot fail, because only a one-unit imbalance reaches the differential output there (96 dB to 103 dB against 48 dB to 55 dB at code 255 for the same sources).
      - costs margin
@@ -81,10 +81,10 @@ Smaller points
      - ``tests/test_layout.py::test_dummy_unit_has_only_vdda_on_its_devices``, ``tests/test_sizing.py::test_supply_budget_with_dummies_off`` (printed by ``make sizing``), and LVS of ``unit_source_tile`` in ``signoff run``, whose 12 dummy units are extracted as pairs with every terminal on ``VDDA``.
    * - The ``IREF`` pin sits at ``VBP``, about 0.26 V at slow and cold.
      - The datasheet states a compliance of at least that for the external current sink.
-     - Not built yet, step 7: the datasheet.
+     - The headroom table of ``make sizing`` gives ``VBP`` of 0.274 V at ss, 1.62 V, -40 C. The datasheet is not built yet (step 7).
    * - The high resistor corner of the loads is +14 %.
      - The full-scale swing is taken as 0.47 V at that corner.
-     - Not built yet, step 2.
+     - The loads are built (``xschem/loads.sch``). With the resistors high and at 125 C, one output of ``loads`` gives 0.485 V at the full-scale current of 1.02 mA, which the headroom table of ``make sizing`` applies at ss.
 
 Second review
 -------------
@@ -100,4 +100,4 @@ A second reading of the plan, with nothing simulated, raised the case below. It 
      - Status
    * - The bias can stay off at power-up. ``IREF`` is sunk from a PMOS diode, so the NMOS copy that feeds the ``VBC`` diode needs a PMOS copy first. If that copy is a ``unit_source`` with a cascode gated by ``VBC``, a ``VDDA`` ramp from 0 V leaves ``VBC`` held at ``VDDA`` by its decoupling capacitors, every cascode stays off, and only leakage can pull ``VBC`` down (1 pA on 10 pF moves it 0.1 V per second at -40 C). No bench ramps the supply, so every row would still pass from a solved operating point.
      - The PMOS copy that feeds the NMOS mirror of the ``VBC`` branch must have no cascode gated by ``VBC``, or the bias must have a start-up device. A bench ramps ``VDDA`` from 0 V with ``VBC`` starting at ``VDDA``, at ss and -40 C, and requires the sources to reach their current.
-     - Not built yet: the bias and its start-up bench belong to step 2.
+     - The bias is built and follows the rule: the copy of ``IREF`` that feeds the ``nfet_01v8`` diode of the ``VBC`` branch is four ``pfet_01v8`` on ``VBP`` with no cascode (``xschem/bias.sch``). The ramp bench is not built yet.

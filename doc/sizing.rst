@@ -87,11 +87,125 @@ Supply current
 
 Every dummy unit has gate, source and drain on ``VDDA`` and draws no current. The 255 live units draw 1.020 mA and the bias is allowed 0.050 mA, for 1.070 mA against the 1.3 mA limit. Biased like live units, the 69 dummies would add 0.28 mA and exceed the limit.
 
-All figures on this page were printed by ``make sizing`` on the commit that added this page.
+The figures of this section were printed by ``make sizing`` on the commit that added the unit sizing.
 
 Known gaps
 ----------
 
 With one seed for every size and sample, the measured sigma of each size is an independent 40-sample estimate with a standard error of about 11 %. The fit misses single sizes by up to 22 % (2 um x 4 um at ss), so ``tests/test_sizing.py::test_committed_fit_reproduces_each_size``, which asks for 5 % at every size, is kept as a listed miss (strict xfail). At every corner the fit lies within three standard errors of each size and passes a chi-square test at 99.9 % (``test_fit_of_each_corner_agrees_with_each_size_within_sampling_error``).
 
-The headroom of the cascoded unit over the five conditions of the plan is not part of this sizing. It comes with the switch and bias sizing of step 2.
+The headroom of the cascoded stack is in the section "Headroom" below.
+
+Switches, latch and drivers
+---------------------------
+
+Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 1 um wide per unit of current at L = 0.35 um, so an MSB pair is 16 um x 0.35 um and the 1-unit pair 1 um x 0.35 um. The driver of each pair scales with it. Per unit of current it has, for each switch gate, a pre-driver of 0.42 um / 0.84 um (nmos / pmos, L = 0.15 um) and a final inverter of 2 um x 0.15 um (nmos) against 0.42 um x 0.5 um (pmos). The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 13 ps while the other one rises in about 160 ps, and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
+
+All 19 latches are one cell. Because the drivers scale with their switches, the latch outputs see between 1.6 fF (1 unit) and 25 fF (16 units). Each latch output therefore ends in a buffer of 3 um / 6 um and 16 um / 32 um, whose delay changes by about 0.3 ps per fF of load.
+
+``padweave.sizing.driver`` runs one channel of each size (latch, driver and switch pair, with an ideal source current and the outputs held at 0.2 V) at tt, ss and ff with the clock and data timing of the specification, and measures at both output changes the delay from the falling clock to the crossing of the two gates, the crossing voltage and the gate edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest crossing (share of ``VDDD``)
+     - Crossing delay, 16 units
+     - Crossing delay, 1 unit
+     - Spread over the five sizes
+     - Rise, 16 to 1 units
+   * - tt
+     - 0.35 %
+     - 309.6 ps
+     - 297.2 ps
+     - 12.4 ps
+     - 162 ps to 138 ps
+   * - ss
+     - 0.25 %
+     - 421.1 ps
+     - 417.3 ps
+     - 6.6 ps
+     - 215 ps to 195 ps
+   * - ff
+     - 0.44 %
+     - 229.4 ps
+     - 220.5 ps
+     - 8.9 ps
+     - 115 ps to 97 ps
+
+The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps.
+
+The skew is also predicted stage by stage: the latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 9.3 ps against 12.4 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail.
+
+Headroom
+--------
+
+``padweave.sizing.headroom`` solves the bias (``IREF`` 16 uA), one MSB source and its 16 um switch pair at five conditions, with the on-switch gate at 0 V and its drain first at 0 V and then at the full-scale voltage, which is one output of ``loads`` at that condition carrying 255 x 4 uA. Margins are VSD less the saturation voltage that the models give, the least of the 16 units. The bias column is the current that the bias cell draws from ``VDDA``, ``IREF`` included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - ``VBC`` (V)
+     - ``VBP`` (V)
+     - Switch node (V)
+     - Source margin (V)
+     - Cascode margin (V)
+     - MSB current (uA)
+     - Change, 0 V to full scale
+     - Full scale (V)
+     - Bias (uA)
+   * - tt, 1.8 V, 27 C
+     - 0.784
+     - 0.548
+     - 0.717
+     - +0.166
+     - +0.508
+     - 63.98
+     - -0.008 %
+     - 0.408
+     - 48.5
+   * - ss, 1.62 V, 125 C, passives high
+     - 0.616
+     - 0.476
+     - 0.697
+     - +0.157
+     - +0.264
+     - 63.96
+     - -0.019 %
+     - 0.485
+     - 48.3
+   * - ff, 1.98 V, -40 C, passives low
+     - 0.982
+     - 0.661
+     - 0.713
+     - +0.179
+     - +0.747
+     - 63.99
+     - -0.006 %
+     - 0.343
+     - 48.8
+   * - ss, 1.62 V, -40 C
+     - 0.497
+     - 0.274
+     - 0.857
+     - +0.104
+     - +0.314
+     - 63.86
+     - -0.014 %
+     - 0.395
+     - 48.2
+   * - ff, 1.62 V, 125 C
+     - 0.747
+     - 0.504
+     - 0.574
+     - +0.216
+     - +0.323
+     - 63.99
+     - -0.022 %
+     - 0.433
+     - 48.4
+
+Every margin is positive, and the least is the source at slow and cold. The switch node lies 0.15 V to 0.20 V below the single-stack study of the plan at every condition, which widens the cascode margins. At full scale the on-switch leaves saturation at ss (VSD 0.06 V below its saturation voltage) and at ff, 1.62 V, 125 C (0.21 V below), seen in a separate run of the same deck. The cascode keeps the source current, which moves by at most 0.022 % from 0 V to full scale. The bias draws 48.2 uA to 48.8 uA against the 50 uA allowed to it in the supply budget, so a start-up device or another bias branch would need a new budget.
+
+The tables of this page from "Switches, latch and drivers" on were printed by ``make sizing`` on the commit that added them.

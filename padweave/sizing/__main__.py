@@ -1,12 +1,16 @@
 import sys
 
-from padweave.sizing import unit
+from padweave.sizing import driver, headroom, unit
 
 
 def main():
     try:
         unit.report()
-    except ValueError as error:
+        print()
+        driver.report()
+        print()
+        headroom.report()
+    except (ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,119 @@
+Schematic of dac8
+=================
+
+``dac8`` is drawn in xschem in ``xschem/``, one schematic and one symbol for each cell, and ``make netlist`` writes ``build/netlist/CELL.spice`` with the PDK's ``xschemrc``. Every subcircuit of the project is repeated by instance, never multiplied with ``m``. The switch pair and the driver take a parameter ``units``, the number of unit currents of their channel, and scale every width with it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - ``D[7:0]``
+     - input
+     - digital
+     - Input code, offset binary
+   * - ``CLK``
+     - input
+     - digital
+     - Latches are transparent while ``CLK`` is low and hold while it is high
+   * - ``IREF``
+     - input
+     - analog
+     - 16 uA sunk from this pin to ``VSSA``. The pin is the ``VBP`` node of the bias.
+   * - ``OUTP``, ``OUTN``
+     - output
+     - analog
+     - Differential voltage across the on-chip loads. Code 255 steers the full scale into ``OUTP``.
+   * - ``VDDA``, ``VSSA``
+     - supply
+     - analog
+     - Sources, switches, bias and loads
+   * - ``VDDD``, ``VSSD``
+     - supply
+     - digital
+     - Decoder, latches and drivers
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+   * - ``unit_source``
+     - ``pfet_01v8`` 4 um x 2 um at 4 uA, with a ``pfet_01v8_lvt`` cascode 2 um x 0.5 um
+   * - ``msb_source``
+     - 16 unit sources in parallel (64 uA)
+   * - ``binary_source8``, ``binary_source4``, ``binary_source2``
+     - 8, 4 and 2 unit sources in parallel. The 1-unit channel uses ``unit_source`` itself.
+   * - ``switch_pair``
+     - Two ``pfet_01v8_lvt`` of ``units`` um x 0.35 um with a shared source, bulk on ``VDDA``
+   * - ``latch``
+     - The same cell in all 19 channels. Two static half-latches, each a transmission gate into an inverter with a clocked keeper, take the data and its complement, so ``Q`` and ``QB`` leave through equal paths. Each output has a buffer of two inverters, the last 16 um / 32 um, which carries every channel's driver load.
+   * - ``driver``
+     - Per switch gate a pre-driver (0.42 um / 0.84 um per unit) and a final inverter whose pull-down (2 um x 0.15 um per unit) is about ten times as strong as its pull-up (0.42 um x 0.5 um per unit)
+   * - ``bias``
+     - Reference of 4 unit sources whose output is ``VBP``. A copy of 4 ``pfet_01v8`` 4 um x 2 um on ``VBP``, with no cascode, feeds an ``nfet_01v8`` diode, whose mirror sinks 16 uA from the ``pfet_01v8_lvt`` diode (4 um x 2 um) on ``VDDA`` that sets ``VBC``. Two ``pfet_01v8`` capacitors of 8 um x 8 um decouple each of ``VBP`` and ``VBC`` to ``VDDA``.
+   * - ``loads``
+     - Eight ``res_high_po`` segments of 1.41 um x 5.74 um between two dummies, four in parallel for each output (400 ohm at tt), in the order ``OUTP``, ``OUTN``
+   * - ``decoder``
+     - ``sky130_fd_sc_hd__a21o_1`` cells and one ``conb_1``, described below
+   * - ``dac8``
+     - The decoder, 19 channels of latch, driver, switch pair and source, the bias and the loads
+
+Channels
+--------
+
+The 15 MSB channels ``M1`` to ``M15`` take the thermometer lines ``T[1]`` to ``T[15]`` and have 16 units each. The binary channels ``L3`` to ``L0`` take ``B[3]`` to ``B[0]`` and have 8, 4, 2 and 1 units. In channel ``C`` the latch drives ``QC`` and ``QBC``, the driver ``GPC`` and ``GNC``, and the source feeds the common node ``CC`` of the switch pair. ``GPC`` is low, so that the unit currents flow into ``OUTP``, when the channel's data bit is high.
+
+Decoder
+-------
+
+Every gate of the decoder is an ``a21o_1`` (X = A1 A2 + B1), so every line passes one gate of the same kind after the row and column lines are made. A ``conb_1`` gives the constants ``HI`` and ``LO``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - A1
+     - A2
+     - B1
+     - Function
+   * - ``X1``
+     - ``D[6]``
+     - ``HI``
+     - ``D[7]``
+     - D7 or D6
+   * - ``X2``
+     - ``D[7]``
+     - ``HI``
+     - ``LO``
+     - D7
+   * - ``X3``
+     - ``D[7]``
+     - ``D[6]``
+     - ``LO``
+     - D7 and D6
+   * - ``Y0``, ``Y1``, ``Y2``
+     - as ``X1`` to ``X3`` from ``D[5]`` and ``D[4]``
+     -
+     -
+     -
+   * - ``T[4i+j+1]``
+     - ``X(i)``
+     - ``Y(j)``
+     - ``X(i+1)``
+     - cell (i, j), with ``X0`` = ``HI``, ``X4`` = ``LO`` and ``Y3`` = ``LO``; cell (3, 3) is not built
+   * - ``B[k]``
+     - ``D[k]``
+     - ``HI``
+     - ``LO``
+     - the LSBs, through the same gate
+
+With r the value of ``D[7:6]`` and c that of ``D[5:4]``, every cell of the rows below r is on through ``X(i+1)`` and the first c cells of row r are on through ``X(r)`` and ``Y(j)``, so the lines ``T[1]`` to ``T[4r+c]`` are high and the others low.

@@ -1,0 +1,360 @@
+import functools
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from padweave import spice, waveform
+from padweave.characterise import read_columns, render
+from padweave.sizing.unit import MSB_SOURCES, MSB_UNITS, LSB_UNITS, UNIT_CURRENT, table
+
+CHANNEL_DECK = spice.ROOT / "char" / "channel.spice"
+LATCH_DECK = spice.ROOT / "char" / "latch_load.spice"
+INPUT_DECK = spice.ROOT / "char" / "driver_input.spice"
+RUNS = spice.ROOT / "build" / "char" / "driver"
+
+# switch pair, per unit of current
+SWITCH_WIDTH = 1.0
+SWITCH_LENGTH = 0.35
+
+# driver, per unit of switch: a balanced pre-driver, then a final inverter whose pull-down is
+# about ten times as strong as its pull-up, so the gate that turns its switch on falls before
+# the other one rises
+PRE_NMOS = (0.42, 0.15)
+PRE_PMOS = (0.84, 0.15)
+FINAL_NMOS = (2.0, 0.15)
+FINAL_PMOS = (0.42, 0.5)
+
+# latch, the same cell in every channel: (nmos w, pmos w) of each inverter at l = 0.15, and the
+# transmission gates. the two output inverters carry the driver load of every channel, so
+# the latch delay hardly depends on which channel it serves.
+LATCH = {
+    "clock": (1.0, 2.0),
+    "input": (1.0, 2.0),
+    "gate": (0.42, 0.84),
+    "store": (1.0, 2.0),
+    "keeper": (0.42, 0.42),
+    "buffer": (3.0, 6.0),
+    "output": (16.0, 32.0),
+}
+LATCH_LENGTH = 0.15
+
+CHANNEL_UNITS = (MSB_UNITS,) * MSB_SOURCES + LSB_UNITS
+SIZES = tuple(sorted(set(CHANNEL_UNITS), reverse=True))
+
+CROSSING_LIMIT = 0.15
+SKEW_LIMIT = 20e-12
+SKEW_AGREEMENT = 0.35
+
+# stimulus: clock period 10 ns, data launched 200 ps after the rising edge, so the outputs move
+# at the falling edges at 15 ns and 35 ns
+PERIOD = 10e-9
+RISE_ONE = 10.2e-9
+FALL_ONE = 30.2e-9
+CLOCK_FALLS = (15.05e-9, 35.05e-9)
+STOP = 40e-9
+STEP = 5e-12
+OUTPUT_VOLTAGE = 0.2
+LOADS = (5e-15, 60e-15)
+INPUT_EDGE = 50e-12
+
+
+@dataclass
+class Edge:
+    delay: float
+    fraction: float
+    fall: float
+    rise: float
+
+
+@dataclass
+class Channel:
+    units: int
+    condition: str
+    edges: list
+
+    @property
+    def worst_fraction(self):
+        return max(edge.fraction for edge in self.edges)
+
+
+def _fill(deck, condition, **values):
+    values = {"models": "\n".join(spice.model_lines(condition)),
+              "stdcells": spice.stdcells(), "netlist": spice.netlist("dac8"),
+              "options": spice.OPTIONS, "supply": f"{condition.supply:g}",
+              "rise_one": f"{RISE_ONE:g}", "fall_one": f"{FALL_ONE:g}", "stop": f"{STOP:g}",
+              "step": f"{STEP:g}", "out": "out.txt", **values}
+    return render(deck.read_text(), values)
+
+
+def _columns(table, names):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise RuntimeError(f"ngspice output lacks {', '.join(missing)}")
+    return [table[name] for name in names]
+
+
+def gate_edges(table, supply):
+    """Delay from the falling clock to the crossing of the two gates, the crossing voltage as a
+    share of the supply, and the fall and rise times (10 % to 90 %) of the gates at each
+    output change."""
+    time, gp, gn = _columns(table, ["time", "v(gp)", "v(gn)"])
+    low, high = 0.1 * supply, 0.9 * supply
+    edges = []
+    for index, clock in enumerate(CLOCK_FALLS):
+        when, voltage = waveform.crossing(time, gp, gn, clock)
+        if when > clock + PERIOD / 2:
+            raise RuntimeError(f"the gates cross {1e9 * (when - clock):.2f} ns after the clock "
+                               f"edge at {1e9 * clock:g} ns, after the next edge")
+        # the data rises before the first edge, so gp falls and gn rises there
+        falling, rising = (gp, gn) if index == 0 else (gn, gp)
+        edges.append(Edge(when - clock, voltage / supply,
+                          waveform.transition(time, falling, low, high, False, clock),
+                          waveform.transition(time, rising, low, high, True, clock)))
+    return edges
+
+
+def channel(units, condition, folder=None):
+    folder = folder or RUNS / "channel" / condition.name / f"units{units}"
+    deck = _fill(CHANNEL_DECK, condition, units=units, current=f"{units * UNIT_CURRENT:g}",
+                 output=f"{OUTPUT_VOLTAGE:g}")
+    return Channel(units, condition.name, gate_edges(spice.run(folder, deck), condition.supply))
+
+
+def latch_delay(table, supply):
+    """Mean delay from the falling clock to the middle of the latch outputs, over both edges
+    and both outputs."""
+    time, q, qb = _columns(table, ["time", "v(q)", "v(qb)"])
+    delays = []
+    for index, clock in enumerate(CLOCK_FALLS):
+        rising = index == 0
+        delays.append(waveform.edge(time, q, supply / 2, rising, clock) - clock)
+        delays.append(waveform.edge(time, qb, supply / 2, not rising, clock) - clock)
+    return sum(delays) / len(delays)
+
+
+def latch_slope(condition):
+    """Delay added per farad of load on the latch outputs, from two ideal loads."""
+    delays = []
+    for load in LOADS:
+        deck = _fill(LATCH_DECK, condition, load=f"{load:g}")
+        table = spice.run(RUNS / "latch" / condition.name / f"load{1e15 * load:g}f", deck)
+        delays.append(latch_delay(table, condition.supply))
+    return (delays[1] - delays[0]) / (LOADS[1] - LOADS[0])
+
+
+def input_charge(table, supply):
+    """Charge drawn by the driver inputs over one full swing, as a capacitance per input."""
+    time, first, second = _columns(table, ["time", "i(vq)", "i(vqb)"])
+    if len(time) < 2:
+        raise RuntimeError("no time points in the driver input run")
+    charges = []
+    for current in (first, second):
+        for start in (RISE_ONE, FALL_ONE):
+            window = [(t, i) for t, i in zip(time, current) if start <= t <= start + PERIOD / 2]
+            if len(window) < 2:
+                raise RuntimeError(f"no points in the window after {start:g} s")
+            charge = sum((t1 - t0) * (i0 + i1) / 2
+                         for (t0, i0), (t1, i1) in zip(window, window[1:]))
+            charges.append(abs(charge))
+    return sum(charges) / len(charges) / supply
+
+
+def driver_delays(table):
+    """Delay from the middle of each ideal input edge to the crossing of the two gates."""
+    time, gp, gn = _columns(table, ["time", "v(gp)", "v(gn)"])
+    return [waveform.crossing(time, gp, gn, start + INPUT_EDGE / 2)[0] - start - INPUT_EDGE / 2
+            for start in (RISE_ONE, FALL_ONE)]
+
+
+@dataclass
+class Driver:
+    units: int
+    capacitance: float
+    delays: list
+
+
+def driver_alone(units, condition):
+    deck = _fill(INPUT_DECK, condition, units=units, current=f"{units * UNIT_CURRENT:g}",
+                 output=f"{OUTPUT_VOLTAGE:g}", edge=f"{INPUT_EDGE:g}")
+    table = spice.run(RUNS / "input" / condition.name / f"units{units}", deck)
+    return Driver(units, input_charge(table, condition.supply), driver_delays(table))
+
+
+def predicted_delays(slope, drivers):
+    """Delay of each channel past a common part, per output change: the latch slope times the
+    input capacitance of the channel's driver, plus the driver's own delay from an ideal edge."""
+    if not drivers:
+        raise ValueError("no channels")
+    if not (math.isfinite(slope) and slope > 0):
+        raise ValueError(f"latch slope must be positive, got {slope!r}")
+    for item in drivers:
+        values = [item.capacitance, *item.delays]
+        if not all(math.isfinite(value) for value in values) or item.capacitance <= 0:
+            raise ValueError(f"driver of {item.units} units: capacitance {item.capacitance!r}, "
+                             f"delays {item.delays!r}")
+    return {item.units: [slope * item.capacitance + delay for delay in item.delays]
+            for item in drivers}
+
+
+def predicted_skew(slope, drivers):
+    delays = predicted_delays(slope, drivers)
+    counts = {len(values) for values in delays.values()}
+    if len(counts) != 1:
+        raise ValueError("drivers with different numbers of edges")
+    return max(max(values[index] for values in delays.values())
+               - min(values[index] for values in delays.values())
+               for index in range(counts.pop()))
+
+
+def measured_skew(channels):
+    """Greatest spread, over the output changes, of the gate crossing delays of the channels."""
+    if not channels:
+        raise ValueError("no channels")
+    counts = {len(item.edges) for item in channels}
+    if len(counts) != 1:
+        raise ValueError("channels with different numbers of edges")
+    spreads = []
+    for index in range(counts.pop()):
+        delays = [item.edges[index].delay for item in channels]
+        spreads.append(max(delays) - min(delays))
+    return max(spreads)
+
+
+def worst_crossing(channels):
+    """The channel, condition and share of the supply of the highest gate crossing."""
+    if not channels:
+        raise ValueError("no channels")
+    worst = max(channels, key=lambda item: item.worst_fraction)
+    return worst.condition, worst.units, worst.worst_fraction
+
+
+def agrees(predicted, measured, tolerance=SKEW_AGREEMENT):
+    for name, value in (("predicted", predicted), ("measured", measured)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} skew {value!r} is not a positive number")
+    return abs(predicted / measured - 1) <= tolerance
+
+
+# netlist sizes
+
+def device_sizes(cell, folder=spice.NETLISTS, units=1):
+    """(model, w, l) of every device of a cell's own subcircuit, with the units parameter set."""
+    text = spice.netlist(cell, folder).read_text()
+    match = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise ValueError(f"no subcircuit {cell} in its netlist")
+    devices = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        if model is None or "W" not in params or "L" not in params:
+            raise ValueError(f"{cell}: no model, W and L on {line.strip()!r}")
+        sizes = [round(_value(params[key], units), 6) for key in ("W", "L")]
+        devices.append((model.removeprefix("sky130_fd_pr__"), *sizes))
+    if not devices:
+        raise ValueError(f"{cell}: no devices")
+    return devices
+
+
+def _value(text, units):
+    text = text.strip("'{}")
+    if not re.fullmatch(r"[0-9.*units ]+", text):
+        raise ValueError(f"size expression {text!r} is not a product of numbers and units")
+    product = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip()
+        product *= units if factor == "units" else float(factor)
+    return product
+
+
+def expected_driver(units):
+    devices = [("pfet_01v8", *PRE_PMOS), ("nfet_01v8", *PRE_NMOS), ("pfet_01v8", *FINAL_PMOS),
+               ("nfet_01v8", *FINAL_NMOS)]
+    return sorted([(model, round(width * units, 6), length)
+                   for model, width, length in devices] * 2)
+
+
+def expected_switch(units):
+    return [("pfet_01v8_lvt", SWITCH_WIDTH * units, SWITCH_LENGTH)] * 2
+
+
+def expected_latch():
+    inverters = ["clock", "input", "input"] + ["store", "keeper", "buffer", "output"] * 2
+    devices = []
+    for name in inverters:
+        nmos, pmos = LATCH[name]
+        devices += [("nfet_01v8", nmos, LATCH_LENGTH), ("pfet_01v8", pmos, LATCH_LENGTH)]
+    nmos, pmos = LATCH["gate"]
+    devices += [("nfet_01v8", nmos, LATCH_LENGTH), ("pfet_01v8", pmos, LATCH_LENGTH)] * 4
+    return sorted(devices)
+
+
+# report
+
+def characterise(conditions=spice.CORNERS, sizes=SIZES, jobs=3):
+    jobs_list = [(units, spice.CONDITIONS[name]) for name in conditions for units in sizes]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        channels = list(pool.map(lambda job: channel(*job), jobs_list))
+        condition = spice.CONDITIONS["tt"]
+        slope_job = pool.submit(latch_slope, condition)
+        drivers = list(pool.map(lambda units: driver_alone(units, condition), sizes))
+        slope = slope_job.result()
+    return channels, slope, drivers
+
+
+def report(out=sys.stdout, results=None):
+    channels, slope, drivers = results or characterise()
+    write = functools.partial(print, file=out)
+
+    write("switch pairs and drivers, per channel (W x L in um)")
+    rows = []
+    for units in SIZES:
+        count = CHANNEL_UNITS.count(units)
+        rows.append([units, count, f"{SWITCH_WIDTH * units:g} x {SWITCH_LENGTH:g}",
+                     f"{PRE_NMOS[0] * units:g} x {PRE_NMOS[1]:g}",
+                     f"{PRE_PMOS[0] * units:g} x {PRE_PMOS[1]:g}",
+                     f"{FINAL_NMOS[0] * units:g} x {FINAL_NMOS[1]:g}",
+                     f"{FINAL_PMOS[0] * units:g} x {FINAL_PMOS[1]:g}"])
+    write(table(["units", "channels", "switch lvt", "pre nmos", "pre pmos", "final nmos",
+                 "final pmos"], rows))
+    write("latch, one cell for all channels, l = 0.15 um: " + ", ".join(
+        f"{name} {nmos:g}/{pmos:g}" for name, (nmos, pmos) in LATCH.items()) + " (nmos/pmos w)")
+    write()
+
+    write(f"switch gates, one channel per size with an ideal source current, outputs at "
+          f"{OUTPUT_VOLTAGE:g} V; delay from the falling clock to the gate crossing, crossing as "
+          f"a share of VDDD, gate fall and rise 10-90 %, first for data rising then falling")
+    rows = []
+    for item in channels:
+        cells = [item.condition, item.units]
+        for edge in item.edges:
+            cells += [f"{1e12 * edge.delay:.1f}", f"{100 * edge.fraction:.2f} %",
+                      f"{1e12 * edge.fall:.1f}", f"{1e12 * edge.rise:.1f}"]
+        rows.append(cells)
+    write(table(["corner", "units", "delay (ps)", "crossing", "fall (ps)", "rise (ps)",
+                 "delay (ps)", "crossing", "fall (ps)", "rise (ps)"], rows))
+    corner, units, fraction = worst_crossing(channels)
+    write(f"highest crossing: {100 * fraction:.2f} % of VDDD ({units} units at {corner}), "
+          f"limit {100 * CROSSING_LIMIT:.0f} %")
+    for name in dict.fromkeys(item.condition for item in channels):
+        spread = measured_skew([item for item in channels if item.condition == name])
+        write(f"gate crossing skew between the channel sizes at {name}: {1e12 * spread:.1f} ps")
+    write()
+
+    write(f"skew prediction at tt: latch delay slope {1e-3 * slope:.3f} ps/fF from two ideal "
+          f"loads, and each driver alone from ideal {1e12 * INPUT_EDGE:g} ps input edges")
+    rows = [[item.units, f"{1e15 * item.capacitance:.1f}", f"{1e12 * slope * item.capacitance:.1f}"]
+            + [f"{1e12 * delay:.1f}" for delay in item.delays] for item in drivers]
+    write(table(["units", "input (fF)", "latch part (ps)", "driver, data rising (ps)",
+                 "driver, data falling (ps)"], rows))
+    predicted = predicted_skew(slope, drivers)
+    measured = measured_skew([item for item in channels if item.condition == "tt"])
+    write(f"predicted skew {1e12 * predicted:.1f} ps, channel transients {1e12 * measured:.1f} ps, "
+          f"{'within' if agrees(predicted, measured) else 'OUTSIDE'} "
+          f"{100 * SKEW_AGREEMENT:.0f} % of each other; stretch limit {1e12 * SKEW_LIMIT:.0f} ps")
+    return channels, slope, drivers

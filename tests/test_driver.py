@@ -1,0 +1,243 @@
+import io
+import math
+
+import numpy as np
+import pytest
+
+from padweave import spice, waveform
+from padweave.sizing import driver
+from padweave.sizing.driver import Channel, Driver, Edge
+
+
+# waveform helpers
+
+def ramp(start, stop, low=0.0, high=1.8, points=2001, end=10e-9):
+    time = np.linspace(0, end, points)
+    value = np.interp(time, [start, stop], [low, high])
+    return time, value
+
+
+def test_edge_of_a_ramp_by_hand():
+    time, value = ramp(1e-9, 2e-9)
+    assert waveform.edge(time, value, 0.9, True) == pytest.approx(1.5e-9, rel=1e-6)
+    assert waveform.transition(time, value, 0.18, 1.62, True) == pytest.approx(0.8e-9, rel=1e-6)
+
+
+def test_edge_sense_is_kept():
+    time, value = ramp(1e-9, 2e-9, low=1.8, high=0.0)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        waveform.edge(time, value, 0.9, True)
+    assert waveform.edge(time, value, 0.9, False) == pytest.approx(1.5e-9, rel=1e-6)
+
+
+def test_edge_after_a_time():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time > 2e-9) & (time < 4e-9), 1.8, 0.0)
+    first = waveform.edge(time, value, 0.9, True)
+    assert first == pytest.approx(2e-9, abs=2e-11)
+    with pytest.raises(ValueError):
+        waveform.edge(time, value, 0.9, True, after=5e-9)
+
+
+def test_crossing_of_two_ramps_by_hand():
+    # one falls from 1.8 V over 1 ns, the other rises to 1.8 V over 4 ns from the same start:
+    # 1.8 (1 - x) = 1.8 x / 4 at x = 0.8, so they cross 0.8 ns in at 0.36 V
+    time = np.linspace(0, 10e-9, 10001)
+    falling = np.interp(time, [1e-9, 2e-9], [1.8, 0.0])
+    rising = np.interp(time, [1e-9, 5e-9], [0.0, 1.8])
+    when, voltage = waveform.crossing(time, falling, rising, 0.5e-9)
+    assert when == pytest.approx(1.8e-9, rel=1e-4)
+    assert voltage == pytest.approx(0.36, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, signal", [
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+])
+def test_garbled_waveforms_are_refused(time, signal):
+    with pytest.raises(ValueError):
+        waveform.edge(time, signal, 0.5, True)
+
+
+def test_signals_that_never_cross_are_refused():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError, match="do not cross"):
+        waveform.crossing(time, np.ones(11), np.zeros(11))
+
+
+# gate edges of one channel
+
+def gate_table(crossing_voltage=0.27, supply=1.8):
+    # gp falls in 20 ps and gn rises in 200 ps at the first clock edge, and the other way round
+    # at the second; the rise starts late enough that the two meet at crossing_voltage
+    time = np.linspace(0, driver.STOP, 400001)
+    gp = np.full_like(time, supply)
+    gn = np.zeros_like(time)
+    for index, clock in enumerate(driver.CLOCK_FALLS):
+        fall_start = clock + 100e-12
+        fall = np.interp(time, [fall_start, fall_start + 20e-12], [supply, 0.0])
+        # the rising gate reaches crossing_voltage when the falling one does
+        meet = fall_start + 20e-12 * (1 - crossing_voltage / supply)
+        rise_start = meet - 200e-12 * crossing_voltage / supply
+        rise = np.interp(time, [rise_start, rise_start + 200e-12], [0.0, supply])
+        window = time >= clock
+        if index == 0:
+            gp = np.where(window, fall, gp)
+            gn = np.where(window, rise, gn)
+        else:
+            gp = np.where(window, rise, gp)
+            gn = np.where(window, fall, gn)
+    return {"time": list(time), "v(gp)": list(gp), "v(gn)": list(gn)}
+
+
+def test_gate_edges_by_hand():
+    edges = driver.gate_edges(gate_table(0.27), 1.8)
+    assert len(edges) == 2
+    for edge in edges:
+        assert edge.fraction == pytest.approx(0.15, rel=1e-3)
+        assert edge.fall == pytest.approx(0.8 * 20e-12, rel=1e-2)
+        assert edge.rise == pytest.approx(0.8 * 200e-12, rel=1e-2)
+        assert edge.delay == pytest.approx(100e-12 + 20e-12 * (1 - 0.15), rel=1e-3)
+
+
+def test_gate_edges_need_their_columns():
+    table = gate_table()
+    del table["v(gn)"]
+    with pytest.raises(RuntimeError, match="lacks v\\(gn\\)"):
+        driver.gate_edges(table, 1.8)
+
+
+def channel(units, condition, *fractions, delay=300e-12):
+    return Channel(units, condition, [Edge(delay, value, 1e-11, 1e-10) for value in fractions])
+
+
+def test_crossing_just_past_the_limit():
+    assert channel(1, "tt", 0.1499, 0.01).worst_fraction <= driver.CROSSING_LIMIT
+    assert channel(1, "tt", 0.01, 0.1501).worst_fraction > driver.CROSSING_LIMIT
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_crossing_in_both_orders(order):
+    channels = [channel(16, "ss", 0.02, 0.01), channel(1, "ff", 0.01, 0.05)][::order]
+    assert driver.worst_crossing(channels) == ("ff", 1, 0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_measured_skew_in_both_orders(order):
+    channels = [channel(16, "tt", 0.0, 0.0, delay=310e-12),
+                channel(1, "tt", 0.0, 0.0, delay=297e-12)][::order]
+    assert driver.measured_skew(channels) == pytest.approx(13e-12)
+
+
+def test_skew_of_no_channel_is_refused():
+    with pytest.raises(ValueError):
+        driver.measured_skew([])
+    with pytest.raises(ValueError):
+        driver.worst_crossing([])
+
+
+# skew prediction
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_predicted_skew_by_hand_in_both_orders(order):
+    # 0.3 ps/fF over 24 fF is 7.2 ps, and the small driver is 2 ps slower on its own
+    drivers = [Driver(16, 25e-15, [100e-12, 100e-12]), Driver(1, 1e-15, [102e-12, 102e-12])]
+    assert driver.predicted_skew(0.3e-12 / 1e-15, drivers[::order]) == pytest.approx(5.2e-12)
+
+
+@pytest.mark.parametrize("slope, capacitance", [(0.0, 1e-15), (-1.0, 1e-15), (math.nan, 1e-15),
+                                                (1.0, 0.0), (1.0, math.inf)])
+def test_bad_prediction_inputs_are_refused(slope, capacitance):
+    with pytest.raises(ValueError):
+        driver.predicted_skew(slope, [Driver(1, capacitance, [1e-10, 1e-10])])
+
+
+def test_agreement_just_past_the_tolerance():
+    assert driver.agrees(1.349, 1.0)
+    assert not driver.agrees(1.351, 1.0)
+    assert driver.agrees(0.651, 1.0)
+    assert not driver.agrees(0.649, 1.0)
+    with pytest.raises(ValueError):
+        driver.agrees(0.0, 1.0)
+
+
+def test_input_charge_by_hand():
+    # 1 uA for 10 ps on each edge of each input is 10 aC, 5.56 aF at 1.8 V
+    time = np.linspace(0, driver.STOP, 40001)
+    pulse = np.zeros_like(time)
+    for start in (driver.RISE_ONE, driver.FALL_ONE):
+        pulse[(time >= start + 1e-11) & (time < start + 2e-11)] = 1e-6
+    table = {"time": list(time), "i(vq)": list(pulse), "i(vqb)": list(-pulse)}
+    assert driver.input_charge(table, 1.8) == pytest.approx(1e-17 / 1.8, rel=2e-2)
+
+
+# netlist sizes
+
+@pytest.mark.parametrize("units", [1, 16])
+def test_driver_netlist_holds_the_sizing(units):
+    assert sorted(driver.device_sizes("driver", units=units)) == driver.expected_driver(units)
+
+
+@pytest.mark.parametrize("units", [1, 16])
+def test_switch_netlist_holds_the_sizing(units):
+    assert driver.device_sizes("switch_pair", units=units) == driver.expected_switch(units)
+
+
+def test_latch_netlist_holds_the_sizing():
+    assert sorted(driver.device_sizes("latch")) == driver.expected_latch()
+
+
+def test_dac8_gives_each_channel_its_units():
+    text = spice.netlist("dac8").read_text()
+    for kind in ("driver", "switch_pair"):
+        units = [int(line.split("units=")[1]) for line in text.splitlines()
+                 if line.split() and line.split()[-2:-1] == [kind]]
+        assert sorted(units, reverse=True) == sorted(driver.CHANNEL_UNITS, reverse=True)
+
+
+def test_size_expressions_other_than_products_are_refused():
+    with pytest.raises(ValueError):
+        driver._value("'units+1'", 2)
+
+
+# channel transients at the corners
+
+@pytest.fixture(scope="module")
+def results():
+    return driver.characterise()
+
+
+def test_crossing_at_every_corner_is_low(results):
+    channels, _, _ = results
+    assert {item.condition for item in channels} == set(spice.CORNERS)
+    corner, units, fraction = driver.worst_crossing(channels)
+    assert fraction <= driver.CROSSING_LIMIT, f"{fraction:.3f} of VDDD, {units} units at {corner}"
+
+
+def test_gate_slopes_match_between_channels(results):
+    # the drivers scale with their switches, so each gate edge keeps its slope within 25 %
+    channels, _, _ = results
+    for corner in spice.CORNERS:
+        rises = [edge.rise for item in channels if item.condition == corner for edge in item.edges]
+        falls = [edge.fall for item in channels if item.condition == corner for edge in item.edges]
+        assert max(rises) / min(rises) < 1.25
+        assert max(falls) / min(falls) < 1.25
+
+
+def test_skew_prediction_agrees_with_the_channel_transients(results):
+    channels, slope, drivers = results
+    predicted = driver.predicted_skew(slope, drivers)
+    measured = driver.measured_skew([item for item in channels if item.condition == "tt"])
+    assert driver.agrees(predicted, measured), (predicted, measured)
+
+
+def test_report_prints_what_the_code_computes(results):
+    out = io.StringIO()
+    driver.report(out, results)
+    text = out.getvalue()
+    _, _, fraction = driver.worst_crossing(results[0])
+    assert f"highest crossing: {100 * fraction:.2f} % of VDDD" in text
+    assert f"predicted skew {1e12 * driver.predicted_skew(*results[1:]):.1f} ps" in text
+    assert "32 x 0.15" in text

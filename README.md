@@ -19,7 +19,8 @@ make check    # make, the tests, then sign-off
 |---|---|
 | `make` | Layouts, netlists and views into `build/` |
 | `make check` | `make`, pytest, `signoff run signoff/dac8.toml`, then the open items in `signoff/pending` |
-| `make sizing` | Prints the unit-source sizing tables |
+| `make sizing` | Prints the sizing tables: unit source, switches, latch and drivers with their gate crossing and skew, and the headroom of an MSB stack at five conditions |
+| `make codemap` | Runs the code-mapping check of `dac8` on its schematic at tt, ss and ff |
 | `make characterise` | Re-runs the `pfet_01v8` mismatch characterisation at tt, ss and ff into `tests/cases/pfet_mismatch*.csv` |
 | `make tile-mismatch` | Re-runs the mismatch simulation of the extracted `unit_source_tile` into `tests/cases/tile_mismatch.csv` |
 | `make results` | Both of the above |
@@ -37,8 +38,10 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/tech/sky130.py` | Design rules, layers and device names of the kit |
 | `padweave/magic.py` | Magic Tcl writer and runner |
 | `padweave/layout/` | Primitives and test cells |
-| `padweave/sizing.py` | Mismatch budget and unit sizing |
-| `xschem/` | Schematics and symbols |
+| `padweave/sizing/` | Unit sizing from the mismatch budget, switch and driver sizing, headroom |
+| `padweave/codemap.py` | Code-mapping check of the `dac8` schematic |
+| `padweave/spice.py`, `char/` | Simulation conditions and decks of the project's own runs |
+| `xschem/` | Schematics and symbols of `dac8` and its cells |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Design notes |
 | `tests/` | pytest cases, `tests/cases/` for inputs the project writes |
