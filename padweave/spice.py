@@ -1,4 +1,5 @@
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -76,3 +77,36 @@ def netlist(cell, folder=NETLISTS):
 
 def run(folder, deck_text, output="out.txt"):
     return characterise.run_ngspice(folder, deck_text, output, spiceinit=SPICEINIT)
+
+
+def device_sizes(cell, folder=NETLISTS, units=1):
+    """(model, w, l) of every device of a cell's own subcircuit, with the units parameter set."""
+    text = netlist(cell, folder).read_text()
+    match = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise ValueError(f"no subcircuit {cell} in its netlist")
+    devices = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith(("XM", "XR")):
+            continue
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        if model is None or "W" not in params or "L" not in params:
+            raise ValueError(f"{cell}: no model, W and L on {line.strip()!r}")
+        sizes = [round(_value(params[key], units), 6) for key in ("W", "L")]
+        devices.append((model.removeprefix("sky130_fd_pr__"), *sizes))
+    if not devices:
+        raise ValueError(f"{cell}: no devices")
+    return devices
+
+
+def _value(text, units):
+    text = text.strip("'{}")
+    if not re.fullmatch(r"[0-9.*units ]+", text):
+        raise ValueError(f"size expression {text!r} is not a product of numbers and units")
+    product = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip()
+        product *= units if factor == "units" else float(factor)
+    return product

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from padweave import spice, waveform
-from padweave.sizing import driver
+from padweave.sizing import bias, driver
 from padweave.sizing.driver import Channel, Driver, Edge
 
 
@@ -177,16 +177,16 @@ def test_input_charge_by_hand():
 
 @pytest.mark.parametrize("units", [1, 16])
 def test_driver_netlist_holds_the_sizing(units):
-    assert sorted(driver.device_sizes("driver", units=units)) == driver.expected_driver(units)
+    assert sorted(spice.device_sizes("driver", units=units)) == driver.expected_driver(units)
 
 
 @pytest.mark.parametrize("units", [1, 16])
 def test_switch_netlist_holds_the_sizing(units):
-    assert driver.device_sizes("switch_pair", units=units) == driver.expected_switch(units)
+    assert spice.device_sizes("switch_pair", units=units) == driver.expected_switch(units)
 
 
 def test_latch_netlist_holds_the_sizing():
-    assert sorted(driver.device_sizes("latch")) == driver.expected_latch()
+    assert sorted(spice.device_sizes("latch")) == driver.expected_latch()
 
 
 def test_dac8_gives_each_channel_its_units():
@@ -199,7 +199,7 @@ def test_dac8_gives_each_channel_its_units():
 
 def test_size_expressions_other_than_products_are_refused():
     with pytest.raises(ValueError):
-        driver._value("'units+1'", 2)
+        spice._value("'units+1'", 2)
 
 
 # channel transients at the corners
@@ -241,3 +241,25 @@ def test_report_prints_what_the_code_computes(results):
     assert f"highest crossing: {100 * fraction:.2f} % of VDDD" in text
     assert f"predicted skew {1e12 * driver.predicted_skew(*results[1:]):.1f} ps" in text
     assert "32 x 0.15" in text
+
+
+def test_bias_netlist_holds_the_sizing():
+    assert sorted(spice.device_sizes("bias")) == bias.expected_bias()
+
+
+def test_loads_netlist_holds_the_sizing():
+    assert spice.device_sizes("loads") == bias.expected_loads()
+
+
+def test_vbc_branch_is_fed_by_a_copy_without_cascode():
+    # the nmos diode of the VBC branch takes its current straight from pfets on VBP and VDDA,
+    # so nothing gated by VBC can hold the branch off at power-up
+    text = spice.netlist("bias").read_text()
+    body = text[text.index(".subckt bias"):text.index(".ends", text.index(".subckt bias"))]
+    devices = [line.split() for line in body.splitlines() if line.startswith("XM")]
+    diode = [fields for fields in devices if "nfet" in fields[5] and fields[1] == fields[2]]
+    assert len(diode) == 1
+    feed = diode[0][1]
+    feeding = [fields for fields in devices if fields[1] == feed and "pfet" in fields[5]]
+    assert len(feeding) == bias.BIAS["copy of IREF on VBP"][3]
+    assert all(fields[2] == "VBP" and fields[3] == "VDDA" for fields in feeding)

@@ -1,6 +1,6 @@
 import sys
 
-from padweave.sizing import driver, headroom, unit
+from padweave.sizing import bias, driver, headroom, unit
 
 
 def main():
@@ -8,6 +8,8 @@ def main():
         unit.report()
         print()
         driver.report()
+        print()
+        bias.report()
         print()
         headroom.report()
     except (ValueError, RuntimeError) as error:
