@@ -34,7 +34,7 @@ Findings
      - A DAC with inverted sense, from one lost inversion in the shared latch and driver cell, gives falling levels with DNL and INL of exactly 0. Every row passes and LVS stays clean.
      - costs margin
      - ``inl_dnl`` refuses a transfer whose last level is not above its first. A code-mapping deck on the schematic counts the units steered to ``OUTP`` at every code.
-     - Not built yet: the reversed-ramp pytest case of ``padweave.metrics`` in step 3, and the code-mapping deck in step 2.
+     - The code-mapping check ``python3 -m padweave.codemap`` counts the units steered to ``OUTP`` at every code on the schematic, as 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)), so an inverted DAC reads 255 minus the code. It passes at tt, ss and ff (``tests/test_codemap.py::test_live_mapping_passes``), and ``tests/test_codemap.py::test_inverted_transfer_fails`` and the ``[[fault]]`` ``thermometer_swap_mapping`` in ``signoff run`` show that it fails where it must. The reversed-ramp case of ``padweave.metrics`` is not built yet (step 3).
    * - 5
      - A crossing that fails outside CI cannot stand on ``signoff/pending``, because nothing fails under that row in a CI run and sign-off then rejects the row.
      - blocks sign-off when used
@@ -49,7 +49,7 @@ Findings
      - A switch-gate crossing at 40 % of ``VDDD`` turns both PMOS switches off together, because a switch turns off at 18 % to 32 % of ``VDDD`` across the corners. The common node then swings by about 0.5 V at each transition and the cascode leaves saturation at ss.
      - costs margin
      - The crossing is held at or below 15 % of ``VDDD`` at every corner. The ``settle`` bench prints ``crossing_frac``, a stretch row.
-     - The driver table of ``make sizing`` (``padweave.sizing.driver``) runs a transient of latch, driver and switch pair for each channel size at tt, ss and ff, and ``tests/test_driver.py::test_crossing_at_every_corner_is_low`` fails above 15 % of ``VDDD``. The highest crossing is 0.44 % of ``VDDD`` (1-unit channel at ff). The ``switch_crossing`` row of the ``settle`` bench is not built yet (step 5).
+     - The driver table of ``make sizing`` (``padweave.sizing.driver``) runs a transient of latch, driver and switch pair for each channel size at tt, ss and ff, and ``tests/test_driver.py::test_crossing_at_every_corner_is_low`` fails above 15 % of ``VDDD``. The highest crossing is 0.48 % of ``VDDD`` (1-unit channel at ff). The ``switch_crossing`` row of the ``settle`` bench is not built yet (step 5).
    * - 8
      - The binding PSRR row at code 128 cannot fail, because only a one-unit imbalance reaches the differential output there (96 dB to 103 dB against 48 dB to 55 dB at code 255 for the same sources).
      - costs margin

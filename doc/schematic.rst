@@ -55,9 +55,9 @@ Cells
    * - ``switch_pair``
      - Two ``pfet_01v8_lvt`` of ``units`` um x 0.35 um with a shared source, bulk on ``VDDA``
    * - ``latch``
-     - The same cell in all 19 channels. Two static half-latches, each a transmission gate into an inverter with a clocked keeper, take the data and its complement, so ``Q`` and ``QB`` leave through equal paths. Each output has a buffer of two inverters, the last 16 um / 32 um, which carries every channel's driver load.
+     - The same cell in all 19 channels. Two static half-latches, each a transmission gate into an inverter with a clocked keeper, take the data and its complement, so ``Q`` and ``QB`` leave through equal paths. Each output has a buffer of two inverters, the last 24 um / 48 um, which carries every channel's driver load. Every nmos is 0.18 um long and every pmos 0.15 um.
    * - ``driver``
-     - Per switch gate a pre-driver (0.42 um / 0.84 um per unit) and a final inverter whose pull-down (2 um x 0.15 um per unit) is about ten times as strong as its pull-up (0.42 um x 0.5 um per unit)
+     - Per switch gate a pre-driver (0.42 um / 0.84 um per unit) and a final inverter whose pull-down (2 um x 0.18 um per unit) is about ten times as strong as its pull-up (0.42 um x 0.5 um per unit)
    * - ``bias``
      - Reference of 4 unit sources whose output is ``VBP``. A copy of 4 ``pfet_01v8`` 4 um x 2 um on ``VBP``, with no cascode, feeds an ``nfet_01v8`` diode, whose mirror sinks 16 uA from the ``pfet_01v8_lvt`` diode (4 um x 2 um) on ``VDDA`` that sets ``VBC``. Two ``pfet_01v8`` capacitors of 8 um x 8 um decouple each of ``VBP`` and ``VBC`` to ``VDDA``.
    * - ``loads``
@@ -117,3 +117,34 @@ Every gate of the decoder is an ``a21o_1`` (X = A1 A2 + B1), so every line passe
      - the LSBs, through the same gate
 
 With r the value of ``D[7:6]`` and c that of ``D[5:4]``, every cell of the rows below r is on through ``X(i+1)`` and the first c cells of row r are on through ``X(r)`` and ``Y(j)``, so the lines ``T[1]`` to ``T[4r+c]`` are high and the others low.
+
+Code mapping
+------------
+
+``python3 -m padweave.codemap --corner CORNER`` (``make codemap`` for all three corners) checks that the schematic steers exactly as many unit currents into ``OUTP`` as the code asks for. The deck ``char/codemap.spice`` holds ``CLK`` low, so that every latch is transparent, and steps all 256 codes in one DC sweep, with the bits made from the swept code by behavioural sources and ``IREF`` an ideal 16 uA sink. The count at a code is 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)). It uses only the ratio of the two equal loads, so a DAC with inverted sense reads 255 minus the code and fails. Every code must lie within 0.5 units of its count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Greatest count error
+     - Full-scale V(``OUTP``)
+     - I(``VDDA``)
+     - ngspice CPU time
+   * - tt, 1.8 V, 27 C
+     - 0.0022 units
+     - 0.4078 V
+     - 1.068 mA
+     - 112 s
+   * - ss, 1.62 V, 125 C, passives high
+     - 0.0039 units
+     - 0.4843 V
+     - 1.068 mA
+     - 99 s
+   * - ff, 1.98 V, -40 C, passives low
+     - 0.0015 units
+     - 0.3430 V
+     - 1.069 mA
+     - 228 s
+
+The full-scale voltage at tt lies within 0.05 % of the hand value of 255 x 4 uA x 400 ohm = 0.408 V. The figures come from one run of each corner on the schematic of the commit that added this section. ``tests/test_codemap.py`` runs the three corners on the schematic and holds the counting on synthetic tables, among them a code 16 that gives 15 units, the pattern of a row-line swap and an inverted transfer. The planted bug ``tests/faults/thermometer_swap.patch`` swaps the row lines ``X1`` and ``X2`` of the decoder, and sign-off runs the check on a patched copy (the ``[[fault]]`` named ``thermometer_swap_mapping``). There the codes 80 to 127 turn on one to three MSB sources too many, 96 units at code 80.

@@ -99,11 +99,13 @@ The headroom of the cascoded stack is in the section "Headroom" below.
 Switches, latch and drivers
 ---------------------------
 
-Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 1 um wide per unit of current at L = 0.35 um, so an MSB pair is 16 um x 0.35 um and the 1-unit pair 1 um x 0.35 um. The driver of each pair scales with it. Per unit of current it has, for each switch gate, a pre-driver of 0.42 um / 0.84 um (nmos / pmos, L = 0.15 um) and a final inverter of 2 um x 0.15 um (nmos) against 0.42 um x 0.5 um (pmos). The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 13 ps while the other one rises in about 160 ps, and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
+Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 1 um wide per unit of current at L = 0.35 um, so an MSB pair is 16 um x 0.35 um and the 1-unit pair 1 um x 0.35 um. The driver of each pair scales with it. Per unit of current it has, for each switch gate, a pre-driver of 0.42 um / 0.84 um (nmos / pmos) and a final inverter of 2 um (nmos) against 0.42 um x 0.5 um (pmos). The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 13 ps while the other one rises in about 160 ps, and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
 
-All 19 latches are one cell. Because the drivers scale with their switches, the latch outputs see between 1.6 fF (1 unit) and 25 fF (16 units). Each latch output therefore ends in a buffer of 3 um / 6 um and 16 um / 32 um, whose delay changes by about 0.3 ps per fF of load.
+Every nmos of the latch and the drivers is 0.18 um long and every pmos 0.15 um (0.5 um for the final pull-up). At L = 0.15 um and from W = 0.84 um, the kit's ``nfet_01v8`` needs several hundred Newton iterations to settle in triode at -40 C, and a DC sweep of the whole DAC at ff then fell into gmin stepping at every code. At 0.18 um it settles in about ten iterations at every width tried from 0.42 um to 32 um, at ff, tt and ss and -40 C.
 
-``padweave.sizing.driver`` runs one channel of each size (latch, driver and switch pair, with an ideal source current and the outputs held at 0.2 V) at tt, ss and ff with the clock and data timing of the specification, and measures at both output changes the delay from the falling clock to the crossing of the two gates, the crossing voltage and the gate edges.
+All 19 latches are one cell. Because the drivers scale with their switches, the latch outputs see between 1.7 fF (1 unit) and 26.5 fF (16 units). Each latch output therefore ends in a buffer of 4 um / 8 um and 24 um / 48 um, whose delay changes by 0.27 ps per fF of load.
+
+``padweave.sizing.driver`` runs one channel of each size (latch, driver and switch pair, with an ideal source current and the outputs held at 0.2 V) at tt, ss and ff with the clock and data timing of the specification. At both output changes it measures the delay from the falling clock to the crossing of the two gates, the crossing voltage and the gate edges.
 
 .. list-table::
    :header-rows: 1
@@ -113,29 +115,29 @@ All 19 latches are one cell. Because the drivers scale with their switches, the 
      - Crossing delay, 16 units
      - Crossing delay, 1 unit
      - Spread over the five sizes
-     - Rise, 16 to 1 units
+     - Gate rise, 16 and 1 units
    * - tt
-     - 0.35 %
-     - 309.6 ps
-     - 297.2 ps
-     - 12.4 ps
-     - 162 ps to 138 ps
+     - 0.33 %
+     - 369.1 ps
+     - 354.1 ps
+     - 15.0 ps
+     - 163 ps and 139 ps
    * - ss
-     - 0.25 %
-     - 421.1 ps
-     - 417.3 ps
-     - 6.6 ps
-     - 215 ps to 195 ps
+     - 0.22 %
+     - 518.7 ps
+     - 507.6 ps
+     - 16.6 ps
+     - 217 ps and 197 ps
    * - ff
-     - 0.44 %
-     - 229.4 ps
-     - 220.5 ps
-     - 8.9 ps
-     - 115 ps to 97 ps
+     - 0.48 %
+     - 276.9 ps
+     - 262.4 ps
+     - 14.6 ps
+     - 116 ps and 97 ps
 
-The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps.
+The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps. Half of it comes from the latch load and half from the drivers themselves, whose 1-unit size is about 6 ps faster than the larger ones.
 
-The skew is also predicted stage by stage: the latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 9.3 ps against 12.4 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail.
+The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 12.9 ps against 15.0 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail.
 
 Headroom
 --------

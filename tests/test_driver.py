@@ -240,7 +240,7 @@ def test_report_prints_what_the_code_computes(results):
     _, _, fraction = driver.worst_crossing(results[0])
     assert f"highest crossing: {100 * fraction:.2f} % of VDDD" in text
     assert f"predicted skew {1e12 * driver.predicted_skew(*results[1:]):.1f} ps" in text
-    assert "32 x 0.15" in text
+    assert f"{16 * driver.FINAL_NMOS[0]:g} x {driver.FINAL_NMOS[1]:g}" in text
 
 
 def test_bias_netlist_holds_the_sizing():

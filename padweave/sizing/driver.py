@@ -17,15 +17,19 @@ RUNS = spice.ROOT / "build" / "char" / "driver"
 SWITCH_WIDTH = 1.0
 SWITCH_LENGTH = 0.35
 
+# every nmos of the latch and the drivers is 0.18 um long. at 0.15 um and from 0.84 um wide the
+# kit's nfet_01v8 needs hundreds of newton iterations to sit in triode at -40 C, and a dc sweep
+# of dac8 at ff then falls into gmin stepping at every code.
+
 # driver, per unit of switch: a balanced pre-driver, then a final inverter whose pull-down is
 # about ten times as strong as its pull-up, so the gate that turns its switch on falls before
 # the other one rises
-PRE_NMOS = (0.42, 0.15)
+PRE_NMOS = (0.42, 0.18)
 PRE_PMOS = (0.84, 0.15)
-FINAL_NMOS = (2.0, 0.15)
+FINAL_NMOS = (2.0, 0.18)
 FINAL_PMOS = (0.42, 0.5)
 
-# latch, the same cell in every channel: (nmos w, pmos w) of each inverter at l = 0.15, and the
+# latch, the same cell in every channel: (nmos w, pmos w) of each inverter, and the
 # transmission gates. the two output inverters carry the driver load of every channel, so
 # the latch delay hardly depends on which channel it serves.
 LATCH = {
@@ -34,10 +38,11 @@ LATCH = {
     "gate": (0.42, 0.84),
     "store": (1.0, 2.0),
     "keeper": (0.42, 0.42),
-    "buffer": (3.0, 6.0),
-    "output": (16.0, 32.0),
+    "buffer": (4.0, 8.0),
+    "output": (24.0, 48.0),
 }
-LATCH_LENGTH = 0.15
+LATCH_NMOS_LENGTH = 0.18
+LATCH_PMOS_LENGTH = 0.15
 
 CHANNEL_UNITS = (MSB_UNITS,) * MSB_SOURCES + LSB_UNITS
 SIZES = tuple(sorted(set(CHANNEL_UNITS), reverse=True))
@@ -254,9 +259,10 @@ def expected_latch():
     devices = []
     for name in inverters:
         nmos, pmos = LATCH[name]
-        devices += [("nfet_01v8", nmos, LATCH_LENGTH), ("pfet_01v8", pmos, LATCH_LENGTH)]
+        devices += [("nfet_01v8", nmos, LATCH_NMOS_LENGTH), ("pfet_01v8", pmos, LATCH_PMOS_LENGTH)]
     nmos, pmos = LATCH["gate"]
-    devices += [("nfet_01v8", nmos, LATCH_LENGTH), ("pfet_01v8", pmos, LATCH_LENGTH)] * 4
+    devices += [("nfet_01v8", nmos, LATCH_NMOS_LENGTH),
+                ("pfet_01v8", pmos, LATCH_PMOS_LENGTH)] * 4
     return sorted(devices)
 
 
@@ -288,7 +294,8 @@ def report(out=sys.stdout, results=None):
                      f"{FINAL_PMOS[0] * units:g} x {FINAL_PMOS[1]:g}"])
     write(table(["units", "channels", "switch lvt", "pre nmos", "pre pmos", "final nmos",
                  "final pmos"], rows))
-    write("latch, one cell for all channels, l = 0.15 um: " + ", ".join(
+    write(f"latch, one cell for all channels, nmos l = {LATCH_NMOS_LENGTH:g} um, pmos l = "
+          f"{LATCH_PMOS_LENGTH:g} um: " + ", ".join(
         f"{name} {nmos:g}/{pmos:g}" for name, (nmos, pmos) in LATCH.items()) + " (nmos/pmos w)")
     write()
 
