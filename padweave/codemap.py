@@ -1,6 +1,4 @@
 import argparse
-import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from padweave import spice
-from padweave.characterise import ROOT, TARGET_CURRENT, render
+from padweave.characterise import ROOT, render
+from padweave.sizing.headroom import full_scale_voltage
 
 DECK = ROOT / "char" / "codemap.spice"
 RUNS = ROOT / "build" / "codemap"
@@ -21,7 +20,7 @@ LOAD = 400.0
 
 
 def hand_full_scale():
-    return FULL_SCALE * TARGET_CURRENT * LOAD
+    return full_scale_voltage(LOAD)
 
 
 @dataclass(frozen=True)
@@ -114,11 +113,11 @@ def check_netlist(path):
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"netlist not found: {path} (made by make netlist)")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    match = re.search(r"^\s*\.subckt\s+dac8\s+(.*)$", text, re.I | re.M)
-    if not match:
-        raise RuntimeError(f"{path} has no subcircuit dac8")
-    ports = [field.lower() for field in match.group(1).split() if "=" not in field]
+    try:
+        ports, _ = spice.subcircuit(path.read_text(), "dac8")
+    except ValueError:
+        raise RuntimeError(f"{path} has no subcircuit dac8") from None
+    ports = [port.lower() for port in ports]
     if ports != PORTS:
         raise RuntimeError(f"dac8 ports are {' '.join(ports)}, expected {' '.join(PORTS)}")
     return path.resolve()
@@ -147,21 +146,11 @@ def simulate(corner, netlist=None, folder=None):
     return check(table)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 def report(corner, mapping, netlist, seconds):
     condition = spice.CONDITIONS[corner]
     current = -mapping.supply_current * 1e3
     print(f"dac8 code mapping at {corner} ({condition.temperature:g} C, "
-          f"{condition.supply:g} V), netlist {shown(netlist)}")
+          f"{condition.supply:g} V), netlist {spice.shown(netlist)}")
     print(f"full-scale V(OUTP) at code {FULL_SCALE}: {mapping.full_scale:.4f} V "
           f"(hand value {hand_full_scale():.3f} V)")
     print(f"greatest |count - code|: {mapping.greatest_error:.4f} units at code {mapping.worst}")
@@ -178,9 +167,9 @@ def main(argv=None):
 
     try:
         netlist = args.netlist or spice.netlist("dac8")
-        start = cpu_seconds()
+        start = spice.child_cpu()
         mapping = simulate(args.corner, netlist)
-        seconds = cpu_seconds() - start
+        seconds = spice.child_cpu() - start
     except (RuntimeError, ValueError, OSError) as error:
         print(f"codemap: {error}", file=sys.stderr)
         return 2

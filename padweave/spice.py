@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,21 +80,39 @@ def run(folder, deck_text, output="out.txt"):
     return characterise.run_ngspice(folder, deck_text, output, spiceinit=SPICEINIT)
 
 
+def subcircuit(text, cell):
+    """Port names and the instance lines, as lists of words, of one subcircuit of a netlist.
+
+    Continuation lines are joined and comments dropped. Raises ValueError when the cell is not
+    defined.
+    """
+    match = re.search(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"no subcircuit {cell}")
+    lines = []
+    for line in match.group(0).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    ports = [word for word in lines[0].split()[2:] if "=" not in word]
+    return ports, [line.split() for line in lines[1:-1]]
+
+
 def device_sizes(cell, folder=NETLISTS, units=1):
     """(model, w, l) of every device of a cell's own subcircuit, with the units parameter set."""
-    text = netlist(cell, folder).read_text()
-    match = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.M | re.S)
-    if not match:
-        raise ValueError(f"no subcircuit {cell} in its netlist")
+    try:
+        _, instances = subcircuit(netlist(cell, folder).read_text(), cell)
+    except ValueError as error:
+        raise ValueError(f"{error} in its netlist") from None
     devices = []
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith(("XM", "XR")):
+    for fields in instances:
+        if not fields[0].upper().startswith(("XM", "XR")):
             continue
         model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
         params = dict(field.split("=", 1) for field in fields if "=" in field)
         if model is None or "W" not in params or "L" not in params:
-            raise ValueError(f"{cell}: no model, W and L on {line.strip()!r}")
+            raise ValueError(f"{cell}: no model, W and L on {' '.join(fields)!r}")
         sizes = [round(_value(params[key], units), 6) for key in ("W", "L")]
         devices.append((model.removeprefix("sky130_fd_pr__"), *sizes))
     if not devices:
@@ -110,3 +129,14 @@ def _value(text, units):
         factor = factor.strip()
         product *= units if factor == "units" else float(factor)
     return product
+
+
+def child_cpu():
+    """Processor time of the finished child processes, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path

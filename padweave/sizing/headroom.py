@@ -1,7 +1,5 @@
 import functools
 import math
-import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -101,17 +99,10 @@ class Runs:
 # netlist
 
 def _subcircuit(text, cell, path):
-    match = re.search(rf"^\.subckt {cell}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise HeadroomError(f"{path}: no subcircuit {cell}")
-    lines = []
-    for line in match.group(0).splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    ports = [word for word in lines[0].split()[2:] if "=" not in word]
-    return ports, [line.split() for line in lines[1:-1]]
+    try:
+        return spice.subcircuit(text, cell)
+    except ValueError:
+        raise HeadroomError(f"{path}: no subcircuit {cell}") from None
 
 
 def _cell(words):
@@ -283,11 +274,6 @@ def judge(rows):
 
 # runs
 
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def measure(condition, folder=None, units=None, netlist=None):
     condition = _condition(condition)
     netlist = Path(netlist) if netlist else spice.netlist("dac8")
@@ -307,11 +293,11 @@ def measure_all(conditions=None, folder=RUNS, workers=MAX_WORKERS, netlist=None)
     netlist = Path(netlist) if netlist else spice.netlist("dac8")
     units = stack(netlist)
 
-    cpu, start = _child_cpu(), time.monotonic()
+    cpu, start = spice.child_cpu(), time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         rows = list(pool.map(
             lambda item: measure(item, Path(folder) / item.name, units, netlist), conditions))
-    return Runs(rows, _child_cpu() - cpu, time.monotonic() - start, workers)
+    return Runs(rows, spice.child_cpu() - cpu, time.monotonic() - start, workers)
 
 
 # report
