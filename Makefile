@@ -10,13 +10,15 @@ SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_
 	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
 	decoder dac8
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
+BENCHES := bias_startup
+BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all layout netlist sizing codemap test check characterise tile-mismatch results clean
+.PHONY: all layout netlist benches sizing codemap test check characterise tile-mismatch results clean
 
-all: layout netlist
+all: layout netlist benches
 
 # layouts
-LAYOUTS := unit_source_tile guard_ring_p guard_ring_n
+LAYOUTS := unit_source_tile guard_ring_p guard_ring_n bias
 LAYOUT_SOURCES := $(wildcard padweave/*.py padweave/tech/*.py padweave/layout/*.py)
 
 layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/mag/%.mag)
@@ -32,6 +34,15 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' \
 		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
+
+# testbenches: plain decks, netlisted from the xschem folder so that the cells' symbols are found
+benches: $(BENCH_DECKS)
+
+build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	@mkdir -p build/benches $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o $(CURDIR)/build/benches -N $*.spice tb/$*.sch
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 
 # sizing

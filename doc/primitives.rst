@@ -31,6 +31,13 @@ Unit current source
 
 The straps run the full width of the unit, so units abut into rows with continuous ``VDDA``, ``VBP`` and ``VBC`` lines. The drain bar carries 12 met2 tracks at a pitch of 0.4 um, and ``track`` selects the one that the unit's via lands on, so that each source of an array can have its own vertical drain line. A dummy unit (``dummy=True``) has the same devices and contacts, with gate, source, middle node and drain all tied to ``VDDA`` in local interconnect, so it draws no current.
 
+With ``cascode=False`` the unit keeps its outline, straps and dummy poly but has the current source alone, its diffusion running on to the drain bar, and the ``VBC`` strap passes over without a contact. The bias uses it for the copy of ``IREF``, which must have no cascode.
+
+Single transistors
+------------------
+
+``mos(kind, width, length)`` draws one ``nfet_01v8``, ``pfet_01v8`` or ``pfet_01v8_lvt`` with a vertical gate, source strap on the left, drain strap on the right, a gate contact above the diffusion with a via to met2, and a met2 landing below the drain strap. Its body is not drawn: an nfet sits on the substrate inside a P+ ring, and a pfet needs the N-well of an N+ ring around it. ``nfet(width, length)`` is the nfet kind.
+
 Guard rings
 -----------
 
@@ -60,8 +67,17 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
      - One ``nfet_01v8`` (1 um x 0.5 um) with its source on ``VSSA``, inside a P+ ring
      - ``VSSA G D``
      - 30.183
+   * - ``bias``
+     - The bias of ``dac8``, described below
+     - ``VDDA VSSA VBP VBC``
+     - 1683.1
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml`` on this version, which also passed DRC, LVS and extraction for all three cells.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml`` on this version, which also passed DRC, LVS and extraction for all four cells.
+
+Bias
+----
+
+``bias()`` draws the cell ``bias`` of ``xschem/bias.sch``. One row of units holds the 4 reference units and the 4 copy units (``cascode=False``) between two dummy units, so the gate straps ``VBP`` and ``VBC`` run through the row. The reference drains drop on met2 to the ``VBP`` strap, and the copy drains to a met2 bus below the row. Above the row lie the two ``VBP`` capacitors, the ``VBC`` diode (``pfet_01v8_lvt``, drain joined to its gate) and the two ``VBC`` capacitors, each capacitor a ``pfet_01v8`` of 8 um x 8 um with source and drain run up to the N+ ring. Both rows sit inside one N+ ring. The two ``nfet_01v8`` of the mirror (4 um x 2 um) lie below it, and a P+ ring encloses everything. ``VBP`` leaves on met2 to the left and ``VBC`` to the right, each from a met2 riser inside the N+ ring.
 
 Build
 -----

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import numbers
 import os
 import re
 import shutil
@@ -175,7 +176,18 @@ def three_points(table, columns, vsg, supply=SUPPLY):
 
 
 def relative_spread(values):
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError(f"relative spread of {values!r}, which is not a list of values") from None
+    if len(values) < 2:
+        raise ValueError(f"relative spread needs at least 2 values, got {len(values)}")
+    for value in values:
+        if not (isinstance(value, numbers.Real) and math.isfinite(value)):
+            raise ValueError(f"relative spread of a non-finite or non-numeric value {value!r}")
     mean = sum(values) / len(values)
+    if mean == 0:
+        raise ValueError("relative spread of values with zero mean")
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) / mean
 
 
@@ -243,6 +255,11 @@ class Size:
         for step in range(1, NEWTON_LIMIT + 1):
             current, gm_over_i = self.point(self.folder / f"nominal_{step}", vsg,
                                             self.corner.nominal_section, 1)
+            if not (math.isfinite(current) and current > 0
+                    and math.isfinite(gm_over_i) and gm_over_i > 0):
+                raise ValueError(f"{self.name} at {self.corner.name}: step {step} gave "
+                                 f"{current!r} A and gm/I {gm_over_i!r} 1/V, expected positive "
+                                 f"finite values")
             error = math.log(TARGET_CURRENT / current)
             if abs(error) < NEWTON_TOLERANCE:
                 return vsg, gm_over_i, current

@@ -69,6 +69,14 @@ def model_lines(condition):
     return lines
 
 
+def bench_deck(text, condition):
+    """A deck of make benches with the models, supply and temperature of a condition added."""
+    title, _, rest = text.partition("\n")
+    if not rest.strip():
+        raise ValueError("bench deck has no lines after its title")
+    return "\n".join([title, *model_lines(condition), f".param vdd={condition.supply:g}", rest])
+
+
 def netlist(cell, folder=NETLISTS):
     path = Path(folder) / f"{cell}.spice"
     if not path.is_file():

@@ -7,7 +7,8 @@ import pytest
 from padweave import magic
 from padweave.layout import cells
 from padweave.layout.guard_ring import RING_WIDTH, guard_ring, well_margin
-from padweave.layout.probe import nfet
+from padweave.layout.bias import bias
+from padweave.layout.probe import mos, nfet
 from padweave.layout.unit_source import CASCODE_LENGTH, unit_source
 from padweave.magic import Box, Cell, MagicError
 from padweave.tech import sky130 as tech
@@ -101,7 +102,8 @@ def devices_and_nets(cell):
     for gate in gates:
         ends = [find(index) for index, (conductor, box) in enumerate(nodes)
                 if conductor == "diff" and joined(box, gate) and not box.overlaps(gate)]
-        devices.append((names.get(net_at("poly", gate), "internal"),
+        gate_net = net_at("poly", gate)
+        devices.append((names.get(gate_net, f"internal{gate_net}"),
                         frozenset(names.get(net, f"internal{net}") for net in ends)))
     return devices
 
@@ -211,6 +213,17 @@ def test_dummy_unit_has_only_vdda_on_its_devices():
     assert devices == [("VDDA", frozenset({"VDDA"}))] * 2
 
 
+def test_copy_unit_has_the_source_device_alone():
+    copy = unit_source(cascode=False)
+    assert copy.name == "unit_source_copy"
+    assert copy.info["devices"] == ((tech.PFET, 4000, 2000),)
+    assert not copy.boxes(tech.PFET_LVT_GATE)
+    assert devices_and_nets(copy) == [("VBP", frozenset({"VDDA", "OUT"}))]
+    assert copy.bbox == unit_source().bbox
+    with pytest.raises(ValueError, match="dummy"):
+        unit_source(dummy=True, cascode=False)
+
+
 def test_cascode_length_limit():
     unit_source(cascode_length=tech.LVT_MIN_LENGTH)
     with pytest.raises(ValueError):
@@ -276,6 +289,16 @@ def test_nfet_limits():
         nfet("1000", 500)
     with pytest.raises(ValueError):
         nfet(None, 500)
+
+
+def test_pfet_kinds_and_limits():
+    assert mos("pfet", 8000, 8000).info["devices"] == ((tech.PFET, 8000, 8000),)
+    lvt = mos("pfet_lvt", 4000, tech.LVT_MIN_LENGTH)
+    assert lvt.boxes(tech.PFET_LVT_GATE) and not lvt.boxes(tech.NDIFF)
+    with pytest.raises(ValueError, match="under the minimum"):
+        mos("pfet_lvt", 4000, tech.LVT_MIN_LENGTH - tech.GRID)
+    with pytest.raises(ValueError, match="kind"):
+        mos("nokit_fet", 4000, 2000)
 
 
 def test_guard_ring_p_ties_the_probe():
@@ -414,3 +437,36 @@ def test_tile_wiring():
     outputs = sorted(net for gate, ends in devices if gate == "VBC" for net in ends if net.startswith("OUT"))
     assert outputs == ["OUT0", "OUT1", "OUT2", "OUT3"]
     assert all("VDDA" in ends for gate, ends in devices if gate == "VBP")
+
+
+def test_bias_devices_and_nets():
+    cell = bias()
+    assert cell.port_names == ["VDDA", "VSSA", "VBP", "VBC"]
+    devices = [device for device in devices_and_nets(cell) if device != ("VDDA", frozenset({"VDDA"}))]
+    gates = sorted(gate for gate, _ in devices)
+    assert gates.count("VBP") == 4 + 4 + 2 and gates.count("VBC") == 4 + 1 + 2 and len(gates) == 19
+
+    # the NCOPY net is the gate of the NMOS mirror, fed only by the copy on VBP
+    ncopy = {gate for gate, _ in devices if gate.startswith("internal")}
+    assert len(ncopy) == 1
+    ncopy = ncopy.pop()
+    feeding = [(gate, ends) for gate, ends in devices if ncopy in ends]
+    assert sorted(gate for gate, _ in feeding) == sorted([ncopy] + ["VBP"] * 4)
+    assert all(ends == {"VDDA", ncopy} for gate, ends in feeding if gate == "VBP")
+
+    # the mirror output drives VBC and the diode sits between VBC and VDDA
+    mirror = {ends for gate, ends in devices if gate == ncopy}
+    assert mirror == {frozenset({ncopy, "VSSA"}), frozenset({"VBC", "VSSA"})}
+    assert (("VBC", frozenset({"VBC", "VDDA"})) in devices)
+
+
+def test_bias_rings_enclose_every_device():
+    cell = bias()
+    assert closed_loop(cell.boxes(tech.NTAP)) and closed_loop(cell.boxes(tech.PTAP))
+    inner = cell.info["inner"]
+    pdiff = cell.boxes(tech.PDIFF)
+    assert pdiff and all(inner.contains(box) for box in pdiff)
+    well = cell.info["n_outer"].grown(well_margin())
+    ndiff = cell.boxes(tech.NDIFF)
+    assert len(ndiff) == 2 and all(not box.overlaps(well) for box in ndiff)
+    assert all(cell.info["p_outer"].grown(-RING_WIDTH).contains(box) for box in ndiff)

@@ -1,3 +1,4 @@
+from padweave.layout.bias import bias
 from padweave.layout.guard_ring import RING_WIDTH, guard_ring, well_margin
 from padweave.layout.probe import nfet
 from padweave.layout.unit_source import unit_source
@@ -176,4 +177,5 @@ CELLS = {
     "unit_source_tile": unit_source_tile,
     "guard_ring_p": guard_ring_p,
     "guard_ring_n": guard_ring_n,
+    "bias": bias,
 }

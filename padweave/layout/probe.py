@@ -3,18 +3,39 @@ from padweave.magic import Box, Cell
 from padweave.tech import sky130 as tech
 
 
+KINDS = {
+    "nfet": (tech.NFET, tech.NDIFF, tech.NDIFF_CONTACT, tech.NFET_GATE, tech.POLY_LICON_DIFF_SPACE,
+             tech.MOS_MIN_LENGTH),
+    "pfet": (tech.PFET, tech.PDIFF, tech.PDIFF_CONTACT, tech.PFET_GATE, tech.POLY_LICON_PDIFF_SPACE,
+             tech.MOS_MIN_LENGTH),
+    "pfet_lvt": (tech.PFET_LVT, tech.PDIFF, tech.PDIFF_CONTACT, tech.PFET_LVT_GATE,
+                 tech.POLY_LICON_PDIFF_SPACE, tech.LVT_MIN_LENGTH),
+}
+
+
 def nfet(width, length):
     """One sky130_fd_pr__nfet_01v8 drawn from layers, source left, drain right and gate contact above.
 
     Its body is the bare substrate, so whatever encloses it has to tie it.
     """
+    return mos("nfet", width, length)
+
+
+def mos(kind, width, length):
+    """One transistor drawn from layers, source left, drain right and gate contact above.
+
+    Its body is not drawn: an nfet sits on the substrate and a pfet needs an n-well around it.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"transistor kind {kind!r} is not one of {sorted(KINDS)}")
+    device, diff_layer, contact_layer, gate_layer, gate_contact_space, min_length = KINDS[kind]
     for value in (width, length):
         if not isinstance(value, int) or value % tech.GRID:
-            raise ValueError(f"nfet size {value!r} is not a whole number of nm on the grid")
+            raise ValueError(f"{kind} size {value!r} is not a whole number of nm on the grid")
     if width < tech.MOS_MIN_WIDTH:
-        raise ValueError(f"nfet width {width} nm is under the minimum of {tech.MOS_MIN_WIDTH} nm")
-    if length < tech.MOS_MIN_LENGTH:
-        raise ValueError(f"nfet length {length} nm is under the minimum of {tech.MOS_MIN_LENGTH} nm")
+        raise ValueError(f"{kind} width {width} nm is under the minimum of {tech.MOS_MIN_WIDTH} nm")
+    if length < min_length:
+        raise ValueError(f"{kind} length {length} nm is under the minimum of {min_length} nm")
 
     licon = tech.LICON
     enclosure = tech.DIFF_LICON_ENCLOSURE_ONE
@@ -37,7 +58,7 @@ def nfet(width, length):
 
     # gate contact above the diffusion, far enough up that its via pad clears the source and drain metal1
     pad_margin = (via_pad - licon) // 2
-    contact_y = snap_up(max(diff.y2 + tech.POLY_LICON_DIFF_SPACE,
+    contact_y = snap_up(max(diff.y2 + gate_contact_space,
                             li_around(source_contact).y2 + tech.LI_SPACE,
                             source_strap.y2 + tech.MET1_SPACE + pad_margin))
     contact_x = gate.x1 + (length - licon) // 2 // tech.GRID * tech.GRID
@@ -53,12 +74,12 @@ def nfet(width, length):
     drain_pad = Box(middle - via_pad // 2, drain_strap.y1 - via_pad, middle + via_pad // 2, drain_strap.y1)
 
     shapes = [
-        (tech.NDIFF, diff),
+        (diff_layer, diff),
         (tech.POLY, poly),
         (tech.POLY, poly_pad),
-        (tech.NFET_GATE, gate),
-        (tech.NDIFF_CONTACT, source_contact),
-        (tech.NDIFF_CONTACT, drain_contact),
+        (gate_layer, gate),
+        (contact_layer, source_contact),
+        (contact_layer, drain_contact),
         (tech.POLY_CONTACT, gate_contact),
         (tech.LI, li_around(source_contact)),
         (tech.LI, li_around(drain_contact)),
@@ -79,7 +100,7 @@ def nfet(width, length):
     # lower left corner of everything drawn at 0, 0
     left = min(box.x1 for _, box in shapes)
     bottom = min(box.y1 for _, box in shapes)
-    cell = Cell(f"nfet_w{width}_l{length}")
+    cell = Cell(f"{kind}_w{width}_l{length}")
     for layer, box in shapes:
         moved = box.moved(-left, -bottom)
         cell.paint(layer, moved.x1, moved.y1, moved.x2, moved.y2)
@@ -93,5 +114,5 @@ def nfet(width, length):
     cell.port("S", tech.MET1, parts["source_strap"])
     cell.port("D", tech.MET1, parts["drain_strap"])
     cell.port("G", tech.MET1, parts["gate_landing"])
-    cell.info.update(parts=parts, devices=((tech.NFET, width, length),))
+    cell.info.update(parts=parts, devices=((device, width, length),))
     return cell

@@ -188,7 +188,13 @@ def li_around(contact):
 
 
 def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LENGTH,
-                cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH, track=None):
+                cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH, track=None, cascode=True):
+    """A unit current source, or with cascode=False its source device alone in the same outline.
+
+    Without the cascode the diffusion runs on to the drain contact, and the VBC strap passes over.
+    """
+    if dummy and not cascode:
+        raise ValueError("a dummy unit keeps its cascode")
     unit = plan(source_width, source_length, cascode_width, cascode_length)
     if track is None:
         track = len(unit.tracks) // 2
@@ -199,6 +205,8 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     if (source_width, source_length, cascode_width, cascode_length) != (
             SOURCE_WIDTH, SOURCE_LENGTH, CASCODE_WIDTH, CASCODE_LENGTH):
         name += "_w{}_l{}_cw{}_cl{}".format(source_width, source_length, cascode_width, cascode_length)
+    if not cascode:
+        name += "_copy"
     if not dummy and track != len(unit.tracks) // 2:
         name += f"_t{track}"
     cell = Cell(name, outline=Box(0, 0, unit.width, unit.height))
@@ -209,18 +217,20 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     cell.paint(tech.PDIFF, unit.diff_left, unit.diff_step, unit.cascode_right, unit.diff_top)
 
     # gates and dummy poly
-    for box in (unit.source_gate, unit.cascode_gate, unit.dummy_bottom, unit.dummy_top):
+    gates = (unit.source_gate, unit.cascode_gate) if cascode else (unit.source_gate,)
+    for box in gates + (unit.dummy_bottom, unit.dummy_top):
         cell.paint(tech.POLY, box.x1, box.y1, box.x2, box.y2)
     gate = unit.source_gate
     cell.paint(tech.PFET_GATE, unit.diff_left, gate.y1, unit.source_right, gate.y2)
-    gate = unit.cascode_gate
-    cell.paint(tech.PFET_LVT_GATE, unit.diff_left, gate.y1, unit.cascode_right, gate.y2)
+    if cascode:
+        gate = unit.cascode_gate
+        cell.paint(tech.PFET_LVT_GATE, unit.diff_left, gate.y1, unit.cascode_right, gate.y2)
 
     # contacts to diffusion and poly
     for box in (unit.source_contact, unit.middle_contact, unit.drain_contact):
         cell.paint(tech.PDIFF_CONTACT, box.x1, box.y1, box.x2, box.y2)
-    poly_contacts = (unit.source_gate_contact, unit.cascode_gate_contact,
-                     unit.dummy_bottom_contact, unit.dummy_top_contact)
+    gate_contacts = (unit.source_gate_contact, unit.cascode_gate_contact)[:2 if cascode else 1]
+    poly_contacts = gate_contacts + (unit.dummy_bottom_contact, unit.dummy_top_contact)
     for box in poly_contacts:
         cell.paint(tech.POLY_CONTACT, box.x1, box.y1, box.x2, box.y2)
 
@@ -244,13 +254,13 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
                    unit.cascode_gate_contact.y2 + reach)
         cell.paint(tech.LI, contact.x1, source_li.y1, source_li.x1, source_li.y2)
     else:
-        for box in (unit.source_gate_contact, unit.cascode_gate_contact):
+        for box in gate_contacts:
             cell.paint(tech.LI, box.x1, box.y1 - reach, box.x2, box.y2 + reach)
 
     # mcon to the straps
     mcons = [unit.source_contact, unit.drain_contact]
     if not dummy:
-        mcons += [unit.source_gate_contact, unit.cascode_gate_contact]
+        mcons += list(gate_contacts)
     for box in mcons:
         cell.paint(tech.MCON, box.x1, box.y1, box.x2, box.y2)
 
@@ -271,6 +281,6 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
         strap_ports += [("VBP", unit.vbp_strap), ("VBC", unit.vbc_strap), ("OUT", unit.drain_strap)]
     for port_name, box in strap_ports:
         cell.port(port_name, tech.MET1, box)
-    cell.info.update(plan=unit, track=track, dummy=dummy, devices=(
-        (tech.PFET, source_width, source_length), (tech.PFET_LVT, cascode_width, cascode_length)))
+    devices = ((tech.PFET, source_width, source_length), (tech.PFET_LVT, cascode_width, cascode_length))
+    cell.info.update(plan=unit, track=track, dummy=dummy, devices=devices[:2 if cascode else 1])
     return cell

@@ -92,7 +92,7 @@ class SizeData:
 
     @property
     def sigma_rel(self):
-        return float(np.std(self.currents, ddof=1) / np.mean(self.currents))
+        return characterise.relative_spread([float(current) for current in self.currents])
 
 
 @dataclass

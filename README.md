@@ -13,12 +13,13 @@ make          # every layout, netlist and view, from source into build/
 make check    # make, the tests, then sign-off
 ```
 
-`make` writes `build/mag/CELL.mag` and `build/gds/CELL.gds` for every cell through Magic, and `build/netlist/CELL.spice` from the xschem schematics in `xschem/`. xschem needs a `.xschem` folder in `HOME`, which is why it is made first.
+`make` writes `build/mag/CELL.mag` and `build/gds/CELL.gds` for every cell through Magic, `build/netlist/CELL.spice` from the xschem schematics in `xschem/`, and `build/benches/NAME.spice` from the testbenches in `xschem/tb/`. xschem needs a `.xschem` folder in `HOME`, which is why it is made first.
 
 | Command | Effect |
 |---|---|
 | `make` | Layouts, netlists and views into `build/` |
 | `make check` | `make`, pytest, `signoff run signoff/dac8.toml`, then the open items in `signoff/pending` |
+| `make benches` | Netlists the testbenches into `build/benches/` |
 | `make sizing` | Prints the sizing tables: unit source, switches, latch and drivers with their gate crossing and skew, and the headroom of an MSB stack at five conditions |
 | `make codemap` | Runs the code-mapping check of `dac8` on its schematic at tt, ss and ff |
 | `make characterise` | Re-runs the `pfet_01v8` mismatch characterisation at tt, ss and ff into `tests/cases/pfet_mismatch*.csv` |
@@ -40,8 +41,10 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/layout/` | Primitives and test cells |
 | `padweave/sizing/` | Unit sizing from the mismatch budget, switch and driver sizing, headroom |
 | `padweave/codemap.py` | Code-mapping check of the `dac8` schematic |
+| `padweave/post.py` | Post scripts of the sign-off benches (`python3 -m padweave.post NAME`) |
 | `padweave/spice.py`, `char/` | Simulation conditions and decks of the project's own runs |
 | `xschem/` | Schematics and symbols of `dac8` and its cells |
+| `xschem/tb/` | Testbenches, described in `doc/benches.rst` |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Design notes |
 | `tests/` | pytest cases, `tests/cases/` for inputs the project writes |
