@@ -26,7 +26,7 @@ The transient starts from the solution at 0 s, where ``VDDA`` is 0 V, so every n
    * - ``i_m1_ua`` to ``i_m15_ua``, ``i_l3_ua`` to ``i_l0_ua``
      - Source currents at the operating point
 
-The row ``bias_startup`` of ``signoff/dac8.toml`` holds ``startup_us`` to at most 10 us at ss and tt, each at -40 C and 27 C. It is the project's own row and is judged on the extracted ``bias``, with the sources from their schematics. ``signoff run`` gave these values on this version:
+The row ``bias_startup`` of ``signoff/dac8.toml`` holds ``startup_us`` to at most 10 us at tt, ss and ff, each at -40 C and 27 C. It is the project's own row and is judged on the extracted ``bias``, with the sources from their schematics. ``signoff run`` gave these values on this version:
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +40,9 @@ The row ``bias_startup`` of ``signoff/dac8.toml`` holds ``startup_us`` to at mos
    * - ss
      - 0.23
      - 0.0
+   * - ff
+     - 0.0
+     - 0.03
 
 At ss and -40 C an MSB source gives 62.17 uA from a sink current of 15.53 uA, four times the sink as its 16 units against the 4 of the reference make it. The sink falls short of 16 uA because its output sits at ``VBP`` (0.28 V) and its diode at about 0.8 V.
 
@@ -57,7 +60,10 @@ The fault ``bias_copy_cascode`` (``tests/faults/bias_copy_cascode.patch``) gives
    * - ss
      - 15 (not started)
      - 15 (not started)
+   * - ff
+     - 15 (not started)
+     - 1.25
 
-In the three runs that did not start, every source stayed off for the whole 15 us after the ramp, while the operating point gave 62.0 uA to 63.0 uA per MSB source. At tt and 27 C the faulted bias starts through leakage 8.4 us after the ramp, inside the limit, so that point alone would not catch the fault. Slow and cold is the point that the row is for.
+In the four runs that did not start, every source stayed off for the whole 15 us after the ramp, while the operating point gave 62.0 uA to 63.8 uA per MSB source. At 27 C the faulted bias starts through leakage 8.4 us (tt) and 1.25 us (ff) after the ramp, inside the limit, so those points alone would not catch the fault. The cold points are the ones that the row is for.
 
 ``tests/test_post.py`` checks the post script on hand-made waveforms and runs the bench once at ss, 1.62 V, -40 C on the schematic. In that run, ngspice's own measure of the last time that the current of ``M1`` leaves the 1 % band agrees with ``startup_us`` within one output step, the final currents equal those at the end of the transient within 0.1 %, and the MSB over the sink current is 4 within 3 %.

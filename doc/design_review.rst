@@ -100,4 +100,4 @@ A second reading of the plan, with nothing simulated, raised the case below. It 
      - Status
    * - The bias can stay off at power-up. ``IREF`` is sunk from a PMOS diode, so the NMOS copy that feeds the ``VBC`` diode needs a PMOS copy first. If that copy is a ``unit_source`` with a cascode gated by ``VBC``, a ``VDDA`` ramp from 0 V leaves ``VBC`` held at ``VDDA`` by its decoupling capacitors, every cascode stays off, and only leakage can pull ``VBC`` down (1 pA on 10 pF moves it 0.1 V per second at -40 C). No bench ramps the supply, so every row would still pass from a solved operating point.
      - The PMOS copy that feeds the NMOS mirror of the ``VBC`` branch must have no cascode gated by ``VBC``, or the bias must have a start-up device. A bench ramps ``VDDA`` from 0 V with ``VBC`` starting at ``VDDA``, at ss and -40 C, and requires the sources to reach their current.
-     - The bias follows the rule: the copy of ``IREF`` that feeds the ``nfet_01v8`` diode of the ``VBC`` branch is four ``pfet_01v8`` on ``VBP`` with no cascode, in ``xschem/bias.sch`` and in the layout ``bias`` (``tests/test_layout.py::test_bias_devices_and_nets``). The bench ``bias_startup`` ramps ``VDDA`` from 0 V in 1 us with the 19 sources of ``dac8`` on the extracted ``bias``, and its row in ``signoff/dac8.toml`` holds every source within 1 % of its current by 10 us after the ramp at ss and tt, each at -40 C and 27 C. ``signoff run`` gave at most 0.23 us (ss, -40 C). The fault ``bias_copy_cascode`` gives the copy a ``VBC``-gated cascode in the schematic and the layout, and ``signoff run`` caught it on that row: the sources stayed off for 15 us after the ramp at three of the four points, and at tt and 27 C they came up through leakage after 8.4 us. An operating point at full ``VDDA`` finds the live state even with the fault, so the bench starts its transient from ``VDDA`` at 0 V, where the only solution is the off state (``doc/benches.rst``).
+     - The bias follows the rule: the copy of ``IREF`` that feeds the ``nfet_01v8`` diode of the ``VBC`` branch is four ``pfet_01v8`` on ``VBP`` with no cascode, in ``xschem/bias.sch`` and in the layout ``bias`` (``tests/test_layout.py::test_bias_devices_and_nets``). The bench ``bias_startup`` ramps ``VDDA`` from 0 V in 1 us with the 19 sources of ``dac8`` on the extracted ``bias``, and its row in ``signoff/dac8.toml`` holds every source within 1 % of its current by 10 us after the ramp at tt, ss and ff, each at -40 C and 27 C. ``signoff run`` gave at most 0.23 us (ss, -40 C). The fault ``bias_copy_cascode`` gives the copy a ``VBC``-gated cascode in the schematic and the layout, and ``signoff run`` caught it on that row: the sources stayed off for 15 us after the ramp at -40 C at every corner and at ss and 27 C, and came up through leakage after 8.4 us at tt and 27 C and 1.25 us at ff and 27 C. An operating point at full ``VDDA`` finds the live state even with the fault, so the bench starts its transient from ``VDDA`` at 0 V, where the only solution is the off state (``doc/benches.rst``).
