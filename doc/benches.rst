@@ -3,6 +3,8 @@ Testbenches
 
 The testbenches of ``dac8`` are xschem schematics in ``xschem/tb/``. ``make benches`` netlists each one from the ``xschem`` folder, so that the symbols of the cells are found, into ``build/benches/NAME.spice``. Each deck is a plain ngspice deck with a title line, fed from ``{vdd}``, with no models and no corner. ``signoff run`` supplies the models, the supply, the temperature and the extracted cells, and runs the deck at every corner of the rows that use it. Where a figure needs arithmetic, the deck writes its vectors with ``wrdata`` and ``python3 -m padweave.post NAME`` prints the figures from them in the run's folder. A missing, empty, non-numeric or incomplete output file makes the post script exit with status 1 and a message naming the file.
 
+The dynamic benches include the clock, data and ``.tran`` lines that ``python3 -m padweave.benches`` writes, and their post scripts take the sample windows from the same module (``doc/metrics.rst``).
+
 ``padweave.spice.bench_deck`` adds the models of one of the project's own conditions to a deck, for the tests that run a bench outside sign-off.
 
 Bias start-up

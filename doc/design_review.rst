@@ -29,12 +29,12 @@ Findings
      - The acceptance test "SNR = 6.02N + 1.76 dB within 0.3 dB" fails a correct library on a 256-point record, whose quantisation error is not white (misses of up to 0.36 dB, 1.4 dB over start phases).
      - blocks CI
      - Acceptance records have 4096 points and an odd m, with a tolerance of 0.2 dB. The 256-point record serves the bench only.
-     - Not built yet, step 3: the pytest acceptance test at n = 4096 for N = 6, 8, 10 and 12.
+     - ``tests/test_metrics.py::test_snr_of_ideal_sine_is_6_02_n_plus_1_76`` takes ideal quantised sines of 6, 8, 10 and 12 bits on 4096-point records with m = 1021 at three start phases, and requires 6.02 N + 1.76 dB within 0.2 dB. The misses are -0.07 dB to +0.15 dB on this version. ``test_bench_codes_give_the_ideal_snr`` does the same with the codes of the bench generator. The 256-point record is used by no SNR test (``doc/metrics.rst``).
    * - 4
      - A DAC with inverted sense, from one lost inversion in the shared latch and driver cell, gives falling levels with DNL and INL of exactly 0. Every row passes and LVS stays clean.
      - costs margin
      - ``inl_dnl`` refuses a transfer whose last level is not above its first. A code-mapping deck on the schematic counts the units steered to ``OUTP`` at every code.
-     - The code-mapping check ``python3 -m padweave.codemap`` counts the units steered to ``OUTP`` at every code on the schematic, as 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)), so an inverted DAC reads 255 minus the code. It passes at tt, ss and ff (``tests/test_codemap.py::test_live_mapping_passes``), and ``tests/test_codemap.py::test_inverted_transfer_fails`` and the ``[[fault]]`` ``thermometer_swap_mapping`` in ``signoff run`` show that it fails where it must. The reversed-ramp case of ``padweave.metrics`` is not built yet (step 3).
+     - The code-mapping check ``python3 -m padweave.codemap`` counts the units steered to ``OUTP`` at every code on the schematic, as 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)), so an inverted DAC reads 255 minus the code. It passes at tt, ss and ff (``tests/test_codemap.py::test_live_mapping_passes``), and ``tests/test_codemap.py::test_inverted_transfer_fails`` and the ``[[fault]]`` ``thermometer_swap_mapping`` in ``signoff run`` show that it fails where it must. ``padweave.metrics.inl_dnl`` refuses a transfer whose last level is not above its first, which ``tests/test_metrics.py::test_reversed_ramp_is_refused`` and ``test_flat_transfer_is_refused`` show. No bench calls it yet (step 4).
    * - 5
      - A crossing that fails outside CI cannot stand on ``signoff/pending``, because nothing fails under that row in a CI run and sign-off then rejects the row.
      - blocks sign-off when used
@@ -64,7 +64,7 @@ Findings
      - The ripple spur is read in bin 29, which already holds -62 dBFS to -79 dBFS of the ideal record's own quantisation, so the figure measures quantisation rather than ripple. Sampling once per period also hides timing modulation.
      - costs margin
      - The spur is taken on the residual after a least-squares fit of gain times code plus offset. ``fft`` and ``ripple`` use the per-period average of the output, which keeps glitch area.
-     - Not built yet: the pytest case of the residual method on a synthetic record in step 3, and the ``ripple`` bench in step 5.
+     - ``padweave.metrics.residual`` fits gain times code plus offset. On an ideal 8-bit record of m = 13 and n = 256 with a -70 dBFS tone added in bin 29, ``tests/test_metrics.py::test_residual_recovers_the_ripple_tone`` reads the tone from the residual within 0.5 dB (-70.00 dBFS), and ``test_plain_spectrum_misreads_the_ripple_tone`` shows the plain spectrum reading it more than 0.5 dB off (-64.67 dBFS), because bin 29 of the ideal record holds -71.4 dBFS of quantisation. The bench generator times each sample from one falling ``CLK`` edge to the next (``padweave.benches.falling_edge``). The ``ripple`` bench and the per-period average are not built yet (step 5).
 
 Smaller points
 --------------

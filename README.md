@@ -42,9 +42,12 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/sizing/` | Unit sizing from the mismatch budget, switch and driver sizing, headroom |
 | `padweave/codemap.py` | Code-mapping check of the `dac8` schematic |
 | `padweave/post.py` | Post scripts of the sign-off benches (`python3 -m padweave.post NAME`) |
+| `padweave/metrics.py` | INL, DNL, coherent sampling, spectrum, SNR, THD, SNDR, SFDR, ENOB and the least-squares residual, described in `doc/metrics.rst` |
+| `padweave/benches.py` | Stimulus and `.tran` card of the dynamic benches (`python3 -m padweave.benches`) |
 | `padweave/spice.py`, `char/` | Simulation conditions and decks of the project's own runs |
 | `xschem/` | Schematics and symbols of `dac8` and its cells |
 | `xschem/tb/` | Testbenches, described in `doc/benches.rst` |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Design notes |
+| `datasheet/` | Datasheet of `dac8`, a draft with the definitions of its figures |
 | `tests/` | pytest cases, `tests/cases/` for inputs the project writes |
