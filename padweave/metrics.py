@@ -254,5 +254,5 @@ def residual(record, codes):
     (gain, offset), *_ = np.linalg.lstsq(design, record, rcond=None)
     # a flat record fits a gain of rounding size, of either sign
     if not gain * np.ptp(codes) > GAIN_FLOOR * np.abs(record).max():
-        raise ValueError(f"fitted gain {gain:g} is not positive")
+        raise ValueError(f"fitted gain {gain:g} is not positive, or lies within rounding of zero")
     return Fit(float(gain), float(offset), record - (gain * codes + offset))
