@@ -10,8 +10,9 @@ SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_
 	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
 	decoder dac8
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
-BENCHES := bias_startup
+BENCHES := bias_startup static mc psrr
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
+STIMULI := static mc psrr
 
 .PHONY: all layout netlist benches sizing codemap test check characterise tile-mismatch results clean
 
@@ -36,8 +37,12 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 
-# testbenches: plain decks, netlisted from the xschem folder so that the cells' symbols are found
-benches: $(BENCH_DECKS)
+# testbenches: plain decks, netlisted from the xschem folder so that the cells' symbols are found,
+# with the stimulus and analysis lines that they include
+benches: $(BENCH_DECKS) $(STIMULI:%=build/stimulus/%.spice)
+
+build/stimulus/%.spice: $(wildcard padweave/benches/*.py) padweave/segments.py
+	$(PYTHON) -m padweave.benches $* --out $@
 
 build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p build/benches $(HOME)/.xschem

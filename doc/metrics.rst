@@ -84,7 +84,7 @@ The ``ripple`` bench needs it. Bin 29 of the ideal 8-bit record of the ``fft`` b
 Bench generator
 ---------------
 
-``python3 -m padweave.benches --m 13 --n 256 --fs 100e6 --warmup 4 --out FILE`` writes an include file for a dynamic bench. It holds a PWL source for ``CLK`` and for each of ``D7`` to ``D0``, and a ``.tran`` card. Each high level is ``{vdd}``, so the bench's supply parameter sets it. The first line of the file names the command and the time at which the record starts.
+``python3 -m padweave.benches sine --m 13 --n 256 --fs 100e6 --warmup 4 --out FILE`` writes an include file for a dynamic bench. It holds a PWL source for ``CLK`` and for each of ``D7`` to ``D0``, and a ``.tran`` card. Each high level is ``{vdd}``, so the bench's supply parameter sets it. The first line of the file names the command and the time at which the record starts.
 
 The codes are an offset-binary full-scale sine, floor(127.5 (1 + sin(2 pi m k / n)) + 0.5) for sample k. ``--warmup`` puts the last samples of the record in front of it, so the record itself starts in the periodic steady state.
 
@@ -104,7 +104,7 @@ The codes are an offset-binary full-scale sine, floor(127.5 (1 + sin(2 pi m k / 
 
 Every edge takes 100 ps, and the data edge must end before the falling edge begins, so the generator refuses a sample rate above 1 / (2 x 300 ps), about 1.67 GHz. ``CLK`` is low from 0 s, so the latches pass the first code into the operating point, and its duty cycle is 50 %. The output of sample k therefore lasts from one falling edge to the next, which is the window that the ``fft`` bench averages over. ``padweave.benches.falling_edge`` gives these times to the post scripts, so that the stimulus and its reading share one definition.
 
-The ``.tran`` card uses a maximum step of 1 / (20 fs) unless a smaller one is asked for (the ``settle`` bench asks for 20 ps). A step past 1 / (20 fs) is refused. Every check, the pair of m and n first, is made before any text is built, and a refused command writes no file and exits with status 2.
+The ``.tran`` card uses a maximum step of 1 / (20 fs) unless a smaller one is asked for (the ``settle`` bench asks for 20 ps). A step past 1 / (20 fs) is refused. Every check, the pair of m and n first, is made before any text is built, and a refused command writes no file and exits with status 2. The same command writes the include files of the DC benches (``python3 -m padweave.benches static --out FILE``, and likewise ``mc`` and ``psrr``), which ``doc/benches.rst`` describes.
 
 Tests
 -----

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from padweave import linearity
+
 STARTUP_BAND = 0.01
 SUPPLY_REACHED = 0.999
 
@@ -109,7 +111,43 @@ def bias_startup(folder):
     return figures, notes
 
 
-POSTS = {"bias_startup": bias_startup}
+def _loads(folder, bench):
+    loads = []
+    for node in ("outp", "outn"):
+        name = f"{bench}_load_{node}.txt"
+        table = read_table(Path(folder) / name, ["i-sweep", f"v({node})"])
+        try:
+            loads.append(linearity.load_resistance(table["i-sweep"], table[f"v({node})"]))
+        except ValueError as error:
+            raise OutputError(f"{name}: {error}") from None
+    return loads
+
+
+def static(folder):
+    name = "static_codes.txt"
+    table = read_table(Path(folder) / name, ["v(code)", "v(outp)", "v(outn)", "i(vdda)"])
+    loads = _loads(folder, "static")
+    try:
+        figures = linearity.static_figures(table["v(code)"], table["v(outp)"],
+                                           table["v(outn)"], table["i(vdda)"], loads)
+    except ValueError as error:
+        raise OutputError(f"{name}: {error}") from None
+    return figures, []
+
+
+def mc(folder):
+    name = "mc_codes.txt"
+    table = read_table(Path(folder) / name, ["v(code)", "v(outp)", "v(outn)"])
+    loads = _loads(folder, "mc")
+    try:
+        figures = linearity.mc_figures(table["v(code)"], table["v(outp)"], table["v(outn)"],
+                                       loads)
+    except ValueError as error:
+        raise OutputError(f"{name}: {error}") from None
+    return figures, []
+
+
+POSTS = {"bias_startup": bias_startup, "static": static, "mc": mc}
 
 
 def main(argv=None):
@@ -126,7 +164,10 @@ def main(argv=None):
     for note in notes:
         print(note)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if not isinstance(value, int) else f"{name} = {value}")
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

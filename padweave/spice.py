@@ -49,8 +49,9 @@ def stdcells():
     return path
 
 
-def model_lines(condition):
-    """The combined models at a process, resistor and capacitor corner, mismatch off.
+def model_lines(condition, mismatch=False):
+    """The combined models at a process, resistor and capacitor corner, mismatch off unless
+    asked for.
 
     The kit's .lib sections tie the passives to the process, so the sections are written out.
     """
@@ -62,19 +63,34 @@ def model_lines(condition):
     missing = [path for path in paths if not path.is_file()]
     if missing:
         raise RuntimeError(f"model file not found: {missing[0]}")
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 "
-             "mismatch_factor=1"]
+    lines = [f".param MC_MM_SWITCH={int(bool(mismatch))} MC_PR_SWITCH=0 corner_factor=1 "
+             "process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {path}" for path in paths]
     lines.append(f".temp {condition.temperature:g}")
     return lines
 
 
-def bench_deck(text, condition):
-    """A deck of make benches with the models, supply and temperature of a condition added."""
+def bench_deck(text, condition, seed=None, standard_cells=False):
+    """A deck of make benches with the models, supply and temperature of a condition added.
+
+    A seed draws one mismatch sample. Includes relative to the project's root, as sign-off
+    reads them, are made absolute.
+    """
     title, _, rest = text.partition("\n")
     if not rest.strip():
         raise ValueError("bench deck has no lines after its title")
-    return "\n".join([title, *model_lines(condition), f".param vdd={condition.supply:g}", rest])
+    lines = [title, *model_lines(condition, mismatch=seed is not None)]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    if standard_cells:
+        lines.append(f".include {stdcells()}")
+    lines.append(f".param vdd={condition.supply:g}")
+    for line in rest.splitlines():
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {ROOT / words[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def netlist(cell, folder=NETLISTS):

@@ -2,7 +2,8 @@ import re
 import numpy as np
 import pytest
 
-from padweave import benches, metrics, spice
+from padweave import benches, metrics, segments, spice
+from padweave.benches.__main__ import main
 from padweave.metrics import HarmonicFolding
 
 FS = 100e6
@@ -144,32 +145,33 @@ def test_breakpoints_start_at_zero_and_rise():
 @pytest.mark.parametrize("left_out", ["--m", "--n", "--fs", "--out"])
 def test_command_without_an_option_is_a_usage_error(tmp_path, left_out):
     options = {"--m": "13", "--n": "256", "--fs": "100e6", "--out": str(tmp_path / "s.spice")}
-    argv = [word for key, value in options.items() if key != left_out for word in (key, value)]
+    argv = ["sine"] + [word for key, value in options.items() if key != left_out
+                       for word in (key, value)]
     with pytest.raises(SystemExit) as caught:
-        benches.main(argv)
+        main(argv)
     assert caught.value.code == 2
     assert not (tmp_path / "s.spice").exists()
 
 
 def test_command_makes_its_folder_and_starts_without_warmup(tmp_path):
     out = tmp_path / "new" / "deeper" / "stimulus.spice"
-    assert benches.main(["--m", "13", "--n", "256", "--fs", "100e6", "--out", str(out)]) == 0
+    assert main(["sine", "--m", "13", "--n", "256", "--fs", "100e6", "--out", str(out)]) == 0
     assert out.read_text().rstrip().endswith(".tran 5e-10 2.57e-06 0 5e-10")
 
 
 def test_command_writes_nothing_for_a_refused_pair(tmp_path, capsys):
     out = tmp_path / "stimulus.spice"
-    assert benches.main(["--m", "16", "--n", "256", "--fs", "100e6", "--out", str(out)]) == 2
+    assert main(["sine", "--m", "16", "--n", "256", "--fs", "100e6", "--out", str(out)]) == 2
     assert not out.exists()
     assert "share the factor 16" in capsys.readouterr().err
 
 
 def test_command_writes_the_bench(tmp_path):
     out = tmp_path / "stimulus.spice"
-    assert benches.main(["--m", "13", "--n", "256", "--fs", "100e6", "--warmup", "4",
+    assert main(["sine", "--m", "13", "--n", "256", "--fs", "100e6", "--warmup", "4",
                          "--out", str(out)]) == 0
     text = out.read_text()
-    assert text.startswith("* written by python3 -m padweave.benches")
+    assert text.startswith("* written by python3 -m padweave.benches sine")
     assert text.rstrip().endswith(".tran 5e-10 2.61e-06 0 5e-10")
 
 
@@ -245,3 +247,82 @@ def test_ideal_bench_record_leaves_room_under_the_rows():
     record = metrics.remove_dc(benches.sine_codes(13, 256))
     assert metrics.sfdr(record, 13) == pytest.approx(58.88, abs=0.01)
     assert metrics.enob(record, 13) == pytest.approx(7.905, abs=0.001)
+
+
+# DC benches
+
+def decoded(text, count):
+    """Codes that the bit sources of a DC bench give at each index, evaluated in ngspice."""
+    columns = " ".join(f"v(d{bit})" for bit in range(8))
+    deck = f"""code sources read back
+.param vdd={VDD}
+{chr(10).join(line for line in text.splitlines() if line.startswith(("v", "b", "+")))}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vindex 0 {count - 1} 1
+wrdata bits.txt v(code) {columns}
+.endc
+.end
+"""
+    return deck
+
+
+@pytest.mark.parametrize("name, codes", [("static", list(range(256))),
+                                         ("mc", segments.mc_codes()),
+                                         ("psrr", [128, 255])])
+def test_ngspice_reads_the_code_sources(tmp_path, name, codes):
+    text = benches.BENCHES[name]()
+    table = spice.run(tmp_path / "run", decoded(text, len(codes)), "bits.txt")
+    assert np.allclose(table["v(code)"], codes)
+    for row, code in enumerate(codes):
+        levels = [table[f"v(d{bit})"][row] for bit in range(8)]
+        assert all(level in (0.0, pytest.approx(VDD)) for level in levels), (code, levels)
+        assert sum((level > VDD / 2) << bit for bit, level in enumerate(levels)) == code
+
+
+def test_static_sweep_maps_the_index_to_itself():
+    lines = benches.static_bench().splitlines()
+    assert "bcode code 0 v = v(index)" in lines
+    assert ".control" in lines and "dc vindex 0 255 1" in lines
+
+
+def test_mc_bench_measures_the_loads_at_its_ends():
+    lines = benches.mc_bench().splitlines()
+    last = len(segments.mc_codes()) - 1
+    assert "alter vindex dc=0" in lines
+    assert lines[lines.index(f"alter vindex dc={last}") + 1].startswith("dc itestoutn 0 0.001")
+
+
+def test_psrr_bench_lines():
+    lines = benches.psrr_bench().splitlines()
+    assert "alter @vdda[acmag] = 1" in lines
+    assert lines.count("ac lin 1 1e+06 1e+06") == 2
+    assert "print psrr_db" in lines and "print psrr_fs_db" in lines
+
+
+@pytest.mark.parametrize("codes", [[], [0, 0, 1], [3, 2], [0, 256], [-1, 4], [0, 1.5],
+                                   [0, True]])
+def test_code_sources_refuse_bad_codes(codes):
+    with pytest.raises(ValueError):
+        benches.code_sources(codes)
+
+
+@pytest.mark.parametrize("codes", [[1, 2, 255], [0, 2, 254]])
+def test_sweep_must_span_the_full_scale(codes):
+    with pytest.raises(ValueError, match="full scale"):
+        benches.sweep_bench("static", codes)
+
+
+@pytest.mark.parametrize("codes, frequency", [([128], 1e6), ([1, 2, 3], 1e6), ([128, 255], 0),
+                                              ([128, 255], -1e6)])
+def test_psrr_bench_refuses(codes, frequency):
+    with pytest.raises(ValueError):
+        benches.psrr_bench(codes, frequency)
+
+
+@pytest.mark.parametrize("name", ["static", "mc", "psrr"])
+def test_command_writes_a_dc_bench(tmp_path, name):
+    out = tmp_path / f"{name}.spice"
+    assert main([name, "--out", str(out)]) == 0
+    assert out.read_text() == benches.BENCHES[name]()

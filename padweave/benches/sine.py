@@ -1,12 +1,4 @@
-"""Stimulus and transient card of the dynamic benches.
-
-python3 -m padweave.benches --m 13 --n 256 --fs 100e6 --out FILE writes the CLK and D[7:0]
-sources of a full-scale coherent sine and its .tran card, for a bench to include.
-"""
-
-import argparse
-import sys
-from pathlib import Path
+"""Clocked stimulus and transient card of the dynamic benches."""
 
 import numpy as np
 
@@ -126,29 +118,6 @@ def sine_bench(m, n, fs, warmup=0, step=None, clock="CLK", data="D{bit}"):
     codes = sine_codes(m, n)
     sequence = np.concatenate([codes[n - warmup:], codes])
     card = tran_card(sequence.size, fs, step)
-    header = [f"* written by python3 -m padweave.benches: m = {m}, n = {n}, fs = {fs:g}, "
+    header = [f"* written by python3 -m padweave.benches sine: m = {m}, n = {n}, fs = {fs:g}, "
               f"warmup = {warmup}; the record starts at {falling_edge(warmup, fs):.10g} s"]
     return "\n".join(header + stimulus(sequence, fs, clock=clock, data=data) + [card]) + "\n"
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m padweave.benches")
-    parser.add_argument("--m", type=int, required=True)
-    parser.add_argument("--n", type=int, required=True)
-    parser.add_argument("--fs", type=float, required=True)
-    parser.add_argument("--warmup", type=int, default=0)
-    parser.add_argument("--step", type=float)
-    parser.add_argument("--out", type=Path, required=True)
-    args = parser.parse_args(argv)
-    try:
-        text = sine_bench(args.m, args.n, args.fs, args.warmup, args.step)
-    except ValueError as error:
-        print(f"padweave.benches: refused: {error}", file=sys.stderr)
-        return 2
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,114 @@
+"""Figures of the static and mc benches from the differential output at a set of codes."""
+
+import numpy as np
+
+from padweave import metrics, segments
+
+INL_BOUND = 1.0
+DNL_BOUND = 0.5
+CODE_TOLERANCE = 1e-6
+
+
+def load_resistance(current, voltage):
+    """Chord resistance of a load from a two-point sweep of a test current into it."""
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if current.shape != (2,) or voltage.shape != (2,):
+        raise ValueError(f"load sweep of {current.size} points, expected 2")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise ValueError("load sweep holds a non-finite value")
+    if current[0] != 0 or not current[1] > 0:
+        raise ValueError(f"load sweep from {current[0]:g} A to {current[1]:g} A, expected from "
+                         f"0 to a positive current")
+    resistance = (voltage[1] - voltage[0]) / current[1]
+    if not resistance > 0:
+        raise ValueError(f"load resistance of {resistance:g} ohm is not positive")
+    return float(resistance)
+
+
+def levels_by_code(codes, levels, expected):
+    """Map of code to level, after checking that the sweep visited exactly the expected codes."""
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    expected = list(expected)
+    if codes.shape != (len(expected),) or levels.shape != codes.shape:
+        raise ValueError(f"{codes.size} codes in the sweep, expected {len(expected)}")
+    wrong = np.flatnonzero(np.abs(codes - np.array(expected)) > CODE_TOLERANCE)
+    if len(wrong):
+        row = wrong[0]
+        raise ValueError(f"row {row} of the sweep is at code {codes[row]:g}, "
+                         f"expected {expected[row]}")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("an output level is not finite")
+    return dict(zip(expected, levels.tolist()))
+
+
+def source_currents(source_weights, loads):
+    """Source currents in A: a source moved from OUTN to OUTP changes the differential
+    voltage by its current times the sum of the two loads."""
+    total = sum(loads)
+    return {name: weight / total for name, weight in source_weights.items()}
+
+
+def _current_figures(currents):
+    return {f"i_{name}_ua": currents[name] * 1e6 for name in segments.SOURCES}
+
+
+def static_figures(codes, outp, outn, supply_current, loads):
+    """Figures of the 256-code sweep. supply_current is ngspice's i(vdda), negative while VDDA
+    delivers current. The signed gain and the supply current come first, so that a transfer
+    that inl_dnl refuses still reports them in the error."""
+    levels = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    by_code = levels_by_code(codes, levels, segments.CODES)
+    supply_current = np.asarray(supply_current, dtype=float)
+    if supply_current.shape != levels.shape or not np.all(np.isfinite(supply_current)):
+        raise ValueError("supply current must be one finite value per code")
+
+    figures = {"gain_mv": (levels[-1] - levels[0]) / segments.FULL_SCALE * 1e3,
+               "offset_mv": (levels[-1] + levels[0]) / 2 * 1e3,
+               "ivdda_ma": float(np.max(-supply_current)) * 1e3}
+    try:
+        inl, dnl = metrics.inl_dnl(levels)
+    except ValueError as error:
+        raise ValueError(f"{error} (gain {figures['gain_mv']:.4g} mV per code)") from None
+
+    dnl_peak = metrics.peak(dnl)
+    inl_peak = metrics.peak(inl)
+    source_weights = segments.weights(by_code)
+    predicted = segments.predict(source_weights, levels[0])
+    model_inl, _ = metrics.inl_dnl(predicted)
+    figures |= {"dnl_peak_lsb": dnl_peak.magnitude, "dnl_peak_code": dnl_peak.index + 1,
+                "inl_peak_lsb": inl_peak.magnitude, "inl_peak_code": inl_peak.index,
+                "inl_model_error_lsb": metrics.peak(inl - model_inl).magnitude,
+                "load_p_ohm": loads[0], "load_n_ohm": loads[1]}
+    figures |= _current_figures(source_currents(source_weights, loads))
+    return figures
+
+
+def mc_figures(codes, outp, outn, loads):
+    """Figures of the mismatch bench: INL and DNL of all 256 codes predicted from the 19
+    source currents, and the carry steps at the 15 thermometer boundaries against the
+    prediction."""
+    levels = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    by_code = levels_by_code(codes, levels, segments.mc_codes())
+    source_weights = segments.weights(by_code)
+    predicted = segments.predict(source_weights, by_code[0])
+    inl, dnl = metrics.inl_dnl(predicted)
+    lsb = (predicted[-1] - predicted[0]) / segments.FULL_SCALE
+    carry = metrics.peak(segments.carry_errors(by_code, predicted, lsb))
+    currents = source_currents(source_weights, loads)
+    msbs = np.array([currents[name] for name in segments.MSB_SOURCES])
+    inl_peak = metrics.peak(inl).magnitude
+    dnl_peak = metrics.peak(dnl).magnitude
+
+    figures = {"inl_pass": int(inl_peak <= INL_BOUND), "inl_peak_lsb": inl_peak,
+               "dnl_pass": int(dnl_peak <= DNL_BOUND), "dnl_peak_lsb": dnl_peak,
+               "carry_error_lsb": carry.magnitude,
+               "carry_error_code": segments.carry_codes()[carry.index][1],
+               "msb_sigma_pct": float(np.std(msbs, ddof=1) / np.mean(msbs) * 100),
+               "load_p_ohm": loads[0], "load_n_ohm": loads[1]}
+    figures |= _current_figures(currents)
+    total = sum(loads)
+    for code in segments.mc_codes()[1:]:
+        figures[f"out_{code}_ua"] = (by_code[code] - by_code[0]) / total * 1e6
+    return figures

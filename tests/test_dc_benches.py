@@ -1,0 +1,164 @@
+"""The DC benches run outside sign-off at tt, against hand values and second simulations."""
+
+import re
+
+import numpy as np
+import pytest
+
+from padweave import benches, metrics, post, segments, spice
+from padweave.sizing.bias import REFERENCE_UNITS
+from padweave.sizing.headroom import full_scale_current
+from padweave.sizing.unit import UNIT_CURRENT
+
+CONDITION = spice.CONDITIONS["tt"]
+SEED = 11
+DECKS = spice.ROOT / "build" / "benches"
+RIPPLE = 10e-3
+RIPPLE_FREQUENCY = benches.PSRR_FREQUENCY
+
+
+def deck(name):
+    path = DECKS / f"{name}.spice"
+    if not path.is_file():
+        pytest.fail(f"{spice.shown(path)} not found, run make benches")
+    return path.read_text()
+
+
+def run(folder, text, output, seed=None):
+    return spice.run(folder, spice.bench_deck(text, CONDITION, seed, standard_cells=True), output)
+
+
+@pytest.fixture(scope="module")
+def static(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("static") / "tt"
+    run(folder, deck("static"), "static_codes.txt", SEED)
+    figures, _ = post.static(folder)
+    table = post.read_table(folder / "static_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
+    return figures, table["v(outp)"] - table["v(outn)"]
+
+
+@pytest.fixture(scope="module")
+def mc(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mc") / "tt"
+    run(folder, deck("mc"), "mc_codes.txt", SEED)
+    figures, _ = post.mc(folder)
+    table = post.read_table(folder / "mc_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
+    return figures, dict(zip(segments.mc_codes(), table["v(outp)"] - table["v(outn)"]))
+
+
+@pytest.fixture(scope="module")
+def psrr(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("psrr") / "tt"
+    # the deck prints its figures; the table only tells spice.run that ngspice got to the end
+    text = deck("psrr").replace(".end\n", ".control\nset wr_vecnames\nwrdata done.txt ac2.psrr_fs_db\n.endc\n.end\n")
+    run(folder, text, "done.txt")
+    log = (folder / "ngspice.log").read_text(errors="replace")
+    figures = dict(re.findall(r"^(psrr_db|psrr_fs_db) = (\S+)$", log, re.M))
+    assert set(figures) == {"psrr_db", "psrr_fs_db"}, f"the psrr deck printed {figures}"
+    return {name: float(value) for name, value in figures.items()}
+
+
+def ripple_psrr(folder, code):
+    """PSRR from a transient with a sine on VDDA: the 1 MHz part of the differential output
+    over the second period, fitted by least squares."""
+    text = deck("psrr")
+    include = re.search(r"^\.include \S*psrr\.spice$", text, re.M)
+    assert include, "the psrr deck includes no psrr stimulus"
+    periods = 2
+    lines = benches.code_sources([code]) + [
+        ".options reltol=1e-7 vntol=1e-12 abstol=1e-15",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran {2e-9:g} {periods / RIPPLE_FREQUENCY:g} 0 {2e-9:g}",
+        "wrdata ripple.txt v(outp) v(outn)", ".endc"]
+    text = text[:include.start()] + "\n".join(lines) + text[include.end():]
+    text = re.sub(r"^VDDA VDDA 0 dc \{vdd\}$",
+                  f"VDDA VDDA 0 dc {{vdd}} sin({{vdd}} {RIPPLE:g} {RIPPLE_FREQUENCY:g})",
+                  text, flags=re.M)
+    assert "sin(" in text, "the psrr deck has no VDDA source to modulate"
+    table = run(folder, text, "ripple.txt")
+    time = np.asarray(table["time"])
+    difference = np.asarray(table["v(outp)"]) - np.asarray(table["v(outn)"])
+    grid = np.linspace(1 / RIPPLE_FREQUENCY, periods / RIPPLE_FREQUENCY, 2001)
+    values = np.interp(grid, time, difference)
+    phase = 2 * np.pi * RIPPLE_FREQUENCY * grid
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return 20 * np.log10(RIPPLE / np.hypot(sine, cosine))
+
+
+# static
+
+def test_supply_current_against_the_sized_branches(static):
+    # 255 unit sources, and 16 uA in each of the three bias branches: the reference through
+    # IREF, the copy into the nmos diode, and the VBC diode
+    hand = full_scale_current() + 3 * REFERENCE_UNITS * UNIT_CURRENT
+    figures, _ = static
+    assert figures["ivdda_ma"] * 1e-3 == pytest.approx(hand, rel=0.02)
+
+
+def test_load_and_source_currents_by_hand(static):
+    figures, _ = static
+    assert figures["load_p_ohm"] == pytest.approx(400, rel=0.03)
+    assert figures["i_l0_ua"] == pytest.approx(UNIT_CURRENT * 1e6, rel=0.1)
+    assert figures["i_m8_ua"] / figures["i_l0_ua"] == pytest.approx(16, rel=0.15)
+
+
+def test_static_figures_within_the_rows(static):
+    figures, _ = static
+    assert figures["dnl_peak_lsb"] < 0.5
+    assert figures["inl_model_error_lsb"] < 0.1
+    assert figures["gain_mv"] > 0
+
+
+# mc
+
+def test_same_seed_draws_the_same_sources(static, mc):
+    # the two decks differ only in their code sources, so the seed gives the same devices;
+    # 1e-4 is about 0.003 LSB of DC convergence, against 0.4 % for one sigma of an MSB source
+    for name in segments.SOURCES:
+        assert mc[0][f"i_{name}_ua"] == pytest.approx(static[0][f"i_{name}_ua"], rel=1e-4), name
+
+
+def test_carry_step_against_the_static_sweep(static, mc):
+    figures, levels = mc
+    _, sweep = static
+    lsb = (sweep[-1] - sweep[0]) / 255
+    for low, high in [(127, 128), (figures["carry_error_code"] - 1, figures["carry_error_code"])]:
+        low, high = int(low), int(high)
+        assert (levels[high] - levels[low]) / lsb == pytest.approx(
+            (sweep[high] - sweep[low]) / lsb, abs=1e-3)
+
+    # the static sweep's own step against the steps that its weights predict
+    by_code = dict(enumerate(sweep))
+    predicted = segments.predict(segments.weights(by_code), sweep[0])
+    errors = segments.carry_errors(by_code, predicted, lsb)
+    index = segments.carry_codes().index((int(figures["carry_error_code"]) - 1,
+                                          int(figures["carry_error_code"])))
+    assert abs(errors[index]) == pytest.approx(figures["carry_error_lsb"], rel=0.2, abs=2e-4)
+
+
+def test_inl_pass_against_the_printed_currents(mc):
+    # every code from its upper nibble's printed output and the binary sources' outputs
+    figures, _ = mc
+    out = {code: figures[f"out_{code}_ua"] for code in segments.mc_codes()[1:]}
+    out[0] = 0.0
+    levels = np.array([out[16 * (code >> 4)]
+                       + sum(out[2**bit] for bit in range(4) if code >> bit & 1)
+                       for code in range(256)])
+    inl, dnl = metrics.inl_dnl(levels)
+    assert figures["inl_peak_lsb"] == pytest.approx(np.max(np.abs(inl)), rel=1e-4)
+    assert figures["dnl_peak_lsb"] == pytest.approx(np.max(np.abs(dnl)), rel=1e-4)
+    assert figures["inl_pass"] == int(np.max(np.abs(inl)) <= 1.0)
+
+
+# psrr
+
+@pytest.mark.parametrize("code, figure", [(128, "psrr_db"), (255, "psrr_fs_db")])
+def test_psrr_against_a_transient_ripple(tmp_path, psrr, code, figure):
+    transient = ripple_psrr(tmp_path / f"ripple{code}", code)
+    print(f"code {code}: {figure} {psrr[figure]:.2f} dB from ac, {transient:.2f} dB from the ripple")
+    assert transient == pytest.approx(psrr[figure], abs=1.0)
+
+
+def test_psrr_of_the_full_scale_lies_below_mid_code(psrr):
+    assert psrr["psrr_fs_db"] < psrr["psrr_db"] - 20

@@ -1,0 +1,245 @@
+import numpy as np
+import pytest
+
+from padweave import linearity, metrics, segments
+
+UNIT = 4e-6
+LOAD = 400.0
+
+
+def transfer(currents, codes, loads=(LOAD, LOAD)):
+    """Output voltages of an ideal steering DAC whose sources give the named currents."""
+    total = sum(currents.values())
+    outp = np.array([sum(currents[name] for name in segments.sources_on(code))
+                     for code in codes])
+    return loads[0] * outp, loads[1] * (total - outp)
+
+
+def ideal(scale=None):
+    scale = scale or {}
+    return {name: segments.UNITS[name] * UNIT * scale.get(name, 1.0)
+            for name in segments.SOURCES}
+
+
+def static(currents, supply=None, loads=(LOAD, LOAD)):
+    codes = segments.CODES
+    outp, outn = transfer(currents, codes, loads)
+    supply = np.full(len(codes), -1.07e-3) if supply is None else supply
+    return linearity.static_figures(codes.astype(float), outp, outn, supply, list(loads))
+
+
+def mc(currents, loads=(LOAD, LOAD)):
+    codes = segments.mc_codes()
+    outp, outn = transfer(currents, codes, loads)
+    return linearity.mc_figures(np.array(codes, dtype=float), outp, outn, list(loads))
+
+
+# sources and codes
+
+def test_units_on_equal_the_code_at_every_code():
+    for code in segments.CODES:
+        assert sum(segments.UNITS[name] for name in segments.sources_on(int(code))) == code
+
+
+@pytest.mark.parametrize("code, expected", [
+    (0, []), (5, ["l2", "l0"]), (80, ["m1", "m2", "m3", "m4", "m5"]),
+    (127, ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "l3", "l2", "l1", "l0"]),
+    (255, list(segments.SOURCES))])
+def test_sources_on(code, expected):
+    assert segments.sources_on(code) == expected
+
+
+@pytest.mark.parametrize("code", [-1, 256, 1.5, True, "7"])
+def test_bad_code_is_refused(code):
+    with pytest.raises(ValueError):
+        segments.sources_on(code)
+
+
+def test_mc_codes():
+    codes = segments.mc_codes()
+    assert len(codes) == 36 and codes == sorted(codes)
+    assert {0, 1, 2, 4, 8, 127, 128, 239, 240, 255} <= set(codes)
+    assert segments.carry_codes()[7] == (127, 128)
+
+
+def test_weights_and_prediction_of_an_ideal_transfer():
+    levels = {int(code): 2.0 * code for code in segments.CODES}
+    weights = segments.weights(levels)
+    assert weights == {name: 2.0 * segments.UNITS[name] for name in segments.SOURCES}
+    assert np.array_equal(segments.predict(weights, 0.0), 2.0 * segments.CODES)
+
+
+def test_weights_need_every_weight_code():
+    levels = {code: float(code) for code in segments.weight_codes() if code != 64}
+    with pytest.raises(ValueError, match="code 64"):
+        segments.weights(levels)
+
+
+def test_weights_refuse_a_non_finite_level():
+    levels = {int(code): float(code) for code in segments.CODES}
+    levels[8] = np.nan
+    with pytest.raises(ValueError, match="code 8"):
+        segments.weights(levels)
+
+
+def test_prediction_needs_every_source():
+    weights = dict.fromkeys(segments.SOURCES, 1.0)
+    del weights["l2"]
+    with pytest.raises(ValueError, match="l2"):
+        segments.predict(weights, 0.0)
+
+
+def test_carry_error_of_a_raised_level_below_the_boundary():
+    levels = {int(code): float(code) for code in segments.CODES}
+    levels[127] += 0.3
+    errors = segments.carry_errors(levels, segments.CODES.astype(float), 1.0)
+    assert errors[7] == pytest.approx(-0.3)
+    assert np.count_nonzero(errors) == 1
+
+
+# load
+
+def test_load_resistance_by_hand():
+    assert linearity.load_resistance([0, 1e-3], [0.01, 0.41]) == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("current, voltage", [
+    ([0, 1e-3, 2e-3], [0, 0.4, 0.8]), ([0], [0]), ([1e-4, 1e-3], [0, 0.4]),
+    ([0, -1e-3], [0, 0.4]), ([0, 1e-3], [0.4, 0.0]), ([0, 1e-3], [0, np.nan])])
+def test_bad_load_sweep_is_refused(current, voltage):
+    with pytest.raises(ValueError):
+        linearity.load_resistance(current, voltage)
+
+
+# static figures
+
+def test_ideal_static_sweep():
+    figures = static(ideal())
+    assert figures["dnl_peak_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["inl_peak_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["inl_model_error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_mv"] == pytest.approx(2 * LOAD * UNIT * 1e3)
+    assert figures["offset_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["i_m1_ua"] == pytest.approx(64.0)
+    assert figures["i_l0_ua"] == pytest.approx(4.0)
+
+
+def test_narrow_msb_source_gives_its_dnl_at_its_boundary():
+    # MSB source 7 of 16 units 10 % narrow: the step from 111 to 112 is 16 x 0.9 - 15 units
+    figures = static(ideal({"m7": 0.9}))
+    lsb = (255 - 1.6) / 255
+    assert figures["dnl_peak_code"] == 112
+    assert figures["dnl_peak_lsb"] == pytest.approx(1 + 0.6 / lsb, rel=1e-9)
+    assert figures["i_m7_ua"] == pytest.approx(57.6)
+
+
+def test_unequal_loads_keep_the_currents():
+    figures = static(ideal({"m3": 1.05}), loads=(390.0, 410.0))
+    assert figures["i_m3_ua"] == pytest.approx(64 * 1.05)
+    assert figures["load_n_ohm"] == 410.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_current_is_the_greatest_drawn(order):
+    supply = -np.linspace(1.0e-3, 1.2e-3, 256)[::order]
+    assert static(ideal(), supply)["ivdda_ma"] == pytest.approx(1.2)
+
+
+def test_inverted_sweep_is_refused_with_its_gain():
+    currents = ideal()
+    outp, outn = transfer(currents, segments.CODES)
+    with pytest.raises(ValueError, match="gain -3.2 mV"):
+        linearity.static_figures(segments.CODES.astype(float), outn, outp,
+                                 np.full(256, -1e-3), [LOAD, LOAD])
+
+
+def test_superposition_error_is_the_model_error():
+    # one output that compresses with the current steered to it breaks superposition
+    outp, outn = transfer(ideal(), segments.CODES)
+    outp = outp * (1 - 0.02 * outp / outp[-1])
+    figures = linearity.static_figures(segments.CODES.astype(float), outp, outn,
+                                       np.full(256, -1e-3), [LOAD, LOAD])
+    levels = outp - outn
+    inl, _ = metrics.inl_dnl(levels)
+    by_code = dict(enumerate(levels))
+    model, _ = metrics.inl_dnl(segments.predict(segments.weights(by_code), levels[0]))
+    assert figures["inl_model_error_lsb"] == pytest.approx(np.max(np.abs(inl - model)))
+    assert figures["inl_model_error_lsb"] > 0.1
+
+
+@pytest.mark.parametrize("change", ["order", "short", "nan"])
+def test_garbled_static_sweep_is_refused(change):
+    codes = segments.CODES.astype(float)
+    outp, outn = transfer(ideal(), segments.CODES)
+    if change == "order":
+        codes[[3, 4]] = codes[[4, 3]]
+    elif change == "short":
+        codes, outp, outn = codes[:-1], outp[:-1], outn[:-1]
+    else:
+        outp[17] = np.nan
+    with pytest.raises(ValueError):
+        linearity.static_figures(codes, outp, outn, np.full(len(codes), -1e-3), [LOAD, LOAD])
+
+
+# mc figures
+
+# M1 larger by delta units: INL peaks at code 16 at delta x 239 / (255 + delta) and DNL at the
+# step to 16 at delta x 254 / (255 + delta), both against the endpoint line
+INL_EDGE = 255 / 238
+DNL_EDGE = 127.5 / 253.5
+
+
+@pytest.mark.parametrize("factor, passed", [(1 - 1e-6, 1), (1 + 1e-6, 0)])
+def test_inl_pass_at_its_bound(factor, passed):
+    delta = INL_EDGE * factor
+    figures = mc(ideal({"m1": 1 + delta / 16}))
+    assert figures["inl_peak_lsb"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["inl_pass"] == passed
+
+
+@pytest.mark.parametrize("factor, passed", [(1 - 1e-6, 1), (1 + 1e-6, 0)])
+def test_dnl_pass_at_its_bound(factor, passed):
+    delta = DNL_EDGE * factor
+    figures = mc(ideal({"m1": 1 + delta / 16}))
+    assert figures["dnl_peak_lsb"] == pytest.approx(0.5, rel=1e-5)
+    assert figures["dnl_pass"] == passed
+
+
+def test_mc_prints_the_currents_and_the_outputs():
+    currents = ideal({"m9": 1.02, "l1": 0.97})
+    figures = mc(currents)
+    assert figures["i_m9_ua"] == pytest.approx(64 * 1.02)
+    assert figures["i_l1_ua"] == pytest.approx(8 * 0.97)
+    for code in segments.mc_codes()[1:]:
+        expected = sum(currents[name] for name in segments.sources_on(code)) * 1e6
+        assert figures[f"out_{code}_ua"] == pytest.approx(expected)
+    assert "out_0_ua" not in figures
+
+
+def test_msb_sigma_by_hand():
+    scale = {name: 1.0 for name in segments.MSB_SOURCES}
+    scale["m1"], scale["m2"] = 1.01, 0.99
+    figures = mc(ideal(scale))
+    msbs = np.array([64.0] * 15)
+    msbs[0], msbs[1] = 64 * 1.01, 64 * 0.99
+    assert figures["msb_sigma_pct"] == pytest.approx(np.std(msbs, ddof=1) / msbs.mean() * 100)
+
+
+@pytest.mark.parametrize("first, second", [(112, 208), (208, 112)])
+def test_greatest_carry_error_in_either_order(first, second):
+    codes = segments.mc_codes()
+    outp, outn = transfer(ideal(), codes)
+    levels = outp - outn
+    lsb = levels[-1] / 255 - levels[0] / 255
+    small, large = 0.02 * lsb, 0.05 * lsb
+    outp[codes.index(first - 1)] += small
+    outp[codes.index(second - 1)] -= large
+    figures = linearity.mc_figures(np.array(codes, dtype=float), outp, outn, [LOAD, LOAD])
+    assert figures["carry_error_code"] == second
+    assert figures["carry_error_lsb"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_mc_refuses_the_static_codes():
+    outp, outn = transfer(ideal(), segments.CODES)
+    with pytest.raises(ValueError, match="256 codes"):
+        linearity.mc_figures(segments.CODES.astype(float), outp, outn, [LOAD, LOAD])

@@ -19,7 +19,7 @@ make check    # make, the tests, then sign-off
 |---|---|
 | `make` | Layouts, netlists and views into `build/` |
 | `make check` | `make`, pytest, `signoff run signoff/dac8.toml`, then the open items in `signoff/pending` |
-| `make benches` | Netlists the testbenches into `build/benches/` |
+| `make benches` | Netlists the testbenches into `build/benches/` and writes the lines that they include into `build/stimulus/` |
 | `make sizing` | Prints the sizing tables: unit source, switches, latch and drivers with their gate crossing and skew, and the headroom of an MSB stack at five conditions |
 | `make codemap` | Runs the code-mapping check of `dac8` on its schematic at tt, ss and ff |
 | `make characterise` | Re-runs the `pfet_01v8` mismatch characterisation at tt, ss and ff into `tests/cases/pfet_mismatch*.csv` |
@@ -43,7 +43,8 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/codemap.py` | Code-mapping check of the `dac8` schematic |
 | `padweave/post.py` | Post scripts of the sign-off benches (`python3 -m padweave.post NAME`) |
 | `padweave/metrics.py` | INL, DNL, coherent sampling, spectrum, SNR, THD, SNDR, SFDR, ENOB and the least-squares residual, described in `doc/metrics.rst` |
-| `padweave/benches.py` | Stimulus and `.tran` card of the dynamic benches (`python3 -m padweave.benches`) |
+| `padweave/benches/` | Stimulus and analysis lines that the testbenches include (`python3 -m padweave.benches`), written by `make benches` into `build/stimulus/` |
+| `padweave/segments.py`, `padweave/linearity.py` | Sources that each code turns on, and the figures of the `static` and `mc` benches |
 | `padweave/spice.py`, `char/` | Simulation conditions and decks of the project's own runs |
 | `xschem/` | Schematics and symbols of `dac8` and its cells |
 | `xschem/tb/` | Testbenches, described in `doc/benches.rst` |
