@@ -154,6 +154,9 @@ Checks against hand values and second simulations
    * - ``load_p_ohm``, ``i_l0_ua``
      - 400 ohm, 4 uA
      - 3 %, 10 %
+   * - ``gain_mv``
+     - Twice the measured load times the 4 uA unit current
+     - 2 %
    * - ``carry_error_lsb``, and the step from 127 to 128
      - The same step and the same prediction from the 256 codes of ``static``
      - 0.001 LSB for the step; 20 % or 0.0002 LSB for the carry error

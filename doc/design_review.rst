@@ -54,12 +54,12 @@ Findings
      - The binding PSRR row at code 128 cannot fail, because only a one-unit imbalance reaches the differential output there (96 dB to 103 dB against 48 dB to 55 dB at code 255 for the same sources).
      - costs margin
      - The row stays as specified. The stretch row ``psrr_full_scale`` at code 255 is printed beside it.
-     - Not built yet, step 4: the ``psrr`` bench.
+     - The ``psrr`` bench prints ``psrr_db`` (code 128) and ``psrr_fs_db`` (code 255) from one AC point at 1 MHz each. On the schematic ``signoff run`` gave 97.3 dB to 103.5 dB at code 128 and 47.6 dB to 54.0 dB at code 255 over tt, ss and ff, so the stretch row has 7.6 dB of margin where the binding row has 57 dB. ``tests/test_dc_benches.py::test_psrr_against_a_transient_ripple`` compares both with a transient of 10 mV of ripple within 1 dB.
    * - 9
      - One ``make check`` was estimated at about 120 CPU-minutes (65 to 173), so 35 to 90 minutes on a 2-core machine against the 60-minute limit of CI.
      - blocks sign-off
      - The budget is 95 CPU-minutes. Every bench is timed on the extracted netlist when it first exists, and ``make check`` is run once on 2 cores. CI extracts with ``parasitics = "c"``, and one ``"rc"`` run is compared outside CI.
-     - Not built yet, steps 4 and 5: the timing table in ``doc/ci_budget.rst`` and the 2-core run. With the three test cells of step 1 and no bench, ``taskset -c 0,1 bash .ci/run`` on a fresh clone took 30 s of wall time and 31 s of processor time. With the sizing runs and the code-mapping check of step 2 (three DC sweeps of the schematic in pytest, and one more on the patched copy of the ``thermometer_swap_mapping`` fault), it took 7 min 12 s of wall time and 10.9 minutes of processor time. With the bias layout and the ``bias_startup`` bench and fault of the second review, the bench at all three corners, it took 8 min 44 s of wall time and 12.1 minutes of processor time (432 tests passed, 1 listed miss). The run before, with the bench at tt and ss only, took 11 min 4 s and 15.7 minutes on the same 2 cores, so the spread between runs is larger than what the ff runs add.
+     - ``doc/ci_budget.rst`` holds the processor time of every bench run and of ``make check``, measured on this machine. Step 5 adds the transient benches and the run on 8 cores. With the three test cells of step 1 and no bench, ``taskset -c 0,1 bash .ci/run`` on a fresh clone took 30 s of wall time and 31 s of processor time. With the sizing runs and the code-mapping check of step 2 (three DC sweeps of the schematic in pytest, and one more on the patched copy of the ``thermometer_swap_mapping`` fault), it took 7 min 12 s of wall time and 10.9 minutes of processor time. With the bias layout and the ``bias_startup`` bench and fault of the second review, the bench at all three corners, it took 8 min 44 s of wall time and 12.1 minutes of processor time (432 tests passed, 1 listed miss). The run before, with the bench at tt and ss only, took 11 min 4 s and 15.7 minutes on the same 2 cores, so the spread between runs is larger than what the ff runs add. With the DC benches of step 4 it took 49 min 15 s and 93.3 CPU-minutes, 78 of them in the 120 ``mc`` samples, so the budget is used up before the transient benches of step 5 exist.
    * - 10
      - The ripple spur is read in bin 29, which already holds -62 dBFS to -79 dBFS of the ideal record's own quantisation, so the figure measures quantisation rather than ripple. Sampling once per period also hides timing modulation.
      - costs margin
@@ -85,6 +85,9 @@ Smaller points
    * - The high resistor corner of the loads is +14 %.
      - The full-scale swing is taken as 0.47 V at that corner.
      - The loads are built (``xschem/loads.sch``). With the resistors high and at 125 C, one output of ``loads`` gives 0.485 V at the full-scale current of 1.02 mA, which the headroom table of ``make sizing`` applies at ss.
+   * - The decoder-swap fault needs only the schematic and the ``static`` bench, so it comes with them.
+     - The ``[[fault]]`` entry ``thermometer_swap`` applies ``tests/faults/thermometer_swap.patch`` (row lines ``X1`` and ``X2`` swapped in ``decoder.sch``) and is judged on ``spec:dnl``.
+     - ``signoff run`` caught it on the schematic at tt, ss and ff with a ``dnl_peak_lsb`` of 48.0 at code 128 (``doc/benches.rst``). It is judged on the extracted netlist once ``dac8`` is laid out.
 
 Second review
 -------------

@@ -1,5 +1,7 @@
 """The DC benches run outside sign-off at tt, against hand values and second simulations."""
 
+import concurrent.futures
+import os
 import re
 
 import numpy as np
@@ -28,34 +30,57 @@ def run(folder, text, output, seed=None):
     return spice.run(folder, spice.bench_deck(text, CONDITION, seed, standard_cells=True), output)
 
 
-@pytest.fixture(scope="module")
-def static(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("static") / "tt"
+def static_run(folder):
     run(folder, deck("static"), "static_codes.txt", SEED)
     figures, _ = post.static(folder)
     table = post.read_table(folder / "static_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
     return figures, table["v(outp)"] - table["v(outn)"]
 
 
-@pytest.fixture(scope="module")
-def mc(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("mc") / "tt"
+def mc_run(folder):
     run(folder, deck("mc"), "mc_codes.txt", SEED)
     figures, _ = post.mc(folder)
     table = post.read_table(folder / "mc_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
     return figures, dict(zip(segments.mc_codes(), table["v(outp)"] - table["v(outn)"]))
 
 
-@pytest.fixture(scope="module")
-def psrr(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("psrr") / "tt"
+def psrr_run(folder):
     # the deck prints its figures; the table only tells spice.run that ngspice got to the end
-    text = deck("psrr").replace(".end\n", ".control\nset wr_vecnames\nwrdata done.txt ac2.psrr_fs_db\n.endc\n.end\n")
+    text = deck("psrr").replace(".end\n", ".control\nset wr_vecnames\nwrdata done.txt ac2.psrr_fs_db\n"
+                                          ".endc\n.end\n")
     run(folder, text, "done.txt")
     log = (folder / "ngspice.log").read_text(errors="replace")
     figures = dict(re.findall(r"^(psrr_db|psrr_fs_db) = (\S+)$", log, re.M))
     assert set(figures) == {"psrr_db", "psrr_fs_db"}, f"the psrr deck printed {figures}"
     return {name: float(value) for name, value in figures.items()}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    # every run is its own ngspice process with one thread, so they share the cores given
+    folder = tmp_path_factory.mktemp("dc_benches")
+    jobs = {"static": (static_run, ()), "mc": (mc_run, ()), "psrr": (psrr_run, ()),
+            128: (ripple_psrr, (128,)), 255: (ripple_psrr, (255,))}
+    workers = max(1, len(os.sched_getaffinity(0)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(function, folder / str(name), *arguments)
+                   for name, (function, arguments) in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+@pytest.fixture(scope="module")
+def static(runs):
+    return runs["static"]
+
+
+@pytest.fixture(scope="module")
+def mc(runs):
+    return runs["mc"]
+
+
+@pytest.fixture(scope="module")
+def psrr(runs):
+    return runs["psrr"]
 
 
 def ripple_psrr(folder, code):
@@ -101,6 +126,13 @@ def test_load_and_source_currents_by_hand(static):
     assert figures["load_p_ohm"] == pytest.approx(400, rel=0.03)
     assert figures["i_l0_ua"] == pytest.approx(UNIT_CURRENT * 1e6, rel=0.1)
     assert figures["i_m8_ua"] / figures["i_l0_ua"] == pytest.approx(16, rel=0.15)
+
+
+def test_gain_by_hand(static):
+    # one unit moved from OUTN to OUTP changes the differential output by twice its drop
+    figures, _ = static
+    hand = 2 * figures["load_p_ohm"] * UNIT_CURRENT * 1e3
+    assert figures["gain_mv"] == pytest.approx(hand, rel=0.02)
 
 
 def test_static_figures_within_the_rows(static):
@@ -154,8 +186,8 @@ def test_inl_pass_against_the_printed_currents(mc):
 # psrr
 
 @pytest.mark.parametrize("code, figure", [(128, "psrr_db"), (255, "psrr_fs_db")])
-def test_psrr_against_a_transient_ripple(tmp_path, psrr, code, figure):
-    transient = ripple_psrr(tmp_path / f"ripple{code}", code)
+def test_psrr_against_a_transient_ripple(runs, psrr, code, figure):
+    transient = runs[code]
     print(f"code {code}: {figure} {psrr[figure]:.2f} dB from ac, {transient:.2f} dB from the ripple")
     assert transient == pytest.approx(psrr[figure], abs=1.0)
 

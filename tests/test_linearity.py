@@ -189,20 +189,12 @@ INL_EDGE = 255 / 238
 DNL_EDGE = 127.5 / 253.5
 
 
+@pytest.mark.parametrize("figure, edge, bound", [("inl", INL_EDGE, 1.0), ("dnl", DNL_EDGE, 0.5)])
 @pytest.mark.parametrize("factor, passed", [(1 - 1e-6, 1), (1 + 1e-6, 0)])
-def test_inl_pass_at_its_bound(factor, passed):
-    delta = INL_EDGE * factor
-    figures = mc(ideal({"m1": 1 + delta / 16}))
-    assert figures["inl_peak_lsb"] == pytest.approx(1.0, rel=1e-5)
-    assert figures["inl_pass"] == passed
-
-
-@pytest.mark.parametrize("factor, passed", [(1 - 1e-6, 1), (1 + 1e-6, 0)])
-def test_dnl_pass_at_its_bound(factor, passed):
-    delta = DNL_EDGE * factor
-    figures = mc(ideal({"m1": 1 + delta / 16}))
-    assert figures["dnl_peak_lsb"] == pytest.approx(0.5, rel=1e-5)
-    assert figures["dnl_pass"] == passed
+def test_pass_at_its_bound(figure, edge, bound, factor, passed):
+    figures = mc(ideal({"m1": 1 + edge * factor / 16}))
+    assert figures[f"{figure}_peak_lsb"] == pytest.approx(bound, rel=1e-5)
+    assert figures[f"{figure}_pass"] == passed
 
 
 def test_mc_prints_the_currents_and_the_outputs():
