@@ -70,6 +70,6 @@ make check
    * - Whole run
      - 49 min 15 s
 
-The whole run took 93.3 CPU-minutes (5,413 s user and 182 s system time), against the budget of 95, and 49 min 15 s against the 60-minute limit. The ``mc`` bench alone is about 78 of those CPU-minutes. After that run, ``tests/test_dc_benches.py`` starts its five ngspice runs together instead of one after another, which takes about 2 minutes of wall time off a 2-core run and leaves the processor time as it was.
+The whole run took 93.3 CPU-minutes (5,413 s user and 182 s system time), against the budget of 95, and 49 min 15 s against the 60-minute limit. The ``mc`` bench alone is about 78 of those CPU-minutes. After that run, ``tests/test_dc_benches.py`` starts its five ngspice runs together instead of one after another. The same command on commit ``ecc099c`` then took 42 min 35 s and 82.3 CPU-minutes, with pytest at 5 min 3 s. The ``spec`` group took 35 min 1 s there against 40 min 38 s, so most of the 11 CPU-minutes between the two runs is spread between runs of the same benches, not the change.
 
 The budget is therefore spent before the transient benches of step 5 (``fft``, ``settle`` and ``ripple``) exist. Each ``mc`` sample costs about 20 s of model loading and netlist expansion and about 15 s for its 36 DC points, about ten of which need gmin stepping. A cheaper ``mc`` run, or fewer runs of the other benches, is needed before step 5 can add its runs.
