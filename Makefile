@@ -30,10 +30,13 @@ build/gds/%.gds build/mag/%.mag: $(LAYOUT_SOURCES)
 # netlists
 netlist: $(NETLISTS)
 
-# a netlist holds the subcircuits of its symbols, so every schematic is a prerequisite
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+# a netlist holds the subcircuits of its symbols, so every schematic is a prerequisite. One
+# netlist serves simulation and LVS: top_is_subckt keeps the top cell a subcircuit, and without
+# lvs_netlist the devices keep the source and drain areas and perimeters of the kit's symbols,
+# which the kit's netgen set-up ignores
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) Makefile
 	@mkdir -p build/netlist $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' \
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 

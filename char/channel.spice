@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p @stop@ 0 @step@
-wrdata @out@ v(clk) v(q) v(qb) v(gp) v(gn) v(com)
+wrdata @out@ v(clk) v(q) v(qb) v(gp) v(gn) v(com) i(voutp) i(voutn)
 quit
 .endc
 .end

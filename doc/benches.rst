@@ -12,7 +12,9 @@ The dynamic benches include the clock, data and ``.tran`` lines that ``python3 -
 Static sweep
 ------------
 
-``static``, ``mc`` and ``psrr`` share one circuit. ``dac8`` is fed from ``VDDA`` and ``VDDD`` at ``{vdd}``, ``CLK`` is held at 0 V so that the latches are transparent, an ideal 16 uA sink draws ``IREF`` and each output has 0.5 pF to ground. The data bits come from the included lines that ``python3 -m padweave.benches NAME`` writes into ``build/stimulus/``. An index source is swept from 0 in steps of 1, a behavioural source maps the index to the code of that step, and one behavioural source per bit gives ``{vdd}`` or 0 V. The lines also set ``klu``, a ``gmin`` of 1e-9 S and a ``reltol`` of 1e-5 for these decks, for the reasons given in the generator.
+``static``, ``mc`` and ``psrr`` share one circuit. ``dac8`` is fed from ``VDDA`` and ``VDDD`` at ``{vdd}``, ``CLK`` is held at 0 V so that the latches are transparent, an ideal 16 uA sink draws ``IREF`` and each output has 0.5 pF to ground. The data bits come from the included lines that ``python3 -m padweave.benches NAME`` writes into ``build/stimulus/``. An index source is swept from 0 in steps of 1, a behavioural source maps the index to the code of that step, and one behavioural source per bit gives ``{vdd}`` or 0 V. The lines also set a ``gmin`` of 1e-9 S and a ``reltol`` of 1e-5 for these decks, for the reasons given in the generator.
+
+The decks used ngspice's ``klu`` solver until the netlists gained junction areas. With the areas, ``klu`` accepted sweep points of ``mc`` at ss whose latch nodes lay up to 0.78 V above ``VDDD``: in sample 4 the ``QB`` output of the ``L0`` latch stayed at 0 V after code 1 while its ``Q`` was also at 0 V, so both switches of the 1-unit pair conducted at codes 2, 16, 32 and so on to 128, and the printed ``L1`` current was 10.9 uA instead of 8.1 uA. Four of the 40 samples at ss failed the INL row that way. The same deck with the default sparse solver gives ``L1`` 8.06 uA, and a fresh operating point at code 2 agrees with it. The decks therefore use the default solver; one sample took 17.8 s of processor time either way.
 
 ``static`` sweeps all 256 codes. After the sweep it forces 0 and 1 mA into ``OUTP`` at code 0 and into ``OUTN`` at code 255, where no source is steered to that output, and takes the chord resistance of each load. The post script ``python3 -m padweave.post static`` reads the three tables. The level of a code is V(OUTP) - V(OUTN).
 
@@ -69,7 +71,7 @@ PSRR
 Results on the schematic
 ------------------------
 
-``signoff run signoff/dac8.toml`` on this version measured every DC row on the schematic of ``dac8``, since the layout does not exist yet, and met each of them. The figures below are from that run. The rows stay on ``signoff/pending`` until they hold on the extracted netlist.
+``signoff run signoff/dac8.toml`` measured every DC row on the schematic of ``dac8``, since the layout does not exist yet, and met each of them. The figures below are from the run on the version whose netlists carry junction areas, with the default sparse solver, on 8 cores. Against the run before, without junction areas and with ``klu``, the static and INL figures are the same to the digits shown, PSRR is 1.3 dB to 1.5 dB lower at both codes (the drain junctions of the switches couple ``VDDA`` into the outputs), and the greatest carry error fell from 0.011 LSB to 0.0005 LSB at tt. The rows stay on ``signoff/pending`` until they hold on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -119,19 +121,19 @@ Results on the schematic
      - 0.34
      - 0.47
    * - ``mc.carry_error_lsb``, greatest of 40
-     - 0.011
-     - 0.0054
      - 0.0005
+     - 0.0036
+     - 0.0002
    * - ``psrr.psrr_db`` (at least 40)
-     - 100.9
-     - 97.3
-     - 103.5
+     - 99.5
+     - 96.0
+     - 102.0
    * - ``psrr.psrr_fs_db`` (stretch, at least 40)
-     - 51.6
-     - 47.6
-     - 54.0
+     - 50.1
+     - 46.3
+     - 52.6
 
-``inl_model_agreement`` takes the three mismatch samples of ``static`` at tt, which gave 0.00037 LSB to 0.00039 LSB against the 0.1 LSB limit. In those samples ``ivdda_ma`` ranged from 1.063 to 1.080. An MSB spread of 0.41 % is a unit spread of about 1.6 %, since an MSB source averages 16 units, which agrees with the unit sizing.
+``inl_model_agreement`` takes the three mismatch samples of ``static`` at tt, which gave 0.00038 LSB to 0.00042 LSB against the 0.1 LSB limit. In those samples ``ivdda_ma`` ranged from 1.063 to 1.080. An MSB spread of 0.41 % is a unit spread of about 1.6 %, since an MSB source averages 16 units, which agrees with the unit sizing.
 
 The fault ``thermometer_swap`` (the patch of ``thermometer_swap_mapping``, rebuilt with ``make netlist benches``) was caught on the schematic at every corner with a ``dnl_peak_lsb`` of 48.0 at code 128. The step from code 79 to 80 is +16 LSB of DNL, and the step from 127 to 128, where the three extra MSB sources turn off again, is the larger one.
 

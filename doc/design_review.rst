@@ -49,12 +49,12 @@ Findings
      - A switch-gate crossing at 40 % of ``VDDD`` turns both PMOS switches off together, because a switch turns off at 18 % to 32 % of ``VDDD`` across the corners. The common node then swings by about 0.5 V at each transition and the cascode leaves saturation at ss.
      - costs margin
      - The crossing is held at or below 15 % of ``VDDD`` at every corner. The ``settle`` bench prints ``crossing_frac``, a stretch row.
-     - The driver table of ``make sizing`` (``padweave.sizing.driver``) runs a transient of latch, driver and switch pair for each channel size at tt, ss and ff, and ``tests/test_driver.py::test_crossing_at_every_corner_is_low`` fails above 15 % of ``VDDD``. The highest crossing is 0.48 % of ``VDDD`` (1-unit channel at ff). The ``switch_crossing`` row of the ``settle`` bench is not built yet (step 5).
+     - The driver table of ``make sizing`` (``padweave.sizing.driver``) runs a transient of latch, driver and switch pair for each channel size at tt, ss and ff, and ``tests/test_driver.py::test_crossing_at_every_corner_is_low`` fails above 15 % of ``VDDD``. The highest crossing is 0.41 % of ``VDDD`` (1-unit channel at ff), on netlists with junction areas (row 12). The ``switch_crossing`` row of the ``settle`` bench is not built yet (step 5).
    * - 8
      - The binding PSRR row at code 128 cannot fail, because only a one-unit imbalance reaches the differential output there (96 dB to 103 dB against 48 dB to 55 dB at code 255 for the same sources).
      - costs margin
      - The row stays as specified. The stretch row ``psrr_full_scale`` at code 255 is printed beside it.
-     - The ``psrr`` bench prints ``psrr_db`` (code 128) and ``psrr_fs_db`` (code 255) from one AC point at 1 MHz each. On the schematic ``signoff run`` gave 97.3 dB to 103.5 dB at code 128 and 47.6 dB to 54.0 dB at code 255 over tt, ss and ff, so the stretch row has 7.6 dB of margin where the binding row has 57 dB. ``tests/test_dc_benches.py::test_psrr_against_a_transient_ripple`` compares both with a transient of 10 mV of ripple within 1 dB.
+     - The ``psrr`` bench prints ``psrr_db`` (code 128) and ``psrr_fs_db`` (code 255) from one AC point at 1 MHz each. On the schematic with junction areas ``signoff run`` gave 96.0 dB to 102.0 dB at code 128 and 46.3 dB to 52.6 dB at code 255 over tt, ss and ff, so the stretch row has 6.3 dB of margin where the binding row has 56 dB. ``tests/test_dc_benches.py::test_psrr_against_a_transient_ripple`` compares both with a transient of 10 mV of ripple within 1 dB.
    * - 9
      - One ``make check`` was estimated at about 120 CPU-minutes (65 to 173), so 35 to 90 minutes on a 2-core machine against the 60-minute limit of CI.
      - blocks sign-off
@@ -104,3 +104,38 @@ A second reading of the plan, with nothing simulated, raised the case below. It 
    * - The bias can stay off at power-up. ``IREF`` is sunk from a PMOS diode, so the NMOS copy that feeds the ``VBC`` diode needs a PMOS copy first. If that copy is a ``unit_source`` with a cascode gated by ``VBC``, a ``VDDA`` ramp from 0 V leaves ``VBC`` held at ``VDDA`` by its decoupling capacitors, every cascode stays off, and only leakage can pull ``VBC`` down (1 pA on 10 pF moves it 0.1 V per second at -40 C). No bench ramps the supply, so every row would still pass from a solved operating point.
      - The PMOS copy that feeds the NMOS mirror of the ``VBC`` branch must have no cascode gated by ``VBC``, or the bias must have a start-up device. A bench ramps ``VDDA`` from 0 V with ``VBC`` starting at ``VDDA``, at ss and -40 C, and requires the sources to reach their current.
      - The bias follows the rule: the copy of ``IREF`` that feeds the ``nfet_01v8`` diode of the ``VBC`` branch is four ``pfet_01v8`` on ``VBP`` with no cascode, in ``xschem/bias.sch`` and in the layout ``bias`` (``tests/test_layout.py::test_bias_devices_and_nets``). The bench ``bias_startup`` ramps ``VDDA`` from 0 V in 1 us with the 19 sources of ``dac8`` on the extracted ``bias``, and its row in ``signoff/dac8.toml`` holds every source within 1 % of its current by 10 us after the ramp at tt, ss and ff, each at -40 C and 27 C. ``signoff run`` gave at most 0.23 us (ss, -40 C). The fault ``bias_copy_cascode`` gives the copy a ``VBC``-gated cascode in the schematic and the layout, and ``signoff run`` caught it on that row: the sources stayed off for 15 us after the ramp at -40 C at every corner and at ss and 27 C, and came up through leakage after 8.4 us at tt and 27 C and 1.25 us at ff and 27 C. An operating point at full ``VDDA`` finds the live state even with the fault, so the bench starts its transient from ``VDDA`` at 0 V, where the only solution is the off state (``doc/benches.rst``).
+
+Third reading
+-------------
+
+Two readers with no part in the design worked cases through the landed schematic of ``dac8``, one on operating points and logic, one on transients and readiness for layout, with short ngspice runs on netlisted copies. The first found no fault. The second found the four below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Every simulation of the schematic used the LVS netlist, whose devices carry no source and drain areas, so the models took those junctions as zero. A 16-unit channel at tt: gate-crossing delay 369 ps without and 428 ps with junctions, gate rise 163 ps against 239 ps, and about 100 fF of switch drain junction missing on each output.
+     - costs margin
+     - ``make netlist`` writes one netlist per cell with ``top_is_subckt`` and without ``lvs_netlist``, so every MOS device keeps the areas and perimeters of the kit's symbols, and the top cell stays a subcircuit. The same netlists serve LVS, since the kit's netgen set-up ignores those parameters (``doc/schematic.rst``).
+     - ``tests/test_schematic_areas.py`` fails on a netlist of ``switch_pair`` or ``dac8`` that has a MOS device without ``ad``, ``as``, ``pd`` or ``ps``, or whose top cell is written flat; on the netlists written with ``lvs_netlist`` it names 2 and 53 devices. ``make sizing`` and the code-mapping check were run again on the new netlists (``doc/sizing.rst``, ``doc/schematic.rst``): at tt the 16-unit crossing delay is 428.4 ps and the gate rise 239 ps, the highest crossing 0.41 % of ``VDDD`` and the greatest skew 13.7 ps (ss), both within their stretch limits. LVS of ``bias``, ``unit_source_tile`` and the guard rings passes in ``signoff run`` with these netlists. Found on the way: with the areas, ngspice's ``klu`` solver returned DC points of ``mc`` at ss with latch nodes 0.78 V above ``VDDD`` and a 1-unit switch pair half on, which failed the INL row in 4 of 40 samples; the DC benches now use the default solver (``doc/benches.rst``). Not mended: the kit's ``sky130_fd_sc_hd`` netlists, which the decoder's cells come from, carry no areas either, so the decoder still simulates without junctions. Its delay only has to fit in the half period before the latches open, and the latches retime every line. Nor does the lone ``pfet_01v8`` of the mismatch characterisation deck (``char/pfet_mismatch.spice``), whose results in ``tests/cases/`` were not re-run: it measures a DC drain current, to which the junctions add only their leakage.
+   * - 13
+     - ``crossing_frac`` and ``skew_ps`` read gate voltages only. At tt, 16 units, data rising, the gates cross at 0.17 % of ``VDDD``, yet the common node falls from 0.70 V to 0.49 V and the summed output current drops to 34.5 uA of 64 uA.
+     - costs margin
+     - The channel deck of ``make sizing`` prints ``common_node_dip_v``, ``current_dip_frac`` and the zero crossing of the differential output current, with ``current_skew_ps`` over the channel sizes, each defined once in ``padweave.switching`` for the ``settle`` bench to reuse.
+     - ``make sizing`` prints the three figures at tt, ss and ff (``doc/sizing.rst``): the dip is 0.15 V to 0.23 V, the least summed current 0.30 of the channel current at ss and -0.04 at ff (gate-drain feed-through of the 13 ps edges), and ``current_skew_ps`` 9.9 ps to 10.9 ps. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` compares the dip of a pair driven by ideal gate ramps with a hand estimate from the on-state gate-source capacitance, the overdrive and the node's capacitance (0.056 V against 0.057 V), and ``test_current_crossing_lies_within_the_gate_edge`` holds the current's zero crossing within the slower gate's edge of the gate crossing. Found on the way: with the real driver the dip is 0.206 V, and most of it comes from the gate of the switch that stays on, which its own driver pulls 0.28 V below ``VSSD`` before the other gate falls, not from the falling gate. The ``settle`` bench is not built yet (step 5).
+   * - 14
+     - The latch output stage (48 um / 24 um inverters, sized for the largest driver) and the drivers need about 2 mm of standard-cell row for 19 channels, 22 to 25 rows, against a channel pitch of 4.3 um to 4.9 um and an array 73 um tall.
+     - costs area
+     - Every latch sees the same load through a pre-driver of one size or dummy gate load, so its output stage is small. The digital strip is no wider than the source array with its rings.
+     - Not built yet: the latch and driver layout step resizes the latch and drivers and draws them, with the strip's size in ``doc/primitives.rst``.
+   * - 15
+     - Driver scaling ignores the gate wire. 15 um to 75 um of ``GP`` and ``GN`` wire (1.5 fF to 15 fF) is as large as or larger than the 1-unit switch's own gate load, so its edge would roughly double while the 16-unit channel moves a few percent.
+     - costs margin
+     - The final driver stage is sized for its switch plus the routed wire, and ``GP`` and ``GN`` of a channel are routed with equal length.
+     - Not built yet: the latch and driver layout step sizes the final stages for the wire and compares the extracted channel with the schematic's.

@@ -3,6 +3,8 @@ Schematic of dac8
 
 ``dac8`` is drawn in xschem in ``xschem/``, one schematic and one symbol for each cell, and ``make netlist`` writes ``build/netlist/CELL.spice`` with the PDK's ``xschemrc``. Every subcircuit of the project is repeated by instance, never multiplied with ``m``. The switch pair and the driver take a parameter ``units``, the number of unit currents of their channel, and scale every width with it.
 
+One netlist of each cell serves simulation and LVS. ``make netlist`` runs xschem with ``top_is_subckt`` set, so the top cell stays a subcircuit, and without ``lvs_netlist``, so every MOS device keeps the source and drain areas and perimeters (``ad``, ``as``, ``pd``, ``ps``) that the kit's symbols compute from ``W`` and ``nf``. The kit's netgen set-up ignores those four, and LVS of ``bias``, ``unit_source_tile`` and the guard rings passed in ``signoff run`` with them. The sizing decks of ``padweave.sizing``, the code-mapping deck, the benches and the schematic netlists that sign-off simulates while ``dac8`` has no layout all read these netlists. Until this change the netlists were written with ``lvs_netlist`` set, the devices carried only ``L``, ``W`` and ``nf``, and the models took every junction as zero; for a 16-unit channel at tt that made the gate crossing 59 ps early and the rising gate 76 ps fast (``doc/sizing.rst``). ``tests/test_schematic_areas.py`` fails on a netlist of ``switch_pair`` or ``dac8`` that has a MOS device without the four, and on a top cell written flat.
+
 Ports
 -----
 
@@ -132,19 +134,19 @@ Code mapping
      - I(``VDDA``)
      - ngspice CPU time
    * - tt, 1.8 V, 27 C
-     - 0.0022 units
+     - 0.0021 units
      - 0.4078 V
      - 1.068 mA
-     - 112 s
+     - 57 s
    * - ss, 1.62 V, 125 C, passives high
-     - 0.0039 units
+     - 0.0045 units
      - 0.4843 V
      - 1.068 mA
-     - 99 s
+     - 50 s
    * - ff, 1.98 V, -40 C, passives low
      - 0.0015 units
      - 0.3430 V
      - 1.069 mA
-     - 228 s
+     - 87 s
 
-The full-scale voltage at tt lies within 0.05 % of the hand value of 255 x 4 uA x 400 ohm = 0.408 V. The figures come from one run of each corner on the schematic of the commit that added this section. ``tests/test_codemap.py`` runs the three corners on the schematic and holds the counting on synthetic tables, among them a code 16 that gives 15 units, the pattern of a row-line swap and an inverted transfer. The planted bug ``tests/faults/thermometer_swap.patch`` swaps the row lines ``X1`` and ``X2`` of the decoder, and sign-off runs the check on a patched copy (the ``[[fault]]`` named ``thermometer_swap_mapping``). There the codes 80 to 127 turn on one to three MSB sources too many, 96 units at code 80.
+The full-scale voltage at tt lies within 0.05 % of the hand value of 255 x 4 uA x 400 ohm = 0.408 V. The figures come from one run of each corner, ``python3 -m padweave.codemap --corner CORNER`` with the three corners started together on an 8-core machine, on the schematic with junction areas, at the commit that added them. The CPU time is ngspice's as the check prints it. The run recorded before, without junction areas, gave 0.0022, 0.0039 and 0.0015 units and took 112 s, 99 s and 228 s. The deck is the same, and the cause of the shorter times was not looked into. ``tests/test_codemap.py`` runs the three corners on the schematic and holds the counting on synthetic tables, among them a code 16 that gives 15 units, the pattern of a row-line swap and an inverted transfer. The planted bug ``tests/faults/thermometer_swap.patch`` swaps the row lines ``X1`` and ``X2`` of the decoder, and sign-off runs the check on a patched copy (the ``[[fault]]`` named ``thermometer_swap_mapping``). There the codes 80 to 127 turn on one to three MSB sources too many, 96 units at code 80.

@@ -123,6 +123,44 @@ def subcircuit(text, cell):
     return ports, [line.split() for line in lines[1:-1]]
 
 
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+def _joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def devices_without_junctions(text, cell):
+    """Names of the MOS devices, in every subcircuit of a netlist, that lack any of the source
+    and drain areas and perimeters, so that the models would take those junctions as zero.
+
+    Raises ValueError when the cell is not a subcircuit of the netlist, for example when the
+    netlister wrote its top cell flat, or when the netlist holds no MOS device at all.
+    """
+    if not re.search(rf"^\.subckt {re.escape(cell)}\s", text, re.M | re.I):
+        raise ValueError(f"{cell} is not a subcircuit of the netlist (written flat?)")
+    missing, devices = [], 0
+    for line in _joined(text):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        if not any(re.fullmatch(r"sky130_fd_pr__[np]fet\w*", field) for field in fields):
+            continue
+        devices += 1
+        given = {field.split("=", 1)[0].lower() for field in fields if "=" in field}
+        if not set(JUNCTIONS) <= given:
+            missing.append(fields[0])
+    if devices == 0:
+        raise ValueError(f"no MOS device in the netlist of {cell}")
+    return missing
+
+
 def device_sizes(cell, folder=NETLISTS, units=1):
     """(model, w, l) of every device of a cell's own subcircuit, with the units parameter set."""
     try:

@@ -215,6 +215,7 @@ def test_clock_has_half_duty_and_ends_on_a_falling_edge():
     assert clock[-1, 0] == pytest.approx(benches.stop_time(3, FS) + 50e-12)
 
 
+@pytest.mark.live
 def test_ngspice_reads_the_stimulus(tmp_path):
     loads = "\n".join(f"R{bit} D{bit} 0 1meg" for bit in range(8))
     columns = " ".join(f"v(d{bit})" for bit in range(8))
@@ -271,6 +272,7 @@ wrdata bits.txt v(code) {columns}
 @pytest.mark.parametrize("name, codes", [("static", list(range(256))),
                                          ("mc", segments.mc_codes()),
                                          ("psrr", [128, 255])])
+@pytest.mark.live
 def test_ngspice_reads_the_code_sources(tmp_path, name, codes):
     text = benches.BENCHES[name]()
     table = spice.run(tmp_path / "run", decoded(text, len(codes)), "bits.txt")

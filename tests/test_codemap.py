@@ -243,11 +243,13 @@ def live():
 
 
 @pytest.mark.parametrize("corner", spice.CORNERS)
+@pytest.mark.live
 def test_live_mapping_passes(live, corner):
     mapping = live[corner].result()
     assert mapping.passed, mapping.message()
 
 
+@pytest.mark.live
 def test_live_full_scale_agrees_with_hand_value(live):
     mapping = live["tt"].result()
     hand = codemap.hand_full_scale()

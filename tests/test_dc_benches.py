@@ -12,8 +12,12 @@ from padweave.sizing.bias import REFERENCE_UNITS
 from padweave.sizing.headroom import full_scale_current
 from padweave.sizing.unit import UNIT_CURRENT
 
+# every test here starts ngspice
+pytestmark = pytest.mark.live
+
 CONDITION = spice.CONDITIONS["tt"]
 SEED = 11
+KLU_SEED = 4
 DECKS = spice.ROOT / "build" / "benches"
 RIPPLE = 10e-3
 RIPPLE_FREQUENCY = benches.PSRR_FREQUENCY
@@ -26,8 +30,8 @@ def deck(name):
     return path.read_text()
 
 
-def run(folder, text, output, seed=None):
-    return spice.run(folder, spice.bench_deck(text, CONDITION, seed, standard_cells=True), output)
+def run(folder, text, output, seed=None, condition=CONDITION):
+    return spice.run(folder, spice.bench_deck(text, condition, seed, standard_cells=True), output)
 
 
 def static_run(folder):
@@ -42,6 +46,12 @@ def mc_run(folder):
     figures, _ = post.mc(folder)
     table = post.read_table(folder / "mc_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
     return figures, dict(zip(segments.mc_codes(), table["v(outp)"] - table["v(outn)"]))
+
+
+def mc_ss_run(folder):
+    # seed 4 at ss: ngspice's klu solver gave this sample a false DC point (doc/benches.rst)
+    run(folder, deck("mc"), "mc_codes.txt", KLU_SEED, spice.CONDITIONS["ss"])
+    return post.mc(folder)[0]
 
 
 def psrr_run(folder):
@@ -60,6 +70,7 @@ def runs(tmp_path_factory):
     # every run is its own ngspice process with one thread, so they share the cores given
     folder = tmp_path_factory.mktemp("dc_benches")
     jobs = {"static": (static_run, ()), "mc": (mc_run, ()), "psrr": (psrr_run, ()),
+            "mc_ss": (mc_ss_run, ()),
             128: (ripple_psrr, (128,)), 255: (ripple_psrr, (255,))}
     workers = max(1, len(os.sched_getaffinity(0)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -167,6 +178,15 @@ def test_carry_step_against_the_static_sweep(static, mc):
     index = segments.carry_codes().index((int(figures["carry_error_code"]) - 1,
                                           int(figures["carry_error_code"])))
     assert abs(errors[index]) == pytest.approx(figures["carry_error_lsb"], rel=0.2, abs=2e-4)
+
+
+def test_no_false_dc_point_in_the_sample_that_klu_got_wrong(runs):
+    # with klu this sample printed 10.87 uA for the 2-unit source, because the latch of the
+    # 1-unit source kept both outputs low and both its switches on at codes 2 to 128; the two
+    # sources are within a few percent of 2 to 1, and the steps agree with their prediction
+    figures = runs["mc_ss"]
+    assert figures["i_l1_ua"] / figures["i_l0_ua"] == pytest.approx(2, rel=0.1)
+    assert figures["carry_error_lsb"] < 0.1
 
 
 def test_inl_pass_against_the_printed_currents(mc):

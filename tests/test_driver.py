@@ -1,10 +1,11 @@
 import io
 import math
+import re
 
 import numpy as np
 import pytest
 
-from padweave import spice, waveform
+from padweave import characterise, spice, switching, waveform
 from padweave.sizing import bias, driver
 from padweave.sizing.driver import Channel, Driver, Edge
 
@@ -89,28 +90,63 @@ def gate_table(crossing_voltage=0.27, supply=1.8):
         else:
             gp = np.where(window, rise, gp)
             gn = np.where(window, fall, gn)
-    return {"time": list(time), "v(gp)": list(gp), "v(gn)": list(gn)}
+    # the common node dips by 0.2 V and the summed output current falls to half for 100 ps
+    # after the gates cross; the differential current crosses zero 30 ps after the gates do
+    com = np.full_like(time, 0.7)
+    outp = np.zeros_like(time)
+    outn = np.full_like(time, CURRENT)
+    for index, clock in enumerate(driver.CLOCK_FALLS):
+        meet = clock + 100e-12 + 20e-12 * (1 - crossing_voltage / supply)
+        com -= np.interp(time, [meet, meet + 50e-12, meet + 150e-12], [0.0, 0.2, 0.0])
+        share = np.interp(time, [meet, meet + 60e-12], [0.0, 1.0])
+        dip = 1 - np.interp(time, [meet, meet + 50e-12, meet + 150e-12], [0.0, 0.5, 0.0])
+        moving, staying = (share, 1 - share) if index == 0 else (1 - share, share)
+        window = time >= clock
+        outp = np.where(window, CURRENT * moving * dip, outp)
+        outn = np.where(window, CURRENT * staying * dip, outn)
+    return {"time": list(time), "v(gp)": list(gp), "v(gn)": list(gn), "v(com)": list(com),
+            "i(voutp)": list(outp), "i(voutn)": list(outn)}
+
+
+CURRENT = 64e-6
 
 
 def test_gate_edges_by_hand():
-    edges = driver.gate_edges(gate_table(0.27), 1.8)
+    edges = driver.gate_edges(gate_table(0.27), 1.8, CURRENT)
     assert len(edges) == 2
     for edge in edges:
         assert edge.fraction == pytest.approx(0.15, rel=1e-3)
         assert edge.fall == pytest.approx(0.8 * 20e-12, rel=1e-2)
         assert edge.rise == pytest.approx(0.8 * 200e-12, rel=1e-2)
         assert edge.delay == pytest.approx(100e-12 + 20e-12 * (1 - 0.15), rel=1e-3)
+        assert edge.dip == pytest.approx(0.2, rel=1e-3)
+        # at 30 ps the shares are equal and the dip has taken 0.3 off the sum
+        assert edge.current_delay == pytest.approx(edge.delay + 30e-12, abs=1e-13)
+        assert edge.current_frac == pytest.approx(0.5, rel=1e-3)
 
 
-def test_gate_edges_need_their_columns():
+@pytest.mark.parametrize("column", ["v(gn)", "v(com)", "i(voutp)", "i(voutn)"])
+def test_gate_edges_need_their_columns(column):
     table = gate_table()
-    del table["v(gn)"]
-    with pytest.raises(RuntimeError, match="lacks v\\(gn\\)"):
-        driver.gate_edges(table, 1.8)
+    del table[column]
+    with pytest.raises(RuntimeError, match=f"lacks {re.escape(column)}"):
+        driver.gate_edges(table, 1.8, CURRENT)
+
+
+def test_gate_edges_refuse_a_garbled_current():
+    table = gate_table()
+    table["i(voutp)"][1000] = math.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        driver.gate_edges(table, 1.8, CURRENT)
+
+
+def edge(fraction=0.01, delay=300e-12, dip=0.2, current_frac=0.5, current_delay=None):
+    current_delay = delay + 10e-12 if current_delay is None else current_delay
+    return Edge(delay, fraction, 1e-11, 1e-10, dip, current_frac, current_delay)
 
 
 def channel(units, condition, *fractions, delay=300e-12):
-    return Channel(units, condition, [Edge(delay, value, 1e-11, 1e-10) for value in fractions])
+    return Channel(units, condition, [edge(value, delay) for value in fractions])
 
 
 def test_crossing_just_past_the_limit():
@@ -131,11 +167,28 @@ def test_measured_skew_in_both_orders(order):
     assert driver.measured_skew(channels) == pytest.approx(13e-12)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_dip_and_least_current_in_both_orders(order):
+    deep = Channel(16, "ss", [edge(dip=0.1, current_frac=0.7), edge(dip=0.25, current_frac=0.3)])
+    shallow = Channel(1, "ff", [edge(dip=0.2, current_frac=0.6), edge(dip=0.05, current_frac=0.4)])
+    channels = [deep, shallow][::order]
+    assert driver.worst_dip(channels) == ("ss", 16, 0.25)
+    assert driver.least_current(channels) == ("ss", 16, 0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_current_skew_in_both_orders(order):
+    # the spread is 13 ps at the first change and 4 ps at the second
+    channels = [Channel(16, "tt", [edge(current_delay=310e-12), edge(current_delay=300e-12)]),
+                Channel(1, "tt", [edge(current_delay=297e-12), edge(current_delay=304e-12)])]
+    assert driver.current_skew(channels[::order]) == pytest.approx(13e-12)
+
+
 def test_skew_of_no_channel_is_refused():
-    with pytest.raises(ValueError):
-        driver.measured_skew([])
-    with pytest.raises(ValueError):
-        driver.worst_crossing([])
+    for function in (driver.measured_skew, driver.current_skew, driver.worst_crossing,
+                     driver.worst_dip, driver.least_current):
+        with pytest.raises(ValueError):
+            function([])
 
 
 # skew prediction
@@ -152,6 +205,27 @@ def test_predicted_skew_by_hand_in_both_orders(order):
 def test_bad_prediction_inputs_are_refused(slope, capacitance):
     with pytest.raises(ValueError):
         driver.predicted_skew(slope, [Driver(1, capacitance, [1e-10, 1e-10])])
+
+
+@pytest.mark.parametrize("slope", [0.5, 1e-30], ids=["half a second per farad", "just past zero"])
+def test_any_positive_slope_is_taken(slope):
+    # the slope is in seconds per farad, so 0.5 and 1e-30 are small but valid slopes
+    delays = driver.predicted_delays(slope, [Driver(1, 2e-15, [1e-10, 2e-10])])
+    assert delays[1] == pytest.approx([slope * 2e-15 + 1e-10, slope * 2e-15 + 2e-10])
+
+
+def test_driver_crossing_before_the_input_edge_is_refused():
+    # gp dips through gn (held at 0.9 V) 20 ps after each input edge starts, before the middle
+    # of the 50 ps edge, and comes back: that is no response to the edge, so no delay is given
+    time = np.linspace(0, driver.STOP, 400001)
+    gp = np.full_like(time, 1.8)
+    for start in (driver.RISE_ONE, driver.FALL_ONE):
+        centre = start + 20e-12
+        gp = np.minimum(gp, np.interp(time, [centre - 2e-12, centre, centre + 2e-12],
+                                      [1.8, 0.0, 1.8], left=1.8, right=1.8))
+    table = {"time": list(time), "v(gp)": list(gp), "v(gn)": list(np.full_like(time, 0.9))}
+    with pytest.raises(ValueError, match="do not cross"):
+        driver.driver_delays(table)
 
 
 def test_agreement_just_past_the_tolerance():
@@ -209,6 +283,7 @@ def results():
     return driver.characterise()
 
 
+@pytest.mark.live
 def test_crossing_at_every_corner_is_low(results):
     channels, _, _ = results
     assert {item.condition for item in channels} == set(spice.CORNERS)
@@ -216,6 +291,7 @@ def test_crossing_at_every_corner_is_low(results):
     assert fraction <= driver.CROSSING_LIMIT, f"{fraction:.3f} of VDDD, {units} units at {corner}"
 
 
+@pytest.mark.live
 def test_gate_slopes_match_between_channels(results):
     # the drivers scale with their switches, so each gate edge keeps its slope within 25 %
     channels, _, _ = results
@@ -226,6 +302,7 @@ def test_gate_slopes_match_between_channels(results):
         assert max(falls) / min(falls) < 1.25
 
 
+@pytest.mark.live
 def test_skew_prediction_agrees_with_the_channel_transients(results):
     channels, slope, drivers = results
     predicted = driver.predicted_skew(slope, drivers)
@@ -233,6 +310,46 @@ def test_skew_prediction_agrees_with_the_channel_transients(results):
     assert driver.agrees(predicted, measured), (predicted, measured)
 
 
+@pytest.mark.live
+def test_current_crossing_lies_within_the_gate_edge(results):
+    # the differential output current changes sign while the slower gate moves, so its zero
+    # crossing lies within that gate's edge of the gate crossing; the crossing of the other
+    # output change, 20 ns away, must not pass
+    channels, _, _ = results
+    for item in channels:
+        for index, (clock, edge) in enumerate(zip(driver.CLOCK_FALLS, item.edges)):
+            slower = max(edge.fall, edge.rise)
+            assert switching.within_edge(clock + edge.delay, clock + edge.current_delay, slower), \
+                (item.condition, item.units, index)
+            other = driver.CLOCK_FALLS[1 - index] + item.edges[1 - index].current_delay
+            assert not switching.within_edge(clock + edge.delay, other, slower)
+
+
+@pytest.mark.live
+def test_common_node_dip_against_a_hand_estimate(tmp_path):
+    # with ideal gate ramps, the switch that turns on draws its channel charge, its on-state
+    # gate-source capacitance times its overdrive (common node less threshold), from the common
+    # node, whose capacitance is both on-state gate-source capacitances and both source
+    # junctions. The model's values at the operating point give the numbers
+    condition = spice.CONDITIONS["tt"]
+    # ngspice's device parameters start with an at sign, so the fields are filled here
+    deck = (spice.ROOT / "tests" / "cases" / "switch_dip.spice").read_text()
+    for field, value in {"models": "\n".join(spice.model_lines(condition)),
+                         "netlist": spice.netlist("dac8"), "options": spice.OPTIONS,
+                         "supply": f"{condition.supply:g}", "out": "out.txt"}.items():
+        assert f"@{field}@" in deck
+        deck = deck.replace(f"@{field}@", str(value))
+    table = spice.run(tmp_path / "dip", deck)
+    op = {name: values[0] for name, values in
+          characterise.read_columns(tmp_path / "dip" / "op.txt").items()}
+    total = 2 * op["cgs_on"] + op["capbs_on"] + op["capbs_off"]
+    hand = op["cgs_on"] * (op["vcom"] - op["vth_on"]) / total
+    measured = switching.common_node_dip(table["time"], table["v(com)"], 0.9e-9, 2.9e-9)
+    assert 0.5 * measured < hand < 2 * measured, (hand, measured)
+    assert hand == pytest.approx(measured, rel=0.3), (hand, measured)
+
+
+@pytest.mark.live
 def test_report_prints_what_the_code_computes(results):
     out = io.StringIO()
     driver.report(out, results)

@@ -144,6 +144,7 @@ def test_a_garbled_output_file_fails(tmp_path, monkeypatch, text):
         headroom.measure("tt", tmp_path / "run", SMALL)
 
 
+@pytest.mark.live
 def test_a_missing_output_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(headroom, "deck", lambda *args: (
         "deck that writes no table\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"))
@@ -198,18 +199,21 @@ def runs():
     return headroom.measure_all(folder=spice.ROOT / "build" / "char" / "headroom" / "test")
 
 
+@pytest.mark.live
 def test_every_margin_is_positive_at_every_condition(runs):
     assert [item.condition.name for item in runs.rows] == list(spice.CONDITIONS)
     verdict = headroom.judge(runs.rows)
     assert verdict.passed, f"negative margin at {', '.join(verdict.failing)}: {verdict.negative}"
 
 
+@pytest.mark.live
 def test_tt_agrees_with_hand_calculation(runs):
     tt = next(item for item in runs.rows if item.condition.name == "tt")
     assert tt.msb_current == pytest.approx(16 / 4 * 16e-6, rel=0.05)
     assert tt.full_scale == pytest.approx(255 * 4e-6 * 400, rel=0.10)
 
 
+@pytest.mark.live
 def test_report_prints_every_condition(runs):
     out = io.StringIO()
     headroom.report(out, runs)

@@ -413,6 +413,7 @@ def test_runner_fails_without_kit(tmp_path, monkeypatch):
         run(tmp_path, "exit 0")
 
 
+@pytest.mark.live
 def test_magic_builds_a_cell_with_a_subcell(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT") or "/opt/pdk")
     child = Cell("padweave_test_child")

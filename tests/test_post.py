@@ -158,6 +158,15 @@ def test_ramp_end_refuses(scale, supply):
         post.ramp_end(time, np.minimum(time / 1e-6, 1.0) * 1.8 * scale, supply)
 
 
+@pytest.mark.parametrize("supply", [0.5, 1e-9], ids=["half a volt", "just past zero"])
+def test_ramp_end_takes_any_positive_supply(supply):
+    # a ramp to 0.5 V, or to just above 0 V, is still a ramp; only 0 V and below are refused
+    time = np.linspace(0, 2e-6, 101)
+    wave = np.minimum(time / 1e-6, 1.0) * supply
+    assert post.ramp_end(time, wave, supply) == pytest.approx(time[np.searchsorted(
+        time, post.SUPPLY_REACHED * 1e-6)])
+
+
 def test_table_of_undecodable_bytes_raises(tmp_path):
     path = tmp_path / "bench_table.txt"
     path.write_bytes(b"time v(vdda) i(vm1)\n0 0 0\n\xff\xfe 1.8 6.4e-5\n")
@@ -273,6 +282,7 @@ def bench(tmp_path_factory):
     }
 
 
+@pytest.mark.live
 def test_bench_startup_agrees_with_ngspice_measure(bench):
     time = bench["tran"]["time"]
     assert np.diff(time).max() <= STEP * (1 + 1e-9)
@@ -292,12 +302,14 @@ def test_bench_startup_agrees_with_ngspice_measure(bench):
     assert 0 <= ramp - bench["ramp_end"] <= STEP
 
 
+@pytest.mark.live
 def test_bench_op_matches_end_of_transient(bench):
     for column in COLUMNS[1:]:
         final, last = bench["op"][column][-1], bench["tran"][column][-1]
         assert abs(last / final - 1) < 1e-3, f"{column}: op {final:.6g} A, end {last:.6g} A"
 
 
+@pytest.mark.live
 def test_bench_hand_ratios(bench):
     final = {name: bench["op"][f"i(v{name})"][-1] for name in SOURCES}
     reference = bench["op"]["i(vsink)"][-1]
@@ -311,6 +323,7 @@ def test_bench_hand_ratios(bench):
     assert max(msb) / min(msb) - 1 < 1e-3
 
 
+@pytest.mark.live
 def test_bench_settles_within_the_limit(bench):
     specs = tomllib.loads((spice.ROOT / "signoff" / "dac8.toml").read_text())["spec"]
     limit = next(spec["max"] for spec in specs if spec["figure"] == "bias_startup.startup_us")

@@ -60,9 +60,11 @@ def driver_results():
         for units in driver.SIZES:
             channels.append(Channel(units, name, [
                 Edge((350 + 40 * offset + units) * 1e-12, 0.0020 + 0.0003 * units, 13.2e-12,
-                     160.4e-12 - units * 1e-12),
+                     160.4e-12 - units * 1e-12, 0.20 + 0.001 * units + 0.01 * offset,
+                     0.55 - 0.01 * units - 0.02 * offset, (360 + 40 * offset + units) * 1e-12),
                 Edge((351 + 40 * offset + units) * 1e-12, 0.0018 + 0.0002 * units, 12.6e-12,
-                     161.6e-12 - units * 1e-12)]))
+                     161.6e-12 - units * 1e-12, 0.19 + 0.002 * units + 0.01 * offset,
+                     0.60 - 0.02 * units - 0.03 * offset, (362 + 40 * offset + units / 2) * 1e-12)]))
     slope = 274.0
     drivers = [Driver(units, 1.66e-15 * units, [(110 + units / 3) * 1e-12,
                                                   (109 + units / 4) * 1e-12])
@@ -211,6 +213,33 @@ def test_gate_table_shows_each_edge(printed):
             shown(row[first + 1], 100 * edge.fraction, 2)
             shown(row[first + 2], 1e12 * edge.fall, 1)
             shown(row[first + 3], 1e12 * edge.rise, 1)
+
+
+def test_common_node_table_shows_each_edge(printed):
+    text, _, _, _ = printed
+    channels, _, _ = driver_results()
+    names, rows = printed_table(text, "common node and output currents of the same runs")
+    assert names[2:5] == names[5:8] == ["common_node_dip_v", "current_dip_frac", "zero (ps)"]
+    assert len(rows) == len(channels)
+    for row, item in zip(rows, channels):
+        assert row[:2] == [item.condition, str(item.units)]
+        for first, edge in zip((2, 5), item.edges):
+            shown(row[first], edge.dip, 3)
+            shown(row[first + 1], edge.current_frac, 3)
+            shown(row[first + 2], 1e12 * edge.current_delay, 1)
+
+
+def test_common_node_lines_show_the_worst_of_each_corner(printed):
+    text, _, _, _ = printed
+    channels, _, _ = driver_results()
+    for name in spice.CORNERS:
+        group = [item for item in channels if item.condition == name]
+        dip, low, skew = found(rf"at {name}: common_node_dip_v = (\S+) \(\d+ units\), "
+                               rf"current_dip_frac = (\S+) \(\d+ units\), "
+                               rf"current_skew_ps = (\S+)", text)
+        shown(dip, driver.worst_dip(group)[2], 3)
+        shown(low, driver.least_current(group)[2], 3)
+        shown(skew, 1e12 * driver.current_skew(group), 1)
 
 
 def test_skew_table_shows_each_driver(printed):

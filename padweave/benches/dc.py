@@ -59,13 +59,15 @@ def _header(name, codes, bits):
         shown = ", ".join(str(code) for code in codes)
     else:
         shown = f"{len(codes)} from {codes[0]} to {codes[-1]}"
-    # klu takes a third off each DC point of dac8. With the default gmin of 1e-12 S, points at ff
-    # and -40 C fall through to ngspice's transient operating point, which returned a wrong
-    # solution at code 0 (I(VDDA) 1.33 mA); 1e-9 S moves the levels by at most 0.004 LSB there.
-    # The default reltol of 1e-3 left 0.058 LSB of error at single codes of a mismatch sample,
-    # 1e-5 leaves 0.0004 LSB in the same time
+    # With the default gmin of 1e-12 S, points at ff and -40 C fall through to ngspice's
+    # transient operating point, which returned a wrong solution at code 0 (I(VDDA) 1.33 mA);
+    # 1e-9 S moves the levels by at most 0.004 LSB there. The default reltol of 1e-3 left
+    # 0.058 LSB of error at single codes of a mismatch sample, 1e-5 leaves 0.0004 LSB in the
+    # same time. The default sparse solver, not klu: with junction areas on the devices, klu
+    # returned sweep points of mismatch samples at ss whose latch nodes sat up to 0.78 V above
+    # VDDD, which left one LSB switch pair half on (doc/benches.rst)
     return [f"* written by python3 -m padweave.benches {name}: {bits}-bit codes {shown}",
-            ".options klu gmin=1e-9 reltol=1e-5"]
+            ".options gmin=1e-9 reltol=1e-5"]
 
 
 def _load_lines(name, count):

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from padweave import spice, waveform
+from padweave import spice, switching, waveform
 from padweave.characterise import read_columns, render
 from padweave.sizing.unit import MSB_SOURCES, MSB_UNITS, LSB_UNITS, UNIT_CURRENT, table
 
@@ -58,6 +58,8 @@ RISE_ONE = 10.2e-9
 FALL_ONE = 30.2e-9
 CLOCK_FALLS = (15.05e-9, 35.05e-9)
 STOP = 40e-9
+# the figures of a transition are taken until 100 ps before the next rising clock edge
+WINDOW = PERIOD / 2 - 100e-12
 STEP = 5e-12
 OUTPUT_VOLTAGE = 0.2
 LOADS = (5e-15, 60e-15)
@@ -70,6 +72,9 @@ class Edge:
     fraction: float
     fall: float
     rise: float
+    dip: float
+    current_frac: float
+    current_delay: float
 
 
 @dataclass
@@ -81,6 +86,14 @@ class Channel:
     @property
     def worst_fraction(self):
         return max(edge.fraction for edge in self.edges)
+
+    @property
+    def worst_dip(self):
+        return max(edge.dip for edge in self.edges)
+
+    @property
+    def least_current(self):
+        return min(edge.current_frac for edge in self.edges)
 
 
 def _fill(deck, condition, **values):
@@ -99,11 +112,14 @@ def _columns(table, names):
     return [table[name] for name in names]
 
 
-def gate_edges(table, supply):
-    """Delay from the falling clock to the crossing of the two gates, the crossing voltage as a
-    share of the supply, and the fall and rise times (10 % to 90 %) of the gates at each
-    output change."""
-    time, gp, gn = _columns(table, ["time", "v(gp)", "v(gn)"])
+def gate_edges(table, supply, current):
+    """At each output change: the delay from the falling clock to the crossing of the two
+    gates, the crossing voltage as a share of the supply, the fall and rise times (10 % to 90 %)
+    of the gates, and, until the next rising clock edge, the common-node dip, the least summed
+    output current as a share of the channel current and the delay to the zero crossing of the
+    differential output current."""
+    time, gp, gn, com, outp, outn = _columns(
+        table, ["time", "v(gp)", "v(gn)", "v(com)", "i(voutp)", "i(voutn)"])
     low, high = 0.1 * supply, 0.9 * supply
     edges = []
     for index, clock in enumerate(CLOCK_FALLS):
@@ -113,9 +129,13 @@ def gate_edges(table, supply):
                                f"edge at {1e9 * clock:g} ns, after the next edge")
         # the data rises before the first edge, so gp falls and gn rises there
         falling, rising = (gp, gn) if index == 0 else (gn, gp)
+        stop = clock + WINDOW
         edges.append(Edge(when - clock, voltage / supply,
                           waveform.transition(time, falling, low, high, False, clock),
-                          waveform.transition(time, rising, low, high, True, clock)))
+                          waveform.transition(time, rising, low, high, True, clock),
+                          switching.common_node_dip(time, com, clock, stop),
+                          switching.current_dip(time, outp, outn, current, clock, stop),
+                          switching.current_crossing(time, outp, outn, clock) - clock))
     return edges
 
 
@@ -123,7 +143,8 @@ def channel(units, condition, folder=None):
     folder = folder or RUNS / "channel" / condition.name / f"units{units}"
     deck = _fill(CHANNEL_DECK, condition, units=units, current=f"{units * UNIT_CURRENT:g}",
                  output=f"{OUTPUT_VOLTAGE:g}")
-    return Channel(units, condition.name, gate_edges(spice.run(folder, deck), condition.supply))
+    return Channel(units, condition.name,
+                   gate_edges(spice.run(folder, deck), condition.supply, units * UNIT_CURRENT))
 
 
 def latch_delay(table, supply):
@@ -214,16 +235,13 @@ def predicted_skew(slope, drivers):
 
 def measured_skew(channels):
     """Greatest spread, over the output changes, of the gate crossing delays of the channels."""
-    if not channels:
-        raise ValueError("no channels")
-    counts = {len(item.edges) for item in channels}
-    if len(counts) != 1:
-        raise ValueError("channels with different numbers of edges")
-    spreads = []
-    for index in range(counts.pop()):
-        delays = [item.edges[index].delay for item in channels]
-        spreads.append(max(delays) - min(delays))
-    return max(spreads)
+    return switching.skew([[edge.delay for edge in item.edges] for item in channels])
+
+
+def current_skew(channels):
+    """current_skew_ps in seconds: greatest spread, over the output changes, of the delays to
+    the zero crossing of the differential output current of the channels."""
+    return switching.skew([[edge.current_delay for edge in item.edges] for item in channels])
 
 
 def worst_crossing(channels):
@@ -232,6 +250,22 @@ def worst_crossing(channels):
         raise ValueError("no channels")
     worst = max(channels, key=lambda item: item.worst_fraction)
     return worst.condition, worst.units, worst.worst_fraction
+
+
+def worst_dip(channels):
+    """The channel, condition and size of the greatest common-node dip."""
+    if not channels:
+        raise ValueError("no channels")
+    worst = max(channels, key=lambda item: item.worst_dip)
+    return worst.condition, worst.units, worst.worst_dip
+
+
+def least_current(channels):
+    """The channel, condition and share of the least summed output current."""
+    if not channels:
+        raise ValueError("no channels")
+    worst = min(channels, key=lambda item: item.least_current)
+    return worst.condition, worst.units, worst.least_current
 
 
 def agrees(predicted, measured, tolerance=SKEW_AGREEMENT):
@@ -317,6 +351,28 @@ def report(out=sys.stdout, results=None):
     for name in dict.fromkeys(item.condition for item in channels):
         spread = measured_skew([item for item in channels if item.condition == name])
         write(f"gate crossing skew between the channel sizes at {name}: {1e12 * spread:.1f} ps")
+    write()
+
+    write("common node and output currents of the same runs, until 100 ps before the next rising "
+          "clock edge: common_node_dip_v, the greatest distance of the common node from its "
+          "value at the clock edge; current_dip_frac, the least of I(OUTP) + I(OUTN) as a share "
+          "of the channel current; the delay from the falling clock to the zero crossing of "
+          "I(OUTP) - I(OUTN), first for data rising then falling")
+    rows = []
+    for item in channels:
+        cells = [item.condition, item.units]
+        for edge in item.edges:
+            cells += [f"{edge.dip:.3f}", f"{edge.current_frac:.3f}",
+                      f"{1e12 * edge.current_delay:.1f}"]
+        rows.append(cells)
+    write(table(["corner", "units", "common_node_dip_v", "current_dip_frac", "zero (ps)",
+                 "common_node_dip_v", "current_dip_frac", "zero (ps)"], rows))
+    for name in dict.fromkeys(item.condition for item in channels):
+        group = [item for item in channels if item.condition == name]
+        _, dip_units, dip = worst_dip(group)
+        _, low_units, low = least_current(group)
+        write(f"at {name}: common_node_dip_v = {dip:.3f} ({dip_units} units), current_dip_frac = "
+              f"{low:.3f} ({low_units} units), current_skew_ps = {1e12 * current_skew(group):.1f}")
     write()
 
     write(f"skew prediction at tt: latch delay slope {1e-3 * slope:.3f} ps/fF from two ideal "

@@ -1,0 +1,78 @@
+"""Figures of a switch pair in a transition, beyond its gate voltages.
+
+The falling gate of the switch that turns on couples through its gate-source capacitance into
+the common node, so the node dips and the summed output current falls for a while even when
+the two gates cross low. The channel deck of ``padweave.sizing.driver`` and the ``settle``
+bench take these figures from the functions here.
+"""
+
+import math
+
+import numpy as np
+
+from padweave import waveform
+
+
+def _window(time, value, start, stop):
+    """Points of a waveform from start to stop, with the values at both ends interpolated."""
+    time, (value,) = waveform._trace(time, value)
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise ValueError(f"window from {start!r} to {stop!r} does not rise")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window from {start:g} s to {stop:g} s lies outside the waveform, "
+                         f"{time[0]:g} s to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, value)
+    return (np.concatenate([[start], time[inside], [stop]]),
+            np.concatenate([[ends[0]], value[inside], [ends[1]]]))
+
+
+def common_node_dip(time, node, start, stop):
+    """common_node_dip_v: greatest distance of the common node, from start to stop, from its
+    settled value, which is its voltage at start (the clock edge, before the gates move)."""
+    _, values = _window(time, node, start, stop)
+    return float(np.max(np.abs(values - values[0])))
+
+
+def current_dip(time, first, second, current, start, stop):
+    """current_dip_frac: least of the two output currents summed, from start to stop, as a
+    share of the channel current."""
+    if not (math.isfinite(current) and current > 0):
+        raise ValueError(f"channel current {current!r} is not positive")
+    time, (first, second) = waveform._trace(time, first, second)
+    _, summed = _window(time, first + second, start, stop)
+    return float(np.min(summed) / current)
+
+
+def current_crossing(time, first, second, after):
+    """Time at which the differential output current, first less second, crosses zero after
+    the given time."""
+    return waveform.crossing(time, first, second, after)[0]
+
+
+def skew(delays):
+    """Greatest spread, over the transitions, of the delays of several channels.
+
+    delays holds one sequence per channel with one delay per transition, in the same order.
+    """
+    delays = [list(values) for values in delays]
+    if not delays:
+        raise ValueError("no channels")
+    counts = {len(values) for values in delays}
+    if len(counts) != 1 or 0 in counts:
+        raise ValueError("channels with different or no numbers of transitions")
+    for values in delays:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ValueError(f"delays {values!r} are not finite numbers")
+    return max(max(column) - min(column) for column in zip(*delays))
+
+
+def within_edge(gate_time, current_time, edge):
+    """Whether the zero crossing of the differential current lies within one gate edge of the
+    crossing of the two gates."""
+    for name, value in (("gate crossing", gate_time), ("current crossing", current_time)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not finite")
+    if not (math.isfinite(edge) and edge > 0):
+        raise ValueError(f"gate edge {edge!r} is not positive")
+    return abs(current_time - gate_time) <= edge

@@ -20,11 +20,13 @@ make check    # make, the tests, then sign-off
 | `make` | Layouts, netlists and views into `build/` |
 | `make check` | `make`, pytest, `signoff run signoff/dac8.toml`, then the open items in `signoff/pending` |
 | `make benches` | Netlists the testbenches into `build/benches/` and writes the lines that they include into `build/stimulus/` |
-| `make sizing` | Prints the sizing tables: unit source, switches, latch and drivers with their gate crossing and skew, and the headroom of an MSB stack at five conditions |
+| `make sizing` | Prints the sizing tables: unit source, switches, latch and drivers with their gate crossing, skew, common-node dip and output-current figures, and the headroom of an MSB stack at five conditions |
 | `make codemap` | Runs the code-mapping check of `dac8` on its schematic at tt, ss and ff |
 | `make characterise` | Re-runs the `pfet_01v8` mismatch characterisation at tt, ss and ff into `tests/cases/pfet_mismatch*.csv` |
 | `make tile-mismatch` | Re-runs the mismatch simulation of the extracted `unit_source_tile` into `tests/cases/tile_mismatch.csv` |
 | `make results` | Both of the above |
+
+`python3 -m pytest -m "not live"` runs the tests that start no ngspice, Magic or xschem, in seconds, on a built tree; the tests marked `live` start those tools, and `make check` runs all of them.
 
 The result files in `tests/cases/` are committed, each with the command that made it on its first line. `make check` reads them and does not rebuild them, because the characterisation takes about 25 CPU-minutes at each corner.
 
@@ -44,6 +46,7 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/post.py` | Post scripts of the sign-off benches (`python3 -m padweave.post NAME`) |
 | `padweave/metrics.py` | INL, DNL, coherent sampling, spectrum, SNR, THD, SNDR, SFDR, ENOB and the least-squares residual, described in `doc/metrics.rst` |
 | `padweave/benches/` | Stimulus and analysis lines that the testbenches include (`python3 -m padweave.benches`), written by `make benches` into `build/stimulus/` |
+| `padweave/switching.py` | Common-node dip, summed output current and differential-current crossing of a switch pair in a transition |
 | `padweave/segments.py`, `padweave/linearity.py` | Sources that each code turns on, and the figures of the `static` and `mc` benches |
 | `padweave/spice.py`, `char/` | Simulation conditions and decks of the project's own runs |
 | `xschem/` | Schematics and symbols of `dac8` and its cells |
