@@ -72,4 +72,6 @@ make check
 
 The whole run took 93.3 CPU-minutes (5,413 s user and 182 s system time), against the budget of 95, and 49 min 15 s against the 60-minute limit. The ``mc`` bench alone is about 78 of those CPU-minutes. After that run, ``tests/test_dc_benches.py`` starts its five ngspice runs together instead of one after another. The same command on commit ``ecc099c`` then took 42 min 35 s and 82.3 CPU-minutes, with pytest at 5 min 3 s. The ``spec`` group took 35 min 1 s there against 40 min 38 s, so most of the 11 CPU-minutes between the two runs is spread between runs of the same benches, not the change.
 
+With the netlists carrying junction areas and the DC benches on ngspice's default solver instead of ``klu``, the same command on commit ``ee86df3`` took 39 min 41 s and 77.3 CPU-minutes (4,474 s user and 163 s system time), with 805 tests passed and 1 listed miss, pytest at 4 min 41 s and the ``spec`` group at 32 min 17 s.
+
 The budget is therefore spent before the transient benches of step 5 (``fft``, ``settle`` and ``ripple``) exist. Each ``mc`` sample costs about 20 s of model loading and netlist expansion and about 15 s for its 36 DC points, about ten of which need gmin stepping. A cheaper ``mc`` run, or fewer runs of the other benches, is needed before step 5 can add its runs.

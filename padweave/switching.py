@@ -1,9 +1,10 @@
 """Figures of a switch pair in a transition, beyond its gate voltages.
 
-The falling gate of the switch that turns on couples through its gate-source capacitance into
-the common node, so the node dips and the summed output current falls for a while even when
-the two gates cross low. The channel deck of ``padweave.sizing.driver`` and the ``settle``
-bench take these figures from the functions here.
+The common node of a switch pair dips at each transition, and the summed output current falls
+for a while, even when the two gates cross low: the switch that turns on draws its channel
+charge from the node, and in the channels of dac8 the gate of the switch that stays on is also
+pulled below VSSD by its own driver (doc/sizing.rst). The channel deck of
+``padweave.sizing.driver`` and the ``settle`` bench take these figures from the functions here.
 """
 
 import math
