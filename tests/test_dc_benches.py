@@ -182,8 +182,9 @@ def test_carry_step_against_the_static_sweep(static, mc):
 
 def test_no_false_dc_point_in_the_sample_that_klu_got_wrong(runs):
     # with klu this sample printed 10.87 uA for the 2-unit source, because the latch of the
-    # 1-unit source kept both outputs low and both its switches on at codes 2 to 128; the two
-    # sources are within a few percent of 2 to 1, and the steps agree with their prediction
+    # 1-unit source kept both outputs low and both its switches on at code 2 and at every
+    # multiple of 16 up to 128; the two sources are within a few percent of 2 to 1, and the
+    # steps agree with their prediction
     figures = runs["mc_ss"]
     assert figures["i_l1_ua"] / figures["i_l0_ua"] == pytest.approx(2, rel=0.1)
     assert figures["carry_error_lsb"] < 0.1
