@@ -10,9 +10,9 @@ SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_
 	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
 	decoder dac8
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
-BENCHES := bias_startup static mc psrr
+BENCHES := bias_startup static mc psrr fft settle ripple
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
-STIMULI := static mc psrr
+STIMULI := static mc psrr fft settle ripple
 
 .PHONY: all layout netlist benches sizing codemap test check characterise tile-mismatch results clean
 

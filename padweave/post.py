@@ -6,9 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from padweave import linearity
+from padweave import linearity, metrics, switching, waveform
+from padweave.benches import tran
+from padweave.sizing import driver
 
 STARTUP_BAND = 0.01
+# the last part of a settle hold, over which the output must have stopped moving
+SETTLED_SPAN = 2e-9
 SUPPLY_REACHED = 0.999
 
 
@@ -147,7 +151,133 @@ def mc(folder):
     return figures, []
 
 
-POSTS = {"bias_startup": bias_startup, "static": static, "mc": mc}
+def _run_error(name, error):
+    return OutputError(f"{name}: {error}")
+
+
+def differential(table):
+    return table["v(outp)"] - table["v(outn)"]
+
+
+def record_samples(time, value, fs=tran.FS, n=tran.N, warmup=tran.WARMUP):
+    """The per-period averages of a waveform over the n samples of the record, each from one
+    falling CLK edge to the next."""
+    starts, stops = tran.record_windows(fs, n, warmup)
+    return waveform.window_means(time, value, starts, stops)
+
+
+def dynamic_figures(samples, m=tran.M):
+    """SFDR, SNR, THD, SNDR and ENOB of the per-period averages, after DC is removed."""
+    record = metrics.remove_dc(samples)
+    return {"sfdr_dbc": metrics.sfdr(record, m), "snr_db": metrics.snr(record, m),
+            "thd_db": metrics.thd(record, m), "sndr_db": metrics.sndr(record, m),
+            "enob_bits": metrics.enob(record, m)}
+
+
+def write_samples(path, samples):
+    """The per-period averages, one per line, for a second reading of the record."""
+    Path(path).write_text("".join(f"{value:.12e}\n" for value in samples))
+
+
+def _samples(folder, bench):
+    name = f"{bench}_out.txt"
+    table = read_table(Path(folder) / name, ["time", "v(outp)", "v(outn)"])
+    try:
+        samples = record_samples(table["time"], differential(table))
+    except ValueError as error:
+        raise _run_error(name, error) from None
+    write_samples(Path(folder) / f"{bench}_samples.txt", samples)
+    return name, samples
+
+
+def fft(folder):
+    name, samples = _samples(folder, "fft")
+    try:
+        figures = dynamic_figures(samples)
+    except ValueError as error:
+        raise _run_error(name, error) from None
+    return figures, []
+
+
+def ripple_spur(samples, codes=None, bin_=tran.RIPPLE_BIN, m=tran.M):
+    """spur_dbfs: the power in the ripple bin of the record less its least-squares fit of gain
+    times code plus offset, against a full-scale sine of the fitted gain."""
+    codes = tran.fft_codes(m, len(samples)) if codes is None else codes
+    fit = metrics.residual(samples, codes)
+    full_scale = fit.gain * (2**tran.segments.BITS - 1) / 2
+    return metrics.bin_dbfs(fit.residual, m, bin_, full_scale), fit
+
+
+def ripple(folder):
+    name, samples = _samples(folder, "ripple")
+    try:
+        spur, fit = ripple_spur(samples)
+    except ValueError as error:
+        raise _run_error(name, error) from None
+    return {"spur_dbfs": spur, "gain_mv": fit.gain * 1e3}, []
+
+
+def settling(time, value, steps):
+    """settling_ns in seconds: the larger, over the code changes, of the time from the falling
+    CLK edge until the differential output stays within half an LSB of its value at the end
+    of the hold. The LSB is the full-scale step over 255.
+
+    The value at the end of the hold stands for the settled level only if the output has
+    stopped moving: one that moved by more than half the band over the last SETTLED_SPAN of
+    the hold is refused.
+    """
+    finals = [float(np.interp(stop, time, value)) for _, stop, _ in steps]
+    befores = [float(np.interp(start, time, value)) for start, _, _ in steps]
+    band = tran.settle_band(min(finals + befores), max(finals + befores))
+    for (start, stop, rising), before, final in zip(steps, befores, finals):
+        if (final > before) != rising:
+            raise ValueError(f"the output moves the wrong way at {start:g} s")
+        moved = abs(final - float(np.interp(stop - SETTLED_SPAN, time, value)))
+        if moved > band / 2:
+            raise ValueError(f"the output is still moving at the end of the hold at {stop:g} s: "
+                             f"{moved * 1e3:.3g} mV over the last {SETTLED_SPAN * 1e9:g} ns, "
+                             f"against half an LSB of {band * 1e3:.3g} mV")
+    return max(waveform.settling_time(time, value, start, stop, final, band)
+               for (start, stop, _), final in zip(steps, finals))
+
+
+def channel_edges(table, name, clocks):
+    """Gate, common-node and current figures of one channel at each clock edge, from the
+    same function as the channel deck of the sizing code."""
+    first, second = table[tran.switch_current(name, 1)], table[tran.switch_current(name, 2)]
+    channel = {"time": table["time"], "v(gp)": table[tran.gate(name, "p")],
+               "v(gn)": table[tran.gate(name, "n")], "v(com)": table[tran.common(name)],
+               "i(voutp)": first, "i(voutn)": second}
+    current = float(np.interp(clocks[0], table["time"], first + second))
+    supply = float(np.interp(clocks[0], table["time"], table["v(vddd)"]))
+    return driver.gate_edges(channel, supply, current, clocks)
+
+
+def settle(folder):
+    name = "settle_out.txt"
+    table = read_table(Path(folder) / name, ["time"] + tran.settle_columns())
+    steps = tran.settle_steps()
+    clocks = [start for start, _, _ in steps]
+    try:
+        figures = {"settling_ns": settling(table["time"], differential(table), steps) * 1e9}
+        edges = {channel: channel_edges(table, channel, clocks) for channel, _ in tran.CHANNELS}
+        gates = [[edge.delay for edge in items] for items in edges.values()]
+        currents = [[edge.current_delay for edge in items] for items in edges.values()]
+        every = [edge for items in edges.values() for edge in items]
+        figures.update({
+            "skew_ps": switching.skew(gates) * 1e12,
+            "crossing_frac": max(edge.fraction for edge in every),
+            "common_node_dip_v": max(edge.dip for edge in every),
+            "current_dip_frac": min(edge.current_frac for edge in every),
+            "current_skew_ps": switching.skew(currents) * 1e12,
+            "gate_delay_ps": max(edge.delay for edge in every) * 1e12})
+    except (ValueError, RuntimeError) as error:
+        raise _run_error(name, error) from None
+    return figures, []
+
+
+POSTS = {"bias_startup": bias_startup, "static": static, "mc": mc, "fft": fft, "ripple": ripple,
+         "settle": settle}
 
 
 def main(argv=None):

@@ -61,3 +61,62 @@ def crossing(time, first, second, after=-math.inf):
         voltage = np.interp(when, time, first)
         return float(when), float(voltage)
     raise ValueError(f"the signals do not cross after {after:g}")
+
+
+def _integral(time, value, points):
+    """Integral of the piecewise-linear waveform from its first time to each of points."""
+    steps = np.diff(time)
+    cumulative = np.concatenate([[0.0], np.cumsum(steps * (value[1:] + value[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    into = points - time[index]
+    slope = (value[index + 1] - value[index]) / steps[index]
+    return cumulative[index] + value[index] * into + slope * into**2 / 2
+
+
+def window_means(time, value, starts, stops):
+    """Mean of the piecewise-linear waveform over each window from starts[k] to stops[k].
+
+    The waveform is taken as straight between its points, which is how ngspice's trapezoidal
+    rule and wrdata's points represent it, so the mean is exact for such a waveform.
+    """
+    time, (value,) = _trace(time, value)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if starts.ndim != 1 or starts.shape != stops.shape or starts.size == 0:
+        raise ValueError("windows need matching, non-empty sequences of starts and stops")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(stops))):
+        raise ValueError("window with a non-finite end")
+    if np.any(stops <= starts):
+        raise ValueError("a window does not rise")
+    if starts.min() < time[0] or stops.max() > time[-1]:
+        raise ValueError(f"windows from {starts.min():g} s to {stops.max():g} s lie outside "
+                         f"the waveform, {time[0]:g} s to {time[-1]:g} s")
+    return (_integral(time, value, stops) - _integral(time, value, starts)) / (stops - starts)
+
+
+def settling_time(time, value, start, stop, final, band):
+    """Time from start until value enters the band about final for the last time before stop.
+
+    Returns 0 when value never leaves the band after start. A value outside the band at stop
+    has not settled, which raises ValueError.
+    """
+    time, (value,) = _trace(time, value)
+    if not (math.isfinite(band) and band > 0):
+        raise ValueError(f"settling band {band!r} is not positive")
+    if not (math.isfinite(start) and math.isfinite(stop) and time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"settling window from {start!r} to {stop!r} lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, value)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[ends[0]], value[inside], [ends[1]]])
+    error = np.abs(values - final) - band
+    if error[-1] > 0:
+        raise ValueError(f"not within {band:g} of {final:g} at {stop:g} s")
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # the band edge is crossed between the last point outside and the next one
+    t0, t1 = times[last], times[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return float(t0 + e0 * (t1 - t0) / (e0 - e1) - start)

@@ -2,8 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from padweave.benches.dc import BENCHES
+from padweave.benches import dc, tran
 from padweave.benches.sine import sine_bench
+
+BENCHES = {**dc.BENCHES, **tran.BENCHES}
 
 
 def main(argv=None):

@@ -112,23 +112,25 @@ def _columns(table, names):
     return [table[name] for name in names]
 
 
-def gate_edges(table, supply, current):
-    """At each output change: the delay from the falling clock to the crossing of the two
-    gates, the crossing voltage as a share of the supply, the fall and rise times (10 % to 90 %)
-    of the gates, and, until the next rising clock edge, the common-node dip, the least summed
-    output current as a share of the channel current and the delay to the zero crossing of the
-    differential output current."""
+def gate_edges(table, supply, current, clocks=CLOCK_FALLS):
+    """At each output change, at the falling clock edges given (the data rises before the
+    first, falls before the second, and so on): the delay from the falling clock to the
+    crossing of the two gates, the crossing voltage as a share of the supply, the fall and
+    rise times (10 % to 90 %) of the gates, and, until the next rising clock edge, the
+    common-node dip, the least summed output current as a share of the channel current and the
+    delay to the zero crossing of the differential output current."""
     time, gp, gn, com, outp, outn = _columns(
         table, ["time", "v(gp)", "v(gn)", "v(com)", "i(voutp)", "i(voutn)"])
     low, high = 0.1 * supply, 0.9 * supply
     edges = []
-    for index, clock in enumerate(CLOCK_FALLS):
+    for index, clock in enumerate(clocks):
         when, voltage = waveform.crossing(time, gp, gn, clock)
         if when > clock + PERIOD / 2:
             raise RuntimeError(f"the gates cross {1e9 * (when - clock):.2f} ns after the clock "
                                f"edge at {1e9 * clock:g} ns, after the next edge")
-        # the data rises before the first edge, so gp falls and gn rises there
-        falling, rising = (gp, gn) if index == 0 else (gn, gp)
+        # the data rises before the first edge, so gp falls and gn rises there, and the other
+        # way round at the next
+        falling, rising = (gp, gn) if index % 2 == 0 else (gn, gp)
         stop = clock + WINDOW
         edges.append(Edge(when - clock, voltage / supply,
                           waveform.transition(time, falling, low, high, False, clock),

@@ -1,0 +1,159 @@
+"""Stimulus and analysis lines of the transient benches: fft, ripple and settle.
+
+The numbers of each bench are held here once, and the post scripts of ``padweave.post`` take
+their sample windows and codes from the same constants and functions.
+"""
+
+import math
+
+import numpy as np
+
+from padweave import metrics, segments
+from padweave.benches.sine import falling_edge, sine_bench, sine_codes, stimulus, tran_card
+
+FS = 100e6
+M = 13
+N = 256
+# samples from the end of the record played before it, so that the first sample of the record
+# follows the last code as in a periodic record
+WARMUP = 2
+RIPPLE_BIN = 29
+RIPPLE_AMPLITUDE = 0.05
+RIPPLE_SUPPLY = "VDDD"
+SETTLE_CODES = (0, segments.FULL_SCALE, 0)
+# samples of 1 / FS that each settle code is held: 20 ns at 100 MS/s
+SETTLE_HOLD = 2
+SETTLE_STEP = 20e-12
+OUTPUTS = ("outp", "outn")
+DAC = "xdac"
+# the channels of dac8 in the order of the switch row, with the units of each
+CHANNELS = tuple((name.upper(), segments.UNITS[name]) for name in segments.SOURCES)
+SWITCH = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def _control(saves, table, columns):
+    # only the vectors that the post script reads are kept in memory
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for start in range(0, len(saves), 4):
+        lines.append("save " + " ".join(saves[start:start + 4]))
+    lines += ["run", f"wrdata {table} " + " ".join(columns), ".endc"]
+    return lines
+
+
+def record_windows(fs=FS, n=N, warmup=WARMUP):
+    """Start and end times of the n samples of the record: sample k lasts from the falling
+    CLK edge that starts it to the next one."""
+    edges = np.array([falling_edge(warmup + k, fs) for k in range(n + 1)])
+    return edges[:-1], edges[1:]
+
+
+def fft_codes(m=M, n=N):
+    """The codes of the record, in the order of its samples."""
+    return sine_codes(m, n)
+
+
+def ripple_frequency(fs=FS, n=N, bin_=RIPPLE_BIN):
+    """Frequency of the supply ripple, coherent with the record in the given bin."""
+    bin_ = metrics.as_integer(bin_, "ripple bin")
+    if not 0 < bin_ < n // 2:
+        raise ValueError(f"ripple bin {bin_} is not between 1 and n / 2 - 1 = {n // 2 - 1}")
+    return bin_ / n * metrics.as_positive(fs, "fs")
+
+
+def _output_columns():
+    return [f"v({node})" for node in OUTPUTS]
+
+
+def fft_bench(m=M, n=N, fs=FS, warmup=WARMUP, table="fft_out.txt"):
+    """Include file of the fft bench: the coherent sine, the .tran card and the control lines
+    that write both outputs."""
+    columns = _output_columns()
+    return (sine_bench(m, n, fs, warmup)
+            + "\n".join(_control(columns, table, columns)) + "\n")
+
+
+def ripple_bench(m=M, n=N, fs=FS, warmup=WARMUP, amplitude=RIPPLE_AMPLITUDE,
+                 bin_=RIPPLE_BIN, table="ripple_out.txt"):
+    """Include file of the ripple bench: the fft bench with the digital supply source, which
+    carries a sine of the given amplitude in the given bin of the record."""
+    amplitude = metrics.as_positive(amplitude, "ripple amplitude")
+    frequency = ripple_frequency(fs, n, bin_)
+    if bin_ == m or bin_ in metrics.harmonic_bins(m, n):
+        raise ValueError(f"ripple bin {bin_} holds the tone or one of its harmonics")
+    source = (f"V{RIPPLE_SUPPLY} {RIPPLE_SUPPLY} 0 dc {{vdd}} "
+              f"sin({{vdd}} {amplitude:g} {frequency:.10g} 0 0 0)")
+    comment = (f"* {RIPPLE_SUPPLY} carries {amplitude:g} V of sine ripple at "
+               f"{frequency:.10g} Hz, bin {bin_} of the record")
+    return fft_bench(m, n, fs, warmup, table).replace(
+        ".control", "\n".join([comment, source, ".control"]), 1)
+
+
+def settle_sequence(codes=SETTLE_CODES, hold=SETTLE_HOLD):
+    """One code per sample: each settle code held for hold samples."""
+    hold = metrics.as_integer(hold, "hold")
+    if hold < 1:
+        raise ValueError(f"hold = {hold} samples is not positive")
+    return np.repeat(np.asarray(codes, dtype=int), hold)
+
+
+def settle_steps(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS):
+    """(start, stop, rising) of each code change: start is the falling CLK edge that passes
+    the new code, and stop the edge that ends its hold."""
+    sequence = settle_sequence(codes, hold)
+    steps = []
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1]:
+            raise ValueError("two settle codes in a row are the same")
+        start = index * hold
+        steps.append((falling_edge(start, fs), falling_edge(start + hold, fs),
+                      codes[index] > codes[index - 1]))
+    if len(sequence) < 2:
+        raise ValueError("the settle bench needs at least two codes")
+    return steps
+
+
+def gate(name, polarity):
+    return f"v({DAC}.g{polarity}{name.lower()})"
+
+
+def common(name):
+    return f"v({DAC}.c{name.lower()})"
+
+
+def switch_current(name, side):
+    """Drain current vector of the switch of a channel that steers to OUTP (side 1) or to
+    OUTN (side 2)."""
+    return f"@m.{DAC}.xs{name.lower()}.xm{side}.m{SWITCH}[id]"
+
+
+def settle_columns():
+    columns = ["v(clk)", "v(vddd)"] + _output_columns()
+    for name, _ in CHANNELS:
+        columns += [gate(name, "p"), gate(name, "n"), common(name),
+                    switch_current(name, 1), switch_current(name, 2)]
+    return columns
+
+
+def settle_bench(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS, step=SETTLE_STEP,
+                 table="settle_out.txt"):
+    """Include file of the settle bench: codes 0, 255 and 0 held 20 ns each, a maximum step
+    of 20 ps, and the outputs, gates, common nodes and switch currents of all 19 channels."""
+    settle_steps(codes, hold, fs)
+    sequence = settle_sequence(codes, hold)
+    step = metrics.as_positive(step, "step")
+    header = [f"* written by python3 -m padweave.benches settle: codes "
+              f"{', '.join(str(code) for code in codes)}, each held {hold} samples at "
+              f"fs = {fs:g}, maximum step {step:g} s"]
+    columns = settle_columns()
+    return "\n".join(header + stimulus(sequence, fs) + [tran_card(len(sequence), fs, step)]
+                     + _control(columns, table, columns)) + "\n"
+
+
+def settle_band(low, high, bits=segments.BITS):
+    """Half an LSB of the full-scale step from low to high."""
+    if not (math.isfinite(low) and math.isfinite(high)) or high == low:
+        raise ValueError(f"full-scale levels {low!r} and {high!r} give no step")
+    return abs(high - low) / (2**bits - 1) / 2
+
+
+BENCHES = {"fft": fft_bench, "ripple": ripple_bench, "settle": settle_bench}
