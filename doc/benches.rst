@@ -173,6 +173,148 @@ The same seed gives the same 19 source currents in both decks within 1e-4, which
 
 ``tests/test_linearity.py`` and ``tests/test_post_dc.py`` check the arithmetic on synthetic transfers: an MSB source 10 % narrow gives its DNL at code 112, INL and DNL just inside and just past their bounds give ``inl_pass`` and ``dnl_pass`` of 1 and 0, the greatest carry error and the greatest supply current are found in either order, and a missing, empty, garbled or short output file, or a load table that is missing, short or negative, makes the post script exit with status 1 and a message.
 
+Transient benches
+-----------------
+
+``fft``, ``ripple`` and ``settle`` use the circuit of the DC benches, except that the included lines, written by ``python3 -m padweave.benches fft`` (and ``ripple``, ``settle``) from ``padweave.benches.tran``, bring the PWL sources of ``CLK`` and ``D7`` to ``D0``, so the testbenches have no ``CLK`` source of their own. ``ripple`` also takes its ``VDDD`` source from the included lines. Each bench saves only the vectors that its post script reads and writes them with ``wrdata``.
+
+``fft`` plays the 256 codes of the coherent sine (m = 13, 100 MS/s, 5.078125 MHz) after a warm-up of the last 2 codes, so that the first sample of the record follows the last one as in a periodic record. The transient runs to 2.59 us with a maximum step of 0.5 ns, 1 / (20 fs). The post script ``python3 -m padweave.post fft`` averages V(``OUTP``) - V(``OUTN``) over each sample, from the falling ``CLK`` edge that starts it to the next (``padweave.benches.tran.record_windows``, from ``falling_edge``). The average is the exact integral of the output taken as straight between ngspice's points (``padweave.waveform.window_means``). It writes the 256 averages to ``fft_samples.txt``, removes their mean, and prints ``sfdr_dbc``, ``snr_db``, ``thd_db``, ``sndr_db`` and ``enob_bits`` from ``padweave.metrics``.
+
+``ripple`` is ``fft`` with ``VDDD`` at ``{vdd}`` plus 50 mV of sine at 29 / 256 x 100 MHz (11.328125 MHz), so the ripple falls in bin 29 of the record. The post script fits the 256 averages as gain times code plus offset (``padweave.metrics.residual``) and prints ``spur_dbfs``, the power in bin 29 of the residual against a full-scale sine of the fitted gain (gain x 127.5), and the fitted ``gain_mv``.
+
+``settle`` holds code 0, then 255, then 0, each for two clock periods (20 ns), and runs to 70 ns with a maximum step of 20 ps. It writes both outputs, ``VDDD``, and for each of the 19 channels the two switch gates, the common node and the conduction currents of the two switches (the device vectors ``@m.xdac.xsNAME.xm1...[id]``). The post script ``python3 -m padweave.post settle`` prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``settling_ns``
+     - The larger, over the step up (at 30 ns) and the step down (at 50 ns), of the time from the 50 % point of the falling ``CLK`` edge until V(``OUTP``) - V(``OUTN``) stays within half an LSB of its value at the end of the 20 ns hold. The LSB is the full-scale step over 255. An output that moved by more than half that band over the last 2 ns of a hold, or that moves the wrong way, is refused
+   * - ``skew_ps``
+     - The larger, over the two steps, of the spread of the 19 delays from the falling ``CLK`` edge to the crossing of each channel's two gate signals (``padweave.switching.skew``)
+   * - ``crossing_frac``
+     - The highest gate crossing voltage over the 19 channels and both steps, as a share of ``VDDD``
+   * - ``common_node_dip_v``
+     - The greatest distance of a common node from its value at the clock edge, until 100 ps before the next rising edge
+   * - ``conduction_dip_frac``
+     - The least sum of the two switches' conduction currents in that window, as a share of the sum at the first clock edge
+   * - ``conduction_skew_ps``
+     - The spread, as for ``skew_ps``, of the delays to the zero crossing of the difference of the two conduction currents
+   * - ``gate_delay_ps``
+     - The longest delay from the clock edge to a gate crossing
+
+The gate, common-node and current figures come from ``padweave.sizing.driver.gate_edges``, the function of the channel deck of ``make sizing``, given the settle bench's clock edges. The channel deck measures the terminal currents into ideal output sources, which also carry the charge of the switches' gate-drain and drain-junction capacitances. Inside ``dac8`` ngspice gives only the conduction current of a device, so the settle bench prints its current figures under their own names. A copy of the channel deck that also wrote the two conduction currents (run once at tt, not kept) gave, for the 16-unit channel, a least summed current of 0.539 from the terminal currents and 0.607 from the conduction currents, and a zero crossing 12 ps earlier from the conduction currents (15 ps for the 1-unit channel). The device vectors exist only in the schematic: an extracted netlist renumbers its devices, so the settle bench must take its current figures from elsewhere once it runs on the extracted ``dac8``.
+
+Results of the transient benches on the schematic
+-------------------------------------------------
+
+``signoff sim signoff/dac8.toml BENCH --corner CORNER --samples 0`` on the schematic gave the figures below, and ``signoff run`` gave the same. ``ripple`` runs at tt only, as its row says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``fft.sfdr_dbc`` (at least 50)
+     - 59.61
+     - 59.96
+     - 59.38
+   * - ``fft.snr_db``
+     - 50.31
+     - 50.80
+     - 50.16
+   * - ``fft.thd_db``
+     - 60.53
+     - 59.09
+     - 60.06
+   * - ``fft.sndr_db``
+     - 49.92
+     - 50.20
+     - 49.74
+   * - ``fft.enob_bits`` (stretch, at least 7.0)
+     - 8.00
+     - 8.05
+     - 7.97
+   * - ``ripple.spur_dbfs`` (stretch, at most -60)
+     - -94.3
+     -
+     -
+   * - ``settle.settling_ns`` (at most 5)
+     - 2.11
+     - 2.89
+     - 1.68
+   * - ``settle.skew_ps`` (stretch, at most 20)
+     - 11.1
+     - 12.5
+     - 8.5
+   * - ``settle.crossing_frac`` (stretch, at most 0.15)
+     - 0.0031
+     - 0.0011
+     - 0.0042
+   * - ``settle.common_node_dip_v``
+     - 0.146
+     - 0.128
+     - 0.170
+   * - ``settle.conduction_dip_frac``
+     - 0.76
+     - 0.96
+     - 0.51
+   * - ``settle.conduction_skew_ps``
+     - 9.9
+     - 17.9
+     - 9.2
+   * - ``settle.gate_delay_ps``
+     - 428
+     - 604
+     - 321
+
+The record of 256 averages reads 0.1 dB to 0.15 bit above the ideal ceiling of the quantised codes (SFDR 58.9 dBc, ENOB 7.90). The output of each code reaches its level about 0.7 ns after the falling edge, so each average holds about 7 % of the previous code. That is a two-tap filter on the record, which lowers the quantisation noise near half the sample rate, where most of it lies, and changes the pattern of the quantisation harmonics. A test shows the same effect on a hand-made record (below), so the averages are not limited to the ceiling. The fitted gain of ``ripple`` is 3.186 mV per code against 3.198 mV from the static sweep, because the same filter passes the 5 MHz tone at 0.996 of its level.
+
+The transient benches run at ngspice's default tolerances, with the trapezoidal rule and the ``klu`` solver (see below). On a copy of the tt ``fft`` deck, ``reltol`` 1e-4 moved the 256 averages by up to 0.125 LSB and gave 60.10 dBc and 8.017 bits, in 694 s of processor time instead of 297 s, and ``method=gear`` at the default tolerance gave 60.12 dBc. The default tolerances therefore read SFDR about 0.5 dB low, on the safe side and 10 dB inside the row. ``klu`` gave the same averages as the default solver to 4e-9 LSB at tt, and the same printed figures of ``fft`` at ss and ff, of ``ripple`` and of ``settle`` at all three corners, in 24 % less time for ``fft``. The DC benches keep the default solver, for the reason given above.
+
+The ripple spur of -94.3 dBFS is 34 dB inside its row. 50 mV on ``VDDD`` moves the off-gate level of every switch and the delay of the latches and drivers, but the on-gate is at ``VSSD`` and the switch currents come from ``VDDA``. What reaches the output is the change in the delay of each step, whose area the average keeps.
+
+The conduction dip is shallowest at ss (0.96), where the gate delay is longest, and deepest at ff (0.51), where the gates are fastest. The terminal currents of the channel deck put ss between the two (0.507, 0.300 and -0.040 at tt, ss and ff); the two figures are of different currents, as above, and I did not look further into the order.
+
+Checks of the transient figures
+-------------------------------
+
+``tests/test_tran_benches.py`` and ``tests/test_post_tran.py`` check the generator, the averaging, the settling time and the three post scripts on hand-made waveforms, without ngspice. A missing, empty, garbled, too short or headless output file, and a settle file without one channel's current, make each post script exit with status 1 and a message that names the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Result
+   * - ``sfdr_dbc``, ``enob_bits``
+     - The ideal ceiling of the record, from a staircase of the 256 codes that steps at each falling ``CLK`` edge (``test_ideal_record_gives_the_8_bit_ceiling``)
+     - 58.9 dBc and 7.90 bits, within 0.05 dB and 0.005 bit. A staircase that steps half a period late, as windows taken from the rising edges would read it, gives other figures
+   * - All five ``fft`` figures
+     - ``padweave.metrics`` on 0.8 of each code plus 0.2 of the code before, built by hand, against a staircase that steps 0.2 of a period after each edge
+     - within 0.001 dB
+   * - ``sfdr_dbc``
+     - ``scipy.signal.periodogram`` on ``fft_samples.txt``, which the post script wrote
+     - within 0.001 dB. On the tt run of the table above, the metric library and ``scipy.signal.periodogram`` on that run's ``fft_samples.txt`` both gave 59.6103 dBc, and the library gave 7.9996 bits, as printed
+   * - ``spur_dbfs``
+     - A -70 dBFS tone in bin 29 added to the staircase; the average over one period scales a tone by sin(pi f / fs) / (pi f / fs), -0.18 dB in bin 29
+     - -70.18 dBFS within 0.1 dB. The same tone in bin 31 leaves bin 29 below -100 dBFS
+   * - ``settling_ns``
+     - One pole after a delay, by hand: delay + tau ln 510 (``test_settling_of_one_pole_by_hand``, ``test_settle_figures_by_hand``), with the slower of two steps taken in either order
+     - within 0.1 % and 5 ps
+   * - ``settling_ns`` at tt
+     - ``python3 -m padweave.pole --corner tt --delay 428e-12``: an AC run of the static bench with a unit current into ``OUTP`` gives 400.0 ohm with a -3 dB point at 671 MHz at code 0 (tau 0.237 ns, 593 fF on ``OUTP``) and 555 MHz at code 255 (tau 0.287 ns, 717 fF). One pole of the slower tau after the 428 ps gate delay settles to half an LSB in 2.22 ns
+     - 2.11 ns measured, 5 % below the estimate. A fit to the tail of the measured step gives 0.274 ns, between the two time constants, because ``OUTP`` and ``OUTN`` settle with their own
+   * - ``skew_ps``
+     - The predicted skew of ``make sizing`` (10.3 ps at tt) and the skew of its channel transients (11.7, 13.7 and 12.4 ps at tt, ss and ff)
+     - 11.1, 12.5 and 8.5 ps, within 30 % of the channel deck at each corner. At ff the skew inside ``dac8`` is 3.9 ps below the channel deck's; I did not look into why
+   * - ``crossing_frac``, ``common_node_dip_v``, ``gate_delay_ps``
+     - The channel deck of ``make sizing`` (0.41 % of ``VDDD`` at most; 0.206, 0.182 and 0.228 V; 428.4 ps for 16 units at tt) and the hand cases of ``tests/test_post_tran.py``, with the worst channel found in either order
+     - 0.42 % at most, 0.128 to 0.170 V, 428.1 ps. The dip inside ``dac8`` is 20 % to 30 % smaller. The channel deck feeds its common node from an ideal current source, while in ``dac8`` the node also holds the drain capacitance of the cascode devices, the likely reason; no run has separated the two
+
 Bias start-up
 -------------
 

@@ -42,8 +42,25 @@ under ``/usr/bin/time``. The processor time is user plus system time of the comm
      - 13 s
      -
      -
+   * - ``fft``
+     - 1 at each corner
+     - 285 s
+     - 291 s
+     - 312 s
+   * - ``ripple``
+     - 1, at tt
+     - 298 s
+     -
+     -
+   * - ``settle``
+     - 1 at each corner
+     - 48 s
+     - 48 s
+     - 47 s
 
 About 20 s of every run is ngspice reading the kit's models and expanding the netlist, so the short benches cost about as much as their setup. A mismatch sample of ``mc`` spends the rest on its 36 DC points, of which about ten fall into gmin stepping.
+
+The transient benches were timed the same way on the version that added them. An ``fft`` run at tt took 17,636 time points and 80,341 Newton iterations over its 2.59 us, 283 s of analysis: 185 s evaluating the devices, 59 s factoring the matrix and 25 s solving it (ngspice's ``rusage all`` on a copy of the sign-off deck). Three changes were tried on that copy and none was kept: ``method=gear`` took 432 s, ``trtol=20`` 293 s against 297 s, and ``itl2`` of 200 or 500 on a ``mc`` sample 30 s and 32 s against 28 s. In ngspice's hsa mode the netlist expands in 5 s instead of 15 s, with the same operating point at tt to ten digits, but a ``mc`` sample at ff then ran for more than 4 minutes before it was stopped, against 36 s.
 
 From these, one ``signoff run`` holds about 78 CPU-minutes of ``mc`` (120 samples), 6 of ``static`` (three corners and the three samples of ``inl_model_agreement`` at tt), 3 for the ``static`` runs of the ``thermometer_swap`` fault, 1 of ``psrr`` and 2 of ``bias_startup`` with its fault.
 

@@ -49,7 +49,7 @@ Findings
      - A switch-gate crossing at 40 % of ``VDDD`` turns both PMOS switches off together, because a switch turns off at 18 % to 32 % of ``VDDD`` across the corners. The common node then swings by about 0.5 V at each transition and the cascode leaves saturation at ss.
      - costs margin
      - The crossing is held at or below 15 % of ``VDDD`` at every corner. The ``settle`` bench prints ``crossing_frac``, a stretch row.
-     - The driver table of ``make sizing`` (``padweave.sizing.driver``) runs a transient of latch, driver and switch pair for each channel size at tt, ss and ff, and ``tests/test_driver.py::test_crossing_at_every_corner_is_low`` fails above 15 % of ``VDDD``. The highest crossing is 0.41 % of ``VDDD`` (1-unit channel at ff), on netlists with junction areas (row 12). The ``switch_crossing`` row of the ``settle`` bench is not built yet (step 5).
+     - The driver table of ``make sizing`` (``padweave.sizing.driver``) runs a transient of latch, driver and switch pair for each channel size at tt, ss and ff, and ``tests/test_driver.py::test_crossing_at_every_corner_is_low`` fails above 15 % of ``VDDD``. The highest crossing is 0.41 % of ``VDDD`` (1-unit channel at ff), on netlists with junction areas (row 12). The ``settle`` bench measures ``crossing_frac`` over all 19 channels of ``dac8`` for the stretch row ``switch_crossing``: on the schematic ``signoff run`` gave 0.31 %, 0.11 % and 0.42 % of ``VDDD`` at tt, ss and ff (``doc/benches.rst``).
    * - 8
      - The binding PSRR row at code 128 cannot fail, because only a one-unit imbalance reaches the differential output there (96 dB to 103 dB against 48 dB to 55 dB at code 255 for the same sources).
      - costs margin
@@ -64,7 +64,7 @@ Findings
      - The ripple spur is read in bin 29, which already holds -62 dBFS to -79 dBFS of the ideal record's own quantisation, so the figure measures quantisation rather than ripple. Sampling once per period also hides timing modulation.
      - costs margin
      - The spur is taken on the residual after a least-squares fit of gain times code plus offset. ``fft`` and ``ripple`` use the per-period average of the output, which keeps glitch area.
-     - ``padweave.metrics.residual`` fits gain times code plus offset. On an ideal 8-bit record of m = 13 and n = 256 with a -70 dBFS tone added in bin 29, ``tests/test_metrics.py::test_residual_recovers_the_ripple_tone`` reads the tone from the residual within 0.5 dB (-70.00 dBFS), and ``test_plain_spectrum_misreads_the_ripple_tone`` shows the plain spectrum reading it more than 0.5 dB off (-64.67 dBFS), because bin 29 of the ideal record holds -71.4 dBFS of quantisation. The bench generator times each sample from one falling ``CLK`` edge to the next (``padweave.benches.falling_edge``). The ``ripple`` bench and the per-period average are not built yet (step 5).
+     - ``padweave.metrics.residual`` fits gain times code plus offset. On an ideal 8-bit record of m = 13 and n = 256 with a -70 dBFS tone added in bin 29, ``tests/test_metrics.py::test_residual_recovers_the_ripple_tone`` reads the tone from the residual within 0.5 dB (-70.00 dBFS), and ``test_plain_spectrum_misreads_the_ripple_tone`` shows the plain spectrum reading it more than 0.5 dB off (-64.67 dBFS), because bin 29 of the ideal record holds -71.4 dBFS of quantisation. The bench generator times each sample from one falling ``CLK`` edge to the next (``padweave.benches.falling_edge``). The ``ripple`` bench averages the output over each period (``padweave.waveform.window_means``) and reads bin 29 of the residual: -94.3 dBFS at tt on the schematic in ``signoff run``, against the -60 dBFS of its row. ``tests/test_post_tran.py::test_ripple_spur_by_hand`` reads a -70 dBFS tone added to a staircase of the codes at -70.18 dBFS, which is the average's own loss of 0.18 dB in bin 29, and ``test_ripple_spur_reads_the_ripple_bin_only`` shows the same tone in bin 31 leaving bin 29 below -100 dBFS.
 
 Smaller points
 --------------
@@ -128,7 +128,7 @@ Two readers with no part in the design worked cases through the landed schematic
      - ``crossing_frac`` and ``skew_ps`` read gate voltages only. At tt, 16 units, data rising, the gates cross at 0.17 % of ``VDDD``, yet the common node falls from 0.70 V to 0.49 V and the summed output current drops to 34.5 uA of 64 uA.
      - costs margin
      - The channel deck of ``make sizing`` prints ``common_node_dip_v``, ``current_dip_frac`` and the zero crossing of the differential output current, with ``current_skew_ps`` over the channel sizes, each defined once in ``padweave.switching`` for the ``settle`` bench to reuse.
-     - ``make sizing`` prints the three figures at tt, ss and ff (``doc/sizing.rst``): the dip is 0.15 V to 0.23 V, the least summed current 0.30 of the channel current at ss and -0.04 at ff (gate-drain feed-through of the 13 ps edges), and ``current_skew_ps`` 9.9 ps to 10.9 ps. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` compares the dip of a pair driven by ideal gate ramps with a hand estimate from the on-state gate-source capacitance, the overdrive and the node's capacitance (0.056 V against 0.057 V), and ``test_current_crossing_lies_within_the_gate_edge`` holds the current's zero crossing within the slower gate's edge of the gate crossing. Found on the way: with the real driver the dip is 0.206 V, and most of it comes from the gate of the switch that stays on, which its own driver pulls 0.28 V below ``VSSD`` before the other gate falls, not from the falling gate. The ``settle`` bench is not built yet (step 5).
+     - ``make sizing`` prints the three figures at tt, ss and ff (``doc/sizing.rst``): the dip is 0.15 V to 0.23 V, the least summed current 0.30 of the channel current at ss and -0.04 at ff (gate-drain feed-through of the 13 ps edges), and ``current_skew_ps`` 9.9 ps to 10.9 ps. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` compares the dip of a pair driven by ideal gate ramps with a hand estimate from the on-state gate-source capacitance, the overdrive and the node's capacitance (0.056 V against 0.057 V), and ``test_current_crossing_lies_within_the_gate_edge`` holds the current's zero crossing within the slower gate's edge of the gate crossing. Found on the way: with the real driver the dip is 0.206 V, and most of it comes from the gate of the switch that stays on, which its own driver pulls 0.28 V below ``VSSD`` before the other gate falls, not from the falling gate. The ``settle`` bench prints ``common_node_dip_v`` over all 19 channels of ``dac8`` (0.146 V, 0.128 V and 0.170 V at tt, ss and ff on the schematic). Inside ``dac8`` ngspice gives only the conduction currents of the switches, not the terminal currents that the channel deck measures, so the bench prints its current figures as ``conduction_dip_frac`` (0.76, 0.96 and 0.51) and ``conduction_skew_ps`` (9.9 ps, 17.9 ps and 9.2 ps); ``doc/benches.rst`` gives the difference between the two kinds of current in one channel.
    * - 14
      - The latch output stage (48 um / 24 um inverters, sized for the largest driver) and the drivers need about 2 mm of standard-cell row for 19 channels, 22 to 25 rows, against a channel pitch of 4.3 um to 4.9 um and an array 73 um tall.
      - costs area

@@ -136,7 +136,7 @@ Tests
    * - ``test_each_sample_latches_its_own_code``, ``test_ngspice_reads_the_stimulus``
      - The written sources hold each code across the falling edge of its sample, read from the PWL text and from an ngspice run of it.
    * - ``test_ideal_bench_record_leaves_room_under_the_rows``
-     - The quantised 256-point record of the ``fft`` bench has an SFDR of 58.88 dBc and an ENOB of 7.905 bits, the ceilings that the DAC is measured against.
+     - The quantised 256-point record of the ``fft`` bench has an SFDR of 58.88 dBc and an ENOB of 7.905 bits, the ceilings of the record itself. The averages of the bench can read slightly above them, because the output's delay mixes a part of the previous code into each average (``doc/benches.rst``).
 
 Two faults in ``signoff/dac8.toml`` plant bugs in copies of the library and run these tests as commands. ``harmonics_as_noise`` leaves the harmonic bins in the noise sum, which lowers SNR of the distorted record by 9.8 dB and fails the periodogram test. ``dnl_min_for_max`` makes ``peak`` take the smallest magnitude, which fails its test on unequal values.
 

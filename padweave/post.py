@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from padweave import linearity, metrics, switching, waveform
+from padweave import linearity, metrics, segments, switching, waveform
 from padweave.benches import tran
 from padweave.sizing import driver
 
@@ -204,7 +204,7 @@ def ripple_spur(samples, codes=None, bin_=tran.RIPPLE_BIN, m=tran.M):
     times code plus offset, against a full-scale sine of the fitted gain."""
     codes = tran.fft_codes(m, len(samples)) if codes is None else codes
     fit = metrics.residual(samples, codes)
-    full_scale = fit.gain * (2**tran.segments.BITS - 1) / 2
+    full_scale = fit.gain * segments.FULL_SCALE / 2
     return metrics.bin_dbfs(fit.residual, m, bin_, full_scale), fit
 
 
@@ -243,7 +243,14 @@ def settling(time, value, steps):
 
 def channel_edges(table, name, clocks):
     """Gate, common-node and current figures of one channel at each clock edge, from the
-    same function as the channel deck of the sizing code."""
+    same function as the channel deck of the sizing code.
+
+    The currents are the conduction currents of the two switches, the only switch currents
+    that ngspice gives inside dac8. The channel deck measures the terminal currents into its
+    ideal output sources, which also carry the charge of the switches' gate-drain and
+    junction capacitances, so the settle bench prints its current figures under their own
+    names, conduction_dip_frac and conduction_skew_ps. The channel current is the summed
+    conduction current at the first clock edge."""
     first, second = table[tran.switch_current(name, 1)], table[tran.switch_current(name, 2)]
     channel = {"time": table["time"], "v(gp)": table[tran.gate(name, "p")],
                "v(gn)": table[tran.gate(name, "n")], "v(com)": table[tran.common(name)],
@@ -268,8 +275,8 @@ def settle(folder):
             "skew_ps": switching.skew(gates) * 1e12,
             "crossing_frac": max(edge.fraction for edge in every),
             "common_node_dip_v": max(edge.dip for edge in every),
-            "current_dip_frac": min(edge.current_frac for edge in every),
-            "current_skew_ps": switching.skew(currents) * 1e12,
+            "conduction_dip_frac": min(edge.current_frac for edge in every),
+            "conduction_skew_ps": switching.skew(currents) * 1e12,
             "gate_delay_ps": max(edge.delay for edge in every) * 1e12})
     except (ValueError, RuntimeError) as error:
         raise _run_error(name, error) from None

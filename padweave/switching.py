@@ -14,24 +14,10 @@ import numpy as np
 from padweave import waveform
 
 
-def _window(time, value, start, stop):
-    """Points of a waveform from start to stop, with the values at both ends interpolated."""
-    time, (value,) = waveform._trace(time, value)
-    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
-        raise ValueError(f"window from {start!r} to {stop!r} does not rise")
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"window from {start:g} s to {stop:g} s lies outside the waveform, "
-                         f"{time[0]:g} s to {time[-1]:g} s")
-    inside = (time > start) & (time < stop)
-    ends = np.interp([start, stop], time, value)
-    return (np.concatenate([[start], time[inside], [stop]]),
-            np.concatenate([[ends[0]], value[inside], [ends[1]]]))
-
-
 def common_node_dip(time, node, start, stop):
     """common_node_dip_v: greatest distance of the common node, from start to stop, from its
     settled value, which is its voltage at start (the clock edge, before the gates move)."""
-    _, values = _window(time, node, start, stop)
+    _, values = waveform.window(time, node, start, stop)
     return float(np.max(np.abs(values - values[0])))
 
 
@@ -41,7 +27,7 @@ def current_dip(time, first, second, current, start, stop):
     if not (math.isfinite(current) and current > 0):
         raise ValueError(f"channel current {current!r} is not positive")
     time, (first, second) = waveform._trace(time, first, second)
-    _, summed = _window(time, first + second, start, stop)
+    _, summed = waveform.window(time, first + second, start, stop)
     return float(np.min(summed) / current)
 
 

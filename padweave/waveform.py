@@ -63,6 +63,20 @@ def crossing(time, first, second, after=-math.inf):
     raise ValueError(f"the signals do not cross after {after:g}")
 
 
+def window(time, value, start, stop):
+    """Points of a waveform from start to stop, with the values at both ends interpolated."""
+    time, (value,) = _trace(time, value)
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise ValueError(f"window from {start!r} to {stop!r} does not rise")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window from {start:g} s to {stop:g} s lies outside the waveform, "
+                         f"{time[0]:g} s to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, value)
+    return (np.concatenate([[start], time[inside], [stop]]),
+            np.concatenate([[ends[0]], value[inside], [ends[1]]]))
+
+
 def _integral(time, value, points):
     """Integral of the piecewise-linear waveform from its first time to each of points."""
     steps = np.diff(time)
@@ -100,15 +114,9 @@ def settling_time(time, value, start, stop, final, band):
     Returns 0 when value never leaves the band after start. A value outside the band at stop
     has not settled, which raises ValueError.
     """
-    time, (value,) = _trace(time, value)
     if not (math.isfinite(band) and band > 0):
         raise ValueError(f"settling band {band!r} is not positive")
-    if not (math.isfinite(start) and math.isfinite(stop) and time[0] <= start < stop <= time[-1]):
-        raise ValueError(f"settling window from {start!r} to {stop!r} lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    ends = np.interp([start, stop], time, value)
-    times = np.concatenate([[start], time[inside], [stop]])
-    values = np.concatenate([[ends[0]], value[inside], [ends[1]]])
+    times, values = window(time, value, start, stop)
     error = np.abs(values - final) - band
     if error[-1] > 0:
         raise ValueError(f"not within {band:g} of {final:g} at {stop:g} s")

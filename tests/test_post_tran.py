@@ -207,8 +207,8 @@ def test_settle_figures_by_hand(tmp_path, monkeypatch, capsys):
     assert figures["skew_ps"] == pytest.approx(0, abs=0.01)
     assert figures["crossing_frac"] == pytest.approx(0.02, abs=1e-4)
     assert figures["common_node_dip_v"] == pytest.approx(0.1, abs=1e-3)
-    assert figures["current_dip_frac"] == pytest.approx(0.8, abs=1e-3)
-    assert figures["current_skew_ps"] == pytest.approx(0, abs=0.01)
+    assert figures["conduction_dip_frac"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["conduction_skew_ps"] == pytest.approx(0, abs=0.01)
     assert figures["gate_delay_ps"] == pytest.approx(432, abs=0.01)
 
 
@@ -223,7 +223,7 @@ def test_settling_takes_the_slower_step(tmp_path, monkeypatch, capsys, order):
 def test_skew_is_the_spread_of_the_channels(tmp_path, monkeypatch, capsys, late):
     figures = settle_run(tmp_path, monkeypatch, capsys, delays={late: DELAY + 12e-12})
     assert figures["skew_ps"] == pytest.approx(12, abs=0.01)
-    assert figures["current_skew_ps"] == pytest.approx(12, abs=0.01)
+    assert figures["conduction_skew_ps"] == pytest.approx(12, abs=0.01)
     assert figures["gate_delay_ps"] == pytest.approx(444, abs=0.01)
 
 
@@ -235,7 +235,7 @@ def test_worst_channel_decides_in_either_order(tmp_path, monkeypatch, capsys, na
                          current_dips={high: 0.7, low: 0.1})
     assert figures["crossing_frac"] == pytest.approx(0.16, abs=1e-4)
     assert figures["common_node_dip_v"] == pytest.approx(0.3, abs=1e-3)
-    assert figures["current_dip_frac"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["conduction_dip_frac"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_settle_refuses_an_output_that_moves_the_wrong_way(tmp_path, monkeypatch, capsys):

@@ -111,11 +111,13 @@ def test_settle_channels_are_the_switch_row():
     assert sum(units for _, units in tran.CHANNELS) == 255
 
 
-def test_settle_refuses_a_repeated_code_and_no_hold():
+@pytest.mark.parametrize("changes", [{"codes": (0, 0, 255)}, {"hold": 0}, {"codes": (0,)},
+                                     {"codes": (0, 256)}, {"codes": (-1, 255)}],
+                         ids=["repeated code", "no hold", "one code", "past full scale",
+                              "below zero"])
+def test_settle_refuses(changes):
     with pytest.raises(ValueError):
-        tran.settle_bench(codes=(0, 0, 255))
-    with pytest.raises(ValueError):
-        tran.settle_bench(hold=0)
+        tran.settle_bench(**changes)
 
 
 def test_settle_step_past_the_limit_is_refused():

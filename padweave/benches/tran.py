@@ -29,11 +29,17 @@ DAC = "xdac"
 # the channels of dac8 in the order of the switch row, with the units of each
 CHANNELS = tuple((name.upper(), segments.UNITS[name]) for name in segments.SOURCES)
 SWITCH = "sky130_fd_pr__pfet_01v8_lvt"
+# klu, where the DC benches keep the default solver: with junction areas klu accepted false DC
+# points in mismatch samples of the mc sweep at ss (doc/benches.rst). On these transients it
+# gave the same per-period averages as the default solver (4e-9 LSB apart at tt) and the same
+# printed figures at tt, ss and ff, in 24 % less time (doc/ci_budget.rst). The first window
+# that a post script reads starts 30 ns after the operating point at 0 s.
+OPTIONS = ".options klu"
 
 
 def _control(saves, table, columns):
     # only the vectors that the post script reads are kept in memory
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
     for start in range(0, len(saves), 4):
         lines.append("save " + " ".join(saves[start:start + 4]))
     lines += ["run", f"wrdata {table} " + " ".join(columns), ".endc"]
@@ -88,18 +94,25 @@ def ripple_bench(m=M, n=N, fs=FS, warmup=WARMUP, amplitude=RIPPLE_AMPLITUDE,
         ".control", "\n".join([comment, source, ".control"]), 1)
 
 
-def settle_sequence(codes=SETTLE_CODES, hold=SETTLE_HOLD):
-    """One code per sample: each settle code held for hold samples."""
+def _hold(hold):
     hold = metrics.as_integer(hold, "hold")
     if hold < 1:
         raise ValueError(f"hold = {hold} samples is not positive")
-    return np.repeat(np.asarray(codes, dtype=int), hold)
+    return hold
+
+
+def settle_sequence(codes=SETTLE_CODES, hold=SETTLE_HOLD):
+    """One code per sample: each settle code held for hold samples."""
+    return np.repeat(np.asarray(codes, dtype=int), _hold(hold))
 
 
 def settle_steps(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS):
     """(start, stop, rising) of each code change: start is the falling CLK edge that passes
     the new code, and stop the edge that ends its hold."""
-    sequence = settle_sequence(codes, hold)
+    codes = [segments.check_code(code) for code in codes]
+    if len(codes) < 2:
+        raise ValueError("the settle bench needs at least two codes")
+    hold = _hold(hold)
     steps = []
     for index in range(1, len(codes)):
         if codes[index] == codes[index - 1]:
@@ -107,8 +120,6 @@ def settle_steps(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS):
         start = index * hold
         steps.append((falling_edge(start, fs), falling_edge(start + hold, fs),
                       codes[index] > codes[index - 1]))
-    if len(sequence) < 2:
-        raise ValueError("the settle bench needs at least two codes")
     return steps
 
 
@@ -121,8 +132,8 @@ def common(name):
 
 
 def switch_current(name, side):
-    """Drain current vector of the switch of a channel that steers to OUTP (side 1) or to
-    OUTN (side 2)."""
+    """Drain conduction current of the switch of a channel that steers to OUTP (side 1) or to
+    OUTN (side 2). A device vector of the schematic: an extracted netlist renumbers devices."""
     return f"@m.{DAC}.xs{name.lower()}.xm{side}.m{SWITCH}[id]"
 
 
