@@ -273,7 +273,7 @@ Results of the transient benches on the schematic
 
 The record of 256 averages reads 0.1 dB to 0.15 bit above the ideal ceiling of the quantised codes (SFDR 58.9 dBc, ENOB 7.90). The output of each code reaches its level about 0.7 ns after the falling edge, so each average holds about 7 % of the previous code. That is a two-tap filter on the record, which lowers the quantisation noise near half the sample rate, where most of it lies, and changes the pattern of the quantisation harmonics. A test shows the same effect on a hand-made record (below), so the averages are not limited to the ceiling. The fitted gain of ``ripple`` is 3.186 mV per code against 3.198 mV from the static sweep, because the same filter passes the 5 MHz tone at 0.996 of its level.
 
-The transient benches run at ngspice's default tolerances, with the trapezoidal rule and the ``klu`` solver (see below). On a copy of the tt ``fft`` deck, ``reltol`` 1e-4 moved the 256 averages by up to 0.125 LSB and gave 60.10 dBc and 8.017 bits, in 694 s of processor time instead of 297 s, and ``method=gear`` at the default tolerance gave 60.12 dBc. The default tolerances therefore read SFDR about 0.5 dB low, on the safe side and 10 dB inside the row. ``klu`` gave the same averages as the default solver to 4e-9 LSB at tt, and the same printed figures of ``fft`` at ss and ff, of ``ripple`` and of ``settle`` at all three corners, in 24 % less time for ``fft``. The DC benches keep the default solver, for the reason given above.
+The transient benches run at ngspice's default tolerances, with the trapezoidal rule and the ``klu`` solver (see below). On a copy of the tt ``fft`` deck, ``reltol`` 1e-4 moved the 256 averages by up to 0.125 LSB and gave 60.10 dBc and 8.017 bits, in 694 s of processor time instead of 297 s, and ``method=gear`` at the default tolerance gave 60.12 dBc. The default tolerances therefore read SFDR about 0.5 dB low, on the safe side and 10 dB inside the row. ``klu`` gave the same averages as the default solver to 4e-9 LSB at tt, and the same printed figures of ``fft`` at ss and ff, of ``ripple`` and of ``settle`` at all three corners, with a quarter less processor time for ``fft`` (``doc/ci_budget.rst``). The DC benches keep the default solver, for the reason given above.
 
 The ripple spur of -94.3 dBFS is 34 dB inside its row. 50 mV on ``VDDD`` moves the off-gate level of every switch and the delay of the latches and drivers, but the on-gate is at ``VSSD`` and the switch currents come from ``VDDA``. What reaches the output is the change in the delay of each step, whose area the average keeps.
 

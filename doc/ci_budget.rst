@@ -44,25 +44,33 @@ under ``/usr/bin/time``. The processor time is user plus system time of the comm
      -
    * - ``fft``
      - 1 at each corner
-     - 285 s
-     - 291 s
-     - 312 s
+     - 281 s
+     - 284 s
+     - 282 s
    * - ``ripple``
      - 1, at tt
-     - 298 s
+     - 235 s
      -
      -
    * - ``settle``
      - 1 at each corner
-     - 48 s
-     - 48 s
-     - 47 s
+     - 41 s
+     - 58 s
+     - 55 s
 
 About 20 s of every run is ngspice reading the kit's models and expanding the netlist, so the short benches cost about as much as their setup. A mismatch sample of ``mc`` spends the rest on its 36 DC points, of which about ten fall into gmin stepping.
 
-The transient benches were timed the same way on the version that added them. An ``fft`` run at tt took 17,636 time points and 80,341 Newton iterations over its 2.59 us, 283 s of analysis: 185 s evaluating the devices, 59 s factoring the matrix and 25 s solving it (ngspice's ``rusage all`` on a copy of the sign-off deck). Three changes were tried on that copy and none was kept: ``method=gear`` took 432 s, ``trtol=20`` 293 s against 297 s, and ``itl2`` of 200 or 500 on a ``mc`` sample 30 s and 32 s against 28 s. In ngspice's hsa mode the netlist expands in 5 s instead of 15 s, with the same operating point at tt to ten digits, but a ``mc`` sample at ff then ran for more than 4 minutes before it was stopped, against 36 s.
+The transient benches were timed the same way on the version that added them, each with up to four other ngspice runs on other cores of the machine. Runs side by side vary by 10 % to 25 % between repeats: ``settle`` took 47 s to 48 s at ss and ff with the default solver beside two other runs, and 55 s to 58 s with ``klu`` beside four. ``fft`` spends most of its time in the transient: at tt it takes 17,636 time points and 80,341 Newton iterations over its 2.59 us, and with the default solver, 320 s of analysis were 213 s evaluating the devices, 63 s factoring the matrix and 26 s solving it (ngspice's ``rusage all`` on a copy of the sign-off deck). With ``klu`` the same copy, run beside it on another core, factored in 29 s and solved in 9 s, and the whole run took 258 s of processor time against 346 s, with the same averages (``doc/benches.rst``). The transient benches use ``klu`` since then; the table gives their times with it.
 
-From these, one ``signoff run`` holds about 78 CPU-minutes of ``mc`` (120 samples), 6 of ``static`` (three corners and the three samples of ``inl_model_agreement`` at tt), 3 for the ``static`` runs of the ``thermometer_swap`` fault, 1 of ``psrr`` and 2 of ``bias_startup`` with its fault.
+Other changes were tried on copies of the decks and not kept:
+
+- ``method=gear``: 432 s against 297 s for the ``fft`` copy.
+- ``trtol=20``: 293 s against 297 s, and averages up to 0.28 LSB away.
+- ``reltol=2e-3`` with ``vntol=1e-5`` and ``abstol=1e-10``: 256 s, and averages up to 0.23 LSB away (SFDR 59.17 dBc against 59.61 dBc). ``vntol`` or ``abstol`` alone saved nothing.
+- ``itl2`` of 200 or 500 on a ``mc`` sample at ff: 30 s and 32 s against 28 s of ngspice time.
+- ngspice's hsa mode: the netlist expands in 5 s instead of 15 s, with the same operating point at tt to ten digits, but a ``mc`` sample at ff then ran for more than 4 minutes before it was stopped, against 36 s.
+
+From the table, one ``signoff run`` holds about 77 CPU-minutes of ``mc`` (120 samples), 6 of ``static`` (three corners and the three samples of ``inl_model_agreement`` at tt), 3 for the ``static`` runs of the ``thermometer_swap`` fault, 1 of ``psrr``, 2 of ``bias_startup`` with its fault, 14 of ``fft``, 4 of ``ripple`` and 3 of ``settle``.
 
 make check
 ----------
@@ -91,4 +99,36 @@ The whole run took 93.3 CPU-minutes (5,413 s user and 182 s system time), agains
 
 With the netlists carrying junction areas and the DC benches on ngspice's default solver instead of ``klu``, the same command on commit ``ee86df3`` took 39 min 41 s and 77.3 CPU-minutes (4,474 s user and 163 s system time), with 805 tests passed and 1 listed miss, pytest at 4 min 41 s and the ``spec`` group at 32 min 17 s.
 
-The budget is therefore spent before the transient benches of step 5 (``fft``, ``settle`` and ``ripple``) exist. Each ``mc`` sample costs about 20 s of model loading and netlist expansion and about 15 s for its 36 DC points, about ten of which need gmin stepping. A cheaper ``mc`` run, or fewer runs of the other benches, is needed before step 5 can add its runs.
+With the transient benches of step 5
+------------------------------------
+
+The same command was run twice on fresh clones after the transient benches were added. Both times other simulations of this work ran on the other six cores of the machine, so the two runs share its memory and caches with them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Commit ``5d30a1a``, transient benches on the default solver
+     - Commit ``8994528``, transient benches on ``klu``
+   * - pytest
+     - 5 min 23 s (909 passed, 1 listed miss)
+     - 5 min 26 s (913 passed, 1 listed miss)
+   * - ``lvs`` and ``pex`` groups
+     - 44 s each
+     - 55 s each
+   * - ``spec`` group
+     - 46 min 49 s
+     - 46 min 31 s
+   * - ``faults`` group
+     - 2 min 32 s
+     - 2 min 29 s
+   * - Whole run, wall time
+     - 54 min 59 s
+     - 54 min 42 s
+   * - Whole run, processor time
+     - 103.0 CPU-minutes (6,004 s user, 179 s system)
+     - 103.9 CPU-minutes (6,055 s user, 176 s system)
+
+On all 8 cores, ``/usr/bin/time make check`` in the working tree of commit ``8994528`` (with ``build/`` already made, and with the documentation changes of the commit after it) took 20 min 7 s of wall time and 108.0 CPU-minutes (6,283 s user, 198 s system): pytest 3 min 11 s (913 passed, 1 listed miss), the ``spec`` group 14 min 20 s and the ``faults`` group 2 min 29 s. Eight simulations at once share the memory of the machine, which makes each of them slower than on 2 cores.
+
+``make check`` is therefore over the budget of 95 CPU-minutes by about 9 CPU-minutes, and within the 60-minute limit by about 5 minutes of wall time on 2 cores. The largest run by far is ``mc``: its 120 mismatch samples are about 77 of the CPU-minutes, and about 15 s of each sample is ngspice expanding the netlist before any analysis. The four runs of ``fft`` and ``ripple`` are the next, about 18 CPU-minutes. ``klu`` made the transient benches' matrix work less than half as long, but the two runs differ by less than their spread. No cheaper ``mc`` sample has been found (the changes tried are listed above); the next step that adds runs must take CPU time out of ``mc`` or pytest first, or it will pass 60 minutes on 2 cores.

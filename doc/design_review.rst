@@ -59,7 +59,7 @@ Findings
      - One ``make check`` was estimated at about 120 CPU-minutes (65 to 173), so 35 to 90 minutes on a 2-core machine against the 60-minute limit of CI.
      - blocks sign-off
      - The budget is 95 CPU-minutes. Every bench is timed on the extracted netlist when it first exists, and ``make check`` is run once on 2 cores. CI extracts with ``parasitics = "c"``, and one ``"rc"`` run is compared outside CI.
-     - ``doc/ci_budget.rst`` holds the processor time of every bench run and of ``make check``, measured on this machine. Step 5 adds the transient benches and the run on 8 cores. With the three test cells of step 1 and no bench, ``taskset -c 0,1 bash .ci/run`` on a fresh clone took 30 s of wall time and 31 s of processor time. With the sizing runs and the code-mapping check of step 2 (three DC sweeps of the schematic in pytest, and one more on the patched copy of the ``thermometer_swap_mapping`` fault), it took 7 min 12 s of wall time and 10.9 minutes of processor time. With the bias layout and the ``bias_startup`` bench and fault of the second review, the bench at all three corners, it took 8 min 44 s of wall time and 12.1 minutes of processor time (432 tests passed, 1 listed miss). The run before, with the bench at tt and ss only, took 11 min 4 s and 15.7 minutes on the same 2 cores, so the spread between runs is larger than what the ff runs add. With the DC benches of step 4 it took 49 min 15 s and 93.3 CPU-minutes, 78 of them in the 120 ``mc`` samples, so the budget is used up before the transient benches of step 5 exist. With junction areas on every device of the schematic and the DC benches on the default solver (row 12) it took 39 min 41 s and 77.3 CPU-minutes.
+     - ``doc/ci_budget.rst`` holds the processor time of every bench run and of ``make check``, measured on this machine. With the three test cells of step 1 and no bench, ``taskset -c 0,1 bash .ci/run`` on a fresh clone took 30 s of wall time and 31 s of processor time. With the sizing runs and the code-mapping check of step 2 (three DC sweeps of the schematic in pytest, and one more on the patched copy of the ``thermometer_swap_mapping`` fault), it took 7 min 12 s of wall time and 10.9 minutes of processor time. With the bias layout and the ``bias_startup`` bench and fault of the second review, the bench at all three corners, it took 8 min 44 s of wall time and 12.1 minutes of processor time (432 tests passed, 1 listed miss). The run before, with the bench at tt and ss only, took 11 min 4 s and 15.7 minutes on the same 2 cores, so the spread between runs is larger than what the ff runs add. With the DC benches of step 4 it took 49 min 15 s and 93.3 CPU-minutes, 78 of them in the 120 ``mc`` samples, so the budget is used up before the transient benches of step 5 exist. With junction areas on every device of the schematic and the DC benches on the default solver (row 12) it took 39 min 41 s and 77.3 CPU-minutes. With the transient benches of step 5 it took 54 min 42 s and 103.9 CPU-minutes on 2 cores (20 min 7 s and 108.0 CPU-minutes for ``make check`` on all 8 cores), about 9 CPU-minutes over the budget of 95 and about 5 minutes inside the 60-minute limit; the 120 ``mc`` samples are about 77 of those CPU-minutes and the four ``fft`` and ``ripple`` runs about 18. This row is therefore not met on its budget: the next step that adds runs must first take CPU time out of ``mc`` or pytest.
    * - 10
      - The ripple spur is read in bin 29, which already holds -62 dBFS to -79 dBFS of the ideal record's own quantisation, so the figure measures quantisation rather than ripple. Sampling once per period also hides timing modulation.
      - costs margin

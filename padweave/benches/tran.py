@@ -32,8 +32,9 @@ SWITCH = "sky130_fd_pr__pfet_01v8_lvt"
 # klu, where the DC benches keep the default solver: with junction areas klu accepted false DC
 # points in mismatch samples of the mc sweep at ss (doc/benches.rst). On these transients it
 # gave the same per-period averages as the default solver (4e-9 LSB apart at tt) and the same
-# printed figures at tt, ss and ff, in 24 % less time (doc/ci_budget.rst). The first window
-# that a post script reads starts 30 ns after the operating point at 0 s.
+# printed figures at tt, ss and ff, and it factors and solves the matrix in less than half the
+# time (doc/ci_budget.rst). The first window that a post script reads starts 30 ns after the
+# operating point at 0 s.
 OPTIONS = ".options klu"
 
 
