@@ -6,6 +6,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export OMP_NUM_THREADS = 1
 
+# every python3 that make starts, and every process those start, imports this checkout, never an
+# installed copy of padweave from another clone
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+PACKAGES := numpy pytest scipy
+
 SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n \
 	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
 	decoder dac8
@@ -14,9 +20,14 @@ BENCHES := bias_startup static mc psrr fft settle ripple
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 STIMULI := static mc psrr fft settle ripple
 
-.PHONY: all layout netlist benches sizing codemap test check characterise tile-mismatch results clean
+.PHONY: all packages layout netlist benches sizing codemap test check characterise tile-mismatch results clean
 
-all: layout netlist benches
+all: packages layout netlist benches
+
+# the python packages that padweave and its tests import, installed only where one is missing
+packages:
+	@$(PYTHON) -c 'import numpy, pytest, scipy' 2>/dev/null || \
+		$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action ignore $(PACKAGES)
 
 # layouts
 LAYOUTS := unit_source_tile guard_ring_p guard_ring_n bias
@@ -76,7 +87,7 @@ results: characterise tile-mismatch
 
 # tests and sign-off
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=15
 
 check: test
 	@status=0; $(SIGNOFF) run signoff/dac8.toml || status=$$?; \

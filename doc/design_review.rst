@@ -34,7 +34,7 @@ Findings
      - A DAC with inverted sense, from one lost inversion in the shared latch and driver cell, gives falling levels with DNL and INL of exactly 0. Every row passes and LVS stays clean.
      - costs margin
      - ``inl_dnl`` refuses a transfer whose last level is not above its first. A code-mapping deck on the schematic counts the units steered to ``OUTP`` at every code.
-     - The code-mapping check ``python3 -m padweave.codemap`` counts the units steered to ``OUTP`` at every code on the schematic, as 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)), so an inverted DAC reads 255 minus the code. It passes at tt, ss and ff (``tests/test_codemap.py::test_live_mapping_passes``), and ``tests/test_codemap.py::test_inverted_transfer_fails`` and the ``[[fault]]`` ``thermometer_swap_mapping`` in ``signoff run`` show that it fails where it must. ``padweave.metrics.inl_dnl`` refuses a transfer whose last level is not above its first, which ``tests/test_metrics.py::test_reversed_ramp_is_refused`` and ``test_flat_transfer_is_refused`` show. No bench calls it yet (step 4).
+     - The code-mapping check ``python3 -m padweave.codemap`` counts the units steered to ``OUTP`` at every code on the schematic, as 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)), so an inverted DAC reads 255 minus the code. The same count, taken from the sweep of the ``static`` bench, is the row ``code_mapping`` of ``signoff/dac8.toml`` and passes at tt, ss and ff, and ``tests/test_codemap.py::test_inverted_transfer_fails`` and the ``[[fault]]`` ``thermometer_swap_mapping`` in ``signoff run`` show that it fails where it must. ``padweave.metrics.inl_dnl`` refuses a transfer whose last level is not above its first, which ``tests/test_metrics.py::test_reversed_ramp_is_refused`` and ``test_flat_transfer_is_refused`` show. No bench calls it yet (step 4).
    * - 5
      - A crossing that fails outside CI cannot stand on ``signoff/pending``, because nothing fails under that row in a CI run and sign-off then rejects the row.
      - blocks sign-off when used

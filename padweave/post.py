@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from padweave import linearity, metrics, segments, switching, waveform
+from padweave import codemap, linearity, metrics, segments, switching, waveform
 from padweave.benches import tran
 from padweave.sizing import driver
 
@@ -134,8 +134,11 @@ def static(folder):
     try:
         figures = linearity.static_figures(table["v(code)"], table["v(outp)"],
                                            table["v(outn)"], table["i(vdda)"], loads)
+        mapping = codemap.check({"v-sweep": table["v(code)"], "v(outp)": table["v(outp)"],
+                                 "v(outn)": table["v(outn)"], "i(vdda)": table["i(vdda)"]})
     except ValueError as error:
         raise OutputError(f"{name}: {error}") from None
+    figures |= {"mapping_error_units": mapping.greatest_error, "mapping_worst_code": mapping.worst}
     return figures, []
 
 

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from padweave import benches, metrics, post, segments, spice
+from padweave import benches, codemap, metrics, post, segments, spice
 from padweave.sizing.bias import REFERENCE_UNITS
 from padweave.sizing.headroom import full_scale_current
 from padweave.sizing.unit import UNIT_CURRENT
@@ -38,7 +38,7 @@ def static_run(folder):
     run(folder, deck("static"), "static_codes.txt", SEED)
     figures, _ = post.static(folder)
     table = post.read_table(folder / "static_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
-    return figures, table["v(outp)"] - table["v(outn)"]
+    return figures, table["v(outp)"] - table["v(outn)"], table["v(outp)"]
 
 
 def mc_run(folder):
@@ -128,12 +128,12 @@ def test_supply_current_against_the_sized_branches(static):
     # 255 unit sources, and 16 uA in each of the three bias branches: the reference through
     # IREF, the copy into the nmos diode, and the VBC diode
     hand = full_scale_current() + 3 * REFERENCE_UNITS * UNIT_CURRENT
-    figures, _ = static
+    figures, *_ = static
     assert figures["ivdda_ma"] * 1e-3 == pytest.approx(hand, rel=0.02)
 
 
 def test_load_and_source_currents_by_hand(static):
-    figures, _ = static
+    figures, *_ = static
     assert figures["load_p_ohm"] == pytest.approx(400, rel=0.03)
     assert figures["i_l0_ua"] == pytest.approx(UNIT_CURRENT * 1e6, rel=0.1)
     assert figures["i_m8_ua"] / figures["i_l0_ua"] == pytest.approx(16, rel=0.15)
@@ -141,16 +141,24 @@ def test_load_and_source_currents_by_hand(static):
 
 def test_gain_by_hand(static):
     # one unit moved from OUTN to OUTP changes the differential output by twice its drop
-    figures, _ = static
+    figures, *_ = static
     hand = 2 * figures["load_p_ohm"] * UNIT_CURRENT * 1e3
     assert figures["gain_mv"] == pytest.approx(hand, rel=0.02)
 
 
 def test_static_figures_within_the_rows(static):
-    figures, _ = static
+    figures, *_ = static
     assert figures["dnl_peak_lsb"] < 0.5
     assert figures["inl_model_error_lsb"] < 0.1
     assert figures["gain_mv"] > 0
+
+
+def test_code_mapping_and_full_scale_by_hand(static):
+    # the code-mapping check of sign-off's static runs, and V(OUTP) at code 255 against
+    # 255 unit currents in one 400 ohm load
+    figures, _, outp = static
+    assert figures["mapping_error_units"] < codemap.TOLERANCE
+    assert outp[-1] == pytest.approx(codemap.hand_full_scale(), rel=0.1)
 
 
 # mc
@@ -164,7 +172,7 @@ def test_same_seed_draws_the_same_sources(static, mc):
 
 def test_carry_step_against_the_static_sweep(static, mc):
     figures, levels = mc
-    _, sweep = static
+    _, sweep, _ = static
     lsb = (sweep[-1] - sweep[0]) / 255
     for low, high in [(127, 128), (figures["carry_error_code"] - 1, figures["carry_error_code"])]:
         low, high = int(low), int(high)

@@ -54,6 +54,32 @@ def test_static_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert figures["inl_model_error_lsb"] == pytest.approx(0, abs=1e-5)
 
 
+def test_static_prints_the_code_mapping(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_files(tmp_path, "static", BENCHES["static"])))
+    assert post.main(["static"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["mapping_error_units"] == pytest.approx(0, abs=1e-6)
+
+
+def test_static_mapping_finds_a_row_line_swap(tmp_path, monkeypatch, capsys):
+    # the swap of X1 and X2 turns one MSB source too many on from code 80 to 95
+    folder = bench_files(tmp_path, "static", BENCHES["static"])
+    path = folder / "static_codes.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    extra = np.where((rows[:, header.index("v(code)")] >= 80)
+                     & (rows[:, header.index("v(code)")] < 96), 16 * UNIT * LOAD, 0.0)
+    rows[:, header.index("v(outp)")] += extra
+    rows[:, header.index("v(outn)")] -= extra
+    write(path, {name: rows[:, column] for column, name in enumerate(header)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["static"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["mapping_error_units"] == pytest.approx(16, rel=1e-6)
+    assert 80 <= figures["mapping_worst_code"] < 96
+
+
 def test_mc_prints_its_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(bench_files(tmp_path, "mc", BENCHES["mc"],
                                                       {"m2": 1.1})))

@@ -7,13 +7,11 @@ Padweave is a Python library that writes Magic Tcl for analog layout primitives 
 The flow needs the tools of the `chip` machine on `PATH` (Magic, Netgen, KLayout, xschem, ngspice) and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
 ```
-python3 -m pip install -e '.[test]'
-mkdir -p ~/.xschem
-make          # every layout, netlist and view, from source into build/
-make check    # make, the tests, then sign-off
+make
+make check
 ```
 
-`make` writes `build/mag/CELL.mag` and `build/gds/CELL.gds` for every cell through Magic, `build/netlist/CELL.spice` from the xschem schematics in `xschem/`, and `build/benches/NAME.spice` from the testbenches in `xschem/tb/`. xschem needs a `.xschem` folder in `HOME`, which is why it is made first.
+`make` builds every layout, netlist and view from source into `build/`: `build/mag/CELL.mag` and `build/gds/CELL.gds` for every cell through Magic, `build/netlist/CELL.spice` from the xschem schematics in `xschem/`, and `build/benches/NAME.spice` from the testbenches in `xschem/tb/`. `make check` builds the same, runs the tests and then sign-off. Nothing else needs to be set up. `make` installs numpy, pytest and scipy with pip where one of them is missing, and creates the `.xschem` folder that xschem needs in `HOME`. The package itself is never installed: the Makefile puts the checkout on `PYTHONPATH`, so every process that it starts imports this checkout's code, even where another clone was installed with `pip install -e`.
 
 | Command | Effect |
 |---|---|
