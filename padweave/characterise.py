@@ -4,8 +4,6 @@ import math
 import numbers
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from padweave import spice
+from padweave.spice import ROOT
+
 DECK = ROOT / "char" / "pfet_mismatch.spice"
 RUNS = ROOT / "build" / "char" / "pfet"
 
@@ -115,51 +115,6 @@ def render(template, values):
     return text
 
 
-def run_ngspice(folder, deck_text, output="out.txt", spiceinit=SPICEINIT):
-    # every run gets a fresh folder so a stale result can never be read back
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit)
-    (folder / "deck.spice").write_text(deck_text)
-
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice not found on PATH")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}")
-    bad = [line for line in text.splitlines() if re.search(r"\berror\b|\bfatal\b", line, re.I)]
-    if bad:
-        raise RuntimeError(f"ngspice reported an error in {folder}: {bad[0].strip()}")
-
-    path = folder / output
-    if not path.is_file():
-        raise RuntimeError(f"ngspice wrote no {output} in {folder}")
-    return read_columns(path)
-
-
-def read_columns(path):
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise RuntimeError(f"no data rows in {path}")
-    header, rows = lines[0], lines[1:]
-    table = {name: [] for name in header}
-    for row in rows:
-        if len(row) != len(header):
-            raise RuntimeError(f"ragged row in {path}: {row}")
-        for name, field in zip(header, row):
-            value = float(field)
-            if not math.isfinite(value):
-                raise RuntimeError(f"non-finite value in {path}: {row}")
-            table[name].append(value)
-    return table
-
-
 def three_points(table, columns, vsg, supply=SUPPLY):
     # the sweep runs the gate source from low to high, so VSG falls along the rows
     sweep = table["v-sweep"]
@@ -245,7 +200,7 @@ class Size:
         return render(DECK.read_text(), values)
 
     def point(self, folder, vsg, section, seed):
-        table = run_ngspice(folder, self.deck(vsg, section, seed))
+        table = spice.run_ngspice(folder, self.deck(vsg, section, seed), spiceinit=SPICEINIT)
         (current,), gm_over_i = three_points(table, ["i(vdrain)"], vsg, self.corner.supply)
         return current, gm_over_i
 

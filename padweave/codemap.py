@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from padweave import spice
-from padweave.characterise import ROOT, render
+from padweave.characterise import render
 from padweave.sizing.headroom import full_scale_voltage
+from padweave.spice import ROOT
 
 DECK = ROOT / "char" / "codemap.spice"
 RUNS = ROOT / "build" / "codemap"

@@ -1,12 +1,13 @@
+import math
 import os
 import re
 import resource
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from padweave import characterise
-
-ROOT = characterise.ROOT
+ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlist"
 
 # plain mode: the hsa mode of the characterisation decks expands the kit's subcircuits faster,
@@ -100,8 +101,53 @@ def netlist(cell, folder=NETLISTS):
     return path
 
 
+def run_ngspice(folder, deck_text, output="out.txt", *, spiceinit):
+    # every run gets a fresh folder so a stale result can never be read back
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "deck.spice").write_text(deck_text)
+
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice not found on PATH")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}")
+    bad = [line for line in text.splitlines() if re.search(r"\berror\b|\bfatal\b", line, re.I)]
+    if bad:
+        raise RuntimeError(f"ngspice reported an error in {folder}: {bad[0].strip()}")
+
+    path = folder / output
+    if not path.is_file():
+        raise RuntimeError(f"ngspice wrote no {output} in {folder}")
+    return read_columns(path)
+
+
+def read_columns(path):
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RuntimeError(f"no data rows in {path}")
+    header, rows = lines[0], lines[1:]
+    table = {name: [] for name in header}
+    for row in rows:
+        if len(row) != len(header):
+            raise RuntimeError(f"ragged row in {path}: {row}")
+        for name, field in zip(header, row):
+            value = float(field)
+            if not math.isfinite(value):
+                raise RuntimeError(f"non-finite value in {path}: {row}")
+            table[name].append(value)
+    return table
+
+
 def run(folder, deck_text, output="out.txt"):
-    return characterise.run_ngspice(folder, deck_text, output, spiceinit=SPICEINIT)
+    return run_ngspice(folder, deck_text, output, spiceinit=SPICEINIT)
 
 
 def subcircuit(text, cell):

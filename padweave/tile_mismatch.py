@@ -10,11 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+from padweave import spice
 from padweave.characterise import (FIRST_VSG, GATE_STEP, MASTER_SEED, MAX_JOBS, NEWTON_LIMIT,
-                                   NEWTON_TOLERANCE, ROOT, SAMPLES, SUPPLY, TARGET_CURRENT,
-                                   TILE_STREAM, distinct_seeds, models, render, run_ngspice,
-                                   run_seed, three_points)
+                                   NEWTON_TOLERANCE, SAMPLES, SPICEINIT, SUPPLY, TARGET_CURRENT,
+                                   TILE_STREAM, distinct_seeds, models, render, run_seed,
+                                   three_points)
 from padweave.sizing import pooled_sigma
+from padweave.spice import ROOT
 
 DECK = ROOT / "char" / "tile_mismatch.spice"
 RUNS = ROOT / "build" / "char" / "tile"
@@ -76,7 +78,7 @@ def sample_seed(sample):
 
 
 def point(netlist, folder, vsg, section, seed):
-    table = run_ngspice(folder, deck(netlist, vsg, section, seed))
+    table = spice.run_ngspice(folder, deck(netlist, vsg, section, seed), spiceinit=SPICEINIT)
     return three_points(table, OUTPUTS, vsg)
 
 

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from padweave import characterise, spice, switching, waveform
+from padweave import spice, switching, waveform
 from padweave.sizing import bias, driver
 from padweave.sizing.driver import Channel, Driver, Edge
 
@@ -341,7 +341,7 @@ def test_common_node_dip_against_a_hand_estimate(tmp_path):
         deck = deck.replace(f"@{field}@", str(value))
     table = spice.run(tmp_path / "dip", deck)
     op = {name: values[0] for name, values in
-          characterise.read_columns(tmp_path / "dip" / "op.txt").items()}
+          spice.read_columns(tmp_path / "dip" / "op.txt").items()}
     total = 2 * op["cgs_on"] + op["capbs_on"] + op["capbs_off"]
     hand = op["cgs_on"] * (op["vcom"] - op["vth_on"]) / total
     measured = switching.common_node_dip(table["time"], table["v(com)"], 0.9e-9, 2.9e-9)

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from padweave import characterise, spice
+from padweave import spice
 from padweave.sizing import headroom
 from padweave.sizing.headroom import HeadroomError, Row, Stack
 
@@ -137,7 +137,7 @@ def test_a_garbled_output_file_fails(tmp_path, monkeypatch, text):
     def written(folder, deck, output="out.txt"):
         path = tmp_path / output
         path.write_text(text)
-        return characterise.read_columns(path)
+        return spice.read_columns(path)
 
     monkeypatch.setattr(spice, "run", written)
     with pytest.raises(HeadroomError, match="^tt: "):

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from padweave import spice, switching, waveform
-from padweave.characterise import read_columns, render
+from padweave.characterise import render
 from padweave.sizing.unit import MSB_SOURCES, MSB_UNITS, LSB_UNITS, UNIT_CURRENT, table
 
 CHANNEL_DECK = spice.ROOT / "char" / "channel.spice"

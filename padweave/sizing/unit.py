@@ -12,7 +12,7 @@ import numpy as np
 
 from padweave import characterise, spice
 
-ROOT = characterise.ROOT
+ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases"
 CORNERS = tuple(characterise.CORNERS)
 CHARACTERISATIONS = {corner: CASES / ("pfet_mismatch.csv" if corner == "tt"
