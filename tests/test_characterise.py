@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from padweave import characterise, sizing
-from padweave.characterise import NEWTON_LIMIT, NEWTON_TOLERANCE, TARGET_CURRENT, Size
+from padweave.characterise import NEWTON_LIMIT, NEWTON_TOLERANCE, TARGET_CURRENT, Size, main
 
 
 # relative spread
@@ -118,3 +118,39 @@ def test_nominal_refuses_a_garbled_point(monkeypatch, current, gm_over_i):
                         (current, gm_over_i))
     with pytest.raises(ValueError, match="step 1 gave .* expected positive finite values"):
         Size(4.0, 2.0).nominal()
+
+
+# command line
+
+def stand_ins(monkeypatch):
+    calls = []
+
+    def nominal(self):
+        calls.append(("nominal", self.name))
+        return 0.9, 10.0, 4e-6
+
+    def sample(self, vsg, sample, folder=None):
+        calls.append(("sample", self.name, vsg, sample))
+        return 4e-6 * (1 + 0.01 * sample), 10.0
+
+    monkeypatch.setattr(Size, "nominal", nominal)
+    monkeypatch.setattr(Size, "sample", sample)
+    return calls
+
+
+def test_main_writes_the_summary_of_its_samples(monkeypatch, tmp_path):
+    # 4.04, 4.08 and 4.12 uA: a mean of 4.08 uA and a spread of 0.04 / 4.08
+    calls = stand_ins(monkeypatch)
+    out = tmp_path / "pfet.csv"
+    main(["--out", str(out), "--size", "4x2", "--samples", "3"])
+    assert len(calls) == 5
+    lines = out.read_text().splitlines()
+    assert "summary,4,2,,,0.900000,10.0000,4.080000e-06,0.009804" in lines
+    assert sum(line.startswith("sample,4,2,") for line in lines) == 3
+
+
+def test_main_without_out_stops_before_any_run(monkeypatch):
+    calls = stand_ins(monkeypatch)
+    with pytest.raises(SystemExit):
+        main(["--size", "4x2", "--samples", "3"])
+    assert calls == []

@@ -283,6 +283,21 @@ def results():
     return driver.characterise()
 
 
+def test_characterise_runs_each_driver_alone_at_tt_with_its_units(monkeypatch):
+    calls = []
+
+    def driver_alone(units, condition):
+        calls.append((units, condition))
+        return Driver(units, 1e-15, [1e-10, 1e-10])
+
+    monkeypatch.setattr(driver, "channel", lambda units, condition: Channel(units, "ss", []))
+    monkeypatch.setattr(driver, "latch_slope", lambda condition: 1e3)
+    monkeypatch.setattr(driver, "driver_alone", driver_alone)
+    _, _, drivers = driver.characterise(conditions=("ss",), sizes=(16, 1), jobs=1)
+    assert calls == [(16, spice.CONDITIONS["tt"]), (1, spice.CONDITIONS["tt"])]
+    assert [item.units for item in drivers] == [16, 1]
+
+
 @pytest.mark.live
 def test_crossing_at_every_corner_is_low(results):
     channels, _, _ = results

@@ -188,6 +188,10 @@ def test_port_off_its_layer_fails():
         cell.port("A", tech.MET1, Box(900, 0, 1100, 340))
 
 
+def test_side_label_sits_half_way_up_the_left_side():
+    assert cells.side_label(Box(0, 0, 1000, 2000), 100) == Box(0, 1000, 100, 1100)
+
+
 # primitives
 
 def test_unit_source_box_and_ports():

@@ -39,6 +39,29 @@ def test_settling_estimate_by_hand():
     assert pole.settling_estimate(0.4e-9, 0.3e-9) == pytest.approx(0.4e-9 + 1.8703e-9, rel=1e-4)
 
 
+def test_measure_by_hand(monkeypatch):
+    # 400 ohm with its corner at 1 / (2 pi 0.32 ns) is 0.8 pF
+    f3 = 1 / (2 * math.pi * 0.32e-9)
+    decks, runs = [], []
+
+    def deck(*args):
+        decks.append(args)
+        return "deck"
+
+    def run(folder, text):
+        runs.append((folder, text))
+        return {"r_ohm": [400.0], "f3_hz": [f3]}
+
+    monkeypatch.setattr(pole, "deck", deck)
+    monkeypatch.setattr(spice, "run", run)
+    resistance, frequency, tau, capacitance = pole.measure(255, CONDITION)
+    assert decks == [(255, CONDITION)]
+    assert runs == [(pole.RUNS / "tt" / "code255", "deck")]
+    assert (resistance, frequency) == (400.0, f3)
+    assert tau == pytest.approx(0.32e-9)
+    assert capacitance == pytest.approx(0.8e-12)
+
+
 @pytest.mark.parametrize("f3", [0.0, -1.0, float("nan")])
 def test_time_constant_refuses(f3):
     with pytest.raises(ValueError):

@@ -29,6 +29,12 @@ def test_common_node_dip_is_measured_from_the_value_at_the_start():
     assert switching.common_node_dip(TIME, node, 2e-9, 5e-9) == pytest.approx(0.01)
 
 
+def test_dip_of_a_node_that_settles_away_from_its_start():
+    # from 0.71 V down to 0.60 V and back to 0.70 V: 0.11 V from the start, 0.10 V from the end
+    node = np.interp(TIME, [0, 2e-9, 3e-9, 4e-9, 10e-9], [0.71, 0.71, 0.60, 0.70, 0.70])
+    assert switching.common_node_dip(TIME, node, 2e-9, 5e-9) == pytest.approx(0.11)
+
+
 @pytest.mark.parametrize("at, counted", [(4.85e-9, True), (5.15e-9, False)],
                          ids=["just inside", "just outside"])
 def test_dip_just_past_the_window_end(at, counted):
