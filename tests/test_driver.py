@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from padweave import characterise, spice, switching, waveform
+from padweave import spice, switching, waveform
 from padweave.sizing import bias, driver
 from padweave.sizing.driver import Channel, Driver, Edge
 
@@ -283,6 +283,21 @@ def results():
     return driver.characterise()
 
 
+def test_characterise_runs_each_driver_alone_at_tt_with_its_units(monkeypatch):
+    calls = []
+
+    def driver_alone(units, condition):
+        calls.append((units, condition))
+        return Driver(units, 1e-15, [1e-10, 1e-10])
+
+    monkeypatch.setattr(driver, "channel", lambda units, condition: Channel(units, "ss", []))
+    monkeypatch.setattr(driver, "latch_slope", lambda condition: 1e3)
+    monkeypatch.setattr(driver, "driver_alone", driver_alone)
+    _, _, drivers = driver.characterise(conditions=("ss",), sizes=(16, 1), jobs=1)
+    assert calls == [(16, spice.CONDITIONS["tt"]), (1, spice.CONDITIONS["tt"])]
+    assert [item.units for item in drivers] == [16, 1]
+
+
 @pytest.mark.live
 def test_crossing_at_every_corner_is_low(results):
     channels, _, _ = results
@@ -341,7 +356,7 @@ def test_common_node_dip_against_a_hand_estimate(tmp_path):
         deck = deck.replace(f"@{field}@", str(value))
     table = spice.run(tmp_path / "dip", deck)
     op = {name: values[0] for name, values in
-          characterise.read_columns(tmp_path / "dip" / "op.txt").items()}
+          spice.read_columns(tmp_path / "dip" / "op.txt").items()}
     total = 2 * op["cgs_on"] + op["capbs_on"] + op["capbs_off"]
     hand = op["cgs_on"] * (op["vcom"] - op["vth_on"]) / total
     measured = switching.common_node_dip(table["time"], table["v(com)"], 0.9e-9, 2.9e-9)
