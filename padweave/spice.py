@@ -100,8 +100,8 @@ def netlist(cell, folder=NETLISTS):
     return path
 
 
-def run(folder, deck_text, output="out.txt"):
-    return characterise.run_ngspice(folder, deck_text, output, spiceinit=SPICEINIT)
+def run(folder, deck_text, output="out.txt", spiceinit=SPICEINIT):
+    return characterise.run_ngspice(folder, deck_text, output, spiceinit=spiceinit)
 
 
 def subcircuit(text, cell):
