@@ -410,7 +410,10 @@ def bias_point(kind, condition):
 
 
 def bias_kind(device):
-    """The bias kind of a device of the project's own cells."""
+    """The bias kind of a device: its place in the project's own cells, and logic for the
+    standard cells."""
+    if not device.own:
+        return "logic"
     kinds = {
         ("unit_source", "XM1"): "source", ("unit_source_dummy", "XM1"): "source",
         ("unit_source", "XM2"): "cascode", ("unit_source_dummy", "XM2"): "cascode",
@@ -650,12 +653,75 @@ def report(results):
     return table(rows)
 
 
+def list_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for first, *rest in rows:
+        lines.append(f"   * - {first}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in rest]
+    return "\n".join(lines)
+
+
+def rst_devices(items):
+    groups = {}
+    for item in items:
+        device = item.device
+        pairs = " ".join(sorted({f"{edge.below.name} | {edge.above.name}" for edge in item.edges}))
+        key = (device.cell, "" if device.units is None else str(device.units),
+               device.model.removeprefix("sky130_fd_pr__"), f"{device.width:g}",
+               f"{device.length:g}", describe(item), pairs)
+        groups.setdefault(key, []).append(device.name)
+    rows = [["Cell", "Units", "Devices", "Model", "W (um)", "L (um)", "Edge", "Bins"]]
+    for (cell, units, model, width, length, edge, pairs), names in groups.items():
+        rows.append([f"``{cell}``", units, ", ".join(names), f"``{model}``", width, length,
+                     edge, pairs])
+    return list_table(rows)
+
+
+def percent(value):
+    return f"{value * 100:+.3f}"
+
+
+def rst_results(results):
+    """One row for each target, with the figures of its corners joined in corner order."""
+    grouped = {}
+    for result in results:
+        grouped.setdefault(result.target, []).append(result)
+
+    def joined(items, figure):
+        return " / ".join(figure(item) for item in items)
+
+    def short(name):
+        return name.rsplit(".", 1)[-1]
+
+    rows = [["Device", "Bias", "Corners", "Bins plain", "Bins hsa", "Current plain (%)",
+             "Current hsa (%)", "cgg plain (%)", "cgg hsa (%)", "Modes, current (%)",
+             "Modes, cgg (%)", "Result"]]
+    for target, items in grouped.items():
+        rows.append([
+            f"``{target.model.removeprefix('sky130_fd_pr__')}`` {target.width:g} x "
+            f"{target.length:g}, {target.dimension} edge", target.kind,
+            joined(items, lambda item: item.condition),
+            joined(items, lambda item: "/".join(map(short, item.bins("plain")))),
+            joined(items, lambda item: "/".join(map(short, item.bins("hsa")))),
+            joined(items, lambda item: percent(item.edge_current("plain"))),
+            joined(items, lambda item: percent(item.edge_current("hsa"))),
+            joined(items, lambda item: percent(item.edge_cgg("plain"))),
+            joined(items, lambda item: percent(item.edge_cgg("hsa"))),
+            joined(items, lambda item: f"{item.mode_current() * 100:.3f}"),
+            joined(items, lambda item: f"{item.mode_cgg() * 100:.3f}"),
+            joined(items, lambda item: "fails" if item.failures() else "passes")])
+    return list_table(rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m padweave.bins")
     parser.add_argument("command", choices=["list", "check", "smooth"])
     parser.add_argument("--corner", action="append", choices=sorted(spice.CONDITIONS))
     parser.add_argument("--out", type=Path, default=RUNS)
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
+    parser.add_argument("--rst", action="store_true", help="also print the tables of the docs")
+    parser.add_argument("--kit-cells", action="store_true",
+                        help="also check the standard-cell devices on an edge")
     args = parser.parse_args(argv)
     try:
         own = on_edges(own_devices())
@@ -670,7 +736,9 @@ def main(argv=None):
         if args.command == "smooth":
             results = smooth_reference(targets(own), args.out / "smooth", jobs=args.jobs)
         else:
-            results = check(targets(own), args.corner or spice.CORNERS, args.out, jobs=args.jobs)
+            checked = own + kit if args.kit_cells else own
+            results = check(targets(checked), args.corner or spice.CORNERS, args.out,
+                            jobs=args.jobs)
     except (BinError, ValueError, RuntimeError) as error:
         print(f"bins: {error}", file=sys.stderr)
         return 2
@@ -687,6 +755,8 @@ def main(argv=None):
         print(f"\ngreatest departure {worst:.1e}; ngspice took {spice.child_cpu() - cpu:.1f} s "
               f"of processor time")
         return 0
+    if args.rst:
+        print(rst_devices(own) + "\n\n" + rst_devices(kit) + "\n\n" + rst_results(results))
     print(f"\noperating points at the edges, step {STEP * 1e3:g} nm, tolerances "
           f"{CURRENT_TOLERANCE:g} (current) and {CGG_TOLERANCE:g} (cgg)")
     print(report(results))
