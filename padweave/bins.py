@@ -693,16 +693,19 @@ def rst_results(results):
     def short(name):
         return name.rsplit(".", 1)[-1]
 
-    rows = [["Device", "Bias", "Corners", "Bins plain", "Bins hsa", "Current plain (%)",
-             "Current hsa (%)", "cgg plain (%)", "cgg hsa (%)", "Modes, current (%)",
-             "Modes, cgg (%)", "Result"]]
+    def edge_bins(item):
+        return f"{short(item.bins('plain')[1])}, {short(item.bins('hsa')[1])}"
+
+    corners = " / ".join(dict.fromkeys(result.condition for result in results))
+    rows = [["Device", "Bias", "Bin at the edge, plain and hsa",
+             *(f"{name}, {corners}" for name in (
+                 "Current plain (%)", "Current hsa (%)", "cgg plain (%)", "cgg hsa (%)",
+                 "Modes, current (%)", "Modes, cgg (%)", "Result"))]]
     for target, items in grouped.items():
         rows.append([
             f"``{target.model.removeprefix('sky130_fd_pr__')}`` {target.width:g} x "
             f"{target.length:g}, {target.dimension} edge", target.kind,
-            joined(items, lambda item: item.condition),
-            joined(items, lambda item: "/".join(map(short, item.bins("plain")))),
-            joined(items, lambda item: "/".join(map(short, item.bins("hsa")))),
+            " / ".join(dict.fromkeys(edge_bins(item) for item in items)),
             joined(items, lambda item: percent(item.edge_current("plain"))),
             joined(items, lambda item: percent(item.edge_current("hsa"))),
             joined(items, lambda item: percent(item.edge_cgg("plain"))),
