@@ -139,3 +139,8 @@ Two readers with no part in the design worked cases through the landed schematic
      - costs margin
      - The final driver stage is sized for its switch plus the routed wire, and ``GP`` and ``GN`` of a channel are routed with equal length.
      - Not built yet: the latch and driver layout step sizes the final stages for the wire and compares the extracted channel with the schematic's.
+   * - 17
+     - Devices of the project sit exactly on interior bin edges of the kit's models, where the ``lmax`` or ``wmax`` of one bin is the ``lmin`` or ``wmin`` of the next (the unit source and bias at L = 2 um, the cascode at L = 0.5 um, the 1-unit switch at W = 1 um), and a four-device deck reported different bins for the switch in two ngspice modes.
+     - costs margin if the model jumps there
+     - ``python3 -m padweave.bins`` lists every device of the project's cells and of the decoder's standard cells on an interior edge, and runs each of the project's devices alone at the edge and 2 nm to either side, at tt, ss and ff, in the default and the hsa mode. The edge value must lie within 0.2 % of the mean of its neighbours, and the modes within 0.2 % of each other, in current and ``cgg``. Only a device that fails is moved, with ``make sizing`` and the code mapping run again.
+     - ``tests/test_bins.py``: the stand-in cases of the parser (a garbled or unparsed limit line, a missing limit, a model without bins, a missing file), interior and outer edges in both orders of the cards, a device outside every bin, and a live stand-in pair whose bins differ by 10 mV in threshold, which fails. The live run over the kit (``doc/bin_edges.rst``) passes the unit source, the bias and its decoupling devices at every corner (at most 0.061 % between the modes). It found devices of 29 sizes and bias points on edges, against the four named here, and the kit continuous at every edge at tt but jumping at ss and ff: the ``nfet_01v8`` of the latch and drivers at L = 0.18 um by up to 48 % in current between the modes at ss, the drivers' final pull-ups at L = 0.5 um by up to 3.4 %, the cascode by 0.64 % and the 1-unit switch by 0.49 % at ff. The ``nfet_01v8`` at L = 0.18 um also fail at tt through a kink of the current at the edge. ``test_every_own_device_agrees_at_its_edges`` is a listed miss (strict xfail) until those devices are moved; none has been moved yet.

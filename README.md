@@ -43,6 +43,7 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/layout/` | Primitives and test cells |
 | `padweave/sizing/` | Unit sizing from the mismatch budget, switch and driver sizing, headroom |
 | `padweave/codemap.py` | Code-mapping check of the `dac8` schematic |
+| `padweave/bins.py` | Devices on interior bin edges of the kit's models and their operating points at the edges (`python3 -m padweave.bins list` or `check`, `doc/bin_edges.rst`) |
 | `padweave/post.py` | Post scripts of the sign-off benches (`python3 -m padweave.post NAME`) |
 | `padweave/metrics.py` | INL, DNL, coherent sampling, spectrum, SNR, THD, SNDR, SFDR, ENOB and the least-squares residual, described in `doc/metrics.rst` |
 | `padweave/benches/` | Stimulus and analysis lines that the testbenches include (`python3 -m padweave.benches`), written by `make benches` into `build/stimulus/` |
