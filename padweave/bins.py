@@ -12,7 +12,6 @@ from padweave import spice
 LIMITS = ("lmin", "lmax", "wmin", "wmax")
 FET = re.compile(r"sky130_fd_pr__[np]fet\w*")
 STANDARD_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
-UNIT_CELLS = ("driver", "switch_pair")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -69,10 +68,6 @@ class Bin:
         return (picometres(self.lmin) <= length <= picometres(self.lmax)
                 and picometres(self.wmin) <= width <= picometres(self.wmax))
 
-    def label(self):
-        return (f"{self.name} (L {self.lmin * 1e6:g}-{self.lmax * 1e6:g} um, "
-                f"W {self.wmin * 1e6:g}-{self.wmax * 1e6:g} um)")
-
 
 @dataclass(frozen=True)
 class Binned:
@@ -93,37 +88,37 @@ class Edge:
 def _cards(path):
     """(first line number, joined text) of every statement of a SPICE file, comments dropped."""
     cards = []
-    for number_, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if line.startswith("*") or not line.strip():
             continue
         if line.startswith("+"):
             if not cards:
-                raise BinError(f"{path}:{number_}: continuation line with nothing before it")
-            cards[-1][2].append((number_, line[1:]))
+                raise BinError(f"{path}:{index}: continuation line with nothing before it")
+            cards[-1][2].append((index, line[1:]))
         else:
-            cards.append((number_, line, []))
+            cards.append((index, line, []))
     return cards
 
 
 def _limits(path, start, lines):
     found = {}
-    for number_, text in lines:
+    for index, text in lines:
         if not re.search(rf"\b({'|'.join(LIMITS)})\s*=", text, re.I):
             continue
         text = text.split(";")[0]
         pairs = PAIR.findall(text)
         if re.sub(PAIR, "", text).strip():
-            raise BinError(f"{path}:{number_}: unparsed limit line {text.strip()!r}")
+            raise BinError(f"{path}:{index}: unparsed limit line {text.strip()!r}")
         for key, value in pairs:
             key = key.lower()
             if key not in LIMITS:
                 continue
             if key in found:
-                raise BinError(f"{path}:{number_}: {key} given twice")
+                raise BinError(f"{path}:{index}: {key} given twice")
             try:
                 found[key] = number(value)
             except BinError:
-                raise BinError(f"{path}:{number_}: {key} = {value!r} is not a number") from None
+                raise BinError(f"{path}:{index}: {key} = {value!r} is not a number") from None
     missing = [key for key in LIMITS if key not in found]
     if missing:
         raise BinError(f"{path}:{start}: model card without {', '.join(missing)}")
@@ -172,7 +167,7 @@ def read_bins(path, devices):
             continue
         for device, base in bases.items():
             if name == base:
-                limits = _limits(path, start, [(start, " ".join(words[2:]))] + lines)
+                limits = _limits(path, start, [(start, " ".join(words[3:]))] + lines)
                 found[device].append(Bin(words[1], **limits))
     for device, bins in found.items():
         if not bins:
@@ -219,10 +214,6 @@ class Device:
     length: float
     units: int = None
     own: bool = True
-
-    @property
-    def key(self):
-        return (self.cell, self.name, self.units)
 
 
 def _parameters(fields):

@@ -55,6 +55,20 @@ def test_missing_model_file_fails(tmp_path):
         bins.read_bins(tmp_path / "nothing.spice", ["standin__nfet"])
 
 
+def test_limits_on_the_model_line_are_read(tmp_path):
+    path = edited(tmp_path, ".model standin_model.3 nmos\n+ level = 54 version = 4.5\n+ lmin",
+                  ".model standin_model.3 nmos level = 54 version = 4.5 lmin")
+    assert standin_bins(path)[2] == bins.Bin("standin_model.3", 1.5e-7, 4e-6, 1e-5, 2e-5)
+
+
+def test_command_stops_without_the_kit_model_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BinError, match="model file not found"):
+        bins.model_file()
+    assert bins.main(["list"]) == 2
+    assert "model file not found" in capsys.readouterr().err
+
+
 def test_garbled_limit_value_fails(tmp_path):
     path = edited(tmp_path, "lmax = 4e-06 wmin = 5e-07", "lmax = 4e-0x6 wmin = 5e-07")
     with pytest.raises(BinError, match="lmax .* is not a number"):
@@ -283,9 +297,9 @@ def test_source_and_bias_devices_agree_at_their_edges(kit_results):
 
 
 @pytest.mark.live
-@pytest.mark.xfail(strict=True, reason="the kit's bins jump at L = 0.18 um (nfet_01v8), "
-                   "L = 0.5 um (pfet_01v8, pfet_01v8_lvt) and W = 1 um (pfet_01v8_lvt) at ss "
-                   "and ff, and the nfet_01v8 bins at L = 0.18 um have a slope kink at tt "
-                   "(doc/bin_edges.rst); moving those devices is planned with make sizing")
+@pytest.mark.xfail(strict=True, reason="the kit's bins jump at ss and ff at L = 0.18 um "
+                   "(nfet_01v8), L = 0.5 um (pfet_01v8, pfet_01v8_lvt, nfet_01v8) and W = 1 um "
+                   "(pfet_01v8_lvt, nfet_01v8), and the nfet_01v8 at L = 0.18 um have a kink "
+                   "at tt (doc/bin_edges.rst); a listed miss until those devices are moved")
 def test_every_own_device_agrees_at_its_edges(kit_results):
     assert [item.target.label() for item in kit_results if item.failures()] == []
