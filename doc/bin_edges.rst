@@ -1,7 +1,7 @@
 Devices on model bin edges
 ==========================
 
-The kit's MOS models are binned. Each device subcircuit of the model file that sign-off includes (``models_fet.spice`` of the kit's ``combined/continuous`` models) holds one BSIM4 instance, whose model has up to 48 cards, each valid over a range of length and width given by ``lmin``, ``lmax``, ``wmin`` and ``wmax`` in metres. Instance sizes are in micrometres, and the kit's global models set ``.option scale=1.0u``. The decks of ``signoff sim`` include that file with the parameters of the corner, and the corner file that they also include defines none of the device subcircuits that the project uses. Where the ``lmax`` or ``wmax`` of one card is the ``lmin`` or ``wmin`` of another card whose range in the other dimension overlaps, that value is an interior edge. The lower limit of the smallest bin and the upper limit of the largest are no edge.
+The kit's MOS models are binned. Each device subcircuit of the model file that sign-off includes (``models_fet.spice`` of the kit's ``combined/continuous`` models) holds one BSIM4 instance, whose model has up to 48 cards, each valid over a range of length and width given by ``lmin``, ``lmax``, ``wmin`` and ``wmax`` in metres. Instance sizes are in micrometres, and the kit's global models set ``.option scale=1.0u``. The decks of ``signoff sim`` include that file with the parameters of the corner, and none of the corner files that they also include, directly or through other files, defines a device subcircuit that the project uses. Where the ``lmax`` or ``wmax`` of one card is the ``lmin`` or ``wmin`` of another card whose range in the other dimension overlaps, that value is an interior edge. The lower limit of the smallest bin and the upper limit of the largest are no edge.
 
 A device drawn exactly on an interior edge lies in two bins, and the two modes of ngspice choose differently. The default mode accepts a size within 1 nm of either limit of a card and takes the first card that matches. At every edge of this page it took the bin below the edge, and kept that bin up to about 1 nm past the edge (an ``nfet_01v8`` of 0.42 um takes ``nshort_model.48`` at L = 0.18099 um and ``nshort_model.47`` at 0.1811 um). The hsa mode, which drops the unused cards while it expands a subcircuit, takes the bin above the edge. Where the two bins disagree at the edge, a device's current therefore depends on the mode. Every device of the project has one finger, so its finger width is its width in both modes.
 
