@@ -146,8 +146,8 @@ def read_columns(path):
     return table
 
 
-def run(folder, deck_text, output="out.txt"):
-    return run_ngspice(folder, deck_text, output, spiceinit=SPICEINIT)
+def run(folder, deck_text, output="out.txt", spiceinit=SPICEINIT):
+    return run_ngspice(folder, deck_text, output, spiceinit=spiceinit)
 
 
 def subcircuit(text, cell):
