@@ -169,14 +169,24 @@ def own_listing():
             for item in bins.on_edges(bins.own_devices())}
 
 
-def test_devices_named_by_the_issue_lie_on_edges():
+def test_only_the_sources_and_the_bias_lie_on_edges():
     found = own_listing()
     assert found[("unit_source", "XM1", None)] == "L = 2 um"
+    assert found[("unit_source_dummy", "XM1", None)] == "L = 2 um"
     assert found[("bias", "XM5", None)] == "L = 2 um"
-    assert found[("unit_source", "XM2", None)] == "L = 0.5 um"
-    assert found[("switch_pair", "XM1", 1)] == "W = 1 um"
-    assert found[("driver", "XM3", 1)] == "L = 0.5 um"
-    assert ("switch_pair", "XM1", 2) not in found
+    assert found[("bias", "XM8", None)] == "L = 8 um"
+    assert {cell for cell, _, _ in found} == {"unit_source", "unit_source_dummy", "bias"}
+
+
+@pytest.mark.parametrize("cell, name, units", [
+    ("unit_source", "XM2", None), ("unit_source_dummy", "XM2", None), ("switch_pair", "XM1", 1),
+    ("driver", "XM2", 1), ("driver", "XM3", 1), ("driver", "XM8", 16), ("latch", "XM2", None),
+    ("latch", "XM18", None), ("guard_ring_p", "XM1", None)])
+def test_moved_devices_lie_inside_a_bin(cell, name, units):
+    devices = {(item.device.cell, item.device.name, item.device.units): item
+               for item in bins.placed(bins.own_devices())}
+    assert (cell, name, units) in devices
+    assert devices[(cell, name, units)].edges == ()
 
 
 def test_every_own_edge_device_has_a_bias():

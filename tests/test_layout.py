@@ -318,7 +318,7 @@ def test_guard_ring_p_ties_the_probe():
     taps = cell.boxes(tech.PTAP)
     assert closed_loop(taps) and not cell.boxes(tech.NTAP)
     assert all(not tap.overlaps(inner) for tap in taps)
-    assert (cell.bbox.width, cell.bbox.height) == (4905, 5605)
+    assert (cell.bbox.width, cell.bbox.height) == (4900, 5600)
 
 
 def test_guard_ring_n_ties_the_unit():
@@ -334,7 +334,7 @@ def test_guard_ring_n_ties_the_unit():
     assert cell.info["inner"] == cell.info["array"].grown(cells.ARRAY_GAP)
     assert closed_loop(cell.boxes(tech.NTAP)) and closed_loop(cell.boxes(tech.PTAP))
     assert all(not tap.overlaps(cell.info["inner"]) for tap in cell.boxes(tech.NTAP))
-    assert (cell.bbox.width, cell.bbox.height) == (11790, 11230)
+    assert (cell.bbox.width, cell.bbox.height) == (11790, 11225)
 
 
 def test_live_unit_outside_the_rings_fails():

@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=VDDD}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=QB}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2
-L=0.18
+L=0.175
 W='0.42*units'
 nf=1
 mult=1
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 150 0 0 {name=l12 lab=VSSD}
 C {lab_pin.sym} -20 120 0 0 {name=l13 lab=QB}
 C {lab_pin.sym} 20 120 0 0 {name=l14 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M3
-L=0.5
+L=0.495
 W='0.42*units'
 nf=1
 mult=1
@@ -47,7 +47,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l16 lab=VDDD}
 C {lab_pin.sym} 180 0 0 0 {name=l17 lab=AP}
 C {lab_pin.sym} 220 0 0 0 {name=l18 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M4
-L=0.18
+L=0.175
 W='2*units'
 nf=1
 mult=1
@@ -71,7 +71,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l24 lab=VDDD}
 C {lab_pin.sym} 380 0 0 0 {name=l25 lab=Q}
 C {lab_pin.sym} 420 0 0 0 {name=l26 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=M6
-L=0.18
+L=0.175
 W='0.42*units'
 nf=1
 mult=1
@@ -83,7 +83,7 @@ C {lab_pin.sym} 420 150 0 0 {name=l28 lab=VSSD}
 C {lab_pin.sym} 380 120 0 0 {name=l29 lab=Q}
 C {lab_pin.sym} 420 120 0 0 {name=l30 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M7
-L=0.5
+L=0.495
 W='0.42*units'
 nf=1
 mult=1
@@ -95,7 +95,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l32 lab=VDDD}
 C {lab_pin.sym} 580 0 0 0 {name=l33 lab=AN}
 C {lab_pin.sym} 620 0 0 0 {name=l34 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=M8
-L=0.18
+L=0.175
 W='2*units'
 nf=1
 mult=1

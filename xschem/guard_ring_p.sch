@@ -8,8 +8,8 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=VSSA}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=G}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=D}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=1
-L=0.5
+W=0.995
+L=0.495
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

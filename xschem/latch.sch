@@ -23,8 +23,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=VDDD}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2
-L=0.18
-W=1
+L=0.175
+W=0.995
 nf=1
 mult=1
 model=nfet_01v8
@@ -47,8 +47,8 @@ C {lab_pin.sym} 220 -30 0 0 {name=l16 lab=VDDD}
 C {lab_pin.sym} 180 0 0 0 {name=l17 lab=D}
 C {lab_pin.sym} 220 0 0 0 {name=l18 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M4
-L=0.18
-W=1
+L=0.175
+W=0.995
 nf=1
 mult=1
 model=nfet_01v8
@@ -71,8 +71,8 @@ C {lab_pin.sym} 420 -30 0 0 {name=l24 lab=VDDD}
 C {lab_pin.sym} 380 0 0 0 {name=l25 lab=DB}
 C {lab_pin.sym} 420 0 0 0 {name=l26 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=M6
-L=0.18
-W=1
+L=0.175
+W=0.995
 nf=1
 mult=1
 model=nfet_01v8
@@ -95,7 +95,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l32 lab=DB}
 C {lab_pin.sym} -20 300 0 0 {name=l33 lab=CLK}
 C {lab_pin.sym} 20 300 0 0 {name=l34 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=M8
-L=0.18
+L=0.175
 W=0.42
 nf=1
 mult=1
@@ -119,8 +119,8 @@ C {lab_pin.sym} 220 270 0 0 {name=l40 lab=VDDD}
 C {lab_pin.sym} 180 300 0 0 {name=l41 lab=SA}
 C {lab_pin.sym} 220 300 0 0 {name=l42 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=M10
-L=0.18
-W=1
+L=0.175
+W=0.995
 nf=1
 mult=1
 model=nfet_01v8
@@ -143,7 +143,7 @@ C {lab_pin.sym} 420 270 0 0 {name=l48 lab=VDDD}
 C {lab_pin.sym} 380 300 0 0 {name=l49 lab=OA}
 C {lab_pin.sym} 420 300 0 0 {name=l50 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=M12
-L=0.18
+L=0.175
 W=0.42
 nf=1
 mult=1
@@ -167,7 +167,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l56 lab=FA}
 C {lab_pin.sym} 580 300 0 0 {name=l57 lab=CLKB}
 C {lab_pin.sym} 620 300 0 0 {name=l58 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=M14
-L=0.18
+L=0.175
 W=0.42
 nf=1
 mult=1
@@ -191,7 +191,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l64 lab=VDDD}
 C {lab_pin.sym} 780 300 0 0 {name=l65 lab=OA}
 C {lab_pin.sym} 820 300 0 0 {name=l66 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=M16
-L=0.18
+L=0.175
 W=4
 nf=1
 mult=1
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1020 270 0 0 {name=l72 lab=VDDD}
 C {lab_pin.sym} 980 300 0 0 {name=l73 lab=PA}
 C {lab_pin.sym} 1020 300 0 0 {name=l74 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 420 0 0 {name=M18
-L=0.18
+L=0.175
 W=24
 nf=1
 mult=1
@@ -239,7 +239,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l80 lab=DD}
 C {lab_pin.sym} -20 600 0 0 {name=l81 lab=CLK}
 C {lab_pin.sym} 20 600 0 0 {name=l82 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M20
-L=0.18
+L=0.175
 W=0.42
 nf=1
 mult=1
@@ -263,8 +263,8 @@ C {lab_pin.sym} 220 570 0 0 {name=l88 lab=VDDD}
 C {lab_pin.sym} 180 600 0 0 {name=l89 lab=SB}
 C {lab_pin.sym} 220 600 0 0 {name=l90 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=M22
-L=0.18
-W=1
+L=0.175
+W=0.995
 nf=1
 mult=1
 model=nfet_01v8
@@ -287,7 +287,7 @@ C {lab_pin.sym} 420 570 0 0 {name=l96 lab=VDDD}
 C {lab_pin.sym} 380 600 0 0 {name=l97 lab=OB}
 C {lab_pin.sym} 420 600 0 0 {name=l98 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=M24
-L=0.18
+L=0.175
 W=0.42
 nf=1
 mult=1
@@ -311,7 +311,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l104 lab=FB}
 C {lab_pin.sym} 580 600 0 0 {name=l105 lab=CLKB}
 C {lab_pin.sym} 620 600 0 0 {name=l106 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 720 0 0 {name=M26
-L=0.18
+L=0.175
 W=0.42
 nf=1
 mult=1
@@ -335,7 +335,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l112 lab=VDDD}
 C {lab_pin.sym} 780 600 0 0 {name=l113 lab=OB}
 C {lab_pin.sym} 820 600 0 0 {name=l114 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 720 0 0 {name=M28
-L=0.18
+L=0.175
 W=4
 nf=1
 mult=1
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1020 570 0 0 {name=l120 lab=VDDD}
 C {lab_pin.sym} 980 600 0 0 {name=l121 lab=PB}
 C {lab_pin.sym} 1020 600 0 0 {name=l122 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 720 0 0 {name=M30
-L=0.18
+L=0.175
 W=24
 nf=1
 mult=1

@@ -12,7 +12,7 @@ C {iopin.sym} -500 -80 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -500 -50 0 0 {name=p6 lab=OUTN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=0.35
-W=units
+W='0.995*units'
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l9 lab=GP}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2
 L=0.35
-W=units
+W='0.995*units'
 nf=1
 mult=1
 model=pfet_01v8_lvt

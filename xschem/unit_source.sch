@@ -21,7 +21,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=M2
-L=0.5
+L=0.495
 W=2
 nf=1
 mult=1

@@ -11,8 +11,8 @@ TILE_COLUMNS = 4
 # live unit k at (row, column), counted from the lower left
 TILE_LIVE = {(1, 1): 0, (1, 2): 1, (2, 1): 2, (2, 2): 3}
 
-PROBE_WIDTH = 1000
-PROBE_LENGTH = 500
+PROBE_WIDTH = 995
+PROBE_LENGTH = 495
 
 # clearances between the array or probe, the n+ ring and the p+ ring
 ARRAY_GAP = 1500

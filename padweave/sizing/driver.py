@@ -13,35 +13,40 @@ LATCH_DECK = spice.ROOT / "char" / "latch_load.spice"
 INPUT_DECK = spice.ROOT / "char" / "driver_input.spice"
 RUNS = spice.ROOT / "build" / "char" / "driver"
 
+# the kit's models are binned at L = 0.18 um and 0.5 um and at W = 1 um, and neighbouring bins
+# disagree there at ss and ff, so a size that would fall on such an edge is drawn one grid step
+# (5 nm) inside the bin below it
+
 # switch pair, per unit of current
-SWITCH_WIDTH = 1.0
+SWITCH_WIDTH = 0.995
 SWITCH_LENGTH = 0.35
 
-# every nmos of the latch and the drivers is 0.18 um long. at 0.15 um and from 0.84 um wide the
+# every nmos of the latch and the drivers is 0.175 um long. at 0.15 um and from 0.84 um wide the
 # kit's nfet_01v8 needs hundreds of newton iterations to sit in triode at -40 C, and a dc sweep
 # of dac8 at ff then falls into gmin stepping at every code.
+NMOS_LENGTH = 0.175
 
 # driver, per unit of switch: a balanced pre-driver, then a final inverter whose pull-down is
 # about ten times as strong as its pull-up, so the gate that turns its switch on falls before
 # the other one rises
-PRE_NMOS = (0.42, 0.18)
+PRE_NMOS = (0.42, NMOS_LENGTH)
 PRE_PMOS = (0.84, 0.15)
-FINAL_NMOS = (2.0, 0.18)
-FINAL_PMOS = (0.42, 0.5)
+FINAL_NMOS = (2.0, NMOS_LENGTH)
+FINAL_PMOS = (0.42, 0.495)
 
 # latch, the same cell in every channel: (nmos w, pmos w) of each inverter, and the
 # transmission gates. the two output inverters carry the driver load of every channel, so
 # the latch delay hardly depends on which channel it serves.
 LATCH = {
-    "clock": (1.0, 2.0),
-    "input": (1.0, 2.0),
+    "clock": (0.995, 2.0),
+    "input": (0.995, 2.0),
     "gate": (0.42, 0.84),
-    "store": (1.0, 2.0),
+    "store": (0.995, 2.0),
     "keeper": (0.42, 0.42),
     "buffer": (4.0, 8.0),
     "output": (24.0, 48.0),
 }
-LATCH_NMOS_LENGTH = 0.18
+LATCH_NMOS_LENGTH = NMOS_LENGTH
 LATCH_PMOS_LENGTH = 0.15
 
 CHANNEL_UNITS = (MSB_UNITS,) * MSB_SOURCES + LSB_UNITS
@@ -287,7 +292,7 @@ def expected_driver(units):
 
 
 def expected_switch(units):
-    return [("pfet_01v8_lvt", SWITCH_WIDTH * units, SWITCH_LENGTH)] * 2
+    return [("pfet_01v8_lvt", round(SWITCH_WIDTH * units, 6), SWITCH_LENGTH)] * 2
 
 
 def expected_latch():
