@@ -4,7 +4,7 @@ from collections import deque
 
 import pytest
 
-from padweave import magic
+from padweave import magic, spice
 from padweave.layout import cells
 from padweave.layout.guard_ring import RING_WIDTH, guard_ring, well_margin
 from padweave.layout.bias import bias
@@ -233,6 +233,19 @@ def test_cascode_length_limit():
     with pytest.raises(ValueError):
         unit_source(cascode_length=tech.LVT_MIN_LENGTH - tech.GRID)
     assert CASCODE_LENGTH >= tech.LVT_MIN_LENGTH
+
+
+def drawn_sizes(cell):
+    return sorted((model.removeprefix("sky130_fd_pr__"), width / 1000, length / 1000)
+                  for model, width, length in cell.info["devices"])
+
+
+def test_drawn_sizes_are_those_of_the_schematic():
+    # LVS accepts sizes within 1 %, which would pass a 5 nm step off a model bin edge
+    assert drawn_sizes(unit_source()) == sorted(spice.device_sizes("unit_source"))
+    assert drawn_sizes(unit_source(dummy=True)) == sorted(spice.device_sizes("unit_source_dummy"))
+    probe, = cells.guard_ring_p().instances
+    assert drawn_sizes(probe.cell) == spice.device_sizes("guard_ring_p")
 
 
 def test_drain_track_limit():
