@@ -69,191 +69,7 @@ The project's own cells are read from ``build/netlist/*.spice``. The sizes of ``
      - 8
      - L = 8 um
      - pshort_model.2 | pshort_model.1
-   * - ``driver``
-     - 1
-     - XM2, XM6
-     - ``nfet_01v8``
-     - 0.42
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.48 | nshort_model.47
-   * - ``driver``
-     - 1
-     - XM3, XM7
-     - ``pfet_01v8``
-     - 0.42
-     - 0.5
-     - L = 0.5 um
-     - pshort_model.46 | pshort_model.45
-   * - ``driver``
-     - 1
-     - XM4, XM8
-     - ``nfet_01v8``
-     - 2
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.32 | nshort_model.31
-   * - ``driver``
-     - 2
-     - XM2, XM6
-     - ``nfet_01v8``
-     - 0.84
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.40 | nshort_model.39
-   * - ``driver``
-     - 2
-     - XM3, XM7
-     - ``pfet_01v8``
-     - 0.84
-     - 0.5
-     - L = 0.5 um
-     - pshort_model.38 | pshort_model.37
-   * - ``driver``
-     - 2
-     - XM4, XM8
-     - ``nfet_01v8``
-     - 4
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.24 | nshort_model.23
-   * - ``driver``
-     - 4
-     - XM2, XM6
-     - ``nfet_01v8``
-     - 1.68
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.32 | nshort_model.31
-   * - ``driver``
-     - 4
-     - XM3, XM7
-     - ``pfet_01v8``
-     - 1.68
-     - 0.5
-     - L = 0.5 um
-     - pshort_model.30 | pshort_model.29
-   * - ``driver``
-     - 4
-     - XM4, XM8
-     - ``nfet_01v8``
-     - 8
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.8 | nshort_model.7
-   * - ``driver``
-     - 8
-     - XM2, XM6
-     - ``nfet_01v8``
-     - 3.36
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.24 | nshort_model.23
-   * - ``driver``
-     - 8
-     - XM3, XM7
-     - ``pfet_01v8``
-     - 3.36
-     - 0.5
-     - L = 0.5 um
-     - pshort_model.22 | pshort_model.21
-   * - ``driver``
-     - 8
-     - XM4, XM8
-     - ``nfet_01v8``
-     - 16
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.8 | nshort_model.7
-   * - ``driver``
-     - 16
-     - XM2, XM6
-     - ``nfet_01v8``
-     - 6.72
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.16 | nshort_model.15
-   * - ``driver``
-     - 16
-     - XM3, XM7
-     - ``pfet_01v8``
-     - 6.72
-     - 0.5
-     - L = 0.5 um
-     - pshort_model.14 | pshort_model.13
-   * - ``driver``
-     - 16
-     - XM4, XM8
-     - ``nfet_01v8``
-     - 32
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.8 | nshort_model.7
-   * - ``guard_ring_p``
-     -
-     - XM1
-     - ``nfet_01v8``
-     - 1
-     - 0.5
-     - L = 0.5 um, W = 1 um
-     - nshort_model.30 | nshort_model.29 nshort_model.37 | nshort_model.29 nshort_model.38 | nshort_model.30 nshort_model.38 | nshort_model.37
-   * - ``latch``
-     -
-     - XM2, XM4, XM6, XM10, XM22
-     - ``nfet_01v8``
-     - 1
-     - 0.18
-     - L = 0.18 um, W = 1 um
-     - nshort_model.32 | nshort_model.31 nshort_model.39 | nshort_model.31 nshort_model.40 | nshort_model.32 nshort_model.40 | nshort_model.39
-   * - ``latch``
-     -
-     - XM8, XM12, XM14, XM20, XM24, XM26
-     - ``nfet_01v8``
-     - 0.42
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.48 | nshort_model.47
-   * - ``latch``
-     -
-     - XM16, XM28
-     - ``nfet_01v8``
-     - 4
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.24 | nshort_model.23
-   * - ``latch``
-     -
-     - XM18, XM30
-     - ``nfet_01v8``
-     - 24
-     - 0.18
-     - L = 0.18 um
-     - nshort_model.8 | nshort_model.7
-   * - ``switch_pair``
-     - 1
-     - XM1, XM2
-     - ``pfet_01v8_lvt``
-     - 1
-     - 0.35
-     - W = 1 um
-     - plowvt_model.35 | plowvt_model.28
    * - ``unit_source``
-     -
-     - XM1
-     - ``pfet_01v8``
-     - 4
-     - 2
-     - L = 2 um
-     - pshort_model.20 | pshort_model.19
-   * - ``unit_source``
-     -
-     - XM2
-     - ``pfet_01v8_lvt``
-     - 2
-     - 0.5
-     - L = 0.5 um
-     - plowvt_model.28 | plowvt_model.27
-   * - ``unit_source_dummy``
      -
      - XM1
      - ``pfet_01v8``
@@ -263,14 +79,16 @@ The project's own cells are read from ``build/netlist/*.spice``. The sizes of ``
      - pshort_model.20 | pshort_model.19
    * - ``unit_source_dummy``
      -
-     - XM2
-     - ``pfet_01v8_lvt``
+     - XM1
+     - ``pfet_01v8``
+     - 4
      - 2
-     - 0.5
-     - L = 0.5 um
-     - plowvt_model.28 | plowvt_model.27
+     - L = 2 um
+     - pshort_model.20 | pshort_model.19
 
-``guard_ring_p`` is a layout test cell and is not part of ``dac8``. Of the standard cells that ``decoder`` instantiates, ``sky130_fd_sc_hd__conb_1`` holds resistors only, and the ``sky130_fd_sc_hd__a21o_1`` pull-ups lie on an edge. The standard-cell netlist gives sizes such as ``w=1e+06u``, which read as 1 um under the same scale.
+Before the moves below, the list also held the unit cascode at L = 0.5 um, the 1-unit switch at W = 1 um, every ``nfet_01v8`` of ``latch`` and ``driver`` at L = 0.18 um (also on the W = 1 um edge where W was 1 um), the final pull-ups of ``driver`` at L = 0.5 um at every ``units`` value, and the ``nfet_01v8`` of ``guard_ring_p`` at L = 0.5 um and W = 1 um. Those devices failed the check and were moved. The devices that stay on an edge are the unit source, the bias devices at L = 2 um and the decoupling devices of ``bias`` at L = 8 um, all of which pass.
+
+Of the standard cells that ``decoder`` instantiates, ``sky130_fd_sc_hd__conb_1`` holds resistors only, and the ``sky130_fd_sc_hd__a21o_1`` pull-ups lie on an edge. The standard-cell netlist gives sizes such as ``w=1e+06u``, which read as 1 um under the same scale.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +110,6 @@ The project's own cells are read from ``build/netlist/*.spice``. The sizes of ``
      - W = 1 um
      - phighvt_model.40 | phighvt_model.32
 
-The issue that asked for this list named the unit source and the bias devices at L = 2 um, the unit cascode at L = 0.5 um, the 1-unit switch at W = 1 um and the driver's final pull-up at L = 0.5 um. The list confirms all of them and adds the four decoupling devices of ``bias`` at L = 8 um, every ``nfet_01v8`` of ``latch`` and ``driver`` (L = 0.18 um, also on the W = 1 um edge where W is 1 um), the final pull-ups at every ``units`` value, and the ``nfet_01v8`` of ``guard_ring_p``.
-
 The check
 ---------
 
@@ -307,6 +123,8 @@ Two figures are judged at each corner, for the current and for ``cgg``:
 The tolerance is 0.2 % for every figure. Inside one bin, 20 nm below each edge, the departure of the middle point from the mean of its 2 nm neighbours was at most 0.087 % (``nfet_01v8`` 4 um at L = 0.16 um, ``python3 -m padweave.bins smooth``), which is the curvature of a smooth model. A jump between two bins leaves half of itself in the first figure and all of it in the second, so a jump of 0.4 % fails the first and one of 0.2 % fails the second. The tests show that a stand-in pair of bins whose threshold differs by 10 mV fails (a 5.4 % jump in current), and that the same pair without the difference passes.
 
 Every device is biased in saturation near its operating point in ``dac8``. The node voltages are those of the bias cell and an MSB stack with ``IREF`` at 16 uA, from the headroom runs of ``doc/sizing.rst`` and one operating point of ``bias``. The decoupling devices of ``bias``, which sit at VDS = 0 V, are run at their own gate voltage in saturation. The devices of ``latch``, ``driver`` and the standard cells switch, and are run at the middle of a transition.
+
+Since the moves below, no device of the project uses the cascode, switch and logic biases, which remain for the standard cells and for a device that lands on an edge again.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +187,7 @@ Every device is biased in saturation near its operating point in ``dac8``. The n
 Results
 -------
 
-Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit that added this page. The departures are signed, the mode differences are magnitudes, and the three figures of each cell are at tt, ss and ff. The bins are given by their number within the model of the row.
+Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit that moved the failing devices. The departures are signed, the mode differences are magnitudes, and the three figures of each cell are at tt, ss and ff. The bins are given by their number within the model of the row.
 
 .. list-table::
    :header-rows: 1
@@ -384,106 +202,6 @@ Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit th
      - Modes, current (%), tt / ss / ff
      - Modes, cgg (%), tt / ss / ff
      - Result, tt / ss / ff
-   * - ``nfet_01v8`` 0.42 x 0.18, L edge
-     - logic
-     - 48, 47
-     - -1.432 / -17.282 / +3.001
-     - -1.432 / +11.837 / -4.078
-     - +0.048 / +0.540 / -0.051
-     - +0.048 / -0.362 / +0.085
-     - 0.000 / 35.203 / 6.873
-     - 0.000 / 0.897 / 0.136
-     - fails / fails / fails
-   * - ``nfet_01v8`` 0.84 x 0.18, L edge
-     - logic
-     - 40, 39
-     - +0.010 / +2.584 / +0.294
-     - +0.010 / -1.848 / -0.510
-     - +0.058 / +0.520 / -0.102
-     - +0.058 / -0.359 / +0.156
-     - 0.000 / 4.321 / 0.802
-     - 0.000 / 0.874 / 0.258
-     - passes / fails / fails
-   * - ``nfet_01v8`` 1 x 0.18, L edge
-     - logic
-     - 40, 31
-     - -0.039 / +2.511 / +0.442
-     - -0.039 / -1.563 / -0.265
-     - +0.076 / +0.729 / -0.128
-     - +0.076 / -0.582 / +0.175
-     - 0.000 / 6.531 / 2.121
-     - 0.000 / 1.205 / 0.280
-     - passes / fails / fails
-   * - ``nfet_01v8`` 1 x 0.18, W edge
-     - logic
-     - 40, 31
-     - -0.065 / +1.448 / -0.786
-     - -0.065 / -1.272 / +1.097
-     - +0.001 / -0.097 / +0.005
-     - +0.001 / +0.011 / -0.020
-     - 0.000 / 6.531 / 1.191
-     - 0.000 / 1.402 / 0.322
-     - passes / fails / fails
-   * - ``nfet_01v8`` 1 x 0.5, L edge
-     - logic
-     - 38, 29
-     - -0.094 / -1.184 / +0.209
-     - -0.094 / +0.883 / -0.329
-     - +0.002 / -0.014 / -0.031
-     - +0.002 / +0.008 / +0.039
-     - 0.000 / 1.506 / 0.530
-     - 0.000 / 0.055 / 0.039
-     - passes / fails / fails
-   * - ``nfet_01v8`` 1 x 0.5, W edge
-     - logic
-     - 38, 29
-     - -0.019 / +0.727 / -0.274
-     - -0.019 / -0.726 / +0.232
-     - -0.000 / +0.023 / +0.017
-     - -0.000 / -0.028 / -0.019
-     - 0.000 / 2.166 / 0.554
-     - 0.000 / 0.029 / 0.074
-     - passes / fails / fails
-   * - ``nfet_01v8`` 1.68 x 0.18, L edge
-     - logic
-     - 32, 31
-     - -0.232 / +0.931 / -2.979
-     - -0.232 / -0.733 / +5.436
-     - +0.003 / +0.170 / -0.049
-     - +0.003 / -0.097 / +0.070
-     - 0.000 / 1.649 / 8.674
-     - 0.000 / 0.267 / 0.119
-     - fails / fails / fails
-   * - ``nfet_01v8`` 2 x 0.18, L edge
-     - logic
-     - 32, 31
-     - -0.287 / +0.261 / -3.918
-     - -0.287 / -0.258 / +7.360
-     - -0.014 / +0.031 / -0.028
-     - -0.014 / +0.005 / +0.038
-     - 0.000 / 0.518 / 11.739
-     - 0.000 / 0.025 / 0.066
-     - fails / fails / fails
-   * - ``nfet_01v8`` 3.36 x 0.18, L edge
-     - logic
-     - 24, 23
-     - -0.878 / -3.975 / -1.802
-     - -0.878 / +3.132 / +3.660
-     - -0.046 / -0.184 / +0.025
-     - -0.046 / +0.164 / -0.032
-     - 0.000 / 7.401 / 5.563
-     - 0.000 / 0.349 / 0.056
-     - fails / fails / fails
-   * - ``nfet_01v8`` 4 x 0.18, L edge
-     - logic
-     - 24, 23
-     - -1.085 / -7.223 / -0.570
-     - -1.085 / +5.731 / +1.305
-     - -0.047 / -0.161 / +0.052
-     - -0.047 / +0.147 / -0.057
-     - 0.000 / 13.962 / 1.885
-     - 0.000 / 0.308 / 0.109
-     - fails / fails / fails
    * - ``nfet_01v8`` 4 x 2, L edge
      - nfet diode
      - 20, 19
@@ -504,96 +222,6 @@ Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit th
      - 0.000 / 0.023 / 0.021
      - 0.000 / 0.010 / 0.002
      - passes / passes / passes
-   * - ``nfet_01v8`` 6.72 x 0.18, L edge
-     - logic
-     - 16, 15
-     - -1.699 / -20.417 / -0.776
-     - -1.699 / +15.340 / +1.798
-     - -0.091 / -0.490 / +0.158
-     - -0.091 / +0.379 / -0.201
-     - 0.000 / 44.931 / 2.594
-     - 0.000 / 0.873 / 0.358
-     - fails / fails / fails
-   * - ``nfet_01v8`` 8 x 0.18, L edge
-     - logic
-     - 8, 7
-     - -1.739 / -21.676 / -0.844
-     - -1.739 / +16.239 / +1.931
-     - -0.096 / -0.537 / +0.164
-     - -0.096 / +0.413 / -0.210
-     - 0.000 / 48.409 / 2.798
-     - 0.000 / 0.955 / 0.374
-     - fails / fails / fails
-   * - ``nfet_01v8`` 16 x 0.18, L edge
-     - logic
-     - 8, 7
-     - -1.734 / -21.595 / -0.842
-     - -1.734 / +16.178 / +1.930
-     - -0.096 / -0.536 / +0.165
-     - -0.096 / +0.412 / -0.211
-     - 0.000 / 48.177 / 2.796
-     - 0.000 / 0.953 / 0.375
-     - fails / fails / fails
-   * - ``nfet_01v8`` 24 x 0.18, L edge
-     - logic
-     - 8, 7
-     - -1.732 / -21.568 / -0.842
-     - -1.732 / +16.158 / +1.930
-     - -0.096 / -0.536 / +0.165
-     - -0.096 / +0.411 / -0.211
-     - 0.000 / 48.100 / 2.795
-     - 0.000 / 0.952 / 0.375
-     - fails / fails / fails
-   * - ``nfet_01v8`` 32 x 0.18, L edge
-     - logic
-     - 8, 7
-     - -1.731 / -21.555 / -0.842
-     - -1.731 / +16.148 / +1.929
-     - -0.096 / -0.535 / +0.165
-     - -0.096 / +0.411 / -0.211
-     - 0.000 / 48.062 / 2.795
-     - 0.000 / 0.952 / 0.375
-     - fails / fails / fails
-   * - ``pfet_01v8`` 0.42 x 0.5, L edge
-     - logic
-     - 46, 45
-     - +0.077 / -0.024 / -1.114
-     - +0.077 / +0.011 / +1.624
-     - -0.007 / -0.040 / -0.013
-     - -0.007 / +0.027 / +0.018
-     - 0.000 / 0.035 / 2.769
-     - 0.000 / 0.067 / 0.031
-     - passes / passes / fails
-   * - ``pfet_01v8`` 0.84 x 0.5, L edge
-     - logic
-     - 38, 37
-     - +0.183 / +0.621 / -1.343
-     - +0.183 / -0.457 / +2.013
-     - +0.029 / +0.063 / -0.214
-     - +0.029 / -0.045 / +0.312
-     - 0.000 / 1.071 / 3.402
-     - 0.000 / 0.108 / 0.527
-     - passes / fails / fails
-   * - ``pfet_01v8`` 1.68 x 0.5, L edge
-     - logic
-     - 30, 29
-     - +0.159 / +1.041 / -0.788
-     - +0.159 / -0.756 / +1.164
-     - +0.013 / +0.065 / -0.074
-     - +0.013 / -0.046 / +0.109
-     - 0.000 / 1.779 / 1.967
-     - 0.000 / 0.111 / 0.183
-     - passes / fails / fails
-   * - ``pfet_01v8`` 3.36 x 0.5, L edge
-     - logic
-     - 22, 21
-     - +0.117 / +1.008 / -0.429
-     - +0.117 / -0.728 / +0.619
-     - -0.015 / -0.071 / +0.065
-     - -0.015 / +0.048 / -0.092
-     - 0.000 / 1.718 / 1.053
-     - 0.000 / 0.119 / 0.157
-     - passes / fails / fails
    * - ``pfet_01v8`` 4 x 2, L edge
      - copy
      - 20, 19
@@ -614,16 +242,6 @@ Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit th
      - 0.000 / 0.027 / 0.061
      - 0.000 / 0.015 / 0.008
      - passes / passes / passes
-   * - ``pfet_01v8`` 6.72 x 0.5, L edge
-     - logic
-     - 14, 13
-     - +0.091 / +0.834 / -0.350
-     - +0.091 / -0.607 / +0.501
-     - -0.022 / -0.138 / +0.077
-     - -0.022 / +0.095 / -0.110
-     - 0.000 / 1.429 / 0.854
-     - 0.000 / 0.233 / 0.186
-     - passes / fails / fails
    * - ``pfet_01v8`` 8 x 8, L edge
      - capacitor vbc
      - 2, 1
@@ -654,26 +272,6 @@ Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit th
      - 0.000 / 0.812 / 2.946
      - 0.000 / 0.013 / 0.035
      - passes / fails / fails
-   * - ``pfet_01v8_lvt`` 1 x 0.35, W edge
-     - switch
-     - 35, 28
-     - -0.013 / +0.204 / -0.256
-     - -0.013 / -0.224 / +0.234
-     - +0.004 / -0.031 / +0.211
-     - +0.004 / +0.034 / -0.193
-     - 0.000 / 0.427 / 0.490
-     - 0.000 / 0.066 / 0.402
-     - passes / fails / fails
-   * - ``pfet_01v8_lvt`` 2 x 0.5, L edge
-     - cascode
-     - 28, 27
-     - -0.023 / +0.183 / +0.245
-     - -0.023 / -0.142 / -0.395
-     - -0.013 / -0.015 / +0.119
-     - -0.013 / +0.010 / -0.175
-     - 0.000 / 0.324 / 0.639
-     - 0.000 / 0.025 / 0.294
-     - passes / fails / fails
    * - ``pfet_01v8_lvt`` 4 x 2, L edge
      - lvt diode
      - 18, 17
@@ -685,7 +283,14 @@ Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit th
      - 0.000 / 0.002 / 0.004
      - passes / passes / passes
 
-35 of the 90 rows pass. The current sources and the bias pass at every corner: the unit source, the bias copies, the two ``nfet_01v8`` of the bias, its ``pfet_01v8_lvt`` diode and the decoupling devices differ by at most 0.061 % between the modes and by at most 0.036 % from their neighbours. At tt the two bins of every edge give the same current and ``cgg`` at the edge (the modes agree to 0.000 %), so the kit is continuous there. Still, every ``nfet_01v8`` at L = 0.18 um except those of 0.84 um and 1 um fails at tt, because the current has a kink at the edge. At 8 um it falls by 2.1 % from 0.178 um to the edge in the bin below and rises by 1.4 % to 0.182 um in the bin above, and the edges lie 0.23 % to 1.74 % below the mean of their neighbours in both modes. At ss and ff the bins jump, by as much as the table below gives.
+Every row of the project's own devices passes at every corner. The current sources and the bias differ by at most 0.061 % between the modes and by at most 0.036 % from their neighbours, the same figures as before the moves, since none of them moved. The only failing rows are the pull-ups of ``sky130_fd_sc_hd__a21o_1`` at ss and ff (0.81 % and 2.9 % between the modes), which the project does not size, so the command exits with status 1 when ``--kit-cells`` is given. ``python3 -m padweave.bins check`` without it checks the 7 own sizes and bias points at three corners in two modes (126 runs), passes all 21 rows and exits with status 0. It took 12.8 s of ngspice processor time and 7.0 s of wall time with two runs at a time.
+
+``tests/test_bins.py`` runs the same check as a live test, so ``make check`` runs it: ``test_source_and_bias_devices_agree_at_their_edges`` requires the rows of the current sources and the bias to pass, and ``test_every_own_device_agrees_at_its_edges`` requires every row to pass. The second was a listed miss (strict xfail) until the moves and is now an ordinary test. ``test_only_the_sources_and_the_bias_lie_on_edges`` and ``test_moved_devices_lie_inside_a_bin`` hold the list of edges without starting a tool.
+
+Devices moved off the edges
+---------------------------
+
+Before the moves the check found 29 sizes and bias points of the project's own cells on edges, and with the standard cells 35 of its 90 rows passed (``python3 -m padweave.bins check --rst --kit-cells`` on the commit that added this page). The current sources and the bias passed at every corner: the unit source, the bias copies, the two ``nfet_01v8`` of the bias, its ``pfet_01v8_lvt`` diode and the decoupling devices differ by at most 0.061 % between the modes and by at most 0.036 % from their neighbours. At tt the two bins of every edge gave the same current and ``cgg`` at the edge (the modes agreed to 0.000 %), so the kit is continuous there. Still, every ``nfet_01v8`` at L = 0.18 um except those of 0.84 um and 1 um failed at tt, because the current has a kink at the edge. At 8 um it falls by 2.1 % from 0.178 um to the edge in the bin below and rises by 1.4 % to 0.182 um in the bin above, and the edges lay 0.23 % to 1.74 % below the mean of their neighbours in both modes. At ss and ff the bins jump, by as much as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -712,11 +317,164 @@ Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit th
      - W = 1 um
      - 0.81 % at ss, 2.9 % at ff
 
-Only the current sources and the bias therefore take the same model whichever bin ngspice picks. No device has been moved: a move needs ``make sizing`` and the code mapping run again, and is left to the step that plans it.
+Each failing device was moved by one step of the 5 nm manufacturing grid into the bin that ngspice's default mode had taken at the edge, which is the bin below it. The simulations in the default mode therefore keep their model card and change only by the smooth effect of 5 nm, and both modes now take the same bin.
 
-The check over the 29 sizes and bias points of the project's own cells, three corners and two modes (522 runs, ``python3 -m padweave.bins check``) took 49.8 s of ngspice processor time, 52.0 s with its own Python process, and 27 s of wall time with two runs at a time. ``tests/test_bins.py`` runs it as a live test, so ``make check`` runs it: ``test_source_and_bias_devices_agree_at_their_edges`` requires the rows of the current sources and the bias to pass, and ``test_every_own_device_agrees_at_its_edges`` requires every row to pass and is a listed miss (strict xfail) until the failing devices are moved.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Model
+     - Before, W x L (um)
+     - After, W x L (um)
+     - Bin in the default mode
+     - Drain current at tt, after against before
+   * - ``latch``
+     - XM2, XM4, XM6, XM10, XM22 (clock, input and storage inverters)
+     - ``nfet_01v8``
+     - 1 x 0.18
+     - 0.995 x 0.175
+     - ``nshort_model.40``
+     - +1.9 %
+   * - ``latch``
+     - the other ten nmos (0.42 um, 4 um and 24 um wide)
+     - ``nfet_01v8``
+     - W x 0.18
+     - W x 0.175
+     - ``nshort_model.48``, ``.24``, ``.8``
+     - +2.7 %, +3.1 %, +5.3 %
+   * - ``driver``
+     - XM2, XM6 (pre-driver) and XM4, XM8 (final pull-down)
+     - ``nfet_01v8``
+     - 0.42 and 2 per unit x 0.18
+     - 0.42 and 2 per unit x 0.175
+     - ``nshort_model.48`` to ``.8`` by width
+     - +1.6 % (0.84 um) to +5.3 % (8 um and wider)
+   * - ``driver``
+     - XM3, XM7 (final pull-up)
+     - ``pfet_01v8``
+     - 0.42 per unit x 0.5
+     - 0.42 per unit x 0.495
+     - ``pshort_model.46`` to ``.14`` by width
+     - +1.7 % to +2.2 %
+   * - ``switch_pair``
+     - XM1, XM2
+     - ``pfet_01v8_lvt``
+     - 1 per unit x 0.35
+     - 0.995 per unit x 0.35
+     - ``plowvt_model.35`` (1 unit), ``.28``, ``.21``, ``.7``, ``.7``
+     - -0.5 %
+   * - ``unit_source``, ``unit_source_dummy``
+     - XM2 (cascode)
+     - ``pfet_01v8_lvt``
+     - 2 x 0.5
+     - 2 x 0.495
+     - ``plowvt_model.28``
+     - +1.5 %
+   * - ``guard_ring_p``
+     - XM1 (probe)
+     - ``nfet_01v8``
+     - 1 x 0.5
+     - 0.995 x 0.495
+     - ``nshort_model.38``
+     - +0.4 %
+
+Only the 1-unit switch lay on an edge, but every switch moved to 0.995 um per unit so that each channel keeps the same current density. The widths 1.99 um, 3.98 um, 7.96 um and 15.92 um lie on no edge (``python3 -m padweave.bins list``). The cascode is drawn in ``unit_source`` of ``padweave.layout.unit_source``, so the reference units of ``bias``, ``unit_source_tile`` and ``guard_ring_n`` carry it too, and the probe of ``guard_ring_p`` in ``padweave.layout.cells``. ``signoff run signoff/dac8.toml --only drc,lvs`` passed DRC and LVS for all four cells after the move, and ``signoff extract`` gave the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um.
+
+The bins and currents of the last two columns come from one operating point of each size before and after the move, in the default mode at tt, with the bin read by ``showmod`` as ``padweave.bins.point`` reads it. Every device was biased as a logic device (VGS and VDS at half the supply), the switches and the cascode too, so the currents show the size of the step, not the change at the operating point in ``dac8``. The bin was the same before and after for every size. The script that ran these points is not part of the repository. The ``nfet_01v8`` gain the most because the current has a kink at L = 0.18 um: it falls by 2.1 % over the last 2 nm below the edge at 8 um, and the move to 0.175 um gives that back together with the gain of a shorter channel.
+
+Effect on the sizing and the code mapping
+-----------------------------------------
+
+``make sizing`` and ``make codemap`` were run again after the moves (``doc/sizing.rst``, ``doc/schematic.rst``), and both once more on the commit before them, in a worktree of that commit. Figures that moved by more than 1 % are listed here. The stronger ``nfet_01v8`` make the latch and the pull-downs of the drivers faster, and the wide ones gain the most, so the 16-unit channels gain more than the small ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Reason
+   * - Crossing delay, 16 units, tt / ss / ff
+     - 428.4 / 602.3 / 320.7 ps
+     - 419.6 / 585.5 / 315.5 ps
+     - Latch and driver nmos 2 % to 5 % stronger
+   * - Crossing delay, 1 unit, tt / ss / ff
+     - 416.6 / 596.3 / 308.3 ps
+     - 409.0 / 582.0 / 303.4 ps
+     - As above, with narrower nmos in the 1-unit driver
+   * - Highest crossing, tt / ff
+     - 0.29 % / 0.41 %
+     - 0.32 % / 0.45 %
+     - Not traced. The change is 0.04 % of ``VDDD``, far below the 15 % limit.
+   * - Gate crossing skew, tt / ss / ff
+     - 11.7 / 13.7 / 12.4 ps
+     - 10.7 / 10.1 / 12.1 ps
+     - The 16-unit channel, the slowest at tt and ss, gains more than the smaller ones
+   * - Predicted skew at tt
+     - 10.3 ps
+     - 9.3 ps
+     - Driver delays 3 % shorter, latch slope 0.249 to 0.246 ps/fF
+   * - Gate rise, 16 and 1 units, at each corner
+     - 239 / 212, 329 / 306, 164 / 144 ps
+     - 237 / 210, 325 / 303, 162 / 142 ps
+     - Pull-up 2 % stronger, switch gate 0.5 % smaller
+   * - ``common_node_dip_v``, tt / ss
+     - 0.206 / 0.182 V
+     - 0.203 / 0.179 V
+     - Switch gate capacitance 0.5 % smaller and gate edges shifted
+   * - ``current_dip_frac``, least, tt / ss / ff
+     - 0.507 / 0.300 / -0.040
+     - 0.497 / 0.382 / -0.081
+     - The least summed current depends on how the two gate edges overlap, which moved with the drivers. The cause of each change was not traced. At ff the figure is the feed-through of the gate edge through the switch's gate-drain capacitance (``doc/sizing.rst``).
+   * - ``current_skew_ps``, tt / ss
+     - 10.3 / 9.9 ps
+     - 9.1 / 6.9 ps
+     - As the gate crossing skew
+   * - Source margin, tt / ss / ff / ss cold / ff hot
+     - +0.167 / +0.158 / +0.180 / +0.104 / +0.216 V
+     - +0.169 / +0.160 / +0.182 / +0.106 / +0.219 V
+     - The shorter cascode needs 2 mV to 3 mV less VSG, so the middle node sits lower
+
+Every limit of the specification is still met with room: the highest crossing is 0.45 % of ``VDDD`` against 15 %, the gate crossing skew at most 12.1 ps against 20 ps, and every headroom margin positive, the least +0.106 V. The cascode margins fell by 1 mV to 2 mV, less than 1 %. The greatest count error of the code mapping fell from 0.0045 to 0.0040 units at ss and stayed at 0.0021 and 0.0015 units at tt and ff, with the same full-scale voltages and supply currents, and its ngspice time at ff was 159 s before and 163 s after (``doc/schematic.rst``).
+
+DC sweep at ff
+--------------
+
+The nmos were 0.18 um long because at 0.15 um a DC sweep of ``dac8`` at ff fell into gmin stepping at every code. With the nmos at 0.175 um the sweep was run again: ``signoff sim signoff/dac8.toml mc --corner ff --samples 2 -j 2 --out /tmp/moves/mc_ff_before`` on the commit before the moves and the same command with ``mc_ff_after`` on the commit after them. The mismatch figures agree within 0.0001 LSB (INL peak 0.428 LSB on both). The counts are of "Starting dynamic gmin stepping" in each run's log, split over the sweep of the 36 codes and the two load sweeps, and the time is the processor time of each ngspice process, read from the process table every 0.5 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before: gmin stepping
+     - After: gmin stepping
+     - Before: ngspice time
+     - After: ngspice time
+   * - Sample 1
+     - 6 (6, 0, 0)
+     - 12 (9, 2, 1)
+     - 57 s, 54 s
+     - 70 s, 45 s
+   * - Sample 2
+     - 13 (11, 2, 0)
+     - 17 (15, 1, 1)
+     - 64 s, 56 s
+     - 76 s, 61 s
+   * - Mismatch off (``--samples 0``)
+     - 6 (3, 1, 2)
+     - 8 (6, 1, 1)
+     - 71 s
+     - 69 s
+
+The first time of each sample is from the runs above, made one after the other. The second is from a repeat with ``-j 1`` in which the runs before and after ran at the same time, so that both saw the same load on the machine, and the nominal runs also ran at the same time. The counts were the same in every repeat. The moves raise the points that need gmin stepping from 19 to 29 on the two samples and from 6 to 8 without mismatch, of 40 points each. The time did not rise beyond the spread between repeats (110 s before against 106 s after for the two samples run side by side), and no run came near a gmin step at every code. A run with only the nmos lengths moved (the other devices at their old sizes) gave 11 and 13, so the nmos account for about half of the added points and the other moves for the rest.
+
+Characterisation results
+------------------------
+
+The committed characterisations were not run again. ``tests/cases/pfet_mismatch.csv``, ``pfet_mismatch_ss.csv`` and ``pfet_mismatch_ff.csv`` hold one ``pfet_01v8`` of the unit source alone, with its drain held at a fixed voltage, and no moved device. ``tests/cases/tile_mismatch.csv`` was made on the extracted ``unit_source_tile`` with the cascode at the old length of 0.5 um, as the sha256 of the netlist in its header records. Its pooled sigma is that of the source devices, which did not move, in series with cascodes that are 1.5 % stronger.
 
 Not covered
 -----------
 
-Each figure is a DC operating point at one bias. Transient behaviour, the output conductance and the mismatch draws at the edge were not run. The standard-cell devices are checked only with ``--kit-cells``, and the live test leaves them out, since the project does not size them.
+Each figure is a DC operating point at one bias. Transient behaviour, the output conductance and the mismatch draws at the edge were not run. The standard-cell devices are checked only with ``--kit-cells``, and the live test leaves them out, since the project does not size them. The ``settle``, ``static`` and other benches of sign-off were not run again after the moves, apart from the ``mc`` samples at ff above.

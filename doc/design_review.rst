@@ -19,12 +19,12 @@ Findings
      - ``VBC`` taken from a diode to ``VSSA`` runs away at ss, 1.62 V, -40 C (``VBC`` 1.13 V, 3 mV of VSD left on the sources, 12 uA of 64 uA from an MSB source). A diode referred to ``VSSA`` moves the wrong way with temperature, so no size passes all five conditions.
      - blocks sign-off
      - ``VBC`` is taken from a diode-connected ``pfet_01v8_lvt`` (4 um x 2 um) on ``VDDA`` that carries a 16 uA NMOS copy of ``IREF``.
-     - The headroom table of ``make sizing`` (``padweave.sizing.headroom``) solves the bias, one MSB source and its 16 um switch pair at the five conditions, and ``tests/test_headroom.py::test_every_margin_is_positive_at_every_condition`` fails on a negative source or cascode margin. The least margin is +0.104 V, on the source at ss, 1.62 V, -40 C. The crossings run of step 7 is not built yet.
+     - The headroom table of ``make sizing`` (``padweave.sizing.headroom``) solves the bias, one MSB source and its 15.92 um switch pair at the five conditions, and ``tests/test_headroom.py::test_every_margin_is_positive_at_every_condition`` fails on a negative source or cascode margin. The least margin is +0.106 V, on the source at ss, 1.62 V, -40 C. The crossings run of step 7 is not built yet.
    * - 2
      - The headroom table placed the switch node 0.15 V too low because it left out body effect from the ``VDDA`` well. At slow and cold this closed the cascode window to 0 V.
      - costs margin
-     - The table is rebuilt from operating points with body effect. The switch is 1 um wide per unit of current (16 um x 0.35 um for an MSB source) and the unit cascode is 2 um x 0.5 um.
-     - As row 1, with body effect from the models, since every PMOS bulk is on ``VDDA``. With the 16 um switch the switch node lies at 0.57 V to 0.86 V over the five conditions and the cascode margin is at least +0.26 V. ``tests/test_driver.py::test_switch_netlist_holds_the_sizing`` holds the switch at 1 um per unit and L = 0.35 um. The unit cascode of 2 um x 0.5 um is drawn in ``padweave/layout/unit_source.py`` and held by LVS of ``unit_source_tile`` in ``signoff run``.
+     - The table is rebuilt from operating points with body effect. The switch is 0.995 um wide per unit of current (15.92 um x 0.35 um for an MSB source) and the unit cascode is 2 um x 0.495 um, each 5 nm below a model bin edge (row 17).
+     - As row 1, with body effect from the models, since every PMOS bulk is on ``VDDA``. With the 15.92 um switch the switch node lies at 0.58 V to 0.86 V over the five conditions and the cascode margin is at least +0.26 V. ``tests/test_driver.py::test_switch_netlist_holds_the_sizing`` holds the switch at 0.995 um per unit and L = 0.35 um. The unit cascode of 2 um x 0.495 um is drawn in ``padweave/layout/unit_source.py``, held by LVS of ``unit_source_tile`` in ``signoff run`` within its 1 % and exactly by ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic``.
    * - 3
      - The acceptance test "SNR = 6.02N + 1.76 dB within 0.3 dB" fails a correct library on a 256-point record, whose quantisation error is not white (misses of up to 0.36 dB, 1.4 dB over start phases).
      - blocks CI
@@ -143,4 +143,4 @@ Two readers with no part in the design worked cases through the landed schematic
      - Devices of the project sit exactly on interior bin edges of the kit's models, where the ``lmax`` or ``wmax`` of one bin is the ``lmin`` or ``wmin`` of the next (the unit source and bias at L = 2 um, the cascode at L = 0.5 um, the 1-unit switch at W = 1 um), and a four-device deck reported different bins for the switch in two ngspice modes.
      - costs margin if the model jumps there
      - ``python3 -m padweave.bins`` lists every device of the project's cells and of the decoder's standard cells on an interior edge, and runs each of the project's devices alone at the edge and 2 nm to either side, at tt, ss and ff, in the default and the hsa mode. The edge value must lie within 0.2 % of the mean of its neighbours, and the modes within 0.2 % of each other, in current and ``cgg``. Only a device that fails is moved, with ``make sizing`` and the code mapping run again.
-     - ``tests/test_bins.py``: the stand-in cases of the parser (a garbled or unparsed limit line, a missing limit, a model without bins, a missing file), interior and outer edges in both orders of the cards, a device outside every bin, and a live stand-in pair whose bins differ by 10 mV in threshold, which fails. The live run over the kit (``doc/bin_edges.rst``) passes the unit source, the bias and its decoupling devices at every corner (at most 0.061 % between the modes). It found devices of 29 sizes and bias points on edges, against the four named here, and the kit continuous at every edge at tt but jumping at ss and ff: the ``nfet_01v8`` of the latch and drivers at L = 0.18 um by up to 48 % in current between the modes at ss, the drivers' final pull-ups at L = 0.5 um by up to 3.4 %, the cascode by 0.64 % and the 1-unit switch by 0.49 % at ff. The ``nfet_01v8`` at L = 0.18 um also fail at tt through a kink of the current at the edge. ``test_every_own_device_agrees_at_its_edges`` is a listed miss (strict xfail) until those devices are moved; none has been moved yet.
+     - ``tests/test_bins.py``: the stand-in cases of the parser (a garbled or unparsed limit line, a missing limit, a model without bins, a missing file), interior and outer edges in both orders of the cards, a device outside every bin, and a live stand-in pair whose bins differ by 10 mV in threshold, which fails. The live run over the kit (``doc/bin_edges.rst``) passes the unit source, the bias and its decoupling devices at every corner (at most 0.061 % between the modes). It found devices of 29 sizes and bias points on edges, against the four named here, and the kit continuous at every edge at tt but jumping at ss and ff: the ``nfet_01v8`` of the latch and drivers at L = 0.18 um by up to 48 % in current between the modes at ss, the drivers' final pull-ups at L = 0.5 um by up to 3.4 %, the cascode by 0.64 % and the 1-unit switch by 0.49 % at ff. The ``nfet_01v8`` at L = 0.18 um also fail at tt through a kink of the current at the edge. Each failing device was then moved 5 nm into the bin that the default mode took at the edge (the ``nfet_01v8`` of the latch and drivers to L = 0.175 um, the final pull-ups and the cascode to L = 0.495 um, the switches to 0.995 um per unit, the 1 um nmos of the latch and the probe of ``guard_ring_p`` to W = 0.995 um), with ``make sizing`` and the code mapping run again. The check now passes every own device at every corner, and ``test_every_own_device_agrees_at_its_edges`` is no longer a listed miss. Only the pull-ups of ``sky130_fd_sc_hd__a21o_1`` at W = 1 um still fail, at ss and ff, and cannot be moved.

@@ -307,9 +307,5 @@ def test_source_and_bias_devices_agree_at_their_edges(kit_results):
 
 
 @pytest.mark.live
-@pytest.mark.xfail(strict=True, reason="the kit's bins jump at ss and ff at L = 0.18 um "
-                   "(nfet_01v8), L = 0.5 um (pfet_01v8, pfet_01v8_lvt, nfet_01v8) and W = 1 um "
-                   "(pfet_01v8_lvt, nfet_01v8), and the nfet_01v8 at L = 0.18 um have a kink "
-                   "at tt (doc/bin_edges.rst); a listed miss until those devices are moved")
 def test_every_own_device_agrees_at_its_edges(kit_results):
     assert [item.target.label() for item in kit_results if item.failures()] == []
