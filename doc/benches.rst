@@ -282,6 +282,8 @@ The conduction dip is shallowest at ss (0.96), where the gate delay is longest, 
 Checks of the transient figures
 -------------------------------
 
+The bench figures of this section, and the ``make sizing`` figures they are compared with, were taken before the devices on model bin edges were moved 5 nm into a bin (``doc/bin_edges.rst``). The benches were not run again after the moves, and ``make sizing`` now gives 10.7, 10.1 and 12.1 ps of channel skew, 9.3 ps predicted, and 419.6 ps for 16 units at tt.
+
 ``tests/test_tran_benches.py`` and ``tests/test_post_tran.py`` check the generator, the averaging, the settling time and the three post scripts on hand-made waveforms, without ngspice. A missing, empty, garbled, too short or headless output file, and a settle file without one channel's current, make each post script exit with status 1 and a message that names the file.
 
 .. list-table::

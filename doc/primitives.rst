@@ -8,7 +8,7 @@ A Magic run fails the build when Magic exits with an error, prints anything on s
 Unit current source
 -------------------
 
-``unit_source(dummy=False)`` draws one ``sky130_fd_pr__pfet_01v8`` current source (4 um x 2 um) in series with one ``sky130_fd_pr__pfet_01v8_lvt`` cascode (2 um x 0.5 um) on a single diffusion. The diffusion narrows from 4 um to 2 um in the node between the gates, and that node is contacted. Gates run horizontally with their contacts on the left, and one strip of dummy poly lies on field below and above the diffusion, tied to ``VDDA``. The unit is 5.15 um x 4.59 um in its own N-well.
+``unit_source(dummy=False)`` draws one ``sky130_fd_pr__pfet_01v8`` current source (4 um x 2 um) in series with one ``sky130_fd_pr__pfet_01v8_lvt`` cascode (2 um x 0.495 um) on a single diffusion. The diffusion narrows from 4 um to 2 um in the node between the gates, and that node is contacted. Gates run horizontally with their contacts on the left, and one strip of dummy poly lies on field below and above the diffusion, tied to ``VDDA``. The unit is 5.15 um x 4.585 um in its own N-well. The cascode length lies 5 nm below the model bin edge at 0.5 um (``doc/bin_edges.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -58,21 +58,21 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
    * - ``unit_source_tile``
      - 2 x 2 live units inside a ring of 12 dummy units, in an N+ ring and a P+ ring
      - ``VDDA VSSA VBP VBC OUT0 OUT1 OUT2 OUT3``
-     - 694.12
+     - 693.57
    * - ``guard_ring_n``
      - One live unit inside an N+ ring, inside a P+ ring
      - ``VDDA VSSA VBP VBC OUT``
-     - 138.22
+     - 138.16
    * - ``guard_ring_p``
-     - One ``nfet_01v8`` (1 um x 0.5 um) with its source on ``VSSA``, inside a P+ ring
+     - One ``nfet_01v8`` (0.995 um x 0.495 um) with its source on ``VSSA``, inside a P+ ring
      - ``VSSA G D``
-     - 30.183
+     - 30.128
    * - ``bias``
      - The bias of ``dac8``, described below
      - ``VDDA VSSA VBP VBC``
-     - 1683.1
+     - 1682.8
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml`` on this version, which also passed DRC, LVS and extraction for all four cells.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs`` on the commit that moved the cascode and the probe off the model bin edges, where all four cells passed DRC and LVS. ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
 
 Bias
 ----

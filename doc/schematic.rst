@@ -49,17 +49,17 @@ Cells
    * - Cell
      - Content
    * - ``unit_source``
-     - ``pfet_01v8`` 4 um x 2 um at 4 uA, with a ``pfet_01v8_lvt`` cascode 2 um x 0.5 um
+     - ``pfet_01v8`` 4 um x 2 um at 4 uA, with a ``pfet_01v8_lvt`` cascode 2 um x 0.495 um
    * - ``msb_source``
      - 16 unit sources in parallel (64 uA)
    * - ``binary_source8``, ``binary_source4``, ``binary_source2``
      - 8, 4 and 2 unit sources in parallel. The 1-unit channel uses ``unit_source`` itself.
    * - ``switch_pair``
-     - Two ``pfet_01v8_lvt`` of ``units`` um x 0.35 um with a shared source, bulk on ``VDDA``
+     - Two ``pfet_01v8_lvt`` of W = 0.995 um x ``units`` and L = 0.35 um with a shared source, bulk on ``VDDA``
    * - ``latch``
-     - The same cell in all 19 channels. Two static half-latches, each a transmission gate into an inverter with a clocked keeper, take the data and its complement, so ``Q`` and ``QB`` leave through equal paths. Each output has a buffer of two inverters, the last 24 um / 48 um, which carries every channel's driver load. Every nmos is 0.18 um long and every pmos 0.15 um.
+     - The same cell in all 19 channels. Two static half-latches, each a transmission gate into an inverter with a clocked keeper, take the data and its complement, so ``Q`` and ``QB`` leave through equal paths. Each output has a buffer of two inverters, the last 24 um / 48 um, which carries every channel's driver load. Every nmos is 0.175 um long and every pmos 0.15 um. The nmos of the clock, input and storage inverters are 0.995 um wide.
    * - ``driver``
-     - Per switch gate a pre-driver (0.42 um / 0.84 um per unit) and a final inverter whose pull-down (2 um x 0.18 um per unit) is about ten times as strong as its pull-up (0.42 um x 0.5 um per unit)
+     - Per switch gate a pre-driver (0.42 um / 0.84 um per unit) and a final inverter whose pull-down (2 um x 0.175 um per unit) is about ten times as strong as its pull-up (0.42 um x 0.495 um per unit)
    * - ``bias``
      - Reference of 4 unit sources whose output is ``VBP``. A copy of 4 ``pfet_01v8`` 4 um x 2 um on ``VBP``, with no cascode, feeds an ``nfet_01v8`` diode, whose mirror sinks 16 uA from the ``pfet_01v8_lvt`` diode (4 um x 2 um) on ``VDDA`` that sets ``VBC``. Two ``pfet_01v8`` capacitors of 8 um x 8 um decouple each of ``VBP`` and ``VBC`` to ``VDDA``.
    * - ``loads``
@@ -68,6 +68,8 @@ Cells
      - ``sky130_fd_sc_hd__a21o_1`` cells and one ``conb_1``, described below
    * - ``dac8``
      - The decoder, 19 channels of latch, driver, switch pair and source, the bias and the loads
+
+Sizes of 0.175 um, 0.495 um and 0.995 um lie one grid step below an edge between two bins of the kit's models, where the bins disagree at ss and ff (``doc/bin_edges.rst``).
 
 Channels
 --------
@@ -137,16 +139,16 @@ Code mapping
      - 0.0021 units
      - 0.4078 V
      - 1.068 mA
-     - 57 s
+     - 72 s
    * - ss, 1.62 V, 125 C, passives high
-     - 0.0045 units
+     - 0.0040 units
      - 0.4843 V
      - 1.068 mA
-     - 50 s
+     - 57 s
    * - ff, 1.98 V, -40 C, passives low
      - 0.0015 units
      - 0.3430 V
      - 1.069 mA
-     - 87 s
+     - 163 s
 
-The full-scale voltage at tt lies within 0.05 % of the hand value of 255 x 4 uA x 400 ohm = 0.408 V. The figures come from one run of each corner, ``python3 -m padweave.codemap --corner CORNER`` with the three corners started together on an 8-core machine, on the schematic with junction areas, at the commit that added them. The CPU time is ngspice's as the check prints it. The run recorded before, without junction areas, gave 0.0022, 0.0039 and 0.0015 units and took 112 s, 99 s and 228 s. The deck is the same, and the cause of the shorter times was not looked into. In CI the same count is taken from the 256-code sweep of the ``static`` bench, which sign-off runs at every corner anyway: ``python3 -m padweave.post static`` prints the greatest difference as ``mapping_error_units`` and its code as ``mapping_worst_code``, and the row ``code_mapping`` of ``signoff/dac8.toml`` holds it at 0.5 units at tt, ss and ff. Its count error at tt is 0.0104 units (``signoff sim signoff/dac8.toml static --corner tt --samples 0``), against the 0.0021 units of the deck above. The ``static`` deck differs from that deck in its options (``gmin`` of 1e-9 S, ``reltol`` of 1e-5), its output capacitors and the model files that sign-off includes; which of these makes the difference was not traced. The three live runs of the deck that pytest made before were dropped for that reason, and ``tests/test_dc_benches.py::test_code_mapping_and_full_scale_by_hand`` holds the count and the full-scale hand value on the static run that pytest makes at tt. ``tests/test_codemap.py`` holds the counting on synthetic tables, among them a code 16 that gives 15 units, the pattern of a row-line swap and an inverted transfer, and ``tests/test_post_dc.py::test_static_mapping_finds_a_row_line_swap`` the same pattern through the post script. The planted bug ``tests/faults/thermometer_swap.patch`` swaps the row lines ``X1`` and ``X2`` of the decoder, and sign-off runs the check on a patched copy (the ``[[fault]]`` named ``thermometer_swap_mapping``). There the codes 80 to 127 turn on one to three MSB sources too many, 96 units at code 80.
+The full-scale voltage at tt lies within 0.05 % of the hand value of 255 x 4 uA x 400 ohm = 0.408 V. The figures come from one run of each corner, ``make codemap`` with the three corners one after the other on an 8-core machine shared with other work, on the commit that moved the devices off the model bin edges (``doc/bin_edges.rst``). The CPU time is ngspice's as the check prints it. On the commit before the moves, the same three runs, started together, gave 0.0021, 0.0045 and 0.0015 units with the same full-scale voltages and supply currents, in 97 s, 88 s and 159 s. The run recorded at the commit that added the junction areas gave the same counts as that one and took 57 s, 50 s and 87 s, and the run before it, without junction areas, gave 0.0022, 0.0039 and 0.0015 units and took 112 s, 99 s and 228 s. The deck is the same, the times follow the load on the machine, and the cause of the spread was not looked into further. In CI the same count is taken from the 256-code sweep of the ``static`` bench, which sign-off runs at every corner anyway: ``python3 -m padweave.post static`` prints the greatest difference as ``mapping_error_units`` and its code as ``mapping_worst_code``, and the row ``code_mapping`` of ``signoff/dac8.toml`` holds it at 0.5 units at tt, ss and ff. Its count error at tt is 0.0104 units (``signoff sim signoff/dac8.toml static --corner tt --samples 0``), against the 0.0021 units of the deck above. The ``static`` deck differs from that deck in its options (``gmin`` of 1e-9 S, ``reltol`` of 1e-5), its output capacitors and the model files that sign-off includes; which of these makes the difference was not traced. The three live runs of the deck that pytest made before were dropped for that reason, and ``tests/test_dc_benches.py::test_code_mapping_and_full_scale_by_hand`` holds the count and the full-scale hand value on the static run that pytest makes at tt. ``tests/test_codemap.py`` holds the counting on synthetic tables, among them a code 16 that gives 15 units, the pattern of a row-line swap and an inverted transfer, and ``tests/test_post_dc.py::test_static_mapping_finds_a_row_line_swap`` the same pattern through the post script. The planted bug ``tests/faults/thermometer_swap.patch`` swaps the row lines ``X1`` and ``X2`` of the decoder, and sign-off runs the check on a patched copy (the ``[[fault]]`` named ``thermometer_swap_mapping``). There the codes 80 to 127 turn on one to three MSB sources too many, 96 units at code 80.

@@ -1,7 +1,7 @@
 Unit source sizing
 ==================
 
-The unit current source of ``dac8`` is a ``pfet_01v8`` of 4 um x 2 um at 4 uA, with a ``pfet_01v8_lvt`` cascode of 2 um x 0.5 um. Its size is set by the random mismatch of the unit current, because the INL of the 4 + 4 segmented array grows with the square root of the unit count. ``padweave.sizing`` predicts that mismatch from the project's own characterisation and judges every candidate against the two mismatch rows of the specification at each of their corners.
+The unit current source of ``dac8`` is a ``pfet_01v8`` of 4 um x 2 um at 4 uA, with a ``pfet_01v8_lvt`` cascode of 2 um x 0.495 um. Its size is set by the random mismatch of the unit current, because the INL of the 4 + 4 segmented array grows with the square root of the unit count. ``padweave.sizing`` predicts that mismatch from the project's own characterisation and judges every candidate against the two mismatch rows of the specification at each of their corners.
 
 Characterisation
 ----------------
@@ -99,11 +99,11 @@ The headroom of the cascoded stack is in the section "Headroom" below.
 Switches, latch and drivers
 ---------------------------
 
-Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 1 um wide per unit of current at L = 0.35 um, so an MSB pair is 16 um x 0.35 um and the 1-unit pair 1 um x 0.35 um. The driver of each pair scales with it. Per unit of current it has, for each switch gate, a pre-driver of 0.42 um / 0.84 um (nmos / pmos) and a final inverter of 2 um (nmos) against 0.42 um x 0.5 um (pmos). The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 17 ps while the other one rises in about 240 ps (tt), and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
+Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 0.995 um wide per unit of current at L = 0.35 um, so an MSB pair is 15.92 um x 0.35 um and the 1-unit pair 0.995 um x 0.35 um. The driver of each pair scales with it. Per unit of current it has, for each switch gate, a pre-driver of 0.42 um / 0.84 um (nmos / pmos) and a final inverter of 2 um (nmos) against 0.42 um x 0.495 um (pmos). The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 17 ps while the other one rises in about 235 ps (tt), and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
 
-Every nmos of the latch and the drivers is 0.18 um long and every pmos 0.15 um (0.5 um for the final pull-up). At L = 0.15 um and from W = 0.84 um, the kit's ``nfet_01v8`` needs several hundred Newton iterations to settle in triode at -40 C, and a DC sweep of the whole DAC at ff then fell into gmin stepping at every code. At 0.18 um it settles in about ten iterations at every width tried from 0.42 um to 32 um, at ff, tt and ss and -40 C.
+Every nmos of the latch and the drivers is 0.175 um long and every pmos 0.15 um (0.495 um for the final pull-up). At L = 0.15 um and from W = 0.84 um, the kit's ``nfet_01v8`` needs several hundred Newton iterations to settle in triode at -40 C, and a DC sweep of the whole DAC at ff then fell into gmin stepping at every code. At 0.18 um it settled in about ten iterations at every width tried from 0.42 um to 32 um, at ff, tt and ss and -40 C. The sizes 0.18 um and 0.5 um in length and 1 um in width are edges between two bins of the kit's models, which disagree there at ss and ff, so each device that lay on one was moved 5 nm into the bin below (``doc/bin_edges.rst``). The iterations of a single device at 0.175 um were not counted again. The DC sweep of the whole DAC at ff fell into gmin stepping at 12 and 17 of its points on two mismatch samples at 0.175 um, against 6 and 13 at 0.18 um, and took about as long (``doc/bin_edges.rst``).
 
-All 19 latches are one cell. Because the drivers scale with their switches, the latch outputs see between 1.7 fF (1 unit) and 26.5 fF (16 units). Each latch output therefore ends in a buffer of 4 um / 8 um and 24 um / 48 um, whose delay changes by 0.25 ps per fF of load. Rows 14 and 15 of ``doc/design_review.rst`` (latch size and gate wire) change this in the latch and driver layout step.
+All 19 latches are one cell. Because the drivers scale with their switches, the latch outputs see between 1.7 fF (1 unit) and 26.3 fF (16 units). Each latch output therefore ends in a buffer of 4 um / 8 um and 24 um / 48 um, whose delay changes by 0.25 ps per fF of load. Rows 14 and 15 of ``doc/design_review.rst`` (latch size and gate wire) change this in the latch and driver layout step.
 
 ``padweave.sizing.driver`` runs one channel of each size (latch, driver and switch pair, with an ideal source current and the outputs held at 0.2 V) at tt, ss and ff with the clock and data timing of the specification. At both output changes it measures the delay from the falling clock to the crossing of the two gates, the crossing voltage and the gate edges. Every device of these runs has the source and drain areas and perimeters that the kit's symbols compute from W and nf (``doc/schematic.rst``). Before that change the same runs took the junctions as zero, and gave a 16-unit crossing delay of 369.1 ps and a gate rise of 163 ps at tt.
 
@@ -117,27 +117,27 @@ All 19 latches are one cell. Because the drivers scale with their switches, the 
      - Spread over the five sizes
      - Gate rise, 16 and 1 units
    * - tt
-     - 0.29 %
-     - 428.4 ps
-     - 416.6 ps
-     - 11.7 ps
-     - 239 ps and 212 ps
+     - 0.32 %
+     - 419.6 ps
+     - 409.0 ps
+     - 10.7 ps
+     - 237 ps and 210 ps
    * - ss
      - 0.18 %
-     - 602.3 ps
-     - 596.3 ps
-     - 13.7 ps
-     - 329 ps and 306 ps
+     - 585.5 ps
+     - 582.0 ps
+     - 10.1 ps
+     - 325 ps and 303 ps
    * - ff
-     - 0.41 %
-     - 320.7 ps
-     - 308.3 ps
-     - 12.4 ps
-     - 164 ps and 144 ps
+     - 0.45 %
+     - 315.5 ps
+     - 303.4 ps
+     - 12.1 ps
+     - 162 ps and 142 ps
 
-The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps, which every corner meets. About half of it comes from the latch load (6.6 ps at 16 units against 0.4 ps at 1 unit) and the rest from the drivers themselves, whose 1-unit size is about 4 ps faster than the larger ones.
+The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps, which every corner meets. About half of it comes from the latch load (6.5 ps at 16 units against 0.4 ps at 1 unit) and the rest from the drivers themselves, whose 1-unit size is about 4 ps faster than the larger ones.
 
-The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 10.3 ps against 11.7 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measures the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic (``doc/benches.rst``), 8 % above the prediction at tt.
+The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 9.3 ps against 10.7 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic (``doc/benches.rst``), with the devices on the bin edges, and was not run again after they were moved.
 
 Common node and output currents
 -------------------------------
@@ -157,31 +157,31 @@ The gate figures alone miss what the common node does. The same channel runs als
      - ``current_dip_frac`` at 16 units, data rising
      - ``current_skew_ps``
    * - tt
-     - 0.206 V (16 units)
-     - 0.507 (8 units)
-     - 0.539
-     - 10.3 ps
+     - 0.203 V (16 units)
+     - 0.497 (8 units)
+     - 0.544
+     - 9.1 ps
    * - ss
-     - 0.182 V (8 units)
-     - 0.300 (1 unit)
-     - 0.754
-     - 9.9 ps
+     - 0.179 V (8 units)
+     - 0.382 (1 unit)
+     - 0.786
+     - 6.9 ps
    * - ff
      - 0.228 V (8 units)
-     - -0.040 (16 units)
-     - 0.050
-     - 10.9 ps
+     - -0.081 (16 units)
+     - 0.042
+     - 10.8 ps
 
-The differential current crosses zero 6 ps to 25 ps after the gates cross, well inside the rising gate's edge, and ``tests/test_driver.py::test_current_crossing_lies_within_the_gate_edge`` holds every channel and corner to that; the same test shows that the crossing of the other output change, 20 ns away, fails it. At ff the least summed current is negative at 16 units: the 13 ps gate edges drive current back out of the outputs through the switches' gate-drain capacitance, which the ideal 0.2 V output sources of these runs absorb. The figure is the least value on the 5 ps maximum step of these runs, so it shows the size of that feed-through, not its exact peak.
+The differential current crosses zero 1.5 ps to 25 ps after the gates cross, well inside the rising gate's edge, and ``tests/test_driver.py::test_current_crossing_lies_within_the_gate_edge`` holds every channel and corner to that; the same test shows that the crossing of the other output change, 20 ns away, fails it. At ff the least summed current is negative at 16 units: the 13 ps gate edges drive current back out of the outputs through the switches' gate-drain capacitance, which the ideal 0.2 V output sources of these runs absorb. The figure is the least value on the 5 ps maximum step of these runs, so it shows the size of that feed-through, not its exact peak.
 
-The dip does not come mainly from the falling gate. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` drives a 16-unit switch pair at tt from ideal gate ramps (the on-switch's gate held at 0 V, the other gate falling in 20 ps, then the first gate rising in 240 ps). There the switch that turns on takes its channel charge, its on-state gate-source capacitance (16.3 fF from the model at the operating point) times its overdrive (0.698 V less 0.543 V), from the common node, whose capacitance is both on-state gate-source capacitances and both source junctions (44.6 fF). That hand estimate gives 0.056 V, and the run 0.057 V; the test holds them within 30 %. With the real driver the same channel dips by 0.206 V. In that run the gate of the switch that stays on falls 0.28 V below ``VSSD`` while its own driver's input swings, before the other gate has started to fall, and the common node follows that gate as a source follower. The driver's coupling from its input to its output is therefore about three quarters of the dip. The latch and driver layout step resizes the drivers (rows 14 and 15 of ``doc/design_review.rst``) and should reduce this undershoot; the figures above are the schematic's until then.
+The dip does not come mainly from the falling gate. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` drives a 16-unit switch pair at tt from ideal gate ramps (the on-switch's gate held at 0 V, the other gate falling in 20 ps, then the first gate rising in 240 ps). There the switch that turns on takes its channel charge, its on-state gate-source capacitance (16.2 fF from the model at the operating point) times its overdrive (0.699 V less 0.543 V), from the common node, whose capacitance is both on-state gate-source capacitances and both source junctions (44.4 fF). That hand estimate gives 0.057 V, and the run 0.057 V; the test holds them within 30 %. With the real driver the same channel dips by 0.203 V. In that run the gate of the switch that stays on falls 0.28 V below ``VSSD`` while its own driver's input swings, before the other gate has started to fall, and the common node follows that gate as a source follower. The driver's coupling from its input to its output is therefore about three quarters of the dip. The latch and driver layout step resizes the drivers (rows 14 and 15 of ``doc/design_review.rst``) and should reduce this undershoot; the figures above are the schematic's until then.
 
-``make sizing`` (``python3 -m padweave.sizing``) printed every table of this page from "Switches, latch and drivers" on, on the commit that added the junction areas. It took 33.6 s of user and 2.3 s of system time, 13 s of wall time on 8 cores, most of it the 15 channel runs, three at a time.
+``make sizing`` (``python3 -m padweave.sizing``) printed every table of this page from "Switches, latch and drivers" on, on the commit that moved the devices off the bin edges. It took 36.7 s of user and 2.3 s of system time, 17 s of wall time on 8 cores shared with other work, most of it the 15 channel runs, three at a time. The hand estimate of the dip comes from the deck of ``test_common_node_dip_against_a_hand_estimate``, run on the same commit. The undershoot of 0.28 V below ``VSSD`` was read before the move and not read again.
 
 Headroom
 --------
 
-``padweave.sizing.headroom`` solves the bias (``IREF`` 16 uA), one MSB source and its 16 um switch pair at five conditions, with the on-switch gate at 0 V and its drain first at 0 V and then at the full-scale voltage, which is one output of ``loads`` at that condition carrying 255 x 4 uA. Margins are VSD less the saturation voltage that the models give, the least of the 16 units. The bias column is the current that the bias cell draws from ``VDDA``, ``IREF`` included.
+``padweave.sizing.headroom`` solves the bias (``IREF`` 16 uA), one MSB source and its 15.92 um switch pair at five conditions, with the on-switch gate at 0 V and its drain first at 0 V and then at the full-scale voltage, which is one output of ``loads`` at that condition carrying 255 x 4 uA. Margins are VSD less the saturation voltage that the models give, the least of the 16 units. The bias column is the current that the bias cell draws from ``VDDA``, ``IREF`` included.
 
 .. list-table::
    :header-rows: 1
@@ -199,19 +199,19 @@ Headroom
    * - tt, 1.8 V, 27 C
      - 0.783
      - 0.547
-     - 0.718
-     - +0.167
-     - +0.507
-     - 63.98
+     - 0.719
+     - +0.169
+     - +0.505
+     - 63.97
      - -0.008 %
      - 0.408
      - 48.5
    * - ss, 1.62 V, 125 C, passives high
      - 0.615
      - 0.476
-     - 0.698
-     - +0.158
-     - +0.263
+     - 0.699
+     - +0.160
+     - +0.261
      - 63.96
      - -0.019 %
      - 0.485
@@ -219,9 +219,9 @@ Headroom
    * - ff, 1.98 V, -40 C, passives low
      - 0.980
      - 0.660
-     - 0.714
-     - +0.180
-     - +0.745
+     - 0.715
+     - +0.182
+     - +0.743
      - 63.99
      - -0.006 %
      - 0.343
@@ -230,23 +230,23 @@ Headroom
      - 0.496
      - 0.274
      - 0.858
-     - +0.104
-     - +0.312
-     - 63.85
+     - +0.106
+     - +0.311
+     - 63.86
      - -0.014 %
      - 0.395
      - 48.2
    * - ff, 1.62 V, 125 C
      - 0.746
      - 0.503
-     - 0.575
-     - +0.216
-     - +0.321
+     - 0.576
+     - +0.219
+     - +0.319
      - 63.99
      - -0.022 %
      - 0.433
      - 48.4
 
-Every margin is positive, and the least is the source at slow and cold. The switch node lies 0.15 V to 0.20 V below the single-stack study of the plan at every condition, which widens the cascode margins. At full scale the on-switch leaves saturation at ss (VSD 0.06 V below its saturation voltage) and at ff, 1.62 V, 125 C (0.21 V below), seen in a separate run of the same deck. The cascode keeps the source current, which moves by at most 0.022 % from 0 V to full scale. The bias draws 48.2 uA to 48.8 uA against the 50 uA allowed to it in the supply budget, so a start-up device or another bias branch would need a new budget.
+Every margin is positive, and the least is the source at slow and cold. The switch node lies 0.15 V to 0.20 V below the single-stack study of the plan at every condition, which widens the cascode margins. At full scale the on-switch leaves saturation at ss (VSD 0.06 V below its saturation voltage) and at ff, 1.62 V, 125 C (0.21 V below), seen in a separate run of the same deck before the moves. The cascode keeps the source current, which moves by at most 0.022 % from 0 V to full scale. The bias draws 48.2 uA to 48.8 uA against the 50 uA allowed to it in the supply budget, so a start-up device or another bias branch would need a new budget.
 
-The headroom table was printed by ``make sizing`` on the commit that added the junction areas. They moved its voltages by at most 2 mV from the run before, which took the junctions as zero.
+The headroom table was printed by ``make sizing`` on the commit that moved the devices off the model bin edges. The shorter cascode raised the source margins by 2 mV to 3 mV and lowered the cascode margins by 1 mV to 2 mV (``doc/bin_edges.rst``).
