@@ -101,7 +101,7 @@ Switches, latch and drivers
 
 Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 0.995 um wide per unit of current at L = 0.35 um, so an MSB pair is 15.92 um x 0.35 um and the 1-unit pair 0.995 um x 0.35 um. The driver of each pair scales with it. Per unit of current it has, for each switch gate, a pre-driver of 0.42 um / 0.84 um (nmos / pmos) and a final inverter of 2 um (nmos) against 0.42 um x 0.495 um (pmos). The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 17 ps while the other one rises in about 235 ps (tt), and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
 
-Every nmos of the latch and the drivers is 0.175 um long and every pmos 0.15 um (0.495 um for the final pull-up). At L = 0.15 um and from W = 0.84 um, the kit's ``nfet_01v8`` needs several hundred Newton iterations to settle in triode at -40 C, and a DC sweep of the whole DAC at ff then fell into gmin stepping at every code. At 0.18 um it settled in about ten iterations at every width tried from 0.42 um to 32 um, at ff, tt and ss and -40 C. The sizes 0.18 um and 0.5 um in length and 1 um in width are edges between two bins of the kit's models, which disagree there at ss and ff, so each device that lay on one was moved 5 nm into the bin below (``doc/bin_edges.rst``). The iterations of a single device at 0.175 um were not counted again. The DC sweep of the whole DAC at ff fell into gmin stepping at 12 and 17 of its points on two mismatch samples at 0.175 um, against 6 and 13 at 0.18 um, and took about as long (``doc/bin_edges.rst``).
+Every nmos of the latch and the drivers is 0.175 um long and every pmos 0.15 um (0.495 um for the final pull-up). At L = 0.15 um and from W = 0.84 um, the kit's ``nfet_01v8`` needs several hundred Newton iterations to settle in triode at -40 C, and a DC sweep of the whole DAC at ff then fell into gmin stepping at every code. At 0.18 um it settled in about ten iterations at every width tried from 0.42 um to 32 um, at ff, tt and ss and -40 C. The sizes 0.18 um and 0.5 um in length and 1 um in width are edges between two bins of the kit's models, which disagree there at ss and ff, so each device that lay on one was moved 5 nm into the bin below (``doc/bin_edges.rst``). The iterations of a single device at 0.175 um were not counted again. After the moves, the ``mc`` bench at ff fell into gmin stepping at 12 and 17 of the 40 points of its three DC sweeps on two mismatch samples, against 6 and 13 before, and took about as long (``doc/bin_edges.rst``).
 
 All 19 latches are one cell. Because the drivers scale with their switches, the latch outputs see between 1.7 fF (1 unit) and 26.3 fF (16 units). Each latch output therefore ends in a buffer of 4 um / 8 um and 24 um / 48 um, whose delay changes by 0.25 ps per fF of load. Rows 14 and 15 of ``doc/design_review.rst`` (latch size and gate wire) change this in the latch and driver layout step.
 
