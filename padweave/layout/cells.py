@@ -11,6 +11,7 @@ TILE_COLUMNS = 4
 # live unit k at (row, column), counted from the lower left
 TILE_LIVE = {(1, 1): 0, (1, 2): 1, (2, 1): 2, (2, 2): 3}
 
+# 5 nm inside the model bin below the edges at W = 1 um and L = 0.5 um
 PROBE_WIDTH = 995
 PROBE_LENGTH = 495
 

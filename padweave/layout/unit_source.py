@@ -6,6 +6,7 @@ from padweave.tech import sky130 as tech
 SOURCE_WIDTH = 4000
 SOURCE_LENGTH = 2000
 CASCODE_WIDTH = 2000
+# 5 nm below 0.5 um, an edge between two bins of the kit's lvt models, which disagree there
 CASCODE_LENGTH = 495
 
 STRAP_WIDTH = 300
