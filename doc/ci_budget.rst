@@ -132,3 +132,199 @@ The same command was run twice on fresh clones after the transient benches were 
 On all 8 cores, ``/usr/bin/time make check`` in the working tree of commit ``8994528`` (with ``build/`` already made, and with the documentation changes of the commit after it) took 20 min 7 s of wall time and 108.0 CPU-minutes (6,283 s user, 198 s system): pytest 3 min 11 s (913 passed, 1 listed miss), the ``spec`` group 14 min 20 s and the ``faults`` group 2 min 29 s. Eight simulations at once share the memory of the machine, which makes each of them slower than on 2 cores.
 
 ``make check`` is therefore over the budget of 95 CPU-minutes by about 9 CPU-minutes, and within the 60-minute limit by about 5 minutes of wall time on 2 cores. The largest run by far is ``mc``: its 120 mismatch samples are about 77 of the CPU-minutes, and about 15 s of each sample is ngspice expanding the netlist before any analysis. The four runs of ``fft`` and ``ripple`` are the next, about 18 CPU-minutes. ``klu`` made the transient benches' matrix work less than half as long, but the two runs differ by less than their spread. No cheaper ``mc`` sample has been found (the changes tried are listed above); the next step that adds runs must take CPU time out of ``mc`` or pytest first, or it will pass 60 minutes on 2 cores.
+
+Model pruning
+-------------
+
+The kit wraps each FET in a subcircuit that holds every binned model card of the device, 48 for ``nfet_01v8``, ``pfet_01v8`` and ``pfet_01v8_hvt`` and 42 for ``pfet_01v8_lvt``. In ngspice's default mode every instance copies all of them while the netlist is expanded. In the compatibility modes ``hs``, ``hsa`` and ``spe``, ngspice keeps only the cards whose limits hold the instance's L and W, where both are numbers on the instance line. On a copy of the ``mc`` deck at ff the expansion took 5.0 s in ``spe`` mode against 41.1 s in the default mode (``rusage all``, with other runs on the machine). Sign-off stays in the default mode (``[spice] init`` of ``signoff/dac8.toml`` unsets ``ngbehavior``), for the reasons below.
+
+Unless stated otherwise, the runs of this section are copies of the ff deck of ``signoff sim signoff/dac8.toml mc --corner ff --samples 2``, with ``MC_MM_SWITCH=0`` (mismatch off) and the control block cut to the sweep of the 36 codes (``dc vindex 0 35 1``, ``wrdata``, ``rusage all``), each run alone in its folder as ``ngspice -b run.sp`` with the ``.spiceinit`` of sign-off and ``set ngbehavior=MODE`` in place of ``unset ngbehavior``. Processor times are user plus system time of ``/usr/bin/time``, taken with up to eight other ngspice runs on the machine, so only their ratios within a table count.
+
+What the modes change
+~~~~~~~~~~~~~~~~~~~~~
+
+The pruning picks another bin for a device that lies exactly on an edge between two bins, where ``lmax`` or ``wmax`` of one card is ``lmin`` or ``wmin`` of the next. The default mode takes the lower bin there and keeps it up to 1 nm above the edge: a single ``pfet_01v8`` of W = 4 um at tt took the lower bin up to L = 2.0005 um and the upper one from 2.001 um, and ``dac8`` kept every bin of the default mode with each such L and W moved up by 1e-4 of its value (at most 0.8 nm). The pruning keeps only the card with ``lmin`` <= L < ``lmax`` and ``wmin`` <= W < ``wmax``, the upper bin. ``showmod`` of every FET of ``dac8`` after an operating point at code 128 (``showmod DEVICE : lmin lmax wmin wmax``) gave these differences. ``spe`` and ``hsa`` picked the same bin for every FET.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - L x W (um)
+     - Default mode, range of L x W (um)
+     - Pruned modes, range of L x W (um)
+   * - Every ``nfet_01v8`` of the 19 latches (285)
+     - 0.18 x 0.42, 1, 4 and 24
+     - 0.15 to 0.18 (W 0.55 to 1 for W = 1)
+     - 0.18 to 0.25 (W 1 to 3 for W = 1)
+   * - ``pfet_01v8`` of the unit sources (255) and the bias (8), ``nfet_01v8`` of the bias (2)
+     - 2 x 4
+     - 1 to 2
+     - 2 to 4
+   * - ``pfet_01v8_lvt`` cascodes of the sources (255) and the bias (4)
+     - 0.5 x 2
+     - 0.35 to 0.5
+     - 0.5 to 1
+   * - ``pfet_01v8_hvt`` of the kit's ``a21o_1`` cells in the decoder (100)
+     - 0.15 x 1 (``w=1e+06u`` with ``scale=1.0u``)
+     - W 0.55 to 1
+     - W 1 to 3
+   * - The bias cell's ``pfet_01v8`` of 8 x 8 (4) and ``pfet_01v8_lvt`` of 2 x 4 (1)
+     - 8 x 8, 2 x 4
+     - L 4 to 8, L 1.5 to 2
+     - L 8 to 20.2, L 2 to 4
+
+That is 914 of the 1,489 FETs. The latches' pfets, the decoder's nfets (0.15 um x 0.65 um) and the drivers and switches keep their bins. The W of a driver or switch device is an expression of ``units``, and the pruning leaves every card of such an instance in place. The kit is not continuous at every one of these edges: at ff, -40 C the conducting ``pfet_01v8_hvt`` of a ``sky130_fd_sc_hd__inv_1`` had a threshold of 0.9338 V in the default mode and 0.9287 V pruned, and an off latch ``nfet_01v8`` of 0.18 um x 0.42 um in ``dac8`` at code 128 had 0.7266 V against 0.7399 V (``show all`` after ``op``). The analog devices stay close at DC: the 36 levels at ff differ by at most 0.00019 LSB.
+
+The ``hs`` modes (``hs``, ``hsa``) also solve a fresh operating point at every point of a DC sweep, where the default mode and ``spe`` continue from the previous point and start a fresh one only when that fails. A chain of four ``sky130_fd_sc_hd__inv_1`` at ff with its input swept from 0 V to 1.98 V in 1 mV steps took 5,048 Newton iterations in the default mode, 5,042 in ``spe`` and 25,003 in ``hs`` (``rusage totiter``).
+
+Nothing else of these decks depends on the mode. With every project device on an edge moved 1 ppm below it (and the kit's ``pfet_01v8_hvt`` to ``w=999999u``), so that ``spe`` picks the default mode's bins, ``spe`` gave the same 36 levels and ``VDDA`` currents as the default mode to the last digit written, every FET the same operating point in ``show all``, and the same option values (``option``). The levels of the ``hsa`` run with those bins lay within 0.000001 LSB.
+
+The cause at ff
+~~~~~~~~~~~~~~~
+
+The slow convergence at ff follows the latches' output stages into their upper bin, in either mode. ``XM16``/``XM28`` (4 um) pull down ``PA``/``PB`` and ``XM18``/``XM30`` (24 um) pull down ``Q``/``QB`` of each latch, all at L = 0.18 um. With those four devices of every latch in the default mode's bin, ``spe`` started gmin stepping twice in the 36 points. With the same four devices moved 2 nm up into the upper bin (L = 0.182 um), the default mode started it 36 times and took three times as long. The other latch devices, the decoder's ``pfet_01v8_hvt`` and the analog devices change little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Devices moved off their edge
+     - Starts of gmin stepping
+     - Newton iterations
+     - Processor time
+     - Levels against the default mode
+   * - default
+     - none
+     - 3
+     - 3,493
+     - 59 s
+     -
+   * - ``spe``
+     - none
+     - 34
+     - 52,457
+     - 355 s
+     - 0.00019 LSB
+   * - ``spe``
+     - every project device 1 ppm down, ``pfet_01v8_hvt`` to 0.999999 um
+     - 4
+     - 3,592
+     - 32 s
+     - 0
+   * - ``spe``
+     - latch ``nfet_01v8`` of 4 um and 24 um, 1 ppm down
+     - 2
+     - 3,042
+     - 30 s
+     - 0.00019 LSB
+   * - ``spe``
+     - every latch ``nfet_01v8``, 1 ppm down
+     - 6
+     - 4,147
+     - 38 s
+     - 0.00019 LSB
+   * - ``spe``
+     - latch ``nfet_01v8`` of 24 um only
+     - 16
+     - 7,558
+     - 59 s
+     - 0.00019 LSB
+   * - ``spe``
+     - latch ``nfet_01v8`` of 4 um only
+     - 34
+     - 50,637
+     - 409 s
+     - 0.00019 LSB
+   * - ``spe``
+     - latch ``nfet_01v8`` of 0.42 um only, or of 1 um only
+     - 36, 34
+     - 45,521, 53,431
+     - 317 s, 372 s
+     - 0.00019 LSB
+   * - ``spe``
+     - ``pfet_01v8_hvt`` only, to 0.999999 um
+     - 34
+     - 49,628
+     - 378 s
+     - 0.00019 LSB
+   * - default
+     - every device with L or W on an edge 2 nm up (the pruned modes' bins, and the upper bin also for 114 driver devices that the pruned modes leave in the lower one)
+     - 35
+     - 97,274
+     - 528 s
+     - 0.00016 LSB
+   * - default
+     - latch ``nfet_01v8`` of 4 um and 24 um, 2 nm up
+     - 36
+     - 41,301
+     - 191 s
+     - 0.000001 LSB
+   * - ``hsa``
+     - every project device 1 ppm down, ``pfet_01v8_hvt`` to 0.999999 um
+     - 25
+     - 7,657
+     - 80 s
+     - 0.000001 LSB
+
+ngspice 45 names no node when a point of a DC sweep fails Newton (``set ngdebug`` prints only the gmin steps, which stall near 1.2e-5 S at many points), so the fault was located by device. An operating point from the start at code 128 with Newton alone (``optran 1 0 0 0 0 0`` before ``op``) failed in ``spe`` mode and printed the last two iterates of all 470 nodes. They differ by at most about 10 uV (the printout has six digits), the most at the mid nodes of the ``L3`` source's units, and no latch node moves, so the dump does not show where Newton fails. The same operating point converged in the default mode, and in ``spe`` mode with only the four output devices of every latch moved 1 ppm down. The moved devices were moved in copies of the deck only.
+
+Mismatch samples and nominal figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/dac8.toml mc --corner CORNER --samples 2 -j 1``, with ``[spice] init`` set to ``set ngbehavior=spe`` for the pruned runs, gave these times per sample (half the processor time of the command):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Default mode
+     - ``spe``
+   * - tt
+     - 65 s (6 and 6 starts of gmin stepping)
+     - 50 s (2 and 12)
+   * - ss
+     - 45 s (0 and 0)
+     - 16 s (0 and 0)
+   * - ff
+     - 78 s (6 and 13)
+     - 643 s (39 and 40)
+
+The same seed gives another sample in a pruned mode, because the random draws are taken in another order: sample 1 at tt gave ``i_m1_ua`` 63.649 and ``i_l0_ua`` 3.998 in the default mode and 63.260 and 3.983 in ``spe``, sample 2 gave 64.785 and 4.055 against 64.516 and 4.100, and ``msb_sigma_pct`` 0.286 and 0.396 against 0.374 and 0.430. Each sample stays fixed, so this alone would not rule the mode out.
+
+The nominal runs (``signoff sim signoff/dac8.toml BENCH --corner CORNER --samples 0``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Default mode
+     - ``spe``
+   * - ``static`` tt
+     - all 29 figures (``dnl_peak_lsb`` 0.0018294, ``ivdda_ma`` 1.0682)
+     - the same to every printed digit
+   * - ``static`` ss
+     - ``dnl_peak_lsb`` 0.0015519, ``inl_peak_lsb`` 0.0035384, ``inl_model_error_lsb`` 0.0029636, ``i_m1_ua`` 63.950
+     - 0.0015529, 0.0035767, 0.0029978, 63.949; ``ivdda_ma`` and the loads the same
+   * - ``static`` ff
+     - ``dnl_peak_lsb`` 0.0021694, ``ivdda_ma`` 1.0688, 103 s + 1 s of processor time
+     - not finished when this was written
+   * - ``psrr`` tt, ss, ff
+     - ``psrr_db`` 99.473, 96.011, 102.00; ``psrr_fs_db`` 50.111, 46.322, 52.598
+     - 99.473, 95.942, 102.06; 50.111, 46.263, 52.653
+   * - ``settle`` tt
+     - ``settling_ns`` 2.1073, ``skew_ps`` 11.136, ``crossing_frac`` 0.0030663
+     - the same to every printed digit
+   * - ``bias_startup`` tt, -40 C and 27 C
+     - ``startup_us`` 0.07 and 0.006
+     - the same, with every current
+
+``fft`` and ``ripple`` were not run in ``spe`` mode, nor ``settle`` at ss and ff, nor 40 mismatch samples at any corner.
+
+Decision
+~~~~~~~~
+
+No pruning mode is used. ``hs`` and ``hsa`` solve a fresh operating point at every sweep point, which costs more than the expansion saves at ff even with the default mode's bins (80 s against 59 s above). ``spe`` simulates 914 of the 1,489 FETs with other model cards than the default mode, and at ff those cards leave the DC sweep of a mismatch sample several times as long as in the default mode, which outweighs what it saves at tt and ss: 643 s against 78 s per sample at ff, 50 s against 65 s at tt and 16 s against 45 s at ss. Forty samples at each corner would take about 7,500 s in the default mode and about 28,400 s in ``spe`` at the times above. No option was found that changes how the pruning treats an edge, and a mode applies to the whole deck.
+
+``spe`` differs from the default mode only in these bins. It could be used once no device of the project sits on an interior bin edge, which the bin-edge check decides, and after the equivalence of the nominal figures and of 40 mismatch samples at every corner has been shown. The kit's own ``a21o_1`` cells keep ``pfet_01v8_hvt`` at W = 1 um, so the decoder's 100 pfets would still take the upper bin; with only the latch nfets moved below their edge, ``spe`` took 38 s and 6 starts of gmin stepping on the ff deck, against 59 s and 3 in the default mode. Moving the latch nfets up into the next bin instead would slow the default mode as well.
+
+The project's own runs through ``padweave.spice`` use the default mode as well (its ``SPICEINIT`` sets no ``ngbehavior``). ``padweave.characterise``, which measures the pfet mismatch for the sizing, runs its decks in ``hsa`` mode, so its sizes on an edge (among them the unit source's 4 um x 2 um) took the upper bin there and the lower one in sign-off.
