@@ -306,10 +306,10 @@ The nominal runs (``signoff sim signoff/dac8.toml BENCH --corner CORNER --sample
      - ``dnl_peak_lsb`` 0.0015519, ``inl_peak_lsb`` 0.0035384, ``inl_model_error_lsb`` 0.0029636, ``i_m1_ua`` 63.950
      - 0.0015529, 0.0035767, 0.0029978, 63.949; ``ivdda_ma`` and the loads the same
    * - ``static`` ff
-     - ``dnl_peak_lsb`` 0.0021694, ``ivdda_ma`` 1.0688, 103 s + 1 s of processor time
-     - not finished when this was written
+     - ``dnl_peak_lsb`` 0.0021694, ``ivdda_ma`` 1.0688, 105 s of processor time
+     - stopped by the bench's time-out of 30 minutes, after 154 starts of gmin stepping, so ``dnl`` and ``supply_current`` at ff had no value
    * - ``psrr`` tt, ss, ff
-     - ``psrr_db`` 99.473, 96.011, 102.00; ``psrr_fs_db`` 50.111, 46.322, 52.598
+     - ``psrr_db`` 99.473, 96.011, 102; ``psrr_fs_db`` 50.111, 46.322, 52.598
      - 99.473, 95.942, 102.06; 50.111, 46.263, 52.653
    * - ``settle`` tt
      - ``settling_ns`` 2.1073, ``skew_ps`` 11.136, ``crossing_frac`` 0.0030663
@@ -318,12 +318,12 @@ The nominal runs (``signoff sim signoff/dac8.toml BENCH --corner CORNER --sample
      - ``startup_us`` 0.07 and 0.006
      - the same, with every current
 
-``fft`` and ``ripple`` were not run in ``spe`` mode, nor ``settle`` at ss and ff, nor 40 mismatch samples at any corner.
+``fft`` at tt gave the same figures in both modes (``sfdr_dbc`` 59.61, ``enob_bits`` 7.9996, 295 s and 312 s of processor time), and so did ``ripple`` (``spur_dbfs`` -94.273, 319 s and 308 s). ``settle``, ``fft`` and ``bias_startup`` were not run at ss and ff in ``spe`` mode, and no corner was run with 40 mismatch samples in either mode for this comparison.
 
 Decision
 ~~~~~~~~
 
-No pruning mode is used. ``hs`` and ``hsa`` solve a fresh operating point at every sweep point, which costs more than the expansion saves at ff even with the default mode's bins (80 s against 59 s above). ``spe`` simulates 914 of the 1,489 FETs with other model cards than the default mode, and at ff those cards leave the DC sweep of a mismatch sample several times as long as in the default mode, which outweighs what it saves at tt and ss: 643 s against 78 s per sample at ff, 50 s against 65 s at tt and 16 s against 45 s at ss. Forty samples at each corner would take about 7,500 s in the default mode and about 28,400 s in ``spe`` at the times above. No option was found that changes how the pruning treats an edge, and a mode applies to the whole deck.
+No pruning mode is used. ``hs`` and ``hsa`` solve a fresh operating point at every sweep point, which costs more than the expansion saves at ff even with the default mode's bins (80 s against 59 s above). ``spe`` simulates 914 of the 1,489 FETs with other model cards than the default mode, and at ff those cards leave the DC sweep of a mismatch sample several times as long as in the default mode, which outweighs what it saves at tt and ss: 643 s against 78 s per sample at ff, 50 s against 65 s at tt and 16 s against 45 s at ss. Forty samples at each corner would take about 7,500 s in the default mode and about 28,400 s in ``spe`` at the times above, and the ``static`` bench at ff does not finish within its time-out in ``spe`` mode. No option was found that changes how the pruning treats an edge, and a mode applies to the whole deck.
 
 ``spe`` differs from the default mode only in these bins. It could be used once no device of the project sits on an interior bin edge, which the bin-edge check decides, and after the equivalence of the nominal figures and of 40 mismatch samples at every corner has been shown. The kit's own ``a21o_1`` cells keep ``pfet_01v8_hvt`` at W = 1 um, so the decoder's 100 pfets would still take the upper bin; with only the latch nfets moved below their edge, ``spe`` took 38 s and 6 starts of gmin stepping on the ff deck, against 59 s and 3 in the default mode. Moving the latch nfets up into the next bin instead would slow the default mode as well.
 
