@@ -325,6 +325,6 @@ Decision
 
 No pruning mode is used. ``hs`` and ``hsa`` solve a fresh operating point at every sweep point, which costs more than the expansion saves at ff even with the default mode's bins (80 s against 59 s above). ``spe`` simulates 914 of the 1,489 FETs with other model cards than the default mode, and at ff those cards leave the DC sweep of a mismatch sample several times as long as in the default mode, which outweighs what it saves at tt and ss: 643 s against 78 s per sample at ff, 50 s against 65 s at tt and 16 s against 45 s at ss. Forty samples at each corner would take about 7,500 s in the default mode and about 28,400 s in ``spe`` at the times above, and the ``static`` bench at ff does not finish within its time-out in ``spe`` mode. No option was found that changes how the pruning treats an edge, and a mode applies to the whole deck.
 
-``spe`` differs from the default mode only in these bins. It could be used once no device of the project sits on an interior bin edge, which the bin-edge check decides, and after the equivalence of the nominal figures and of 40 mismatch samples at every corner has been shown. The kit's own ``a21o_1`` cells keep ``pfet_01v8_hvt`` at W = 1 um, so the decoder's 100 pfets would still take the upper bin; with only the latch nfets moved below their edge, ``spe`` took 38 s and 6 starts of gmin stepping on the ff deck, against 59 s and 3 in the default mode. Moving the latch nfets up into the next bin instead would slow the default mode as well.
+``spe`` differs from the default mode only in these bins. It could be used once no device of the project sits on an interior bin edge, which the bin-edge check decides, and after the equivalence of the nominal figures and of 40 mismatch samples at every corner has been shown. The kit's own ``a21o_1`` cells keep ``pfet_01v8_hvt`` at W = 1 um, so the decoder's 100 pfets would still take the upper bin; with only the latch nfets moved below their edge, ``spe`` took 38 s and 6 starts of gmin stepping on the ff deck, against 59 s and 3 in the default mode. Moving the latch nfets up into the next bin instead would slow the default mode as well. Copies of the ``mc`` decks of sample 1 with every project device 1 ppm below its edge (the decoder's pfets left on theirs) took 23 s, 13 s and 39 s of processor time in ``spe`` mode at tt, ss and ff, against 49 s, 30 s and 48 s for the unchanged decks in the default mode, run at the same time. That is the saving such a change could bring, about 40 % of the ``mc`` bench.
 
 The project's own runs through ``padweave.spice`` use the default mode as well (its ``SPICEINIT`` sets no ``ngbehavior``). ``padweave.characterise``, which measures the pfet mismatch for the sizing, runs its decks in ``hsa`` mode, so its sizes on an edge (among them the unit source's 4 um x 2 um) took the upper bin there and the lower one in sign-off.
