@@ -177,12 +177,12 @@ That is 914 of the 1,489 FETs. The latches' pfets, the decoder's nfets (0.15 um 
 
 The ``hs`` modes (``hs``, ``hsa``) also solve a fresh operating point at every point of a DC sweep, where the default mode and ``spe`` continue from the previous point and start a fresh one only when that fails. A chain of four ``sky130_fd_sc_hd__inv_1`` at ff with its input swept from 0 V to 1.98 V in 1 mV steps took 5,048 Newton iterations in the default mode, 5,042 in ``spe`` and 25,003 in ``hs`` (``rusage totiter``).
 
-Nothing else of these decks depends on the mode. With every project device on an edge moved 1 ppm below it (and the kit's ``pfet_01v8_hvt`` to ``w=999999u``), so that ``spe`` picks the default mode's bins, ``spe`` gave the same 36 levels and ``VDDA`` currents as the default mode to the last digit written, every FET the same operating point in ``show all``, and the same option values (``option``). The levels of the ``hsa`` run with those bins lay within 0.000001 LSB.
+Nothing else of these decks depends on the mode. With every project device on an edge moved 1 ppm below it (and the kit's ``pfet_01v8_hvt`` to ``w=999999u``), so that ``spe`` picks the default mode's bins, ``spe`` gave the same 36 levels and ``VDDA`` currents as the default mode to the last digit written, and every FET the same operating point in ``show all`` at code 128 apart from rounding at 0 V. ngspice's listing of options (``option``) was the same in the default mode, ``hs`` and ``spe`` on the inverter chain. The levels of the ``hsa`` run with those bins lay within 0.000001 LSB.
 
 The cause at ff
 ~~~~~~~~~~~~~~~
 
-The slow convergence at ff follows the latches' output stages into their upper bin, in either mode. ``XM16``/``XM28`` (4 um) pull down ``PA``/``PB`` and ``XM18``/``XM30`` (24 um) pull down ``Q``/``QB`` of each latch, all at L = 0.18 um. With those four devices of every latch in the default mode's bin, ``spe`` started gmin stepping twice in the 36 points. With the same four devices moved 2 nm up into the upper bin (L = 0.182 um), the default mode started it 36 times and took three times as long. The other latch devices, the decoder's ``pfet_01v8_hvt`` and the analog devices change little.
+The slow convergence at ff follows the latches' output stages into their upper bin, in either mode. ``XM16``/``XM28`` (4 um) pull down ``PA``/``PB`` and ``XM18``/``XM30`` (24 um) pull down ``Q``/``QB`` of each latch, all at L = 0.18 um. With those four devices of every latch in the default mode's bin, ``spe`` started gmin stepping twice in the 36 points. With the same four devices moved 2 nm up into the upper bin (L = 0.182 um), the default mode started it 36 times and took three times as long. Moving the other latch nfets or the decoder's ``pfet_01v8_hvt`` alone leaves the sweep slow.
 
 .. list-table::
    :header-rows: 1
