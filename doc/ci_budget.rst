@@ -177,7 +177,7 @@ That is 914 of the 1,489 FETs. The latches' pfets, the decoder's nfets (0.15 um 
 
 The ``hs`` modes (``hs``, ``hsa``) also solve a fresh operating point at every point of a DC sweep, where the default mode and ``spe`` continue from the previous point and start a fresh one only when that fails. A chain of four ``sky130_fd_sc_hd__inv_1`` at ff with its input swept from 0 V to 1.98 V in 1 mV steps took 5,048 Newton iterations in the default mode, 5,042 in ``spe`` and 25,003 in ``hs`` (``rusage totiter``).
 
-Nothing else of these decks depends on the mode. With every project device on an edge moved 1 ppm below it (and the kit's ``pfet_01v8_hvt`` to ``w=999999u``), so that ``spe`` picks the default mode's bins, ``spe`` gave the same 36 levels and ``VDDA`` currents as the default mode to the last digit written, and every FET the same operating point in ``show all`` at code 128 apart from rounding at 0 V. ngspice's listing of options (``option``) was the same in the default mode, ``hs`` and ``spe`` on the inverter chain. The levels of the ``hsa`` run with those bins lay within 0.000001 LSB.
+Nothing else of these decks depends on the mode. With every project device on an edge moved 1 ppm below it (and the kit's ``pfet_01v8_hvt`` to ``w=999999u``), so that ``spe`` picks the default mode's bins, ``spe`` gave the same 36 levels and ``VDDA`` currents as the default mode to the last digit written, and every FET the same operating point in ``show all`` at code 128 apart from rounding at 0 V. ngspice's listing of options (``option``) was the same in the default mode, ``hs`` and ``spe`` on a chain of three such inverters. The levels of the ``hsa`` run with those bins lay within 0.000001 LSB.
 
 The cause at ff
 ~~~~~~~~~~~~~~~
