@@ -3,7 +3,7 @@ Devices on model bin edges
 
 The kit's MOS models are binned. Each device subcircuit of the model file that sign-off includes (``models_fet.spice`` of the kit's ``combined/continuous`` models) holds one BSIM4 instance, whose model has up to 48 cards, each valid over a range of length and width given by ``lmin``, ``lmax``, ``wmin`` and ``wmax`` in metres. Instance sizes are in micrometres, and the kit's global models set ``.option scale=1.0u``. The decks of ``signoff sim`` include that file with the parameters of the corner, and none of the corner files that they also include, directly or through other files, defines a device subcircuit that the project uses. Where the ``lmax`` or ``wmax`` of one card is the ``lmin`` or ``wmin`` of another card whose range in the other dimension overlaps, that value is an interior edge. The lower limit of the smallest bin and the upper limit of the largest are no edge.
 
-A device drawn exactly on an interior edge lies in two bins, and the two modes of ngspice choose differently. The default mode accepts a size within 1 nm of either limit of a card and takes the first card that matches. At every edge of this page it took the bin below the edge, and kept that bin up to about 1 nm past the edge (an ``nfet_01v8`` of 0.42 um takes ``nshort_model.48`` at L = 0.18099 um and ``nshort_model.47`` at 0.1811 um). The hsa mode, which drops the unused cards while it expands a subcircuit, takes the bin above the edge. Where the two bins disagree at the edge, a device's current therefore depends on the mode. Every device of the project has one finger, so its finger width is its width in both modes.
+A device drawn exactly on an interior edge lies in two bins, and the two modes of ngspice choose differently. The default mode accepts a size within 1 nm of either limit of a card and takes the first card that matches. At every edge of this page it took the bin below the edge, and kept that bin up to about 1 nm past the edge (an ``nfet_01v8`` of 0.42 um takes ``nshort_model.48`` at L = 0.18099 um and ``nshort_model.47`` at 0.1811 um). The modes that drop the unused cards while they expand a subcircuit (``hsa``, and ``spe``, in which sign-off runs) take the bin above the edge. Where the two bins disagree at the edge, a device's current therefore depends on the mode. Every device of the project has one finger, so its finger width is its width in both modes.
 
 ``padweave.bins`` reads the limits of every binned model that the netlists use, lists the devices on interior edges, and checks them.
 
@@ -113,7 +113,7 @@ Of the standard cells that ``decoder`` instantiates, ``sky130_fd_sc_hd__conb_1``
 The check
 ---------
 
-Each device is run alone, in a deck of its own in its own run folder, with the models of ``padweave.spice.model_lines`` at tt, ss and ff, at the edge and 2 nm to either side of it in the dimension of the edge, once in the default mode (``padweave.spice.SPICEINIT``) and once with ``set ngbehavior=hsa``. Each run writes the drain current and the gate capacitance ``cgg`` of the BSIM4 instance inside the kit's subcircuit (``@m.x1.msky130_fd_pr__pfet_01v8[cgg]`` for a ``pfet_01v8``), and the bin that ngspice chose, read with ``showmod``. The step is 2 nm and not 1 nm, because the default mode keeps the bin below for about 1 nm past an edge, and the check must see both bins. It requires that in each mode the two neighbours lie in different bins.
+Each device is run alone, in a deck of its own in its own run folder, with the models of ``padweave.spice.model_lines`` at tt, ss and ff, at the edge and 2 nm to either side of it in the dimension of the edge, once in the default mode (``padweave.spice.SPICEINIT``) and once with ``set ngbehavior=spe``, the mode of sign-off. Each run writes the drain current and the gate capacitance ``cgg`` of the BSIM4 instance inside the kit's subcircuit (``@m.x1.msky130_fd_pr__pfet_01v8[cgg]`` for a ``pfet_01v8``), and the bin that ngspice chose, read with ``showmod``. The step is 2 nm and not 1 nm, because the default mode keeps the bin below for about 1 nm past an edge, and the check must see both bins. It requires that in each mode the two neighbours lie in different bins.
 
 Two figures are judged at each corner, for the current and for ``cgg``:
 
@@ -187,18 +187,18 @@ Since the moves below, no device of the project uses the cascode, switch and log
 Results
 -------
 
-Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit that moved the failing devices. The departures are signed, the mode differences are magnitudes, and the three figures of each cell are at tt, ss and ff. The bins are given by their number within the model of the row.
+Printed by ``python3 -m padweave.bins check --rst --kit-cells`` on the commit that moved the failing devices, with the pruned mode ``hsa``, and again with ``spe`` on the commit that made ``spe`` the mode of sign-off, which gave the same table to every digit. The departures are signed, the mode differences are magnitudes, and the three figures of each cell are at tt, ss and ff. The bins are given by their number within the model of the row.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Bias
-     - Bin at the edge, plain and hsa
+     - Bin at the edge, plain and spe
      - Current plain (%), tt / ss / ff
-     - Current hsa (%), tt / ss / ff
+     - Current spe (%), tt / ss / ff
      - cgg plain (%), tt / ss / ff
-     - cgg hsa (%), tt / ss / ff
+     - cgg spe (%), tt / ss / ff
      - Modes, current (%), tt / ss / ff
      - Modes, cgg (%), tt / ss / ff
      - Result, tt / ss / ff

@@ -356,8 +356,8 @@ def table(rows):
 
 STEP = 2e-3
 PLAIN = spice.SPICEINIT
-PRUNED = "set ngbehavior=hsa\n" + spice.SPICEINIT
-MODES = {"plain": PLAIN, "hsa": PRUNED}
+PRUNED = "set ngbehavior=spe\n" + spice.SPICEINIT
+MODES = {"plain": PLAIN, "spe": PRUNED}
 RUNS = spice.ROOT / "build" / "char" / "bins"
 MAX_JOBS = 2
 
@@ -627,8 +627,8 @@ def smooth_reference(targets_, folder=RUNS / "smooth", path=None, jobs=MAX_JOBS)
 
 
 def report(results):
-    rows = [["device", "corner", "bins plain", "bins hsa", "dI plain", "dI hsa", "dcgg plain",
-             "dcgg hsa", "modes dI", "modes dcgg", "verdict"]]
+    rows = [["device", "corner", "bins plain", "bins spe", "dI plain", "dI spe", "dcgg plain",
+             "dcgg spe", "modes dI", "modes dcgg", "verdict"]]
     for result in results:
         modes = list(result.points)
         bins = {mode: "/".join(name.rsplit(".", 1)[-1] for name in result.bins(mode))
@@ -685,12 +685,12 @@ def rst_results(results):
         return name.rsplit(".", 1)[-1]
 
     def edge_bins(item):
-        return f"{short(item.bins('plain')[1])}, {short(item.bins('hsa')[1])}"
+        return f"{short(item.bins('plain')[1])}, {short(item.bins('spe')[1])}"
 
     corners = " / ".join(dict.fromkeys(result.condition for result in results))
-    rows = [["Device", "Bias", "Bin at the edge, plain and hsa",
+    rows = [["Device", "Bias", "Bin at the edge, plain and spe",
              *(f"{name}, {corners}" for name in (
-                 "Current plain (%)", "Current hsa (%)", "cgg plain (%)", "cgg hsa (%)",
+                 "Current plain (%)", "Current spe (%)", "cgg plain (%)", "cgg spe (%)",
                  "Modes, current (%)", "Modes, cgg (%)", "Result"))]]
     for target, items in grouped.items():
         rows.append([
@@ -698,9 +698,9 @@ def rst_results(results):
             f"{target.length:g}, {target.dimension} edge", target.kind,
             " / ".join(dict.fromkeys(edge_bins(item) for item in items)),
             joined(items, lambda item: percent(item.edge_current("plain"))),
-            joined(items, lambda item: percent(item.edge_current("hsa"))),
+            joined(items, lambda item: percent(item.edge_current("spe"))),
             joined(items, lambda item: percent(item.edge_cgg("plain"))),
-            joined(items, lambda item: percent(item.edge_cgg("hsa"))),
+            joined(items, lambda item: percent(item.edge_cgg("spe"))),
             joined(items, lambda item: f"{item.mode_current() * 100:.3f}"),
             joined(items, lambda item: f"{item.mode_cgg() * 100:.3f}"),
             joined(items, lambda item: "fails" if item.failures() else "passes")])

@@ -214,7 +214,7 @@ def result(currents, cggs=(1.0, 1.0, 1.0), bins_=("a.1", "a.1", "a.2"), other=No
     points = {"plain": [Point(value, current, cgg, name) for value, current, cgg, name
                         in zip((0.998, 1.0, 1.002), currents, cggs, bins_)]}
     if other is not None:
-        points["hsa"] = [Point(item.value, item.current * other, item.cgg, item.bin)
+        points["spe"] = [Point(item.value, item.current * other, item.cgg, item.bin)
                          for item in points["plain"]]
     return Result(target, "tt", points)
 
@@ -286,7 +286,7 @@ def test_standin_pair_with_a_jump_fails_and_the_smooth_one_passes(tmp_path):
     jump = found["standin__nfet_jump"]
     assert jump.bins("plain")[0] != jump.bins("plain")[2]
     assert any("plain current" in failure for failure in jump.failures())
-    assert any("hsa current" in failure for failure in jump.failures())
+    assert any("spe current" in failure for failure in jump.failures())
 
 
 @pytest.fixture(scope="module")
