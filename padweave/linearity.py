@@ -26,6 +26,40 @@ def load_resistance(current, voltage):
     return float(resistance)
 
 
+def split_loads(codes, voltages, currents):
+    """Rows of a sweep that force no test current, and the load resistance of each output.
+
+    voltages and currents hold one sequence per output. Exactly one row must force a test
+    current into each output, into that output alone, and another row at the same code must
+    force none; the load is the chord resistance between the two.
+    """
+    codes = np.asarray(codes, dtype=float)
+    voltages = [np.asarray(column, dtype=float) for column in voltages]
+    currents = [np.asarray(column, dtype=float) for column in currents]
+    if len(voltages) != len(currents) or codes.ndim != 1 \
+            or any(column.shape != codes.shape for column in voltages + currents):
+        raise ValueError("sweep columns of unequal length")
+    voltages, currents = np.array(voltages), np.array(currents)
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(codes))):
+        raise ValueError("a test current or code is not finite")
+    quiet = np.all(currents == 0, axis=0)
+    loads = []
+    for output, (current, voltage) in enumerate(zip(currents, voltages)):
+        forced = np.flatnonzero(current != 0)
+        if len(forced) != 1:
+            raise ValueError(f"{len(forced)} rows force a test current into output {output}, "
+                             f"expected 1")
+        row = forced[0]
+        if np.count_nonzero(currents[:, row]) != 1:
+            raise ValueError(f"row {row} forces a test current into more than one output")
+        same = np.flatnonzero(quiet & (np.abs(codes - codes[row]) <= CODE_TOLERANCE))
+        if len(same) != 1:
+            raise ValueError(f"{len(same)} rows without a test current at code {codes[row]:g}, "
+                             f"expected 1")
+        loads.append(load_resistance([0, current[row]], [voltage[same[0]], voltage[row]]))
+    return quiet, loads
+
+
 def levels_by_code(codes, levels, expected):
     """Map of code to level, after checking that the sweep visited exactly the expected codes."""
     codes = np.asarray(codes, dtype=float)

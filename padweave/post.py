@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from padweave import linearity, metrics, segments, switching, waveform
-from padweave.benches import tran
+from padweave.benches import dc, tran
 from padweave.sizing import driver
 
 STARTUP_BAND = 0.01
@@ -115,39 +115,38 @@ def bias_startup(folder):
     return figures, notes
 
 
-def _loads(folder, bench):
-    loads = []
-    for node in ("outp", "outn"):
-        name = f"{bench}_load_{node}.txt"
-        table = read_table(Path(folder) / name, ["i-sweep", f"v({node})"])
-        try:
-            loads.append(linearity.load_resistance(table["i-sweep"], table[f"v({node})"]))
-        except ValueError as error:
-            raise OutputError(f"{name}: {error}") from None
-    return loads
+def sweep(folder, bench, columns):
+    """The columns of NAME_codes.txt at the rows without a test current, and the two loads."""
+    name = f"{bench}_codes.txt"
+    outputs = [f"v({node})" for node in dc.OUTPUTS]
+    tests = [f"v({node})" for node in dc.TEST_NODES]
+    table = read_table(Path(folder) / name, list(dict.fromkeys(["v(code)", *outputs, *columns,
+                                                                 *tests])))
+    try:
+        quiet, loads = linearity.split_loads(table["v(code)"], [table[key] for key in outputs],
+                                             [table[key] for key in tests])
+    except ValueError as error:
+        raise OutputError(f"{name}: {error}") from None
+    return {key: table[key][quiet] for key in columns}, loads
 
 
 def static(folder):
-    name = "static_codes.txt"
-    table = read_table(Path(folder) / name, ["v(code)", "v(outp)", "v(outn)", "i(vdda)"])
-    loads = _loads(folder, "static")
+    table, loads = sweep(folder, "static", ["v(code)", "v(outp)", "v(outn)", "i(vdda)"])
     try:
         figures = linearity.static_figures(table["v(code)"], table["v(outp)"],
                                            table["v(outn)"], table["i(vdda)"], loads)
     except ValueError as error:
-        raise OutputError(f"{name}: {error}") from None
+        raise OutputError(f"static_codes.txt: {error}") from None
     return figures, []
 
 
 def mc(folder):
-    name = "mc_codes.txt"
-    table = read_table(Path(folder) / name, ["v(code)", "v(outp)", "v(outn)"])
-    loads = _loads(folder, "mc")
+    table, loads = sweep(folder, "mc", ["v(code)", "v(outp)", "v(outn)"])
     try:
         figures = linearity.mc_figures(table["v(code)"], table["v(outp)"], table["v(outn)"],
                                        loads)
     except ValueError as error:
-        raise OutputError(f"{name}: {error}") from None
+        raise OutputError(f"mc_codes.txt: {error}") from None
     return figures, []
 
 

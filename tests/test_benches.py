@@ -252,9 +252,9 @@ def test_ideal_bench_record_leaves_room_under_the_rows():
 
 # DC benches
 
-def decoded(text, count):
+def decoded(text, count, columns=""):
     """Codes that the bit sources of a DC bench give at each index, evaluated in ngspice."""
-    columns = " ".join(f"v(d{bit})" for bit in range(8))
+    columns = " ".join(f"v(d{bit})" for bit in range(8)) + columns
     deck = f"""code sources read back
 .param vdd={VDD}
 {chr(10).join(line for line in text.splitlines() if line.startswith(("v", "b", "+")))}
@@ -269,31 +269,61 @@ wrdata bits.txt v(code) {columns}
     return deck
 
 
+def sweep_points(codes):
+    return [codes[0], *codes, codes[-1]]
+
+
 @pytest.mark.parametrize("name, codes", [("static", list(range(256))),
                                          ("mc", segments.mc_codes()),
                                          ("psrr", [128, 255])])
 @pytest.mark.live
 def test_ngspice_reads_the_code_sources(tmp_path, name, codes):
     text = benches.BENCHES[name]()
-    table = spice.run(tmp_path / "run", decoded(text, len(codes)), "bits.txt")
-    assert np.allclose(table["v(code)"], codes)
-    for row, code in enumerate(codes):
+    sweep = name != "psrr"
+    points = sweep_points(codes) if sweep else codes
+    tests = " v(testoutp) v(testoutn)" if sweep else ""
+    table = spice.run(tmp_path / "run", decoded(text, len(points), tests), "bits.txt")
+    assert np.allclose(table["v(code)"], points)
+    for row, code in enumerate(points):
         levels = [table[f"v(d{bit})"][row] for bit in range(8)]
         assert all(level in (0.0, pytest.approx(VDD)) for level in levels), (code, levels)
         assert sum((level > VDD / 2) << bit for bit, level in enumerate(levels)) == code
+    if sweep:
+        # the test current at the first and last point only
+        expected = np.zeros((2, len(points)))
+        expected[0, 0] = expected[1, -1] = benches.TEST_CURRENT
+        assert np.array_equal([table["v(testoutp)"], table["v(testoutn)"]], expected)
 
 
-def test_static_sweep_maps_the_index_to_itself():
-    lines = benches.static_bench().splitlines()
-    assert "bcode code 0 v = v(index)" in lines
-    assert ".control" in lines and "dc vindex 0 255 1" in lines
+def index_map(text):
+    """Index and code pairs of the pwl code source."""
+    joined = re.sub(r"\n\+ ", " ", text)
+    body = re.search(r"^bcode code 0 v = pwl\(v\(index\),([^)]*)\)", joined, re.M).group(1)
+    return np.array(body.split(","), dtype=float).reshape(-1, 2)
 
 
-def test_mc_bench_measures_the_loads_at_its_ends():
-    lines = benches.mc_bench().splitlines()
-    last = len(segments.mc_codes()) - 1
-    assert "alter vindex dc=0" in lines
-    assert lines[lines.index(f"alter vindex dc={last}") + 1].startswith("dc itestoutn 0 0.001")
+def test_test_current_between_the_load_points_and_their_neighbours():
+    # each threshold lies half way between a load point and the code point next to it
+    for name, count in [("static", 256), ("mc", len(segments.mc_codes()))]:
+        lines = benches.BENCHES[name]().splitlines()
+        assert "btestoutp testoutp 0 v = 0.001*(v(index) < 0.5)" in lines
+        assert f"btestoutn testoutn 0 v = 0.001*(v(index) > {count + 0.5:g})" in lines
+        assert "gtestoutp 0 outp testoutp 0 1" in lines
+        assert "gtestoutn 0 outn testoutn 0 1" in lines
+
+
+@pytest.mark.parametrize("name, codes", [("static", list(range(256))),
+                                         ("mc", segments.mc_codes())])
+def test_sweep_repeats_its_end_codes_for_the_loads(name, codes):
+    text = benches.BENCHES[name]()
+    pairs = index_map(text)
+    assert pairs[:, 0].tolist() == list(range(len(codes) + 2))
+    assert pairs[:, 1].tolist() == sweep_points(codes)
+    lines = text.splitlines()
+    assert f"dc vindex 0 {len(codes) + 1} 1" in lines
+    assert (f"wrdata {name}_codes.txt v(code) v(outp) v(outn) i(vdda) v(testoutp) v(testoutn)"
+            in lines)
+    assert not any(line.startswith(("dc itest", "alter")) for line in lines)
 
 
 def test_psrr_bench_lines():

@@ -37,14 +37,14 @@ def run(folder, text, output, seed=None, condition=CONDITION):
 def static_run(folder):
     run(folder, deck("static"), "static_codes.txt", SEED)
     figures, _ = post.static(folder)
-    table = post.read_table(folder / "static_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
+    table, _ = post.sweep(folder, "static", ["v(outp)", "v(outn)"])
     return figures, table["v(outp)"] - table["v(outn)"]
 
 
 def mc_run(folder):
     run(folder, deck("mc"), "mc_codes.txt", SEED)
     figures, _ = post.mc(folder)
-    table = post.read_table(folder / "mc_codes.txt", ["v(code)", "v(outp)", "v(outn)"])
+    table, _ = post.sweep(folder, "mc", ["v(outp)", "v(outn)"])
     return figures, dict(zip(segments.mc_codes(), table["v(outp)"] - table["v(outn)"]))
 
 

@@ -111,6 +111,73 @@ def test_bad_load_sweep_is_refused(current, voltage):
         linearity.load_resistance(current, voltage)
 
 
+
+def load_sweep(current=1e-3):
+    """Codes 0, 1, 255 with a load row at each end, as the DC benches write them."""
+    codes = [0, 0, 1, 255, 255]
+    outp = [0.4, 0.01, 0.0116, 0.41, 0.41]
+    outn = [0.41, 0.41, 0.4084, 0.01, 0.01 + LOAD * current]
+    currents = [[1e-3, 0, 0, 0, 0], [0, 0, 0, 0, current]]
+    return codes, [outp, outn], currents
+
+
+def test_split_loads_by_hand():
+    codes, voltages, currents = load_sweep()
+    quiet, loads = linearity.split_loads(codes, voltages, currents)
+    assert quiet.tolist() == [False, True, True, True, False]
+    assert loads == pytest.approx([390.0, LOAD])
+
+
+def test_split_loads_takes_a_small_test_current():
+    _, loads = linearity.split_loads(*load_sweep(current=1e-9))
+    assert loads[1] == pytest.approx(LOAD)
+
+
+@pytest.mark.parametrize("offset, accepted", [(0.9e-6, True), (1.1e-6, False)])
+def test_split_loads_code_tolerance(offset, accepted):
+    codes, voltages, currents = load_sweep()
+    codes[-1] += offset
+    if accepted:
+        assert linearity.split_loads(codes, voltages, currents)[1][1] == pytest.approx(LOAD)
+    else:
+        with pytest.raises(ValueError, match="0 rows without a test current at code 255"):
+            linearity.split_loads(codes, voltages, currents)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no load row", "0 rows force a test current into output 1"),
+    ("two load rows", "2 rows force a test current into output 0"),
+    ("both outputs", "more than one output"),
+    ("no quiet row", "0 rows without a test current at code 0"),
+    ("two quiet rows", "2 rows without a test current at code 255"),
+    ("negative current", "expected from 0 to a positive current"),
+    ("negative load", "not positive"),
+    ("unequal columns", "unequal length"),
+    ("non-finite current", "not finite")])
+def test_bad_split_loads_is_refused(damage, message):
+    codes, (outp, outn), (into_p, into_n) = load_sweep()
+    if damage == "no load row":
+        into_n[-1] = 0
+    elif damage == "two load rows":
+        into_p[2] = 1e-3
+    elif damage == "both outputs":
+        into_n[0] = 1e-3
+    elif damage == "no quiet row":
+        codes[1] = 1
+    elif damage == "two quiet rows":
+        codes[2] = 255
+    elif damage == "negative current":
+        into_n[-1] = -1e-3
+    elif damage == "negative load":
+        outn[-1] = 0.0
+    elif damage == "unequal columns":
+        outp = outp[:-1]
+    else:
+        into_p[1] = np.nan
+    with pytest.raises(ValueError, match=message):
+        linearity.split_loads(codes, [outp, outn], [into_p, into_n])
+
+
 # static figures
 
 def test_ideal_static_sweep():

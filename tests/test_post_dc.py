@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from padweave import post, segments
 
 UNIT = 4e-6
 LOAD = 400.0
+TEST = 1e-3
 
 
 def write(path, columns):
@@ -17,20 +19,24 @@ def write(path, columns):
 
 
 def bench_files(folder, bench, codes, scale=None):
+    """NAME_codes.txt as the DC benches write it: the first code with the test current into
+    OUTP, every code, then the last code with the test current into OUTN."""
     scale = scale or {}
     currents = {name: segments.UNITS[name] * UNIT * scale.get(name, 1.0)
                 for name in segments.SOURCES}
     total = sum(currents.values())
+    points = [codes[0], *codes, codes[-1]]
     steered = np.array([sum(currents[name] for name in segments.sources_on(code))
-                        for code in codes])
-    columns = {"v-sweep": np.arange(len(codes)), "v(code)": codes,
-               "v(outp)": LOAD * steered, "v(outn)": LOAD * (total - steered)}
+                        for code in points])
+    into_p = np.zeros(len(points))
+    into_n = np.zeros(len(points))
+    into_p[0] = into_n[-1] = TEST
+    columns = {"v-sweep": np.arange(len(points)), "v(code)": points,
+               "v(outp)": LOAD * (steered + into_p), "v(outn)": LOAD * (total - steered + into_n)}
     if bench == "static":
-        columns["i(vdda)"] = np.full(len(codes), -1.07e-3)
+        columns["i(vdda)"] = np.full(len(points), -1.07e-3)
+    columns |= {"v(testoutp)": into_p, "v(testoutn)": into_n}
     write(folder / f"{bench}_codes.txt", columns)
-    for node in ("outp", "outn"):
-        write(folder / f"{bench}_load_{node}.txt",
-              {"i-sweep": [0, 1e-3], f"v({node})": [1e-8, 1e-8 + LOAD * 1e-3]})
     return folder
 
 
@@ -65,13 +71,18 @@ def test_mc_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert len([name for name in figures if name.startswith("out_")]) == 35
 
 
+def rows(path):
+    lines = path.read_text().splitlines()
+    return lines[0], lines[1:]
+
+
 @pytest.mark.parametrize("bench", BENCHES)
-@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "short", "load missing",
-                                    "load garbled", "negative load"])
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "short", "no load row",
+                                    "no test column", "two load rows", "negative load"])
 def test_bad_output_exits_with_a_message(tmp_path, monkeypatch, capsys, bench, damage):
     folder = bench_files(tmp_path, bench, BENCHES[bench])
     codes = folder / f"{bench}_codes.txt"
-    load = folder / f"{bench}_load_outn.txt"
+    header, body = rows(codes)
     if damage == "missing":
         codes.unlink()
     elif damage == "empty":
@@ -79,14 +90,19 @@ def test_bad_output_exits_with_a_message(tmp_path, monkeypatch, capsys, bench, d
     elif damage == "garbled":
         codes.write_text(codes.read_text().replace("e-01", "e-0x", 1))
     elif damage == "short":
-        lines = codes.read_text().splitlines()
-        codes.write_text("\n".join(lines[:-3]) + "\n")
-    elif damage == "load missing":
-        load.unlink()
-    elif damage == "load garbled":
-        load.write_text("i-sweep v(outn)\n0 1e-8\n")
+        codes.write_text("\n".join([header] + body[:-3]) + "\n")
+    elif damage == "no load row":
+        codes.write_text("\n".join([header] + body[:-1]) + "\n")
+    elif damage == "no test column":
+        # the files of the benches before the loads moved into the sweep
+        cut = [" ".join(line.split()[:-1]) for line in [header] + body[1:-1]]
+        codes.write_text("\n".join(cut) + "\n")
+    elif damage == "two load rows":
+        codes.write_text("\n".join([header, body[0]] + body) + "\n")
     else:
-        write(load, {"i-sweep": [0, 1e-3], "v(outn)": [0.4, 0.0]})
+        last = body[-1].split()
+        last[header.split().index("v(outn)")] = "0"
+        codes.write_text("\n".join([header] + body[:-1] + [" ".join(last)]) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert post.main([bench]) == 1
     captured = capsys.readouterr()
@@ -97,13 +113,35 @@ def test_bad_output_exits_with_a_message(tmp_path, monkeypatch, capsys, bench, d
 def test_static_refuses_an_inverted_transfer(tmp_path, monkeypatch, capsys):
     folder = bench_files(tmp_path, "static", BENCHES["static"])
     path = folder / "static_codes.txt"
-    text = path.read_text().splitlines()
-    header = text[0].split()
-    rows = [line.split() for line in text[1:]]
-    p, n = header.index("v(outp)"), header.index("v(outn)")
-    for row in rows:
-        row[p], row[n] = row[n], row[p]
-    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    header, body = rows(path)
+    # outputs swapped together with their test currents, so that both loads stay positive
+    names = {"v(outp)": "v(outn)", "v(outn)": "v(outp)", "v(testoutp)": "v(testoutn)",
+             "v(testoutn)": "v(testoutp)"}
+    header = " ".join(names.get(name, name) for name in header.split())
+    path.write_text("\n".join([header] + body) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert post.main(["static"]) == 1
     assert "gain -3.2 mV per code" in capsys.readouterr().err
+
+
+# a table that ngspice wrote: mc at tt, seed 1
+
+CASE = Path(__file__).parent / "cases" / "mc_codes_tt_seed1.txt"
+
+
+def test_mc_reads_an_ngspice_table(tmp_path):
+    # against the same sample with the loads measured by two separate sweeps after the codes
+    (tmp_path / "mc_codes.txt").write_text(CASE.read_text())
+    figures, _ = post.mc(tmp_path)
+    assert figures["load_p_ohm"] == pytest.approx(397.7418, abs=1e-4)
+    assert figures["load_n_ohm"] == pytest.approx(397.8066, abs=1e-4)
+    assert figures["inl_peak_lsb"] == pytest.approx(0.169834, abs=1e-6)
+    assert figures["out_255_ua"] == pytest.approx(1015.1970, abs=1e-4)
+
+
+def test_mc_refuses_a_short_ngspice_table(tmp_path, monkeypatch, capsys):
+    lines = CASE.read_text().splitlines()
+    (tmp_path / "mc_codes.txt").write_text("\n".join(lines[:-1]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["mc"]) == 1
+    assert "0 rows force a test current into output 1" in capsys.readouterr().err

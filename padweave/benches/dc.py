@@ -7,6 +7,7 @@ INDEX = "index"
 CODE = "code"
 SUPPLY = "vdda"
 OUTPUTS = ("outp", "outn")
+TEST_NODES = ("testoutp", "testoutn")
 TEST_CURRENT = 1e-3
 PSRR_CODES = (128, segments.FULL_SCALE)
 PSRR_FREQUENCY = 1e6
@@ -32,14 +33,17 @@ def code_sources(codes, bits=BITS, data="D{bit}"):
 
     A DC sweep of the index source from 0 to len(codes) - 1 in steps of 1 visits every code.
     """
-    codes = check_codes(codes, bits)
+    return _index_sources(check_codes(codes, bits), bits, data)
+
+
+def _index_sources(points, bits, data):
     lines = [f"v{INDEX} {INDEX} 0 0"]
-    if codes == list(range(len(codes))):
+    if points == list(range(len(points))):
         lines.append(f"b{CODE} {CODE} 0 v = v({INDEX})")
     else:
-        pairs = [f"{index}, {code}" for index, code in enumerate(codes)]
+        pairs = [f"{index}, {code}" for index, code in enumerate(points)]
         if len(pairs) == 1:
-            pairs.append(f"1, {codes[0]}")
+            pairs.append(f"1, {points[0]}")
         lines.append(f"b{CODE} {CODE} 0 v = pwl(v({INDEX}),")
         for start in range(0, len(pairs), PAIRS_PER_LINE):
             lines.append("+ " + ", ".join(pairs[start:start + PAIRS_PER_LINE]) + ",")
@@ -70,36 +74,41 @@ def _header(name, codes, bits):
             ".options gmin=1e-9 reltol=1e-5"]
 
 
-def _load_lines(name, count):
-    # a test current into each output on its off side: code 0 for OUTP, the last code for OUTN
-    positive, negative = OUTPUTS
-    return [f"alter v{INDEX} dc=0",
-            f"dc itest{positive} 0 {TEST_CURRENT:g} {TEST_CURRENT:g}",
-            f"wrdata {name}_load_{positive}.txt v({positive})",
-            f"alter v{INDEX} dc={count - 1}",
-            f"dc itest{negative} 0 {TEST_CURRENT:g} {TEST_CURRENT:g}",
-            f"wrdata {name}_load_{negative}.txt v({negative})"]
+def load_sources(count):
+    """Test currents into OUTP at index 0 and into OUTN at index count + 1, the two ends of a
+    sweep of count codes that repeats its first and last code there.
+
+    Each current is the voltage of its own node (1 V per A), so that wrdata can write it.
+    """
+    (positive, negative), (into_p, into_n) = OUTPUTS, TEST_NODES
+    current = f"{TEST_CURRENT:g}"
+    return [f"b{into_p} {into_p} 0 v = {current}*(v({INDEX}) < 0.5)",
+            f"b{into_n} {into_n} 0 v = {current}*(v({INDEX}) > {count + 0.5:g})",
+            f"g{into_p} 0 {positive} {into_p} 0 1",
+            f"g{into_n} 0 {negative} {into_n} 0 1"]
 
 
 def sweep_bench(name, codes, bits=BITS, data="D{bit}"):
     """Include file of a DC sweep over codes, with CLK held low by the bench.
 
-    Writes NAME_codes.txt (code, both outputs and the VDDA current at every code), then the
-    output voltage with 0 and 1 mA forced into OUTP at the first code and into OUTN at the
-    last, for the load resistances.
+    The sweep starts at the first code with TEST_CURRENT forced into OUTP and ends at the last
+    code with it forced into OUTN, where no source is steered to that output, so each load
+    point continues from the same code without the current. NAME_codes.txt holds the code,
+    both outputs, the VDDA current and both test currents at every point.
     """
     codes = check_codes(codes, bits)
     if codes[0] != 0 or codes[-1] != 2**bits - 1:
         raise ValueError("the sweep must start at code 0 and end at full scale, where the "
                          "loads are measured")
     count = len(codes)
-    test_sources = [f"itest{node} 0 {node} 0" for node in OUTPUTS]
+    points = [codes[0], *codes, codes[-1]]
+    columns = [f"v({CODE})", *(f"v({node})" for node in OUTPUTS), f"i({SUPPLY})",
+               *(f"v({node})" for node in TEST_NODES)]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"dc v{INDEX} 0 {count - 1} 1",
-               f"wrdata {name}_codes.txt v({CODE}) v({OUTPUTS[0]}) v({OUTPUTS[1]}) i({SUPPLY})",
-               *_load_lines(name, count), ".endc"]
-    return "\n".join(_header(name, codes, bits) + code_sources(codes, bits, data)
-                     + test_sources + control) + "\n"
+               f"dc v{INDEX} 0 {count + 1} 1",
+               f"wrdata {name}_codes.txt {' '.join(columns)}", ".endc"]
+    return "\n".join(_header(name, codes, bits) + _index_sources(points, bits, data)
+                     + load_sources(count) + control) + "\n"
 
 
 def static_bench(bits=BITS, data="D{bit}"):
