@@ -16,7 +16,7 @@ Static sweep
 
 The decks used ngspice's ``klu`` solver until the netlists gained junction areas. With the areas, ``klu`` accepted sweep points of ``mc`` at ss whose latch nodes lay up to 0.78 V above ``VDDD``: in sample 4 the ``QB`` output of the ``L0`` latch stayed at 0 V after code 1 while its ``Q`` was also at 0 V, so both switches of the 1-unit pair conducted at codes 2, 16, 32 and so on to 128, and the printed ``L1`` current was 10.9 uA instead of 8.1 uA. Four of the 40 samples at ss failed the INL row that way. The same deck with the default sparse solver gives ``L1`` 8.06 uA, and a fresh operating point at code 2 agrees with it. The decks therefore use the default solver; one sample took 17.8 s of processor time either way.
 
-``static`` sweeps all 256 codes. After the sweep it forces 0 and 1 mA into ``OUTP`` at code 0 and into ``OUTN`` at code 255, where no source is steered to that output, and takes the chord resistance of each load. The post script ``python3 -m padweave.post static`` reads the three tables. The level of a code is V(OUTP) - V(OUTN).
+``static`` sweeps all 256 codes. The loads are measured inside the same sweep, at two more points: code 0 is repeated with 1 mA forced into ``OUTP``, and code 255 with 1 mA forced into ``OUTN``, where no source is steered to that output. Each load point continues from the point at the same code without the current, and the chord resistance of each load is taken between the two. The table holds both test currents as two more columns (``v(testoutp)`` and ``v(testoutn)``, 1 V per A). The post script ``python3 -m padweave.post static`` takes the levels from the rows without a test current, and refuses a table in which a test current is not forced at exactly one row, into one output, next to a row at the same code without it. The level of a code is V(OUTP) - V(OUTN). Earlier versions measured the loads with two separate sweeps after the codes, each of which solved its code again from a fresh operating point. Both ways give the same loads and levels (``doc/ci_budget.rst``, section "DC sweep").
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ Results on the schematic
 
 The fault ``thermometer_swap`` (the patch of ``thermometer_swap_mapping``, rebuilt with ``make netlist benches``) was caught on the schematic at every corner with a ``dnl_peak_lsb`` of 48.0 at code 128. The step from code 79 to 80 is +16 LSB of DNL, and the step from 127 to 128, where the three extra MSB sources turn off again, is the larger one.
 
-Before ``reltol`` was set to 1e-5, one of the three samples at tt gave an ``inl_model_error_lsb`` of 0.058 LSB, all of it at single codes (14, 12 and their mirror images near 243). The same deck with ``reltol`` 1e-4 or 1e-5 gave 0.0004 LSB in the same processor time, so the error was Newton's tolerance and not the circuit.
+Before ``reltol`` was set to 1e-5, one of the three samples at tt gave an ``inl_model_error_lsb`` of 0.058 LSB, all of it at single codes (14, 12 and their mirror images near 243). The same deck with ``reltol`` 1e-4 or 1e-5 gave 0.0004 LSB in the same processor time, so the error was Newton's tolerance and not the circuit. On the netlists with junction areas, the three samples at tt (seeds 1 to 3) give 0.00041, 0.00077 and 0.00048 LSB at a ``reltol`` of 1e-3, against 0.00039, 0.00042 and 0.00038 LSB at 1e-5 (``doc/ci_budget.rst``, section "DC sweep").
 
 Checks against hand values and second simulations
 -------------------------------------------------
@@ -171,7 +171,7 @@ Checks against hand values and second simulations
 
 The same seed gives the same 19 source currents in both decks within 1e-4, which is the precondition of the carry comparison. In the run for this version the transient gave 98.75 dB at code 128 against 99.47 dB from the AC point, and 50.30 dB at code 255 against 50.11 dB.
 
-``tests/test_linearity.py`` and ``tests/test_post_dc.py`` check the arithmetic on synthetic transfers: an MSB source 10 % narrow gives its DNL at code 112, INL and DNL just inside and just past their bounds give ``inl_pass`` and ``dnl_pass`` of 1 and 0, the greatest carry error and the greatest supply current are found in either order, and a missing, empty, garbled or short output file, or a load table that is missing, short or negative, makes the post script exit with status 1 and a message.
+``tests/test_linearity.py`` and ``tests/test_post_dc.py`` check the arithmetic on synthetic transfers: an MSB source 10 % narrow gives its DNL at code 112, INL and DNL just inside and just past their bounds give ``inl_pass`` and ``dnl_pass`` of 1 and 0, the greatest carry error and the greatest supply current are found in either order, and a missing, empty, garbled or short output file, a table without its load row or its test-current columns, with two load rows or with a negative load, makes the post script exit with status 1 and a message. A table that ngspice wrote for a ``mc`` sample at tt (seed 1) gives the load resistances and levels of the same sample run with the earlier separate load sweeps.
 
 Transient benches
 -----------------

@@ -132,3 +132,200 @@ The same command was run twice on fresh clones after the transient benches were 
 On all 8 cores, ``/usr/bin/time make check`` in the working tree of commit ``8994528`` (with ``build/`` already made, and with the documentation changes of the commit after it) took 20 min 7 s of wall time and 108.0 CPU-minutes (6,283 s user, 198 s system): pytest 3 min 11 s (913 passed, 1 listed miss), the ``spec`` group 14 min 20 s and the ``faults`` group 2 min 29 s. Eight simulations at once share the memory of the machine, which makes each of them slower than on 2 cores.
 
 ``make check`` is therefore over the budget of 95 CPU-minutes by about 9 CPU-minutes, and within the 60-minute limit by about 5 minutes of wall time on 2 cores. The largest run by far is ``mc``: its 120 mismatch samples are about 77 of the CPU-minutes, and about 15 s of each sample is ngspice expanding the netlist before any analysis. The four runs of ``fft`` and ``ripple`` are the next, about 18 CPU-minutes. ``klu`` made the transient benches' matrix work less than half as long, but the two runs differ by less than their spread. No cheaper ``mc`` sample has been found (the changes tried are listed above); the next step that adds runs must take CPU time out of ``mc`` or pytest first, or it will pass 60 minutes on 2 cores.
+
+DC sweep
+--------
+
+``static`` and ``mc`` run one ``dc`` sweep of the index source over their codes. Before the change below, two more sweeps of a test current measured the loads afterwards, at code 0 and at code 255, and each solved its code again from a fresh operating point. Three changes to the sweep were measured on copies of the sign-off decks of the version before them (commit ``3c03c84``), made with
+
+::
+
+   signoff sim signoff/dac8.toml mc --corner CORNER --samples 2 -j 2 --out FOLDER
+
+Each copy of a sample's ``run.sp`` had its ``.option seed`` set to the seed of the row (sign-off's sample N has seed N), one change applied to the included lines, and ``rusage totiter time`` after each analysis. The ``static`` copies are the ``mc`` deck of the same corner with the included lines of ``static``. Two copies at a time ran as
+
+::
+
+   OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=SPICE /usr/bin/time ngspice -b run.sp
+
+where ``SPICE`` holds the run's own ``.spiceinit`` (plain mode, ``unset ngbehavior``). Other simulations ran on the other six cores throughout, and the processor time of the same work varied by a factor of two or more: the expansion of the netlist, which is the same for every seed, took 16 s to 47 s in the unchanged ``mc`` decks at tt. The table therefore gives the Newton iterations of each sample beside its processor time, since they do not depend on the load of the machine. The iteration difference is taken against the unchanged deck on the same seed, as a mean with the least and greatest value. The level difference is the greatest, over the codes and the seeds, of the change in V(OUTP) - V(OUTN), in LSB of the sample's endpoint line. The unchanged deck has ``reltol`` 1e-5 and measures the loads by the two separate sweeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Change
+     - Seeds
+     - Processor time per sample
+     - Newton iterations per sample
+     - Iterations against the unchanged deck
+     - Level difference
+   * - ``mc``, tt
+     - none
+     - 1 to 10
+     - 51.9 s
+     - 4,020
+     -
+     -
+   * - ``mc``, tt
+     - ``noopiter``
+     - 1 to 6
+     - 54.3 s
+     - 3,903
+     - +60 (-293 to +460)
+     - below 1e-6 LSB
+   * - ``mc``, tt
+     - loads in the sweep
+     - 1 to 10
+     - 49.3 s
+     - 3,598
+     - -422 (-836 to +144)
+     - below 1e-6 LSB
+   * - ``mc``, tt
+     - ``reltol`` 1e-4
+     - 1 to 3
+     - 65.5 s
+     - 4,007
+     - -61 (-94 to -15)
+     - 0.00002 LSB
+   * - ``mc``, tt
+     - ``reltol`` 1e-3
+     - 1 to 3
+     - 62.0 s
+     - 3,974
+     - -94 (-113 to -61)
+     - 0.00016 LSB
+   * - ``mc``, ss
+     - none
+     - 1 to 3
+     - 43.2 s
+     - 1,230
+     -
+     -
+   * - ``mc``, ss
+     - ``noopiter``
+     - 1 to 3
+     - 43.5 s
+     - 1,294
+     - +64 (0 to +192)
+     - below 1e-6 LSB
+   * - ``mc``, ss
+     - loads in the sweep
+     - 1 to 3
+     - 29.9 s
+     - 1,140
+     - -90 (-121 to -48)
+     - below 1e-6 LSB
+   * - ``mc``, ss
+     - ``reltol`` 1e-4
+     - 1 to 3
+     - 42.2 s
+     - 1,232
+     - +2 (-66 to +51)
+     - 0.00002 LSB
+   * - ``mc``, ss
+     - ``reltol`` 1e-3
+     - 1 to 3
+     - 49.2 s
+     - 1,175
+     - -54 (-111 to -19)
+     - 0.00049 LSB
+   * - ``mc``, ff
+     - none
+     - 1 to 10
+     - 59.6 s
+     - 6,056
+     -
+     -
+   * - ``mc``, ff
+     - ``noopiter``
+     - 1 to 6
+     - 53.1 s
+     - 5,567
+     - -421 (-770 to +317)
+     - below 1e-6 LSB
+   * - ``mc``, ff
+     - loads in the sweep
+     - 1 to 10
+     - 51.1 s
+     - 5,480
+     - -575 (-1,153 to +27)
+     - below 1e-6 LSB
+   * - ``mc``, ff
+     - ``reltol`` 1e-4
+     - 1 to 3
+     - 58.6 s
+     - 5,652
+     - +8 (-124 to +188)
+     - 0.00001 LSB
+   * - ``mc``, ff
+     - ``reltol`` 1e-3
+     - 1 to 3
+     - 62.2 s
+     - 5,758
+     - +114 (-395 to +464)
+     - 0.00003 LSB
+   * - ``static`` with mismatch, tt
+     - none
+     - 1 to 3
+     - 85.3 s
+     - 8,408
+     -
+     -
+   * - ``static`` with mismatch, tt
+     - loads in the sweep
+     - 1 to 3
+     - 64.6 s
+     - 8,165
+     - -243 (-303 to -191)
+     - below 1e-6 LSB
+   * - ``static`` with mismatch, tt
+     - ``reltol`` 1e-4
+     - 1 to 3
+     - 78.6 s
+     - 8,287
+     - -121 (-158 to -87)
+     - 0.00002 LSB
+   * - ``static`` with mismatch, tt
+     - ``reltol`` 1e-3
+     - 1 to 3
+     - 88.5 s
+     - 8,060
+     - -348 (-468 to -142)
+     - 0.00037 LSB
+   * - ``static`` with mismatch, ff
+     - none
+     - 1 to 3
+     - 124.6 s
+     - 18,242
+     -
+     -
+   * - ``static`` with mismatch, ff
+     - loads in the sweep
+     - 1
+     - 84.4 s
+     - 16,005
+     - -688
+     - below 1e-6 LSB
+   * - ``static`` with mismatch, ff
+     - ``reltol`` 1e-4
+     - 1 to 3
+     - 137.2 s
+     - 17,789
+     - -453 (-633 to -197)
+     - 0.00001 LSB
+   * - ``static`` with mismatch, ff
+     - ``reltol`` 1e-3
+     - 1 to 3
+     - 127.3 s
+     - 17,843
+     - -399 (-626 to -21)
+     - 0.00003 LSB
+
+The iteration count of a sample changes by a few hundred with any change that perturbs the path of the sweep, because at tt and ff between 2 and 15 solutions of each sample fail to continue from the point before and fall into gmin stepping, and a small change in the starting point decides which ones. The same ``mc`` sweep with the two test-current sources added but held at zero took -327 to +101 iterations against the unchanged deck at ff (seeds 1 to 3) and +97 at tt (seed 1). Only means over several seeds therefore show a change.
+
+The loads are now measured inside the sweep (``doc/benches.rst``). The sweep repeats code 0 with 1 mA into ``OUTP`` right after code 0, and code 255 with 1 mA into ``OUTN`` at its end. ``load_p_ohm`` and ``load_n_ohm`` agreed with the separate sweeps in every digit of the tables (11 significant digits) for every sample above, and every figure that ``static`` and ``mc`` print agreed within 0.000002 of its unit (uA, ohm or LSB). At the time per iteration of the unchanged decks (5.4 ms at tt, 6.0 ms at ss and 4.9 ms at ff) the saved iterations are about 2.3 s, 0.5 s and 2.8 s of processor time per ``mc`` sample, or about 3.7 CPU-minutes over the 120 samples of ``signoff run``. The measured processor times above differ by more than that, but by less than their spread between repeats. The other order, with the ``OUTP`` load point as the first and fresh point of the sweep, saved 182 iterations at tt, 2 at ss and 419 at ff on the seeds (1 to 6 at tt and ff, 1 to 3 at ss) where the order kept saved 333, 90 and 463. The fresh operating point therefore stays at code 0 without a test current, as before.
+
+``noopiter`` goes straight to gmin stepping when a point fails its continuation, instead of trying Newton from the previous solution first. It gave the same levels, cost iterations at tt and ss and saved them at ff, and it doubled the starts of gmin stepping. It is not used: the saving is smaller than the spread between seeds, and at ss (seed 3) it sent a point into gmin stepping that Newton solved directly.
+
+``reltol`` stays at 1e-5. At 1e-4 and 1e-3 the levels moved by at most 0.00002 LSB and 0.00049 LSB, and ``inl_model_error_lsb`` of the three ``static`` samples at tt by at most 0.00001 LSB and 0.00035 LSB (0.00039, 0.00042 and 0.00038 LSB at 1e-5), which is within 1 % of its 0.1 LSB limit. Either value saved less than 1 % of the iterations of a ``mc`` sample over the three corners (1e-3 saved 94 at tt and 54 at ss, and cost 114 at ff), and at most 4 % of a ``static`` sample, which does not pay for the change in the levels. The 0.058 LSB that one of these samples gave at the default ``reltol`` of 1e-3 on an earlier netlist (``doc/benches.rst``) did not appear on the current one.

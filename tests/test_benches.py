@@ -289,9 +289,9 @@ def test_ngspice_reads_the_code_sources(tmp_path, name, codes):
         assert all(level in (0.0, pytest.approx(VDD)) for level in levels), (code, levels)
         assert sum((level > VDD / 2) << bit for bit, level in enumerate(levels)) == code
     if sweep:
-        # the test current at the first and last point only
+        # the test current at the second and the last point only
         expected = np.zeros((2, len(points)))
-        expected[0, 0] = expected[1, -1] = benches.TEST_CURRENT
+        expected[0, 1] = expected[1, -1] = benches.TEST_CURRENT
         assert np.array_equal([table["v(testoutp)"], table["v(testoutn)"]], expected)
 
 
@@ -302,11 +302,11 @@ def index_map(text):
     return np.array(body.split(","), dtype=float).reshape(-1, 2)
 
 
-def test_test_current_between_the_load_points_and_their_neighbours():
+def test_test_currents_at_the_repeated_codes():
     # each threshold lies half way between a load point and the code point next to it
     for name, count in [("static", 256), ("mc", len(segments.mc_codes()))]:
         lines = benches.BENCHES[name]().splitlines()
-        assert "btestoutp testoutp 0 v = 0.001*(v(index) < 0.5)" in lines
+        assert "btestoutp testoutp 0 v = 0.001*(v(index) > 0.5)*(v(index) < 1.5)" in lines
         assert f"btestoutn testoutn 0 v = 0.001*(v(index) > {count + 0.5:g})" in lines
         assert "gtestoutp 0 outp testoutp 0 1" in lines
         assert "gtestoutn 0 outn testoutn 0 1" in lines

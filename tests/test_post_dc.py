@@ -19,8 +19,8 @@ def write(path, columns):
 
 
 def bench_files(folder, bench, codes, scale=None):
-    """NAME_codes.txt as the DC benches write it: the first code with the test current into
-    OUTP, every code, then the last code with the test current into OUTN."""
+    """NAME_codes.txt as the DC benches write it: every code, with the first code repeated
+    with the test current into OUTP and the last code with the test current into OUTN."""
     scale = scale or {}
     currents = {name: segments.UNITS[name] * UNIT * scale.get(name, 1.0)
                 for name in segments.SOURCES}
@@ -30,7 +30,7 @@ def bench_files(folder, bench, codes, scale=None):
                         for code in points])
     into_p = np.zeros(len(points))
     into_n = np.zeros(len(points))
-    into_p[0] = into_n[-1] = TEST
+    into_p[1] = into_n[-1] = TEST
     columns = {"v-sweep": np.arange(len(points)), "v(code)": points,
                "v(outp)": LOAD * (steered + into_p), "v(outn)": LOAD * (total - steered + into_n)}
     if bench == "static":
@@ -95,10 +95,10 @@ def test_bad_output_exits_with_a_message(tmp_path, monkeypatch, capsys, bench, d
         codes.write_text("\n".join([header] + body[:-1]) + "\n")
     elif damage == "no test column":
         # the files of the benches before the loads moved into the sweep
-        cut = [" ".join(line.split()[:-1]) for line in [header] + body[1:-1]]
+        cut = [" ".join(line.split()[:-2]) for line in [header, body[0]] + body[2:-1]]
         codes.write_text("\n".join(cut) + "\n")
     elif damage == "two load rows":
-        codes.write_text("\n".join([header, body[0]] + body) + "\n")
+        codes.write_text("\n".join([header, body[1]] + body) + "\n")
     else:
         last = body[-1].split()
         last[header.split().index("v(outn)")] = "0"

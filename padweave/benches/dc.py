@@ -65,9 +65,10 @@ def _header(name, codes, bits):
         shown = f"{len(codes)} from {codes[0]} to {codes[-1]}"
     # With the default gmin of 1e-12 S, points at ff and -40 C fall through to ngspice's
     # transient operating point, which returned a wrong solution at code 0 (I(VDDA) 1.33 mA);
-    # 1e-9 S moves the levels by at most 0.004 LSB there. The default reltol of 1e-3 left
-    # 0.058 LSB of error at single codes of a mismatch sample, 1e-5 leaves 0.0004 LSB in the
-    # same time. The default sparse solver, not klu: with junction areas on the devices, klu
+    # 1e-9 S moves the levels by at most 0.004 LSB there. A reltol of 1e-3 or 1e-4 moved the
+    # levels of mismatch samples by up to 0.0005 LSB against 1e-5 and saved less than 1 % of
+    # the Newton iterations of an mc sample over tt, ss and ff (doc/ci_budget.rst, DC sweep).
+    # The default sparse solver, not klu: with junction areas on the devices, klu
     # returned sweep points of mismatch samples at ss whose latch nodes sat up to 0.78 V above
     # VDDD, which left one LSB switch pair half on (doc/benches.rst)
     return [f"* written by python3 -m padweave.benches {name}: {bits}-bit codes {shown}",
@@ -75,14 +76,14 @@ def _header(name, codes, bits):
 
 
 def load_sources(count):
-    """Test currents into OUTP at index 0 and into OUTN at index count + 1, the two ends of a
-    sweep of count codes that repeats its first and last code there.
+    """Test currents into OUTP at index 1 and into OUTN at index count + 1, in a sweep of count
+    codes that repeats its first and last code there.
 
     Each current is the voltage of its own node (1 V per A), so that wrdata can write it.
     """
     (positive, negative), (into_p, into_n) = OUTPUTS, TEST_NODES
     current = f"{TEST_CURRENT:g}"
-    return [f"b{into_p} {into_p} 0 v = {current}*(v({INDEX}) < 0.5)",
+    return [f"b{into_p} {into_p} 0 v = {current}*(v({INDEX}) > 0.5)*(v({INDEX}) < 1.5)",
             f"b{into_n} {into_n} 0 v = {current}*(v({INDEX}) > {count + 0.5:g})",
             f"g{into_p} 0 {positive} {into_p} 0 1",
             f"g{into_n} 0 {negative} {into_n} 0 1"]
@@ -91,10 +92,10 @@ def load_sources(count):
 def sweep_bench(name, codes, bits=BITS, data="D{bit}"):
     """Include file of a DC sweep over codes, with CLK held low by the bench.
 
-    The sweep starts at the first code with TEST_CURRENT forced into OUTP and ends at the last
-    code with it forced into OUTN, where no source is steered to that output, so each load
-    point continues from the same code without the current. NAME_codes.txt holds the code,
-    both outputs, the VDDA current and both test currents at every point.
+    The sweep repeats its first code with TEST_CURRENT forced into OUTP and its last code with
+    it forced into OUTN, where no source is steered to that output, so each load point
+    continues from the same code without the current. NAME_codes.txt holds the code, both
+    outputs, the VDDA current and both test currents at every point.
     """
     codes = check_codes(codes, bits)
     if codes[0] != 0 or codes[-1] != 2**bits - 1:
