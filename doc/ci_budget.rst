@@ -324,7 +324,7 @@ where ``SPICE`` holds the run's own ``.spiceinit`` (plain mode, ``unset ngbehavi
 
 The iteration count of a sample changes by a few hundred with any change that perturbs the path of the sweep, because at tt and ff between 2 and 15 solutions of each sample fail to continue from the point before and fall into gmin stepping, and a small change in the starting point decides which ones. The same ``mc`` sweep with the two test-current sources added but held at zero took -327 to +101 iterations against the unchanged deck at ff (seeds 1 to 3) and +97 at tt (seed 1). Only means over several seeds therefore show a change.
 
-The loads are now measured inside the sweep (``doc/benches.rst``). The sweep repeats code 0 with 1 mA into ``OUTP`` right after code 0, and code 255 with 1 mA into ``OUTN`` at its end. ``load_p_ohm`` and ``load_n_ohm`` agreed with the separate sweeps in every digit of the tables (11 significant digits) for every sample above, and every figure that ``static`` and ``mc`` print agreed within 0.000002 of its unit (uA, ohm or LSB). At the time per iteration of the unchanged decks (5.4 ms at tt, 6.0 ms at ss and 4.9 ms at ff) the saved iterations are about 2.3 s, 0.5 s and 2.8 s of processor time per ``mc`` sample, or about 3.7 CPU-minutes over the 120 samples of ``signoff run``. The measured processor times above differ by more than that, but by less than their spread between repeats. The other order, with the ``OUTP`` load point as the first and fresh point of the sweep, saved 182 iterations at tt, 2 at ss and 419 at ff on the seeds (1 to 6 at tt and ff, 1 to 3 at ss) where the order kept saved 333, 90 and 463. The fresh operating point therefore stays at code 0 without a test current, as before.
+The loads are now measured inside the sweep (``doc/benches.rst``). The sweep repeats code 0 with 1 mA into ``OUTP`` right after code 0, and code 255 with 1 mA into ``OUTN`` at its end. ``load_p_ohm`` and ``load_n_ohm`` agreed with the separate sweeps in every digit of the tables (11 significant digits) for every sample above, and every figure that ``static`` and ``mc`` print agreed within 0.000002 of its unit (uA, ohm or LSB). At the time per iteration of the unchanged decks (5.4 ms at tt, 6.0 ms at ss and 4.9 ms at ff) the saved iterations are about 2.3 s, 0.5 s and 2.8 s of processor time per ``mc`` sample, or about 3.7 CPU-minutes over the 120 samples of ``signoff run``. The measured processor times above differ by more than that, but by less than their spread between seeds. The other order, with the ``OUTP`` load point as the first and fresh point of the sweep, saved 182 iterations at tt, 2 at ss and 419 at ff on the seeds (1 to 6 at tt and ff, 1 to 3 at ss) where the order kept saved 333, 90 and 463. The fresh operating point therefore stays at code 0 without a test current, as before.
 
 ``noopiter`` goes straight to gmin stepping when a point fails its continuation, instead of trying Newton from the previous solution first. It gave the same levels, cost iterations at tt and ss and saved them at ff, and it doubled the starts of gmin stepping. It is not used: the saving is smaller than the spread between seeds, and at ss (seed 3) it sent a point into gmin stepping that Newton solved directly.
 

@@ -302,7 +302,7 @@ def index_map(text):
     return np.array(body.split(","), dtype=float).reshape(-1, 2)
 
 
-def test_test_currents_at_the_repeated_codes():
+def test_load_sources_at_the_repeated_codes():
     # each threshold lies half way between a load point and the code point next to it
     for name, count in [("static", 256), ("mc", len(segments.mc_codes()))]:
         lines = benches.BENCHES[name]().splitlines()
