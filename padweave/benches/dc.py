@@ -7,6 +7,7 @@ INDEX = "index"
 CODE = "code"
 SUPPLY = "vdda"
 OUTPUTS = ("outp", "outn")
+TEST_NODES = ("testoutp", "testoutn")
 TEST_CURRENT = 1e-3
 PSRR_CODES = (128, segments.FULL_SCALE)
 PSRR_FREQUENCY = 1e6
@@ -32,14 +33,17 @@ def code_sources(codes, bits=BITS, data="D{bit}"):
 
     A DC sweep of the index source from 0 to len(codes) - 1 in steps of 1 visits every code.
     """
-    codes = check_codes(codes, bits)
+    return _index_sources(check_codes(codes, bits), bits, data)
+
+
+def _index_sources(points, bits, data):
     lines = [f"v{INDEX} {INDEX} 0 0"]
-    if codes == list(range(len(codes))):
+    if points == list(range(len(points))):
         lines.append(f"b{CODE} {CODE} 0 v = v({INDEX})")
     else:
-        pairs = [f"{index}, {code}" for index, code in enumerate(codes)]
+        pairs = [f"{index}, {code}" for index, code in enumerate(points)]
         if len(pairs) == 1:
-            pairs.append(f"1, {codes[0]}")
+            pairs.append(f"1, {points[0]}")
         lines.append(f"b{CODE} {CODE} 0 v = pwl(v({INDEX}),")
         for start in range(0, len(pairs), PAIRS_PER_LINE):
             lines.append("+ " + ", ".join(pairs[start:start + PAIRS_PER_LINE]) + ",")
@@ -61,45 +65,51 @@ def _header(name, codes, bits):
         shown = f"{len(codes)} from {codes[0]} to {codes[-1]}"
     # With the default gmin of 1e-12 S, points at ff and -40 C fall through to ngspice's
     # transient operating point, which returned a wrong solution at code 0 (I(VDDA) 1.33 mA);
-    # 1e-9 S moves the levels by at most 0.004 LSB there. The default reltol of 1e-3 left
-    # 0.058 LSB of error at single codes of a mismatch sample, 1e-5 leaves 0.0004 LSB in the
-    # same time. The default sparse solver, not klu: with junction areas on the devices, klu
+    # 1e-9 S moves the levels by at most 0.004 LSB there. A reltol of 1e-3 or 1e-4 moved the
+    # levels of mismatch samples by up to 0.0005 LSB against 1e-5 and saved less than 1 % of
+    # the Newton iterations of an mc sample over tt, ss and ff (doc/ci_budget.rst, DC sweep).
+    # The default sparse solver, not klu: with junction areas on the devices, klu
     # returned sweep points of mismatch samples at ss whose latch nodes sat up to 0.78 V above
     # VDDD, which left one LSB switch pair half on (doc/benches.rst)
     return [f"* written by python3 -m padweave.benches {name}: {bits}-bit codes {shown}",
             ".options gmin=1e-9 reltol=1e-5"]
 
 
-def _load_lines(name, count):
-    # a test current into each output on its off side: code 0 for OUTP, the last code for OUTN
-    positive, negative = OUTPUTS
-    return [f"alter v{INDEX} dc=0",
-            f"dc itest{positive} 0 {TEST_CURRENT:g} {TEST_CURRENT:g}",
-            f"wrdata {name}_load_{positive}.txt v({positive})",
-            f"alter v{INDEX} dc={count - 1}",
-            f"dc itest{negative} 0 {TEST_CURRENT:g} {TEST_CURRENT:g}",
-            f"wrdata {name}_load_{negative}.txt v({negative})"]
+def load_sources(count):
+    """Test currents into OUTP at index 1 and into OUTN at index count + 1, in a sweep of count
+    codes that repeats its first and last code there.
+
+    Each current is the voltage of its own node (1 V per A), so that wrdata can write it.
+    """
+    (positive, negative), (into_p, into_n) = OUTPUTS, TEST_NODES
+    current = f"{TEST_CURRENT:g}"
+    return [f"b{into_p} {into_p} 0 v = {current}*(v({INDEX}) > 0.5)*(v({INDEX}) < 1.5)",
+            f"b{into_n} {into_n} 0 v = {current}*(v({INDEX}) > {count + 0.5:g})",
+            f"g{into_p} 0 {positive} {into_p} 0 1",
+            f"g{into_n} 0 {negative} {into_n} 0 1"]
 
 
 def sweep_bench(name, codes, bits=BITS, data="D{bit}"):
     """Include file of a DC sweep over codes, with CLK held low by the bench.
 
-    Writes NAME_codes.txt (code, both outputs and the VDDA current at every code), then the
-    output voltage with 0 and 1 mA forced into OUTP at the first code and into OUTN at the
-    last, for the load resistances.
+    The sweep repeats its first code with TEST_CURRENT forced into OUTP and its last code with
+    it forced into OUTN, where no source is steered to that output, so each load point
+    continues from the same code without the current. NAME_codes.txt holds the code, both
+    outputs, the VDDA current and both test currents at every point.
     """
     codes = check_codes(codes, bits)
     if codes[0] != 0 or codes[-1] != 2**bits - 1:
         raise ValueError("the sweep must start at code 0 and end at full scale, where the "
                          "loads are measured")
     count = len(codes)
-    test_sources = [f"itest{node} 0 {node} 0" for node in OUTPUTS]
+    points = [codes[0], *codes, codes[-1]]
+    columns = [f"v({CODE})", *(f"v({node})" for node in OUTPUTS), f"i({SUPPLY})",
+               *(f"v({node})" for node in TEST_NODES)]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"dc v{INDEX} 0 {count - 1} 1",
-               f"wrdata {name}_codes.txt v({CODE}) v({OUTPUTS[0]}) v({OUTPUTS[1]}) i({SUPPLY})",
-               *_load_lines(name, count), ".endc"]
-    return "\n".join(_header(name, codes, bits) + code_sources(codes, bits, data)
-                     + test_sources + control) + "\n"
+               f"dc v{INDEX} 0 {count + 1} 1",
+               f"wrdata {name}_codes.txt {' '.join(columns)}", ".endc"]
+    return "\n".join(_header(name, codes, bits) + _index_sources(points, bits, data)
+                     + load_sources(count) + control) + "\n"
 
 
 def static_bench(bits=BITS, data="D{bit}"):
