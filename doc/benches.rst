@@ -7,7 +7,7 @@ The dynamic benches include the clock, data and ``.tran`` lines that ``python3 -
 
 ``padweave.spice.bench_deck`` adds the models of one of the project's own conditions to a deck, for the tests that run a bench outside sign-off.
 
-``signoff/dac8.toml`` runs every sign-off simulation in plain ngspice (``[spice] init`` unsets ``ngbehavior``), as the project's own decks are run. In the kit's hsa mode the expansion of the netlist took about 5 s instead of 20 s, but the DC sweeps of ``dac8`` fell into gmin stepping at most codes. At ff and -40 C the ``mc`` deck then took 141 s instead of 39 s. Without the raised ``gmin``, points of that deck ended in ngspice's transient operating point with wrong levels, in either mode: code 0 drew 1.33 mA from ``VDDA`` in hsa mode, and code 224 drew 1.83 mA in plain mode, against 1.069 mA at every other code.
+``signoff/dac8.toml`` runs every sign-off simulation in ngspice's ``spe`` mode (``[spice] init``), which keeps only the model bins that each device uses while the netlist is expanded. The project's own decks (``padweave.spice``) run in the default mode, which copies every bin into every device, so pytest's runs of the benches and sign-off's are made in two modes. The two give the same nominal figures, because no device of the project lies on a bin edge where the kit jumps (``doc/bin_edges.rst``), but a seed draws another mismatch sample in each mode. ``doc/ci_budget.rst`` (Model pruning) gives the cause of the slow sweeps that kept sign-off in the default mode before, and the figures of both modes. The kit's hsa mode also prunes the bins, but it solves every point of a DC sweep from a fresh operating point. Without the raised ``gmin``, points of the ``mc`` deck at ff ended in ngspice's transient operating point with wrong levels, in hsa and in the default mode: code 0 drew 1.33 mA from ``VDDA`` in hsa mode, and code 224 drew 1.83 mA in the default mode, against 1.069 mA at every other code.
 
 Static sweep
 ------------
