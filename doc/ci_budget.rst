@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on any machine, and some machines have 2 cores, so ``make check`` is held to 95 CPU-minutes of processor time. ``signoff run`` spreads its simulations over every core it is given, while ``make`` and pytest run mostly on one.
+CI must end within 60 minutes on any machine, and some machines have 2 cores, so ``make check`` is held to 95 CPU-minutes of processor time. While every bench runs on the schematic, it is held to 70 CPU-minutes and 40 minutes of wall time on 2 cores, which leaves room for the extracted netlist. ``signoff run`` spreads its simulations over every core it is given, while ``make`` and pytest run mostly on one.
 
 Bench runs
 ----------
@@ -68,7 +68,7 @@ Other changes were tried on copies of the decks and not kept:
 - ``trtol=20``: 293 s against 297 s, and averages up to 0.28 LSB away.
 - ``reltol=2e-3`` with ``vntol=1e-5`` and ``abstol=1e-10``: 256 s, and averages up to 0.23 LSB away (SFDR 59.17 dBc against 59.61 dBc). ``vntol`` or ``abstol`` alone saved nothing.
 - ``itl2`` of 200 or 500 on a ``mc`` sample at ff: 30 s and 32 s against 28 s of ngspice time.
-- ngspice's hsa mode: the netlist expands in 5 s instead of 15 s, with the same operating point at tt to ten digits, but a ``mc`` sample at ff then ran for more than 4 minutes before it was stopped, against 36 s.
+- ngspice's hsa mode: the netlist expands in 5 s instead of 15 s, with the same operating point at tt to ten digits, but a ``mc`` sample at ff then ran for more than 4 minutes before it was stopped, against 36 s. The cause is given under Model pruning below.
 
 From the table, one ``signoff run`` holds about 77 CPU-minutes of ``mc`` (120 samples), 6 of ``static`` (three corners and the three samples of ``inl_model_agreement`` at tt), 3 for the ``static`` runs of the ``thermometer_swap`` fault, 1 of ``psrr``, 2 of ``bias_startup`` with its fault, 14 of ``fft``, 4 of ``ripple`` and 3 of ``settle``.
 
@@ -131,14 +131,14 @@ The same command was run twice on fresh clones after the transient benches were 
 
 On all 8 cores, ``/usr/bin/time make check`` in the working tree of commit ``8994528`` (with ``build/`` already made, and with the documentation changes of the commit after it) took 20 min 7 s of wall time and 108.0 CPU-minutes (6,283 s user, 198 s system): pytest 3 min 11 s (913 passed, 1 listed miss), the ``spec`` group 14 min 20 s and the ``faults`` group 2 min 29 s. Eight simulations at once share the memory of the machine, which makes each of them slower than on 2 cores.
 
-``make check`` is therefore over the budget of 95 CPU-minutes by about 9 CPU-minutes, and within the 60-minute limit by about 5 minutes of wall time on 2 cores. The largest run by far is ``mc``: its 120 mismatch samples are about 77 of the CPU-minutes, and about 15 s of each sample is ngspice expanding the netlist before any analysis. The four runs of ``fft`` and ``ripple`` are the next, about 18 CPU-minutes. ``klu`` made the transient benches' matrix work less than half as long, but the two runs differ by less than their spread. No cheaper ``mc`` sample has been found (the changes tried are listed above); the next step that adds runs must take CPU time out of ``mc`` or pytest first, or it will pass 60 minutes on 2 cores.
+``make check`` is therefore over the budget of 95 CPU-minutes by about 9 CPU-minutes, and within the 60-minute limit by about 5 minutes of wall time on 2 cores. The largest run by far is ``mc``: its 120 mismatch samples are about 77 of the CPU-minutes, and about 15 s of each sample is ngspice expanding the netlist before any analysis. The four runs of ``fft`` and ``ripple`` are the next, about 18 CPU-minutes. ``klu`` made the transient benches' matrix work less than half as long, but the two runs differ by less than their spread. No cheaper ``mc`` sample had been found then (the changes tried are listed above). The sections that follow take that time out of ``mc`` and pytest.
 
 Model pruning
 -------------
 
-The kit wraps each FET in a subcircuit that holds every binned model card of the device, 48 for ``nfet_01v8``, ``pfet_01v8`` and ``pfet_01v8_hvt`` and 42 for ``pfet_01v8_lvt``. In ngspice's default mode every instance copies all of them while the netlist is expanded. In the compatibility modes ``hs``, ``hsa`` and ``spe``, ngspice keeps only the cards whose limits hold the instance's L and W, where both are numbers on the instance line. On a copy of the ``mc`` deck at ff the expansion took 5.0 s in ``spe`` mode against 41.1 s in the default mode (``rusage all``, with other runs on the machine). Sign-off stays in the default mode (``[spice] init`` of ``signoff/dac8.toml`` unsets ``ngbehavior``), for the reasons below.
+The kit wraps each FET in a subcircuit that holds every binned model card of the device, 48 for ``nfet_01v8``, ``pfet_01v8`` and ``pfet_01v8_hvt`` and 42 for ``pfet_01v8_lvt``. In ngspice's default mode every instance copies all of them while the netlist is expanded. In the compatibility modes ``hs``, ``hsa`` and ``spe``, ngspice keeps only the cards whose limits hold the instance's L and W, where both are numbers on the instance line. On a copy of the ``mc`` deck at ff the expansion took 5.0 s in ``spe`` mode against 41.1 s in the default mode (``rusage all``, with other runs on the machine). Sign-off ran in the default mode until the devices of the project that lay on bin edges where the kit jumps were moved 5 nm inside a bin (``doc/bin_edges.rst``). It now runs in ``spe`` mode (``[spice] init`` of ``signoff/dac8.toml`` sets ``ngbehavior=spe``). The first subsections below give the cause of the slow convergence that kept the default mode before the move, the last two the equivalence of the modes after it.
 
-Unless stated otherwise, the runs of this section are copies of the ff deck of ``signoff sim signoff/dac8.toml mc --corner ff --samples 2``, with ``MC_MM_SWITCH=0`` (mismatch off) and the control block cut to the sweep of the 36 codes (``dc vindex 0 35 1``, ``wrdata``, ``rusage all``), each run alone in its folder as ``ngspice -b run.sp`` with the ``.spiceinit`` of sign-off and ``set ngbehavior=MODE`` in place of ``unset ngbehavior``. Processor times are user plus system time of ``/usr/bin/time``, taken with up to eight other ngspice runs on the machine, so only their ratios within a table count.
+Unless stated otherwise, the runs of the next three subsections were made on commit ``3c03c84``, before the move, and are copies of the ff deck of ``signoff sim signoff/dac8.toml mc --corner ff --samples 2``, with ``MC_MM_SWITCH=0`` (mismatch off) and the control block cut to the sweep of the 36 codes (``dc vindex 0 35 1``, ``wrdata``, ``rusage all``), each run alone in its folder as ``ngspice -b run.sp`` with the ``.spiceinit`` of sign-off and ``set ngbehavior=MODE`` in place of ``unset ngbehavior``. Processor times are user plus system time of ``/usr/bin/time``, taken with up to eight other ngspice runs on the machine, so only their ratios within a table count.
 
 What the modes change
 ~~~~~~~~~~~~~~~~~~~~~
@@ -320,14 +320,78 @@ The nominal runs (``signoff sim signoff/dac8.toml BENCH --corner CORNER --sample
 
 ``fft`` at tt gave the same figures in both modes (``sfdr_dbc`` 59.61, ``enob_bits`` 7.9996, 295 s and 312 s of processor time), and so did ``ripple`` (``spur_dbfs`` -94.273, 319 s and 308 s). ``settle``, ``fft`` and ``bias_startup`` were not run at ss and ff in ``spe`` mode, and no corner was run with 40 mismatch samples in either mode for this comparison.
 
+After the move
+~~~~~~~~~~~~~~
+
+The move put every ``nfet_01v8`` of the latches and drivers at L = 0.175 um, the drivers' final pull-ups and the cascodes at L = 0.495 um, and the switches at 0.995 um per unit, in the bin that the default mode took at the edge. Only the unit sources and the bias (L = 2 um and 8 um), where the kit is continuous within 0.061 %, and the kit's ``a21o_1`` pull-ups (W = 1 um) still lie on an edge, so ``spe`` and the default mode now use the same card for every device except those. The runs below were made on commit ``b88f5c7``, which holds the move, with a copy of ``signoff/dac8.toml`` whose ``[spice] init`` was ``set ngbehavior=spe`` beside the file itself in the default mode:
+
+::
+
+   signoff sim CONFIG static psrr settle --corner tt,ss,ff --samples 0 -j 2 --out FOLDER
+   signoff sim CONFIG mc --corner tt,ss,ff --samples 40 -j 3 --out FOLDER
+
+The two commands of each kind ran at the same time, so their processor times compare with each other. The nominal figures agree to within the convergence of the benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - ``spe``
+     - Default mode
+   * - ``static`` tt
+     - ``dnl_peak_lsb`` 0.00182979, ``inl_model_error_lsb`` 0.000398592, ``ivdda_ma`` 1.06823, ``mapping_error_units`` 0.0104431, ``load_p_ohm`` 399.96
+     - the same to every printed digit, and so are the other 26 figures
+   * - ``static`` ss
+     - ``dnl_peak_lsb`` 0.001551, ``inl_peak_lsb`` 0.00354072, ``inl_model_error_lsb`` 0.00296573, ``ivdda_ma`` 1.0678, ``i_l0_ua`` 3.99843
+     - 0.0015511, 0.00354431, 0.00296898, 1.0678, 3.99842
+   * - ``static`` ff
+     - ``dnl_peak_lsb`` 0.00217029, ``inl_model_error_lsb`` 0.000149142, ``ivdda_ma`` 1.06882, ``mapping_error_units`` 0.0111554
+     - 0.00217003, 0.000147949, 1.06882, 0.0111541
+   * - ``psrr`` tt, ss, ff
+     - ``psrr_db`` 99.4894, 96.0343, 102.016; ``psrr_fs_db`` 50.1243, 46.341, 52.6142
+     - 99.4894, 96.0282, 102.025; 50.1243, 46.3355, 52.6223
+   * - ``settle`` tt, ss, ff
+     - ``settling_ns`` 2.09998, 2.87691, 1.67353; ``skew_ps`` 11.0643, 11.8945, 10.193; ``crossing_frac`` 0.00296556, 0.00155306, 0.00424312
+     - the same, apart from ``crossing_frac`` at ss and ff (0.00155304 and 0.00424315) and the sixth digit of three other figures
+
+The largest difference in a static figure is 3.6e-6 LSB (``inl_peak_lsb`` at ss), against a ``reltol`` of 1e-5. The nine nominal runs took 353 s of processor time in ``spe`` mode and 492 s in the default mode.
+
+The same seed draws another sample in each mode, so the 40 samples of the two modes are compared by their spread. ``python3 -m padweave.spread SPE DEFAULT`` reads the currents of the 19 sources that the post script of every sample printed, divides each source by its own sample's mean unit current, which takes out the shift that the bias gives every source of a sample alike, and prints the relative sigma over the samples beside the sigma that the sizing predicts for a source of n units, sigma_u (1/n - 1/255)^0.5 with sigma_u fitted at the corner (1.61 %, 1.33 % and 1.85 % at tt, ss and ff). Pooled over the 15 MSB sources:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted
+     - ``spe``
+     - Default mode
+     - ``spe`` over default
+   * - tt
+     - 0.391 %
+     - 0.383 % (0.980 of the prediction)
+     - 0.400 % (1.023)
+     - 0.957
+   * - ss
+     - 0.321 %
+     - 0.324 % (1.010)
+     - 0.338 % (1.053)
+     - 0.957
+   * - ff
+     - 0.448 %
+     - 0.443 % (0.988)
+     - 0.463 % (1.033)
+     - 0.957
+
+With 40 samples, a pooled sigma of the 15 MSB sources lies within 0.943 to 1.057 of the true sigma with 95 % confidence, and the ratio of two such sigmas within 0.922 to 1.084 (chi-square and F distributions with 585 degrees of freedom each, ``padweave.spread.sigma_band`` and ``ratio_band``). Every pooled figure lies inside its band. Of the single sources, whose bands are 0.779 to 1.221 for a sigma and 0.727 to 1.375 for a ratio, two lie just outside at every corner: the 1-unit source ``l0`` in ``spe`` mode at 1.24, 1.27 and 1.25 of its prediction, and the ratio of ``m3`` between the modes at 0.70. With 19 sources, one or more outside a 95 % band is expected in about 60 % of such runs. The three corners use the same 40 seeds, so their draws are alike and the corners are not independent trials. Every sample passed the ``inl`` and ``dnl_mismatch`` rows in both modes.
+
+The 120 samples took 4,027 s of processor time in ``spe`` mode (34 s a sample) and 5,646 s in the default mode (47 s a sample). ``fft``, ``settle`` and ``bias_startup`` at ss and ff in ``spe`` mode (``signoff sim signoff/dac8.toml settle bias_startup fft --corner ss,ff --samples 0``, after the change) gave ``sfdr_dbc`` 60.17 and 59.55, ``enob_bits`` 8.04 and 7.98, the ``settle`` figures of the table above, and ``startup_us`` of at most 0.23 us, each within its row.
+
 Decision
 ~~~~~~~~
 
-No pruning mode is used. ``hs`` and ``hsa`` solve a fresh operating point at every sweep point, which costs more than the expansion saves at ff even with the default mode's bins (80 s against 59 s above). ``spe`` simulates 914 of the 1,489 FETs with other model cards than the default mode, and at ff those cards leave the DC sweep of a mismatch sample several times as long as in the default mode, which outweighs what it saves at tt and ss: 643 s against 78 s per sample at ff, 50 s against 65 s at tt and 16 s against 45 s at ss. Forty samples at each corner would take about 7,500 s in the default mode and about 28,400 s in ``spe`` at the times above, and the ``static`` bench at ff does not finish within its time-out in ``spe`` mode. No option was found that changes how the pruning treats an edge, and a mode applies to the whole deck.
+Sign-off runs in ``spe`` mode. ``hs`` and ``hsa`` are not used, because they solve a fresh operating point at every sweep point, which costs more than the expansion saves at ff even with the default mode's bins (80 s against 59 s above). ``spe`` gives the nominal figures of the default mode, and mismatch samples whose spread agrees with the default mode's and with the prediction, as long as no device of the project lies on a bin edge where the kit jumps. ``tests/test_bins.py`` fails ``make check`` when one does. The kit's ``a21o_1`` pull-ups still take the upper bin in ``spe`` mode. They switch the decoder, whose delay only has to fit in the half period before the latches open.
 
-``spe`` differs from the default mode only in these bins. It could be used once no device of the project sits on an interior bin edge, which the bin-edge check decides, and after the equivalence of the nominal figures and of 40 mismatch samples at every corner has been shown. The kit's own ``a21o_1`` cells keep ``pfet_01v8_hvt`` at W = 1 um, so the decoder's 100 pfets would still take the upper bin; with only the latch nfets moved below their edge, ``spe`` took 38 s and 6 starts of gmin stepping on the ff deck, against 59 s and 3 in the default mode. Moving the latch nfets up into the next bin instead would slow the default mode as well. Copies of the ``mc`` decks of sample 1 with every project device 1 ppm below its edge (the decoder's pfets left on theirs) took 23 s, 13 s and 39 s of processor time in ``spe`` mode at tt, ss and ff, against 49 s, 30 s and 48 s for the unchanged decks in the default mode, run at the same time. That is the saving such a change could bring, about 40 % of the ``mc`` bench.
-
-The project's own runs through ``padweave.spice`` use the default mode as well (its ``SPICEINIT`` sets no ``ngbehavior``). ``padweave.characterise``, which measures the pfet mismatch for the sizing, runs its decks in ``hsa`` mode, so its sizes on an edge (among them the unit source's 4 um x 2 um) took the upper bin there and the lower one in sign-off.
+The project's own runs through ``padweave.spice`` stay in the default mode (its ``SPICEINIT`` sets no ``ngbehavior``), so the hand values and second simulations of pytest are made in the other mode than sign-off. ``padweave.characterise``, which measures the pfet mismatch for the sizing, runs its decks in ``hsa`` mode, so its sizes on an edge (among them the unit source's 4 um x 2 um) took the upper bin, which sign-off in ``spe`` mode now takes as well.
 
 DC sweep
 --------

@@ -34,7 +34,7 @@ Findings
      - A DAC with inverted sense, from one lost inversion in the shared latch and driver cell, gives falling levels with DNL and INL of exactly 0. Every row passes and LVS stays clean.
      - costs margin
      - ``inl_dnl`` refuses a transfer whose last level is not above its first. A code-mapping deck on the schematic counts the units steered to ``OUTP`` at every code.
-     - The code-mapping check ``python3 -m padweave.codemap`` counts the units steered to ``OUTP`` at every code on the schematic, as 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)), so an inverted DAC reads 255 minus the code. The same count, taken from the sweep of the ``static`` bench, is the row ``code_mapping`` of ``signoff/dac8.toml`` and passes at tt, ss and ff, and ``tests/test_codemap.py::test_inverted_transfer_fails`` and the ``[[fault]]`` ``thermometer_swap_mapping`` in ``signoff run`` show that it fails where it must. ``padweave.metrics.inl_dnl`` refuses a transfer whose last level is not above its first, which ``tests/test_metrics.py::test_reversed_ramp_is_refused`` and ``test_flat_transfer_is_refused`` show. No bench calls it yet (step 4).
+     - The code-mapping check ``python3 -m padweave.codemap`` counts the units steered to ``OUTP`` at every code on the schematic, as 255 V(``OUTP``) / (V(``OUTP``) + V(``OUTN``)), so an inverted DAC reads 255 minus the code. It passes at tt, ss and ff (``tests/test_codemap.py::test_live_mapping_passes``), and ``tests/test_codemap.py::test_inverted_transfer_fails`` and the ``[[fault]]`` ``thermometer_swap_mapping`` in ``signoff run`` show that it fails where it must. ``padweave.metrics.inl_dnl`` refuses a transfer whose last level is not above its first, which ``tests/test_metrics.py::test_reversed_ramp_is_refused`` and ``test_flat_transfer_is_refused`` show. No bench calls it yet (step 4).
    * - 5
      - A crossing that fails outside CI cannot stand on ``signoff/pending``, because nothing fails under that row in a CI run and sign-off then rejects the row.
      - blocks sign-off when used
@@ -139,6 +139,26 @@ Two readers with no part in the design worked cases through the landed schematic
      - costs margin
      - The final driver stage is sized for its switch plus the routed wire, and ``GP`` and ``GN`` of a channel are routed with equal length.
      - Not built yet: the latch and driver layout step sizes the final stages for the wire and compares the extracted channel with the schematic's.
+
+Fourth reading
+--------------
+
+One reader with no part in the benches worked cases through the benches of steps 4 and 5 with runs at tt on the schematic. A profile of one ``mc`` sample and a probe of the crossings ran beside it. Rows 16 and 17, on the CI time and the model bins, are covered as below. Rows 18 to 22 of that reading are not covered yet and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - One ``mc`` sample spends 56 s of 96 s (on a loaded machine) expanding the netlist, because in ngspice's default mode each of the 1,450 FET instances copies and evaluates all of its wrapper's 42 to 48 binned model cards. The 120 samples are about 77 of the 104 CPU-minutes of ``make check``, which is over its budget before extraction. The modes that prune unused bins (``hsa``, ``spe``) expand in 6.5 s, but at ff they did not converge, with mismatch off as well.
+     - blocks sign-off (CI time)
+     - The cause of the slow convergence is found, and a pruning mode is used with its equivalence to the default mode shown, or the reason why not is recorded. ``noopiter`` and the load measurements inside the main sweep are measured. ``make check`` is held to 70 CPU-minutes on the schematic.
+     - ROW16
    * - 17
      - Devices of the project sit exactly on interior bin edges of the kit's models, where the ``lmax`` or ``wmax`` of one bin is the ``lmin`` or ``wmin`` of the next (the unit source and bias at L = 2 um, the cascode at L = 0.5 um, the 1-unit switch at W = 1 um), and a four-device deck reported different bins for the switch in two ngspice modes.
      - costs margin if the model jumps there

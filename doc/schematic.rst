@@ -151,4 +151,4 @@ Code mapping
      - 1.069 mA
      - 163 s
 
-The full-scale voltage at tt lies within 0.05 % of the hand value of 255 x 4 uA x 400 ohm = 0.408 V. The figures come from one run of each corner, ``make codemap`` with the three corners one after the other on an 8-core machine shared with other work, on the commit that moved the devices off the model bin edges (``doc/bin_edges.rst``). The CPU time is ngspice's as the check prints it. On the commit before the moves, the same three runs, started together, gave 0.0021, 0.0045 and 0.0015 units with the same full-scale voltages and supply currents, in 97 s, 88 s and 159 s. The run recorded at the commit that added the junction areas gave the same counts as that one and took 57 s, 50 s and 87 s, and the run before it, without junction areas, gave 0.0022, 0.0039 and 0.0015 units and took 112 s, 99 s and 228 s. The deck is the same, the times follow the load on the machine, and the cause of the spread was not looked into further. In CI the same count is taken from the 256-code sweep of the ``static`` bench, which sign-off runs at every corner anyway: ``python3 -m padweave.post static`` prints the greatest difference as ``mapping_error_units`` and its code as ``mapping_worst_code``, and the row ``code_mapping`` of ``signoff/dac8.toml`` holds it at 0.5 units at tt, ss and ff. Its count error at tt is 0.0104 units (``signoff sim signoff/dac8.toml static --corner tt --samples 0``), against the 0.0021 units of the deck above. The ``static`` deck differs from that deck in its options (``gmin`` of 1e-9 S, ``reltol`` of 1e-5), its output capacitors and the model files that sign-off includes; which of these makes the difference was not traced. The three live runs of the deck that pytest made before were dropped for that reason, and ``tests/test_dc_benches.py::test_code_mapping_and_full_scale_by_hand`` holds the count and the full-scale hand value on the static run that pytest makes at tt. ``tests/test_codemap.py`` holds the counting on synthetic tables, among them a code 16 that gives 15 units, the pattern of a row-line swap and an inverted transfer, and ``tests/test_post_dc.py::test_static_mapping_finds_a_row_line_swap`` the same pattern through the post script. The planted bug ``tests/faults/thermometer_swap.patch`` swaps the row lines ``X1`` and ``X2`` of the decoder, and sign-off runs the check on a patched copy (the ``[[fault]]`` named ``thermometer_swap_mapping``). There the codes 80 to 127 turn on one to three MSB sources too many, 96 units at code 80.
+The full-scale voltage at tt lies within 0.05 % of the hand value of 255 x 4 uA x 400 ohm = 0.408 V. The figures come from one run of each corner, ``make codemap`` with the three corners one after the other on an 8-core machine shared with other work, on the commit that moved the devices off the model bin edges (``doc/bin_edges.rst``). The CPU time is ngspice's as the check prints it. On the commit before the moves, the same three runs, started together, gave 0.0021, 0.0045 and 0.0015 units with the same full-scale voltages and supply currents, in 97 s, 88 s and 159 s. The run recorded at the commit that added the junction areas gave the same counts as that one and took 57 s, 50 s and 87 s, and the run before it, without junction areas, gave 0.0022, 0.0039 and 0.0015 units and took 112 s, 99 s and 228 s. The deck is the same, the times follow the load on the machine, and the cause of the spread was not looked into further. ``python3 -m padweave.post static`` prints the same count from the 256-code sweep of the ``static`` bench, as ``mapping_error_units`` with its code ``mapping_worst_code``. Its count error at tt is 0.0104 units (``signoff sim signoff/dac8.toml static --corner tt --samples 0``), against the 0.0021 units of the deck above. The ``static`` deck differs from that deck in its options (``gmin`` of 1e-9 S, ``reltol`` of 1e-5), its output capacitors and the model files that sign-off includes; which of these makes the difference was not traced. The figure gates nothing yet. A row on it in ``signoff/dac8.toml`` fails while ``dac8`` has no layout, as every row of a bench of ``dac8`` does, and ``signoff/pending`` cannot take a new row of that kind, so a fresh-clone run of ``.ci/run`` with such a row ended ``SIGNOFF FAIL``. The check therefore still runs in pytest at the three corners, and ``tests/test_dc_benches.py::test_code_mapping_and_full_scale_by_hand`` also holds the count and the full-scale hand value on the static run that pytest makes at tt. ``tests/test_codemap.py`` runs the three corners on the schematic and holds the counting on synthetic tables, among them a code 16 that gives 15 units, the pattern of a row-line swap and an inverted transfer, and ``tests/test_post_dc.py::test_static_mapping_finds_a_row_line_swap`` the same pattern through the post script. The planted bug ``tests/faults/thermometer_swap.patch`` swaps the row lines ``X1`` and ``X2`` of the decoder, and sign-off runs the check on a patched copy (the ``[[fault]]`` named ``thermometer_swap_mapping``). There the codes 80 to 127 turn on one to three MSB sources too many, 96 units at code 80.

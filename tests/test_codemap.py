@@ -2,6 +2,7 @@ import math
 import os
 import re
 import stat
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -230,3 +231,27 @@ def test_cli_missing_netlist_exits_with_two(tmp_path, fake_ngspice, capsys):
     fake_ngspice("exit 1")
     assert codemap.main(["--corner", "tt", "--netlist", str(tmp_path / "absent.spice")]) == 2
     assert "netlist not found" in capsys.readouterr().err
+
+
+# the real schematic, corners side by side
+
+@pytest.fixture(scope="module")
+def live():
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {corner: pool.submit(codemap.simulate, corner) for corner in spice.CORNERS}
+        yield futures
+
+
+@pytest.mark.parametrize("corner", spice.CORNERS)
+@pytest.mark.live
+def test_live_mapping_passes(live, corner):
+    mapping = live[corner].result()
+    assert mapping.passed, mapping.message()
+
+
+@pytest.mark.live
+def test_live_full_scale_agrees_with_hand_value(live):
+    mapping = live["tt"].result()
+    hand = codemap.hand_full_scale()
+    assert abs(mapping.full_scale / hand - 1) < 0.1, (
+        f"V(OUTP) at code 255 is {mapping.full_scale:.4f} V, hand value {hand:.3f} V")

@@ -24,7 +24,7 @@ make check
 | `make tile-mismatch` | Re-runs the mismatch simulation of the extracted `unit_source_tile` into `tests/cases/tile_mismatch.csv` |
 | `make results` | Both of the above |
 
-`python3 -m pytest -m "not live"` runs the tests that start no ngspice, Magic or xschem, in seconds, on a built tree; the tests marked `live` start those tools, and `make check` runs all of them.
+`python3 -m pytest -m "not live"` runs the tests that start no ngspice, Magic or xschem, on a built tree, in under a minute (986 tests in 41 s on an 8-core machine that was running other simulations). The tests marked `live` start those tools, and `make check` runs all of them.
 
 The result files in `tests/cases/` are committed, each with the command that made it on its first line. `make check` reads them and does not rebuild them, because the characterisation takes about 25 CPU-minutes at each corner.
 
@@ -48,7 +48,8 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/pole.py` | Output pole of `dac8` on its schematic and the single-pole estimate of its settling time (`python3 -m padweave.pole --corner tt --delay SECONDS`) |
 | `padweave/switching.py` | Common-node dip, summed output current and differential-current crossing of a switch pair in a transition |
 | `padweave/segments.py`, `padweave/linearity.py` | Sources that each code turns on, and the figures of the `static` and `mc` benches |
-| `padweave/spice.py`, `char/` | Simulation conditions and decks of the project's own runs |
+| `padweave/spice.py`, `char/` | Simulation conditions, decks and the ngspice runner of the project's own runs |
+| `padweave/spread.py` | Spread of the 19 source currents over the mismatch samples of a sign-off run, against the sizing's prediction and a second run (`python3 -m padweave.spread FOLDER [OTHER]`) |
 | `xschem/` | Schematics and symbols of `dac8` and its cells |
 | `xschem/tb/` | Testbenches, described in `doc/benches.rst` |
 | `signoff/` | Sign-off configuration, locked limits and open items |
