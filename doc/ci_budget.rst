@@ -589,3 +589,120 @@ The loads are now measured inside the sweep (``doc/benches.rst``). The sweep rep
 ``noopiter`` goes straight to gmin stepping when a point fails its continuation, instead of trying Newton from the previous solution first. It gave the same levels, cost iterations at tt and ss and saved them at ff, and it doubled the starts of gmin stepping. It is not used: the saving is smaller than the spread between seeds, and at ss (seed 3) it sent a point into gmin stepping that Newton solved directly.
 
 ``reltol`` stays at 1e-5. At 1e-4 and 1e-3 the levels moved by at most 0.00002 LSB and 0.00049 LSB, and ``inl_model_error_lsb`` of the three ``static`` samples at tt by at most 0.00001 LSB and 0.00035 LSB (0.00039, 0.00042 and 0.00038 LSB at 1e-5), which is within 1 % of its 0.1 LSB limit. Either value saved less than 1 % of the iterations of a ``mc`` sample over the three corners (1e-3 saved 94 at tt and 54 at ss, and cost 114 at ff), and at most 4 % of a ``static`` sample, which does not pay for the change in the levels. The 0.058 LSB that one of these samples gave at the default ``reltol`` of 1e-3 on an earlier netlist (``doc/benches.rst``) did not appear on the current one.
+
+make check after the pruning
+----------------------------
+
+``.ci/run`` was run twice on a fresh clone of ``main`` with an empty ``HOME``, restricted to 2 cores, with nothing else running on the machine, after ``make`` had been run once in the clone as a new user would (with pytest and scipy uninstalled first, so that ``make`` installed them):
+
+::
+
+   env -i PATH="$PATH" PDK_ROOT=/opt/pdk HOME=EMPTY taskset -c 0,1 make
+   env -i PATH="$PATH" PDK_ROOT=/opt/pdk HOME=EMPTY CI=true taskset -c 0,1 bash .ci/run
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Commit ``374ce3c``
+     - Commit ``db12c49``
+   * - ``make`` in the fresh clone, with the install of pytest and scipy
+     - 12 s
+     - 12 s
+   * - pytest
+     - 3 min 28 s (1,020 passed, 1 listed miss)
+     - 5 min 46 s (1,024 passed, 1 listed miss)
+   * - ``lvs`` and ``pex`` groups
+     - 44 s each
+     - 4 s each
+   * - ``spec`` group
+     - 39 min 43 s
+     - 48 min 31 s
+   * - ``faults`` group
+     - 3 min 9 s
+     - 2 min 56 s
+   * - Whole run, wall time
+     - 46 min 24 s
+     - 57 min 15 s
+   * - Whole run, processor time
+     - 86.8 CPU-minutes (5,068 s user, 143 s system)
+     - 105.3 CPU-minutes (6,171 s user, 148 s system)
+   * - Verdict
+     - ``SIGNOFF FAIL``, on a row ``code_mapping`` that this commit had added
+     - ``SIGNOFF OPEN``, every figure within its row
+
+Commit ``374ce3c`` took the code-mapping check from the sweep of the ``static`` bench as a row of sign-off, in place of the three live runs of pytest. That row failed because ``dac8`` has no layout yet, and ``signoff/pending`` cannot take a new row of that kind, so ``db12c49`` runs the check in pytest again (``doc/schematic.rst``). That is the only difference between the two commits that reaches a simulation. It adds the three runs of 29 s to 58 s that head the list below, about 2 minutes of wall time. Every bench took longer in the second run, by 10 % to 52 % (``fft`` at ff 264 s against 387 s), with nothing else running on the machine. The machine is a virtual one whose host is shared, and the two runs differ by more than their change, so both are given.
+
+The processor time of each bench is the sum over its runs of the time from the start of the run's deck to its last output file, which on 2 cores with two runs at a time is close to the processor time of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ``374ce3c``
+     - ``db12c49``
+   * - ``mc``, tt / ss / ff
+     - 40 at each corner
+     - 16.5 / 8.0 / 25.4 CPU-minutes (24.8 s, 11.9 s, 38.1 s a sample)
+     - 18.3 / 9.1 / 29.7 CPU-minutes (27.4 s, 13.7 s, 44.6 s a sample)
+   * - ``fft``
+     - 1 at each corner
+     - 12.9 CPU-minutes
+     - 17.7 CPU-minutes
+   * - ``ripple``
+     - 1 at tt
+     - 4.4 CPU-minutes
+     - 6.4 CPU-minutes
+   * - ``static``
+     - 1 at each corner, and the 3 samples of ``inl_model_agreement`` at tt
+     - 6.2 CPU-minutes
+     - 7.0 CPU-minutes
+   * - ``settle``, ``psrr``, ``bias_startup``
+     - 1 at each corner, ``bias_startup`` at two temperatures
+     - 2.5 CPU-minutes
+     - 2.9 CPU-minutes
+
+The slowest tests of the second run, as ``pytest --durations=15`` of ``make check`` printed them, are the fixtures that start the simulations. The first starts the six ngspice runs of ``tests/test_dc_benches.py`` together (``static`` and ``mc`` at tt, ``mc`` at ss with seed 4, ``psrr`` and two transient PSRR runs); the three code-mapping runs follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Test
+   * - 133.0 s
+     - setup of ``tests/test_dc_benches.py::test_supply_current_against_the_sized_branches``
+   * - 58.3 s, 57.6 s, 28.7 s
+     - ``tests/test_codemap.py::test_live_mapping_passes`` at ff, tt and ss
+   * - 15.2 s
+     - setup of ``tests/test_driver.py::test_crossing_at_every_corner_is_low``
+   * - 6.3 s
+     - setup of ``tests/test_bins.py::test_source_and_bias_devices_agree_at_their_edges``
+   * - 5.1 s
+     - setup of ``tests/test_post.py::test_bench_startup_agrees_with_ngspice_measure``
+   * - 1.6 s, 1.6 s
+     - setup of two cases of ``tests/test_sizing.py`` that fit the unit to the committed characterisation
+   * - 1.5 s to 1.6 s (7 tests)
+     - cases of ``tests/test_post_tran.py`` that read synthetic records of the ``settle`` bench
+
+The live tests were read for runs that only repeat a run of sign-off or of another test. The ``psrr`` run of ``tests/test_dc_benches.py`` at tt is the run that sign-off makes, but it is the partner of the transient PSRR runs, the second simulation of that figure, and sign-off runs after pytest. The ``static`` and ``mc`` runs at tt carry the hand values and the same-seed comparison of ``mc`` with ``static``, and the ``mc`` run at ss the regression case of the ``klu`` solver, whose sample sign-off does not draw in its own mode. The code-mapping runs were the only ones that sign-off repeats, and they stay for the reason above.
+
+The budget of 70 CPU-minutes and 40 minutes on the schematic is not met. The best run took 86.8 CPU-minutes and 46 min 24 s, against 96.0 CPU-minutes and 51 min 10 s on an idle machine before this work (commit ``3c03c84``). What each change saved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Saving
+   * - Sign-off in ``spe`` mode, after the move of the devices off the bin edges
+     - 34 s against 47 s a ``mc`` sample, side by side (about 26 CPU-minutes over the 120 samples at that load), and 353 s against 492 s for the nominal ``static``, ``psrr`` and ``settle`` runs
+   * - Loads measured inside the code sweep
+     - about 3.7 CPU-minutes over the 120 samples, from the Newton iterations saved
+   * - Code-mapping check taken from the ``static`` sweep
+     - about 3 CPU-minutes, taken back
+   * - ``noopiter``, ``reltol`` of 1e-4 and 1e-3
+     - nothing measurable, not kept
+   * - The bin-edge check, added
+     - costs 13 s
+
+What is left is the DC sweep of the mismatch samples and the transient benches. With the expansion pruned, a ``mc`` sample at ff still takes 38 s to 45 s, half of the ``mc`` bench, because several of its 36 points fall into gmin stepping at -40 C (12 to 20 starts of gmin stepping in each of the four ff samples that were counted, against 8 with mismatch off). ``fft`` and ``ripple`` take 17 to 24 CPU-minutes, most of it in their transients, whose step is bounded by the maximum step of the metric library. A start of each ``mc`` sweep from the nominal operating point, or an order of the codes that crosses fewer logic stages at once, was not tried. The second run came within 3 minutes of the 60-minute limit on 2 cores, so the next step that adds runs must first take time out of ``mc`` at ff or out of the transient benches.

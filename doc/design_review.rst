@@ -158,7 +158,7 @@ One reader with no part in the benches worked cases through the benches of steps
      - One ``mc`` sample spends 56 s of 96 s (on a loaded machine) expanding the netlist, because in ngspice's default mode each of the 1,450 FET instances copies and evaluates all of its wrapper's 42 to 48 binned model cards. The 120 samples are about 77 of the 104 CPU-minutes of ``make check``, which is over its budget before extraction. The modes that prune unused bins (``hsa``, ``spe``) expand in 6.5 s, but at ff they did not converge, with mismatch off as well.
      - blocks sign-off (CI time)
      - The cause of the slow convergence is found, and a pruning mode is used with its equivalence to the default mode shown, or the reason why not is recorded. ``noopiter`` and the load measurements inside the main sweep are measured. ``make check`` is held to 70 CPU-minutes on the schematic.
-     - ROW16
+     - ``doc/ci_budget.rst`` (Model pruning, DC sweep, make check after the pruning). The cause is the bin that the pruning modes take at a shared edge: 914 of the 1,489 FETs of ``dac8`` lay on edges, the pruning put them in the upper bin, and there the output nfets of the latches made the sweep at ff start gmin stepping 34 times instead of 3. ``hs`` and ``hsa`` also solve every sweep point afresh, ``spe`` does not. With the devices of row 17 moved off their edges, sign-off runs in ``spe`` mode: the nominal ``static``, ``psrr`` and ``settle`` figures at tt, ss and ff agree with the default mode's to 3.6e-6 LSB and 0.01 dB, and the spread of the 15 MSB sources over 40 samples at each corner lies within 2 % of the sizing's prediction and within 5 % of the default mode's, inside the 95 % bands of 40 samples (``python3 -m padweave.spread``). ``tests/test_bins.py`` fails ``make check`` when a device of the project lies on an edge where the kit jumps. The loads are measured inside the code sweep, and ``noopiter`` and a looser ``reltol``, which saved nothing, were not kept. Not met: the budget of 70 CPU-minutes. Two fresh-clone runs of ``.ci/run`` on 2 cores took 86.8 and 105.3 CPU-minutes and 46 min 24 s and 57 min 15 s, against 96.0 CPU-minutes and 51 min 10 s before, and the doc gives what each change saved and what is left.
    * - 17
      - Devices of the project sit exactly on interior bin edges of the kit's models, where the ``lmax`` or ``wmax`` of one bin is the ``lmin`` or ``wmin`` of the next (the unit source and bias at L = 2 um, the cascode at L = 0.5 um, the 1-unit switch at W = 1 um), and a four-device deck reported different bins for the switch in two ngspice modes.
      - costs margin if the model jumps there
