@@ -43,7 +43,9 @@ An inverted transfer is refused by ``inl_dnl``, and the post script then exits w
 Mismatch
 --------
 
-``mc`` runs the same circuit at 36 codes: 0, 1, 2, 4, 8, every multiple of 16, the code below each multiple, and 255. Sign-off draws its 40 samples at each corner. From the levels at 0, 1, 2, 4, 8 and the multiples of 16 the post script takes the 19 source steps, predicts all 256 levels as their sums, and computes INL and DNL of the prediction. The levels below each thermometer boundary are measured only to check the prediction there.
+``mc`` runs the same circuit at 36 codes: 0, 1, 2, 4, 8, every multiple of 16, the code below each multiple, and 255. Sign-off draws its 40 samples at each corner. From the levels at 0, 1, 2, 4, 8 and the multiples of 16 the post script takes the 19 source steps and predicts all 256 levels as their sums.
+
+Each sample is judged on the simulated levels wherever they exist and on the prediction elsewhere, and no value mixes the two (``padweave.linearity.judged_inl_dnl``). A simulated code takes its INL against the line through the simulated levels at codes 0 and 255. A step whose two codes were both simulated (0 to 1, 1 to 2 and the 15 thermometer boundaries) takes the simulated step as its DNL, in LSB of that line. Every other code and step keeps the INL and DNL of the prediction against its own endpoint line. The prediction equals the simulated level at 0, 1, 2, 4, 8 and the multiples of 16 by construction, so the simulated levels change the figures only through the 15 codes below the boundaries and full scale. The pass and peak figures are taken over these two merged curves.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +53,13 @@ Mismatch
    * - Figure
      - Definition
    * - ``inl_pass``, ``inl_peak_lsb``
-     - 1 when the predicted INL stays within 1 LSB at every code, else 0, and its greatest magnitude
+     - 1 when the merged INL stays within 1 LSB at every code, else 0, and its greatest magnitude
+   * - ``inl_peak_code``, ``inl_peak_simulated``
+     - The code of that greatest INL, and 1 when the code was simulated, 0 when it was predicted
    * - ``dnl_pass``, ``dnl_peak_lsb``
-     - 1 when the predicted DNL stays within 0.5 LSB at every step, else 0, and its greatest magnitude
+     - 1 when the merged DNL stays within 0.5 LSB at every step, else 0, and its greatest magnitude
+   * - ``dnl_peak_code``, ``dnl_peak_simulated``
+     - The upper code of the step with that greatest DNL, and 1 when both codes of the step were simulated
    * - ``carry_error_lsb``, ``carry_error_code``
      - Greatest magnitude over the 15 boundaries of the measured step from code 16 k - 1 to 16 k less the predicted step, in LSB of the prediction, and the upper code of that boundary
    * - ``msb_sigma_pct``
@@ -62,6 +68,10 @@ Mismatch
      - As in ``static``
    * - ``out_1_ua`` to ``out_255_ua``
      - The 35 levels other than code 0, less the level at code 0, over the sum of the loads: the current steered to ``OUTP`` above code 0
+
+``tests/test_linearity.py`` holds a sample whose simulated step from 127 to 128 is 1.6 LSB over an ideal prediction, which fails ``dnl_pass``, and one whose prediction reaches 1.2 LSB of INL at code 12 while every simulated code lies within 0.6 LSB, which fails ``inl_pass``.
+
+Four samples at tt on the schematic (``signoff sim signoff/dac8.toml mc --corner tt --samples 4 -j 2``) gave the same ``inl_peak_lsb`` as the prediction alone, 0.161 LSB to 0.309 LSB, each at a predicted code. The greatest DNL of every sample lay at a thermometer boundary and was simulated, 0.0895 LSB to 0.158 LSB, within 0.0005 LSB of the prediction's figure. Every sample passed both rows either way. The 40-sample figures under "Results on the schematic" were made from the prediction alone and have not been run again.
 
 PSRR
 ----
@@ -163,7 +173,7 @@ Checks against hand values and second simulations
      - The same step and the same prediction from the 256 codes of ``static``
      - 0.001 LSB for the step; 20 % or 0.0002 LSB for the carry error
    * - ``inl_pass``, ``inl_peak_lsb``, ``dnl_peak_lsb``
-     - ``padweave.metrics.inl_dnl`` on the 256 levels built from the 35 printed ``out_*_ua`` currents (each code from its upper nibble's output plus the binary outputs)
+     - ``padweave.metrics.inl_dnl`` on the 256 levels built from the 35 printed ``out_*_ua`` currents (each code from its upper nibble's output plus the binary outputs), with the printed currents themselves at the 36 codes of the bench
      - 1e-4
    * - ``psrr_db``, ``psrr_fs_db``
      - A transient with 10 mV of 1 MHz sine on ``VDDA``, the 1 MHz part of the differential output fitted over the second period

@@ -1,5 +1,7 @@
 """Figures of the static and mc benches from the differential output at a set of codes."""
 
+from collections import namedtuple
+
 import numpy as np
 
 from padweave import metrics, segments
@@ -7,6 +9,8 @@ from padweave import metrics, segments
 INL_BOUND = 1.0
 DNL_BOUND = 0.5
 CODE_TOLERANCE = 1e-6
+
+Judged = namedtuple("Judged", "inl dnl simulated_codes simulated_steps")
 
 
 def load_resistance(current, voltage):
@@ -119,24 +123,57 @@ def static_figures(codes, outp, outn, supply_current, loads):
     return figures
 
 
+def judged_inl_dnl(levels, predicted):
+    """INL at every code and DNL at every step of a mismatch sample, each from the simulated
+    levels where they exist and from the prediction elsewhere.
+
+    levels maps each simulated code to its level and must hold codes 0 and 255; predicted holds
+    all 256 predicted levels. A simulated code takes its INL against the line through the
+    simulated levels at 0 and 255, and a step whose two codes were both simulated takes its DNL
+    in the LSB of that line. Every other code and step keeps the INL and DNL of the prediction
+    against its own endpoint line, so that no value mixes the two transfers. Returns the two
+    arrays and the masks of the simulated codes and steps.
+    """
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.shape != segments.CODES.shape:
+        raise ValueError(f"{predicted.size} predicted levels, expected {segments.CODES.size}")
+    codes = sorted(segments.check_code(code) for code in levels)
+    if not codes or codes[0] != 0 or codes[-1] != segments.FULL_SCALE:
+        raise ValueError(f"no simulated level at code 0 or {segments.FULL_SCALE}")
+    values = np.array([levels[code] for code in codes], dtype=float)
+    simulated = np.zeros(segments.CODES.size, dtype=bool)
+    simulated[codes] = True
+    steps = simulated[:-1] & simulated[1:]
+
+    # the codes between are filled from the simulated levels alone and then discarded
+    simulated_inl, simulated_dnl = metrics.inl_dnl(np.interp(segments.CODES, codes, values))
+    predicted_inl, predicted_dnl = metrics.inl_dnl(predicted)
+    return Judged(np.where(simulated, simulated_inl, predicted_inl),
+                  np.where(steps, simulated_dnl, predicted_dnl), simulated, steps)
+
+
 def mc_figures(codes, outp, outn, loads):
-    """Figures of the mismatch bench: INL and DNL of all 256 codes predicted from the 19
-    source currents, and the carry steps at the 15 thermometer boundaries against the
-    prediction."""
+    """Figures of the mismatch bench: INL and DNL of all 256 codes, simulated at the 36 codes of
+    the bench and predicted from the 19 source currents elsewhere, and the carry steps at the 15
+    thermometer boundaries against the prediction."""
     levels = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
     by_code = levels_by_code(codes, levels, segments.mc_codes())
     source_weights = segments.weights(by_code)
     predicted = segments.predict(source_weights, by_code[0])
-    inl, dnl = metrics.inl_dnl(predicted)
+    judged = judged_inl_dnl(by_code, predicted)
     lsb = (predicted[-1] - predicted[0]) / segments.FULL_SCALE
     carry = metrics.peak(segments.carry_errors(by_code, predicted, lsb))
     currents = source_currents(source_weights, loads)
     msbs = np.array([currents[name] for name in segments.MSB_SOURCES])
-    inl_peak = metrics.peak(inl).magnitude
-    dnl_peak = metrics.peak(dnl).magnitude
+    inl_peak = metrics.peak(judged.inl)
+    dnl_peak = metrics.peak(judged.dnl)
 
-    figures = {"inl_pass": int(inl_peak <= INL_BOUND), "inl_peak_lsb": inl_peak,
-               "dnl_pass": int(dnl_peak <= DNL_BOUND), "dnl_peak_lsb": dnl_peak,
+    figures = {"inl_pass": int(inl_peak.magnitude <= INL_BOUND),
+               "inl_peak_lsb": inl_peak.magnitude, "inl_peak_code": inl_peak.index,
+               "inl_peak_simulated": int(judged.simulated_codes[inl_peak.index]),
+               "dnl_pass": int(dnl_peak.magnitude <= DNL_BOUND),
+               "dnl_peak_lsb": dnl_peak.magnitude, "dnl_peak_code": dnl_peak.index + 1,
+               "dnl_peak_simulated": int(judged.simulated_steps[dnl_peak.index]),
                "carry_error_lsb": carry.magnitude,
                "carry_error_code": segments.carry_codes()[carry.index][1],
                "msb_sigma_pct": float(np.std(msbs, ddof=1) / np.mean(msbs) * 100),

@@ -199,7 +199,8 @@ def test_no_false_dc_point_in_the_sample_that_klu_got_wrong(runs):
 
 
 def test_inl_pass_against_the_printed_currents(mc):
-    # every code from its upper nibble's printed output and the binary sources' outputs
+    # every code from its upper nibble's printed output and the binary sources' outputs, and
+    # the printed output itself at the 36 codes of the bench, against its own endpoint line
     figures, _ = mc
     out = {code: figures[f"out_{code}_ua"] for code in segments.mc_codes()[1:]}
     out[0] = 0.0
@@ -207,6 +208,11 @@ def test_inl_pass_against_the_printed_currents(mc):
                        + sum(out[2**bit] for bit in range(4) if code >> bit & 1)
                        for code in range(256)])
     inl, dnl = metrics.inl_dnl(levels)
+    lsb = out[255] / 255
+    for code in out:
+        inl[code] = out[code] / lsb - code
+    for low in [0, 1] + [16 * index - 1 for index in range(1, 16)]:
+        dnl[low] = (out[low + 1] - out[low]) / lsb - 1
     assert figures["inl_peak_lsb"] == pytest.approx(np.max(np.abs(inl)), rel=1e-4)
     assert figures["dnl_peak_lsb"] == pytest.approx(np.max(np.abs(dnl)), rel=1e-4)
     assert figures["inl_pass"] == int(np.max(np.abs(inl)) <= 1.0)

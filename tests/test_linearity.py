@@ -264,6 +264,159 @@ def test_pass_at_its_bound(figure, edge, bound, factor, passed):
     assert figures[f"{figure}_pass"] == passed
 
 
+def sample(scale=None, shifts=None):
+    """Figures of a mismatch sample whose simulated level at each code in shifts moves by that
+    many LSB from the sum of its sources, so that the prediction does not see it."""
+    codes = segments.mc_codes()
+    outp, outn = transfer(ideal(scale), codes)
+    lsb = (outp[-1] - outn[-1] - outp[0] + outn[0]) / 255
+    for code, shift in (shifts or {}).items():
+        outp[codes.index(code)] += shift * lsb
+    return linearity.mc_figures(np.array(codes, dtype=float), outp, outn, [LOAD, LOAD])
+
+
+def binary(error):
+    # l3 and l2 larger by error units and l1 and l0 smaller by as much, so that full scale and
+    # the LSB stay ideal: the predicted INL is -2 error at code 3 and +2 error at code 12, and
+    # the predicted DNL 3 error at the steps to 4 and to 12
+    return {"l3": 1 + error / 8, "l2": 1 + error / 4, "l1": 1 - error / 2, "l0": 1 - error}
+
+
+def predicted_peaks(scale):
+    codes = segments.mc_codes()
+    outp, outn = transfer(ideal(scale), codes)
+    levels = dict(zip(codes, outp - outn))
+    inl, dnl = metrics.inl_dnl(segments.predict(segments.weights(levels), levels[0]))
+    return metrics.peak(inl).magnitude, metrics.peak(dnl).magnitude
+
+
+def test_simulated_carry_step_fails_the_dnl_row():
+    # the step from 127 to 128 is 1.6 LSB at transistor level; 127 is no weight code
+    figures = sample(shifts={127: -0.6})
+    assert predicted_peaks(None) == pytest.approx((0, 0), abs=1e-9)
+    assert figures["dnl_pass"] == 0
+    assert figures["dnl_peak_lsb"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["inl_pass"] == 1
+
+
+def test_predicted_code_fails_the_inl_row_while_every_simulated_code_passes():
+    # l3 8.6, l2 4.6, l1 1.4, l0 0.4 LSB: code 12 lies at 13.2 and code 3 at 1.8 against a
+    # line of 1 LSB per code; the simulated codes lie at most 0.6 LSB off (1, 2, 4, 8)
+    scale = binary(0.6)
+    codes = segments.mc_codes()
+    outp, outn = transfer(ideal(scale), codes)
+    levels = outp - outn
+    lsb = (levels[-1] - levels[0]) / 255
+    simulated_inl = (levels - levels[0]) / lsb - np.array(codes)
+    assert np.max(np.abs(simulated_inl)) == pytest.approx(0.6, rel=1e-6)
+    figures = sample(scale)
+    assert figures["inl_pass"] == 0
+    assert figures["inl_peak_lsb"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["inl_peak_simulated"] == 0
+
+
+# the predicted peak recurs in every group of 16 codes, and rounding picks one of them
+@pytest.mark.parametrize("error, shift, peak, nibbles, simulated", [
+    (0.2, 0.3, 0.4, (3, 12), 0), (0.1, 0.3, 0.3, (15,), 1)])
+def test_greatest_inl_of_either_kind(error, shift, peak, nibbles, simulated):
+    figures = sample(binary(error), {127: -shift})
+    assert figures["inl_peak_lsb"] == pytest.approx(peak, rel=1e-6)
+    assert int(figures["inl_peak_code"]) % 16 in nibbles
+    assert figures["inl_peak_simulated"] == simulated
+    if simulated:
+        assert figures["inl_peak_code"] == 127
+
+
+@pytest.mark.parametrize("error, shift, peak, nibbles, simulated", [
+    (0.1, 0.2, 0.3, (4, 12), 0), (0.1, 0.4, 0.4, (0,), 1)])
+def test_greatest_dnl_of_either_kind(error, shift, peak, nibbles, simulated):
+    figures = sample(binary(error), {127: -shift})
+    assert figures["dnl_peak_lsb"] == pytest.approx(peak, rel=1e-6)
+    assert int(figures["dnl_peak_code"]) % 16 in nibbles
+    assert figures["dnl_peak_simulated"] == simulated
+    if simulated:
+        assert figures["dnl_peak_code"] == 128
+
+
+@pytest.mark.parametrize("figure, bound", [("inl", 1.0), ("dnl", 0.5)])
+@pytest.mark.parametrize("factor, passed", [(1 - 1e-6, 1), (1 + 1e-6, 0)])
+def test_simulated_value_at_its_bound(figure, bound, factor, passed):
+    figures = sample(shifts={127: -bound * factor})
+    assert figures[f"{figure}_pass"] == passed
+    assert figures[f"{figure}_peak_lsb"] == pytest.approx(bound, rel=1e-5)
+    assert figures[f"{figure}_peak_simulated"] == 1
+
+
+@pytest.mark.parametrize("figure, error", [("inl", 1.0 / 2), ("dnl", 0.5 / 3)])
+@pytest.mark.parametrize("factor, passed", [(1 - 1e-6, 1), (1 + 1e-6, 0)])
+def test_predicted_value_at_its_bound(figure, error, factor, passed):
+    figures = sample(binary(error * factor))
+    assert figures[f"{figure}_pass"] == passed
+    assert figures[f"{figure}_peak_simulated"] == 0
+
+
+def test_simulated_codes_and_steps():
+    codes = segments.mc_codes()
+    levels = {code: float(code) for code in codes}
+    judged = linearity.judged_inl_dnl(levels, segments.CODES.astype(float))
+    assert np.flatnonzero(judged.simulated_codes).tolist() == codes
+    assert np.flatnonzero(judged.simulated_steps).tolist() == [0, 1] + list(range(15, 240, 16))
+
+
+def test_judged_inl_leaves_the_prediction_at_the_weight_codes():
+    # every code below a boundary moves at transistor level, full scale does not
+    shifts = {low: 0.01 * index for index, (low, _) in enumerate(segments.carry_codes(), 1)}
+    codes = segments.mc_codes()
+    outp, outn = transfer(ideal({"m4": 1.01, "l2": 0.98}), codes)
+    lsb = (outp[-1] - outn[-1] - outp[0] + outn[0]) / 255
+    for code, shift in shifts.items():
+        outp[codes.index(code)] += shift * lsb
+    levels = dict(zip(codes, outp - outn))
+    predicted = segments.predict(segments.weights(levels), levels[0])
+    judged = linearity.judged_inl_dnl(levels, predicted)
+    model, _ = metrics.inl_dnl(predicted)
+    moved = np.flatnonzero(np.abs(judged.inl - model) > 1e-9).tolist()
+    assert moved == sorted(shifts)
+    assert judged.inl[127] - model[127] == pytest.approx(0.08, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["no full scale", "no code 0", "nan", "short prediction",
+                                    "nan prediction", "fractional code", "inverted"])
+def test_garbled_judged_input_is_refused(damage):
+    levels = {code: float(code) for code in segments.mc_codes()}
+    predicted = segments.CODES.astype(float)
+    if damage == "no full scale":
+        del levels[255]
+    elif damage == "no code 0":
+        del levels[0]
+    elif damage == "nan":
+        levels[127] = np.nan
+    elif damage == "short prediction":
+        predicted = predicted[:-1]
+    elif damage == "nan prediction":
+        predicted[100] = np.nan
+    elif damage == "fractional code":
+        levels[127.5] = levels.pop(127)
+    else:
+        levels = {code: -level for code, level in levels.items()}
+    with pytest.raises(ValueError):
+        linearity.judged_inl_dnl(levels, predicted)
+
+
+@pytest.mark.parametrize("damage", ["nan below a boundary", "swapped", "short"])
+def test_garbled_mc_sweep_is_refused(damage):
+    codes = np.array(segments.mc_codes(), dtype=float)
+    outp, outn = transfer(ideal(), segments.mc_codes())
+    if damage == "nan below a boundary":
+        outp[list(codes).index(127)] = np.nan
+    elif damage == "swapped":
+        codes[[6, 7]] = codes[[7, 6]]
+    else:
+        codes, outp, outn = codes[:-1], outp[:-1], outn[:-1]
+    with pytest.raises(ValueError):
+        linearity.mc_figures(codes, outp, outn, [LOAD, LOAD])
+
+
 def test_mc_prints_the_currents_and_the_outputs():
     currents = ideal({"m9": 1.02, "l1": 0.97})
     figures = mc(currents)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from padweave import post, segments
+from padweave import linearity, post, segments
 
 UNIT = 4e-6
 LOAD = 400.0
@@ -163,6 +163,41 @@ def test_mc_reads_an_ngspice_table(tmp_path):
     assert figures["load_n_ohm"] == pytest.approx(397.8066, abs=1e-4)
     assert figures["inl_peak_lsb"] == pytest.approx(0.169834, abs=1e-6)
     assert figures["out_255_ua"] == pytest.approx(1015.1970, abs=1e-4)
+
+
+def test_mc_inl_of_a_simulated_code_by_hand(tmp_path):
+    # levels v(outp) - v(outn) of the table, in V:
+    #   code 0     1.3602778892e-05 - 4.0386594891e-01 = -0.403852346131
+    #   code 127   2.0115611510e-01 - 2.0271279323e-01 = -0.001556678130
+    #   code 255   4.0379960534e-01 - 1.3604994625e-05 = +0.403786000345
+    # LSB = (0.403786000345 + 0.403852346131) / 255 = 3.16720920187e-3 V
+    # INL(127) = (-0.001556678130 + 0.403852346131) / 3.16720920187e-3 - 127
+    #          = 127.018975495 - 127 = 0.018975 LSB, against 0.018585 predicted from the sources
+    (tmp_path / "mc_codes.txt").write_text(CASE.read_text())
+    table, _ = post.sweep(tmp_path, "mc", ["v(code)", "v(outp)", "v(outn)"])
+    levels = linearity.levels_by_code(table["v(code)"], table["v(outp)"] - table["v(outn)"],
+                                      segments.mc_codes())
+    predicted = segments.predict(segments.weights(levels), levels[0])
+    judged = linearity.judged_inl_dnl(levels, predicted)
+    assert judged.inl[127] == pytest.approx(0.018975, abs=1e-6)
+
+
+def test_mc_fails_a_carry_step_that_only_the_simulation_sees(tmp_path, monkeypatch, capsys):
+    # the level at 127 lowered by 0.6 LSB: the step to 128 is 1.6 LSB, the prediction ideal
+    folder = bench_files(tmp_path, "mc", BENCHES["mc"])
+    path = folder / "mc_codes.txt"
+    header, body = rows(path)
+    row = 1 + BENCHES["mc"].index(127)
+    values = body[row].split()
+    column = header.split().index("v(outp)")
+    values[column] = f"{float(values[column]) - 0.6 * 2 * LOAD * UNIT:.10e}"
+    body[row] = " ".join(values)
+    path.write_text("\n".join([header] + body) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["mc"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["dnl_pass"] == 0 and figures["inl_pass"] == 1
+    assert figures["dnl_peak_lsb"] == pytest.approx(0.6, rel=1e-6)
 
 
 def test_mc_refuses_a_short_ngspice_table(tmp_path, monkeypatch, capsys):
