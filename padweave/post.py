@@ -244,22 +244,13 @@ def settling(time, value, steps):
 
 
 def channel_edges(table, name, clocks):
-    """Gate, common-node and current figures of one channel at each clock edge, from the
-    same function as the channel deck of the sizing code.
-
-    The currents are the conduction currents of the two switches, the only switch currents
-    that ngspice gives inside dac8. The channel deck measures the terminal currents into its
-    ideal output sources, which also carry the charge of the switches' gate-drain and
-    junction capacitances, so the settle bench prints its current figures under their own
-    names, conduction_dip_frac and conduction_skew_ps. The channel current is the summed
-    conduction current at the first clock edge."""
-    first, second = table[tran.switch_current(name, 1)], table[tran.switch_current(name, 2)]
+    """Gate and common-node figures of one channel at each clock edge, from the same function
+    as the channel deck of the sizing code. The current figures of that deck need device
+    vectors, which an extracted netlist lacks, so they stay in make sizing."""
     channel = {"time": table["time"], "v(gp)": table[tran.gate(name, "p")],
-               "v(gn)": table[tran.gate(name, "n")], "v(com)": table[tran.common(name)],
-               "i(voutp)": first, "i(voutn)": second}
-    current = float(np.interp(clocks[0], table["time"], first + second))
+               "v(gn)": table[tran.gate(name, "n")], "v(com)": table[tran.common(name)]}
     supply = float(np.interp(clocks[0], table["time"], table["v(vddd)"]))
-    return driver.gate_edges(channel, supply, current, clocks)
+    return driver.gate_edges(channel, supply, clocks)
 
 
 def settle(folder):
@@ -271,14 +262,11 @@ def settle(folder):
         figures = {"settling_ns": settling(table["time"], differential(table), steps) * 1e9}
         edges = {channel: channel_edges(table, channel, clocks) for channel, _ in tran.CHANNELS}
         gates = [[edge.delay for edge in items] for items in edges.values()]
-        currents = [[edge.current_delay for edge in items] for items in edges.values()]
         every = [edge for items in edges.values() for edge in items]
         figures.update({
             "skew_ps": switching.skew(gates) * 1e12,
             "crossing_frac": max(edge.fraction for edge in every),
             "common_node_dip_v": max(edge.dip for edge in every),
-            "conduction_dip_frac": min(edge.current_frac for edge in every),
-            "conduction_skew_ps": switching.skew(currents) * 1e12,
             "gate_delay_ps": max(edge.delay for edge in every) * 1e12})
     except (ValueError, RuntimeError) as error:
         raise _run_error(name, error) from None

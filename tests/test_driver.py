@@ -112,7 +112,7 @@ CURRENT = 64e-6
 
 
 def test_gate_edges_by_hand():
-    edges = driver.gate_edges(gate_table(0.27), 1.8, CURRENT)
+    edges = driver.channel_edges(gate_table(0.27), 1.8, CURRENT)
     assert len(edges) == 2
     for edge in edges:
         assert edge.fraction == pytest.approx(0.15, rel=1e-3)
@@ -125,19 +125,37 @@ def test_gate_edges_by_hand():
         assert edge.current_frac == pytest.approx(0.5, rel=1e-3)
 
 
+def test_gate_part_needs_no_current():
+    table = gate_table(0.27)
+    del table["i(voutp)"], table["i(voutn)"]
+    gates = driver.gate_edges(table, 1.8)
+    full = driver.channel_edges(gate_table(0.27), 1.8, CURRENT)
+    assert [vars(edge) for edge in gates] == [
+        {key: value for key, value in vars(edge).items() if not key.startswith("current")}
+        for edge in full]
+
+
 @pytest.mark.parametrize("column", ["v(gn)", "v(com)", "i(voutp)", "i(voutn)"])
 def test_gate_edges_need_their_columns(column):
     table = gate_table()
     del table[column]
     with pytest.raises(RuntimeError, match=f"lacks {re.escape(column)}"):
-        driver.gate_edges(table, 1.8, CURRENT)
+        driver.channel_edges(table, 1.8, CURRENT)
+
+
+@pytest.mark.parametrize("column", ["v(gp)", "v(com)"])
+def test_gate_part_needs_its_columns(column):
+    table = gate_table()
+    del table[column]
+    with pytest.raises(RuntimeError, match=f"lacks {re.escape(column)}"):
+        driver.gate_edges(table, 1.8)
 
 
 def test_gate_edges_refuse_a_garbled_current():
     table = gate_table()
     table["i(voutp)"][1000] = math.nan
     with pytest.raises(ValueError, match="non-finite"):
-        driver.gate_edges(table, 1.8, CURRENT)
+        driver.channel_edges(table, 1.8, CURRENT)
 
 
 def edge(fraction=0.01, delay=300e-12, dip=0.2, current_frac=0.5, current_delay=None):

@@ -124,7 +124,7 @@ def test_ripple_spur_reads_the_ripple_bin_only(tmp_path, monkeypatch, capsys):
     assert figures["spur_dbfs"] < -100
 
 
-# settle: 19 channels whose gates, common nodes and currents are drawn to order
+# settle: 19 channels whose gates and common nodes are drawn to order
 
 SETTLE_TIME = np.round(np.arange(0, 70e-9 + 1e-15, 4e-12), 15)
 EDGE = 100e-12
@@ -139,16 +139,15 @@ def triangle(time, centre, width):
     return np.clip(1 - np.abs(time - centre) / width, 0, None)
 
 
-def settle_table(delays=None, fractions=None, dips=None, current_dips=None, taus=(0.3e-9,) * 2,
+def settle_table(delays=None, fractions=None, dips=None, taus=(0.3e-9,) * 2,
                  output_delay=0.6e-9):
     """Columns of the settle bench. Each channel's gates cross at the given delay after the
-    clock edge and at the given share of the supply; its common node dips by the given
-    voltage and its summed current by the given share."""
+    clock edge and at the given share of the supply, and its common node dips by the given
+    voltage."""
     names = [name for name, _ in tran.CHANNELS]
     delays = {**dict.fromkeys(names, DELAY), **(delays or {})}
     fractions = {**dict.fromkeys(names, 0.02), **(fractions or {})}
     dips = {**dict.fromkeys(names, 0.1), **(dips or {})}
-    current_dips = {**dict.fromkeys(names, 0.2), **(current_dips or {})}
     time = SETTLE_TIME
     clocks = [start for start, _, _ in tran.settle_steps()]
     columns = {"time": time, "v(clk)": np.zeros(time.size), "v(vddd)": np.full(time.size, SUPPLY)}
@@ -161,15 +160,12 @@ def settle_table(delays=None, fractions=None, dips=None, current_dips=None, taus
     columns["v(outp)"] = 0.4 + diff / 2
     columns["v(outn)"] = 0.4 - diff / 2
 
-    for name, units in tran.CHANNELS:
-        current = units * 4e-6
+    for name, _ in tran.CHANNELS:
         # the falling gate starts first; the rising one starts s of an edge later, so the two
         # cross at (1 + s) / 2 of the falling edge and at (1 - s) / 2 of the supply
         s = 1 - 2 * fractions[name]
         gp, gn = np.full(time.size, SUPPLY), np.zeros(time.size)
-        share = np.zeros(time.size)
         com = np.full(time.size, 0.7)
-        dip = np.ones(time.size)
         for index, clock in enumerate(clocks):
             cross = clock + delays[name]
             start = cross - (1 + s) / 2 * EDGE
@@ -179,18 +175,13 @@ def settle_table(delays=None, fractions=None, dips=None, current_dips=None, taus
             if index == 0:
                 gp = np.where(inside, falling, gp)
                 gn = np.where(inside, rising, gn)
-                share = np.where(inside, ramp(time, cross - 25e-12, 50e-12, 0, 1), share)
             else:
                 gn = np.where(inside, falling, gn)
                 gp = np.where(inside, rising, gp)
-                share = np.where(inside, ramp(time, cross - 25e-12, 50e-12, 1, 0), share)
             com = com - dips[name] * triangle(time, cross, 60e-12)
-            dip = dip - current_dips[name] * triangle(time, cross + 32e-12, 60e-12)
         columns[tran.gate(name, "p")] = gp
         columns[tran.gate(name, "n")] = gn
         columns[tran.common(name)] = com
-        columns[tran.switch_current(name, 1)] = current * share * dip
-        columns[tran.switch_current(name, 2)] = current * (1 - share) * dip
     return columns
 
 
@@ -207,9 +198,9 @@ def test_settle_figures_by_hand(tmp_path, monkeypatch, capsys):
     assert figures["skew_ps"] == pytest.approx(0, abs=0.01)
     assert figures["crossing_frac"] == pytest.approx(0.02, abs=1e-4)
     assert figures["common_node_dip_v"] == pytest.approx(0.1, abs=1e-3)
-    assert figures["conduction_dip_frac"] == pytest.approx(0.8, abs=1e-3)
-    assert figures["conduction_skew_ps"] == pytest.approx(0, abs=0.01)
     assert figures["gate_delay_ps"] == pytest.approx(432, abs=0.01)
+    assert set(figures) == {"settling_ns", "skew_ps", "crossing_frac", "common_node_dip_v",
+                            "gate_delay_ps"}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -223,7 +214,6 @@ def test_settling_takes_the_slower_step(tmp_path, monkeypatch, capsys, order):
 def test_skew_is_the_spread_of_the_channels(tmp_path, monkeypatch, capsys, late):
     figures = settle_run(tmp_path, monkeypatch, capsys, delays={late: DELAY + 12e-12})
     assert figures["skew_ps"] == pytest.approx(12, abs=0.01)
-    assert figures["conduction_skew_ps"] == pytest.approx(12, abs=0.01)
     assert figures["gate_delay_ps"] == pytest.approx(444, abs=0.01)
 
 
@@ -231,11 +221,9 @@ def test_skew_is_the_spread_of_the_channels(tmp_path, monkeypatch, capsys, late)
 def test_worst_channel_decides_in_either_order(tmp_path, monkeypatch, capsys, names):
     high, low = names
     figures = settle_run(tmp_path, monkeypatch, capsys,
-                         fractions={high: 0.16, low: 0.04}, dips={high: 0.3, low: 0.05},
-                         current_dips={high: 0.7, low: 0.1})
+                         fractions={high: 0.16, low: 0.04}, dips={high: 0.3, low: 0.05})
     assert figures["crossing_frac"] == pytest.approx(0.16, abs=1e-4)
     assert figures["common_node_dip_v"] == pytest.approx(0.3, abs=1e-3)
-    assert figures["conduction_dip_frac"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_settle_refuses_an_output_that_moves_the_wrong_way(tmp_path, monkeypatch, capsys):
@@ -307,12 +295,13 @@ def test_post_refuses_a_bad_output_file(tmp_path, monkeypatch, capsys, bench, sp
     assert err.startswith(f"post {bench}: {bench}_out.txt: ")
 
 
-def test_settle_refuses_a_missing_channel(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("column", [tran.gate("M9", "n"), tran.common("L0")])
+def test_settle_refuses_a_missing_channel(tmp_path, monkeypatch, capsys, column):
     table = settle_table()
-    del table[tran.switch_current("M9", 2)]
+    del table[column]
     write(tmp_path / "settle_out.txt", table)
     status, _, err = run(tmp_path, "settle", monkeypatch, capsys)
-    assert status == 1 and "xsm9.xm2" in err
+    assert status == 1 and f"no column {column}" in err
 
 
 def test_fft_refuses_a_record_without_the_tone(tmp_path, monkeypatch, capsys):

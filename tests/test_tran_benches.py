@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from padweave import benches, metrics, waveform
-from padweave.benches import tran
+from padweave.benches import nets, tran
 from padweave.benches.__main__ import main
 
 
@@ -98,17 +98,25 @@ def test_settle_bench_writes_every_channel():
     text = tran.settle_bench()
     written = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()[2:]
     assert written == tran.settle_columns()
-    assert len(written) == 4 + 5 * 19
+    assert len(written) == 4 + 3 * 19
     saved = " ".join(line[5:] for line in text.splitlines() if line.startswith("save "))
     assert saved.split() == written
-    assert "@m.xdac.xsl0.xm2.msky130_fd_pr__pfet_01v8_lvt[id]" in written
+    assert written[:4] == ["v(clk)", "v(vddd)", "v(outp)", "v(outn)"]
     assert "v(xdac.gpm15)" in written and "v(xdac.cl3)" in written
+    assert not any("@" in vector for vector in written)
 
 
 def test_settle_channels_are_the_switch_row():
     assert [name for name, _ in tran.CHANNELS] == [f"M{k}" for k in range(1, 16)] + \
         ["L3", "L2", "L1", "L0"]
     assert sum(units for _, units in tran.CHANNELS) == 255
+    assert list(nets.CHANNELS) == [name for name, _ in tran.CHANNELS]
+
+
+def test_settle_bench_checks_its_deck(monkeypatch):
+    monkeypatch.setattr(tran, "settle_columns", lambda: ["v(clk)", "v(xdac.qm1)"])
+    with pytest.raises(ValueError, match="v\\(xdac.qm1\\) is not in the list"):
+        tran.settle_bench()
 
 
 @pytest.mark.parametrize("changes", [{"codes": (0, 0, 255)}, {"hold": 0}, {"codes": (0,)},

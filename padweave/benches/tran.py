@@ -9,6 +9,8 @@ import math
 import numpy as np
 
 from padweave import metrics, segments
+from padweave.benches import nets
+from padweave.benches.nets import common, gate
 from padweave.benches.sine import falling_edge, sine_bench, sine_codes, stimulus, tran_card
 
 FS = 100e6
@@ -25,10 +27,8 @@ SETTLE_CODES = (0, segments.FULL_SCALE, 0)
 SETTLE_HOLD = 2
 SETTLE_STEP = 20e-12
 OUTPUTS = ("outp", "outn")
-DAC = "xdac"
 # the channels of dac8 in the order of the switch row, with the units of each
 CHANNELS = tuple((name.upper(), segments.UNITS[name]) for name in segments.SOURCES)
-SWITCH = "sky130_fd_pr__pfet_01v8_lvt"
 # klu, where the DC benches keep the default solver: with junction areas klu accepted false DC
 # points in mismatch samples of the mc sweep at ss (doc/benches.rst). On these transients it
 # gave the same per-period averages as the default solver (4e-9 LSB apart at tt) and the same
@@ -124,32 +124,19 @@ def settle_steps(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS):
     return steps
 
 
-def gate(name, polarity):
-    return f"v({DAC}.g{polarity}{name.lower()})"
-
-
-def common(name):
-    return f"v({DAC}.c{name.lower()})"
-
-
-def switch_current(name, side):
-    """Drain conduction current of the switch of a channel that steers to OUTP (side 1) or to
-    OUTN (side 2). A device vector of the schematic: an extracted netlist renumbers devices."""
-    return f"@m.{DAC}.xs{name.lower()}.xm{side}.m{SWITCH}[id]"
-
-
 def settle_columns():
-    columns = ["v(clk)", "v(vddd)"] + _output_columns()
+    """Ports of dac8 and the listed nets of each channel only: no device vector, so that the
+    deck runs on an extracted netlist too."""
+    columns = [nets.port("CLK"), nets.port("VDDD")] + _output_columns()
     for name, _ in CHANNELS:
-        columns += [gate(name, "p"), gate(name, "n"), common(name),
-                    switch_current(name, 1), switch_current(name, 2)]
+        columns += [gate(name, "p"), gate(name, "n"), common(name)]
     return columns
 
 
 def settle_bench(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS, step=SETTLE_STEP,
                  table="settle_out.txt"):
     """Include file of the settle bench: codes 0, 255 and 0 held 20 ns each, a maximum step
-    of 20 ps, and the outputs, gates, common nodes and switch currents of all 19 channels."""
+    of 20 ps, and the outputs, gates and common nodes of all 19 channels."""
     settle_steps(codes, hold, fs)
     sequence = settle_sequence(codes, hold)
     step = metrics.as_positive(step, "step")
@@ -157,8 +144,10 @@ def settle_bench(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS, step=SETTLE_STEP,
               f"{', '.join(str(code) for code in codes)}, each held {hold} samples at "
               f"fs = {fs:g}, maximum step {step:g} s"]
     columns = settle_columns()
-    return "\n".join(header + stimulus(sequence, fs) + [tran_card(len(sequence), fs, step)]
+    text = "\n".join(header + stimulus(sequence, fs) + [tran_card(len(sequence), fs, step)]
                      + _control(columns, table, columns)) + "\n"
+    nets.check_deck(text)
+    return text
 
 
 def settle_band(low, high, bits=segments.BITS):

@@ -72,12 +72,16 @@ INPUT_EDGE = 50e-12
 
 
 @dataclass
-class Edge:
+class GateEdge:
     delay: float
     fraction: float
     fall: float
     rise: float
     dip: float
+
+
+@dataclass
+class Edge(GateEdge):
     current_frac: float
     current_delay: float
 
@@ -117,15 +121,13 @@ def _columns(table, names):
     return [table[name] for name in names]
 
 
-def gate_edges(table, supply, current, clocks=CLOCK_FALLS):
+def gate_edges(table, supply, clocks=CLOCK_FALLS):
     """At each output change, at the falling clock edges given (the data rises before the
     first, falls before the second, and so on): the delay from the falling clock to the
     crossing of the two gates, the crossing voltage as a share of the supply, the fall and
-    rise times (10 % to 90 %) of the gates, and, until the next rising clock edge, the
-    common-node dip, the least summed output current as a share of the channel current and the
-    delay to the zero crossing of the differential output current."""
-    time, gp, gn, com, outp, outn = _columns(
-        table, ["time", "v(gp)", "v(gn)", "v(com)", "i(voutp)", "i(voutn)"])
+    rise times (10 % to 90 %) of the gates, and the common-node dip until the next rising clock
+    edge. Gates and common node only, so that a deck of dac8 needs no device vector."""
+    time, gp, gn, com = _columns(table, ["time", "v(gp)", "v(gn)", "v(com)"])
     low, high = 0.1 * supply, 0.9 * supply
     edges = []
     for index, clock in enumerate(clocks):
@@ -136,14 +138,23 @@ def gate_edges(table, supply, current, clocks=CLOCK_FALLS):
         # the data rises before the first edge, so gp falls and gn rises there, and the other
         # way round at the next
         falling, rising = (gp, gn) if index % 2 == 0 else (gn, gp)
-        stop = clock + WINDOW
-        edges.append(Edge(when - clock, voltage / supply,
-                          waveform.transition(time, falling, low, high, False, clock),
-                          waveform.transition(time, rising, low, high, True, clock),
-                          switching.common_node_dip(time, com, clock, stop),
-                          switching.current_dip(time, outp, outn, current, clock, stop),
-                          switching.current_crossing(time, outp, outn, clock) - clock))
+        edges.append(GateEdge(when - clock, voltage / supply,
+                              waveform.transition(time, falling, low, high, False, clock),
+                              waveform.transition(time, rising, low, high, True, clock),
+                              switching.common_node_dip(time, com, clock, clock + WINDOW)))
     return edges
+
+
+def channel_edges(table, supply, current, clocks=CLOCK_FALLS):
+    """The gate edges of the channel deck with its output currents: until the next rising
+    clock edge, the least summed output current as a share of the channel current and the delay
+    to the zero crossing of the differential output current."""
+    time, outp, outn = _columns(table, ["time", "i(voutp)", "i(voutn)"])
+    return [Edge(**vars(edge),
+                 current_frac=switching.current_dip(time, outp, outn, current, clock,
+                                                    clock + WINDOW),
+                 current_delay=switching.current_crossing(time, outp, outn, clock) - clock)
+            for edge, clock in zip(gate_edges(table, supply, clocks), clocks)]
 
 
 def channel(units, condition, folder=None):
@@ -151,7 +162,7 @@ def channel(units, condition, folder=None):
     deck = _fill(CHANNEL_DECK, condition, units=units, current=f"{units * UNIT_CURRENT:g}",
                  output=f"{OUTPUT_VOLTAGE:g}")
     return Channel(units, condition.name,
-                   gate_edges(spice.run(folder, deck), condition.supply, units * UNIT_CURRENT))
+                   channel_edges(spice.run(folder, deck), condition.supply, units * UNIT_CURRENT))
 
 
 def latch_delay(table, supply):
