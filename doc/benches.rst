@@ -182,7 +182,7 @@ Transient benches
 
 ``ripple`` is ``fft`` with ``VDDD`` at ``{vdd}`` plus 50 mV of sine at 29 / 256 x 100 MHz (11.328125 MHz), so the ripple falls in bin 29 of the record. The post script fits the 256 averages as gain times code plus offset (``padweave.metrics.residual``) and prints ``spur_dbfs``, the power in bin 29 of the residual against a full-scale sine of the fitted gain (gain x 127.5), and the fitted ``gain_mv``.
 
-``settle`` holds code 0, then 255, then 0, each for two clock periods (20 ns), and runs to 70 ns with a maximum step of 20 ps. It writes both outputs, ``VDDD``, and for each of the 19 channels the two switch gates, the common node and the conduction currents of the two switches (the device vectors ``@m.xdac.xsNAME.xm1...[id]``). The post script ``python3 -m padweave.post settle`` prints:
+``settle`` holds code 0, then 255, then 0, each for two clock periods (20 ns), and runs to 70 ns with a maximum step of 20 ps. It saves and writes only nets on ports of ``dac8`` (``CLK``, ``VDDD``, ``OUTP`` and ``OUTN``) and, for each of the 19 channels, the two switch gates and the common node (``GPM1``, ``GNM1`` and ``CM1`` to ``GPL0``, ``GNL0`` and ``CL0``). The deck saves no device vector. The post script ``python3 -m padweave.post settle`` prints:
 
 .. list-table::
    :header-rows: 1
@@ -197,14 +197,24 @@ Transient benches
      - The highest gate crossing voltage over the 19 channels and both steps, as a share of ``VDDD``
    * - ``common_node_dip_v``
      - The greatest distance of a common node from its value at the clock edge, until 100 ps before the next rising edge
-   * - ``conduction_dip_frac``
-     - The least sum of the two switches' conduction currents in that window, as a share of the sum at the first clock edge
-   * - ``conduction_skew_ps``
-     - The spread, as for ``skew_ps``, of the delays to the zero crossing of the difference of the two conduction currents
    * - ``gate_delay_ps``
      - The longest delay from the clock edge to a gate crossing
 
-The gate, common-node and current figures come from ``padweave.sizing.driver.gate_edges``, the function of the channel deck of ``make sizing``, given the settle bench's clock edges. The channel deck measures the terminal currents into ideal output sources, which also carry the charge of the switches' gate-drain and drain-junction capacitances. Inside ``dac8`` ngspice gives only the conduction current of a device, so the settle bench prints its current figures under their own names. A copy of the channel deck that also wrote the two conduction currents (run once at tt, not kept) gave, for the 16-unit channel, a least summed current of 0.539 from the terminal currents and 0.607 from the conduction currents, and a zero crossing 12 ps earlier from the conduction currents (15 ps for the 1-unit channel). The device vectors exist only in the schematic: an extracted netlist renumbers its devices, so the settle bench must take its current figures from elsewhere once it runs on the extracted ``dac8``.
+The gate and common-node figures come from ``padweave.sizing.driver.gate_edges``, the function that the channel deck of ``make sizing`` also uses, given the settle bench's clock edges. The channel deck adds its current figures (``current_dip_frac`` and ``current_skew_ps``, ``doc/sizing.rst``) in ``padweave.sizing.driver.channel_edges`` from the terminal currents into its ideal output sources. Inside ``dac8`` a switch current exists only as a device vector, and an extracted netlist renumbers its devices, so one such vector would void the run there. The current figures are therefore taken on the schematic by ``make sizing`` only, and the sign-off bench no longer prints ``conduction_dip_frac`` and ``conduction_skew_ps``.
+
+The internal nets that a sign-off bench may read are held as data in ``padweave.benches.nets``, by their names in the schematic hierarchy of ``dac8`` as seen from its testbench instance ``xdac``. A net below a subcircuit of ``dac8`` is written with its instance path (for example ``xcore.CM1``), so the step that redraws ``dac8`` as an analog core and its digital part changes the names in that one module. Two checks hold the bench to the list:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Refuses
+   * - ``padweave.benches.nets.check_deck``, called by the settle generator before it writes
+     - A deck that names a device vector (``@...``), saves or writes a net ``v(xdac.X)`` with X outside the list or anything else but a net on a port of ``dac8``, saves nothing (ngspice would then keep every node), or holds a line of a kind that the check does not read
+   * - ``padweave.benches.nets.check_netlist``
+     - A list that names a net missing from the ``.subckt dac8`` body of the netlist (``build/netlist/dac8.spice``) or from the subcircuit on the instance path, and a missing or garbled netlist
+
+``tests/test_nets.py`` runs both on the built deck and netlist, on decks and netlists spoiled by one line each, on lists with one net too many, and on a small netlist of ``dac8`` drawn with an analog core (``tests/cases/dac8_core.spice``).
 
 Results of the transient benches on the schematic
 -------------------------------------------------
@@ -258,14 +268,6 @@ Results of the transient benches on the schematic
      - 0.146
      - 0.128
      - 0.170
-   * - ``settle.conduction_dip_frac``
-     - 0.76
-     - 0.96
-     - 0.51
-   * - ``settle.conduction_skew_ps``
-     - 9.9
-     - 17.9
-     - 9.2
    * - ``settle.gate_delay_ps``
      - 428
      - 604
@@ -277,14 +279,44 @@ The transient benches run at ngspice's default tolerances, with the trapezoidal 
 
 The ripple spur of -94.3 dBFS is 34 dB inside its row. 50 mV on ``VDDD`` moves the off-gate level of every switch and the delay of the latches and drivers, but the on-gate is at ``VSSD`` and the switch currents come from ``VDDA``. What reaches the output is the change in the delay of each step, whose area the average keeps.
 
-The conduction dip is shallowest at ss (0.96), where the gate delay is longest, and deepest at ff (0.51), where the gates are fastest. The terminal currents of the channel deck put ss between the two (0.507, 0.300 and -0.040 at tt, ss and ff); the two figures are of different currents, as above, and I did not look further into the order.
+The settle rows above come from the deck that still saved the switches' conduction currents, before the devices on model bin edges were moved (see below). That deck also printed ``conduction_dip_frac`` (0.76, 0.96 and 0.51 at tt, ss and ff) and ``conduction_skew_ps`` (9.9, 17.9 and 9.2 ps). Its conduction dip was shallowest at ss and deepest at ff, whereas the terminal currents of the channel deck put ss between the two (0.507, 0.300 and -0.040). The two figures are of different currents, and the order over the corners was not traced.
+
+After the move, the deck that reads only the ports and the listed nets gave the figures below (``signoff sim signoff/dac8.toml settle --corner tt,ss,ff --samples 0 -j 3``, 90 s of wall time and about 3 minutes of processor time for the three corners side by side). ``settling_ns``, ``skew_ps`` and ``crossing_frac`` equal to every printed digit those of the deck with device vectors after the move, in the same ``spe`` mode (``doc/ci_budget.rst``), so dropping the device vectors changed none of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``settle.settling_ns`` (at most 5)
+     - 2.09998
+     - 2.87691
+     - 1.67353
+   * - ``settle.skew_ps`` (stretch, at most 20)
+     - 11.0643
+     - 11.8945
+     - 10.193
+   * - ``settle.crossing_frac`` (stretch, at most 0.15)
+     - 0.00296556
+     - 0.00155306
+     - 0.00424312
+   * - ``settle.common_node_dip_v``
+     - 0.143727
+     - 0.126345
+     - 0.168294
+   * - ``settle.gate_delay_ps``
+     - 422.503
+     - 591.301
+     - 317.155
 
 Checks of the transient figures
 -------------------------------
 
-The bench figures of this section, and the ``make sizing`` figures they are compared with, were taken before the devices on model bin edges were moved 5 nm into a bin (``doc/bin_edges.rst``). The benches were not run again after the moves, and ``make sizing`` now gives 10.7, 10.1 and 12.1 ps of channel skew, 9.3 ps predicted, and 419.6 ps for 16 units at tt.
+The bench figures of this section, and the ``make sizing`` figures they are compared with, were taken before the devices on model bin edges were moved 5 nm into a bin (``doc/bin_edges.rst``). Apart from the ``settle`` run above, the benches were not run again after the moves, and ``make sizing`` now gives 10.7, 10.1 and 12.1 ps of channel skew, 9.3 ps predicted, and 419.6 ps for 16 units at tt.
 
-``tests/test_tran_benches.py`` and ``tests/test_post_tran.py`` check the generator, the averaging, the settling time and the three post scripts on hand-made waveforms, without ngspice. A missing, empty, garbled, too short or headless output file, and a settle file without one channel's current, make each post script exit with status 1 and a message that names the file.
+``tests/test_tran_benches.py`` and ``tests/test_post_tran.py`` check the generator, the averaging, the settling time and the three post scripts on hand-made waveforms, without ngspice. A missing, empty, garbled, too short or headless output file, and a settle file without one channel's gate or common node, make each post script exit with status 1 and a message that names the file.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +344,7 @@ The bench figures of this section, and the ``make sizing`` figures they are comp
      - 2.11 ns measured, 5 % below the estimate. A fit to the tail of the measured step gives 0.274 ns, between the two time constants, because ``OUTP`` and ``OUTN`` settle with their own
    * - ``skew_ps``
      - The predicted skew of ``make sizing`` (10.3 ps at tt) and the skew of its channel transients (11.7, 13.7 and 12.4 ps at tt, ss and ff)
-     - 11.1, 12.5 and 8.5 ps, within 30 % of the channel deck at each corner. At ff the skew inside ``dac8`` is 3.9 ps below the channel deck's; I did not look into why
+     - 11.1, 12.5 and 8.5 ps, within 30 % of the channel deck at each corner. At ff the skew inside ``dac8`` is 3.9 ps below the channel deck's, and the cause was not traced. After the move the gap at ff is 1.9 ps (10.2 ps inside ``dac8`` against 12.1 ps), and it lies in the smallest channel: from the ff run above, L0 crosses 3.2 ps to 3.7 ps later inside ``dac8`` than the 1-unit channel deck, and the 16-unit channels 0.9 ps to 1.3 ps later. Why L0 is later inside ``dac8`` was not traced
    * - ``crossing_frac``, ``common_node_dip_v``, ``gate_delay_ps``
      - The channel deck of ``make sizing`` (0.41 % of ``VDDD`` at most; 0.206, 0.182 and 0.228 V; 428.4 ps for 16 units at tt) and the hand cases of ``tests/test_post_tran.py``, with the worst channel found in either order
      - 0.42 % at most, 0.128 to 0.170 V, 428.1 ps. The dip inside ``dac8`` is 20 % to 30 % smaller. The channel deck feeds its common node from an ideal current source, while in ``dac8`` the node also holds the drain capacitance of the cascode devices, the likely reason; no run has separated the two
