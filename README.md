@@ -49,6 +49,7 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/switching.py` | Common-node dip, summed output current and differential-current crossing of a switch pair in a transition |
 | `padweave/segments.py`, `padweave/linearity.py` | Sources that each code turns on, and the figures of the `static` and `mc` benches |
 | `padweave/spice.py`, `char/` | Simulation conditions, decks and the ngspice runner of the project's own runs |
+| `padweave/crossings.py`, `char/crossings.toml` | The four crossings of `doc/crossings.rst` for `signoff sim`, and the gate delays, skew parts, pfet current per width, headroom and `VDDD` current at them (`python3 -m padweave.crossings`) |
 | `padweave/spread.py` | Spread of the 19 source currents over the mismatch samples of a sign-off run, against the sizing's prediction and a second run (`python3 -m padweave.spread FOLDER [OTHER]`) |
 | `xschem/` | Schematics and symbols of `dac8` and its cells |
 | `xschem/tb/` | Testbenches, described in `doc/benches.rst` |
