@@ -71,12 +71,12 @@ Each sample is judged on the simulated levels wherever they exist and on the pre
 
 ``tests/test_linearity.py`` holds a sample whose simulated step from 127 to 128 is 1.6 LSB over an ideal prediction, which fails ``dnl_pass``, and one whose prediction reaches 1.2 LSB of INL at code 12 while every simulated code lies within 0.6 LSB, which fails ``inl_pass``.
 
-Four samples at tt on the schematic (``signoff sim signoff/dac8.toml mc --corner tt --samples 4 -j 2``) gave the same ``inl_peak_lsb`` as the prediction alone, 0.161 LSB to 0.309 LSB, each at a predicted code. The greatest DNL of every sample lay at a thermometer boundary and was simulated, 0.0895 LSB to 0.158 LSB, within 0.0005 LSB of the prediction's figure. Every sample passed both rows either way. The 40-sample figures under "Results on the schematic" were made from the prediction alone and have not been run again.
+Four samples at tt on the schematic (``signoff sim signoff/dac8.toml mc --corner tt --samples 4 -j 2``) gave the same ``inl_peak_lsb`` as the prediction alone, 0.161 LSB to 0.309 LSB, each at a predicted code. The greatest DNL of every sample lay at a thermometer boundary and was simulated, 0.0895 LSB to 0.158 LSB, within 0.0005 LSB of the prediction's figure. Every sample passed both rows either way. The 40-sample figures of the table under "Results on the schematic" were made from the prediction alone; the run of the merged version is given below that table.
 
 PSRR
 ----
 
-``psrr`` gives the ``VDDA`` source an AC magnitude of 1 and runs one AC point at 1 MHz at code 128 and one at code 255. The deck prints ``psrr_db`` and ``psrr_fs_db``, each -20 log10 |V(OUTP) - V(OUTN)|, and needs no post script.
+``psrr`` gives the ``VDDA`` source an AC magnitude of 1 and runs one AC point at 1 MHz at code 128 and one at code 255. The deck prints ``psrr_db`` and ``psrr_fs_db``, each ``-20 log10 |V(OUTP) - V(OUTN)|``, and needs no post script.
 
 Results on the schematic
 ------------------------
@@ -143,6 +143,32 @@ Results on the schematic
      - 46.3
      - 52.6
 
+The ``signoff run`` of ``make check`` on the version with the merged pass figures (a fresh clone, ``spe`` mode, after the devices on model bin edges were moved) judged the 40 samples at each corner as follows. Every sample passed both rows. The samples differ from those of the table, which came from the default mode before the move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``mc.inl_peak_lsb``, greatest of 40
+     - 0.358
+     - 0.301
+     - 0.414
+   * - ``mc.dnl_peak_lsb``, greatest of 40
+     - 0.327
+     - 0.277
+     - 0.377
+   * - Samples whose INL peak / DNL peak lies at a simulated code / step
+     - 6 / 40
+     - 6 / 40
+     - 6 / 40
+   * - ``mc.carry_error_lsb``, greatest of 40
+     - 0.00048
+     - 0.0035
+     - 0.00018
+
 ``inl_model_agreement`` takes the three mismatch samples of ``static`` at tt, which gave 0.00038 LSB to 0.00042 LSB against the 0.1 LSB limit. In those samples ``ivdda_ma`` ranged from 1.063 to 1.080. An MSB spread of 0.41 % is a unit spread of about 1.6 %, since an MSB source averages 16 units, which agrees with the unit sizing.
 
 The fault ``thermometer_swap`` (the patch of ``thermometer_swap_mapping``, rebuilt with ``make netlist benches``) was caught on the schematic at every corner with a ``dnl_peak_lsb`` of 48.0 at code 128. The step from code 79 to 80 is +16 LSB of DNL, and the step from 127 to 128, where the three extra MSB sources turn off again, is the larger one.
@@ -188,9 +214,11 @@ Transient benches
 
 ``fft``, ``ripple`` and ``settle`` use the circuit of the DC benches, except that the included lines, written by ``python3 -m padweave.benches fft`` (and ``ripple``, ``settle``) from ``padweave.benches.tran``, bring the PWL sources of ``CLK`` and ``D7`` to ``D0``, so the testbenches have no ``CLK`` source of their own. ``ripple`` also takes its ``VDDD`` source from the included lines. Each bench saves only the vectors that its post script reads and writes them with ``wrdata``.
 
-``fft`` plays the 256 codes of the coherent sine (m = 13, 100 MS/s, 5.078125 MHz) after a warm-up of the last 2 codes, so that the first sample of the record follows the last one as in a periodic record. The transient runs to 2.59 us with a maximum step of 0.5 ns, 1 / (20 fs). The post script ``python3 -m padweave.post fft`` averages V(``OUTP``) - V(``OUTN``) over each sample, from the falling ``CLK`` edge that starts it to the next (``padweave.benches.tran.record_windows``, from ``falling_edge``). The average is the exact integral of the output taken as straight between ngspice's points (``padweave.waveform.window_means``). It writes the 256 averages to ``fft_samples.txt``, removes their mean, and prints ``sfdr_dbc``, ``snr_db``, ``thd_db``, ``sndr_db`` and ``enob_bits`` from ``padweave.metrics``.
+``fft`` first plays a full-scale step, code 0 from the operating point and then code 255 for one period, then the last 2 codes of the record as a warm-up, so that the first sample of the record follows the last one as in a periodic record, and then the 256 codes of the coherent sine (m = 13, 100 MS/s, 5.078125 MHz). The transient runs one period past the last falling ``CLK`` edge, with the last code held, to 2.62 us, with a maximum step of 0.5 ns, 1 / (20 fs).
 
-``ripple`` is ``fft`` with ``VDDD`` at ``{vdd}`` plus 50 mV of sine at 29 / 256 x 100 MHz (11.328125 MHz), so the ripple falls in bin 29 of the record. The post script fits the 256 averages as gain times code plus offset (``padweave.metrics.residual``) and prints ``spur_dbfs``, the power in bin 29 of the residual against a full-scale sine of the fitted gain (gain x 127.5), and the fitted ``gain_mv``.
+The post script ``python3 -m padweave.post fft`` first measures the clock-to-output delay of the full-scale step, ``window_delay_ns``: the time from the falling ``CLK`` edge that passes the step to the crossing of V(``OUTP``) - V(``OUTN``) through the middle of its levels half a period before and one period after that edge (``padweave.post.step_delay``). A delay outside 0 to one clock period is refused. It then averages the differential output over each sample, from the falling edge that starts it to the next, both shifted by that delay (``padweave.benches.tran.record_windows``). The average is the exact integral of the output taken as straight between ngspice's points (``padweave.waveform.window_means``). It writes the 256 averages to ``fft_samples.txt``, removes their mean, and prints ``sfdr_dbc``, ``snr_db``, ``thd_db``, ``sndr_db`` and ``enob_bits`` from ``padweave.metrics``. It also prints the residual figures of ``ripple`` (below) for its own record, as ``residual_spur_dbfs``, ``residual_spur_bin``, ``residual_harmonic_dbfs`` and ``residual_harmonic_bin``, which are the reference without ripple.
+
+``ripple`` is ``fft`` with ``VDDD`` at ``{vdd}`` plus 50 mV of sine at 29 / 256 x 100 MHz (11.328125 MHz), so the ripple falls in bin 29 of the record, with the same windows. Ripple on ``VDDD`` mostly moves the delay of each step, so its error is the tone's slope times the delay change and lands at the ripple frequency plus and minus the tone. The post script fits the 256 averages as gain times code plus offset (``padweave.metrics.residual``) and reads the residual against a full-scale sine of the fitted gain (gain x 127.5). It prints ``spur_dbfs``, the greatest of the ripple bin and its products with the tone up to the second order, bins 29 + 13 j for j from -2 to 2, folded (3, 16, 29, 42 and 55, ``padweave.benches.tran.ripple_bins``), with its bin as ``spur_bin``. The greatest of harmonics 2 to 7 of the residual is printed as its own figure, ``harmonic_dbfs`` with ``harmonic_bin``, because the greatest bin over all the rest would read the DAC's own distortion as ripple. None of the ripple bins is a harmonic of bin 13, and the bench generator refuses a ripple bin whose products fall on DC, the tone or a harmonic. The post script also prints the fitted ``gain_mv`` and ``window_delay_ns``.
 
 ``settle`` holds code 0, then 255, then 0, each for two clock periods (20 ns), and runs to 70 ns with a maximum step of 20 ps. It saves and writes only nets on ports of ``dac8`` (``CLK``, ``VDDD``, ``OUTP`` and ``OUTN``) and, for each of the 19 channels, the two switch gates and the common node (``GPM1``, ``GNM1`` and ``CM1`` to ``GPL0``, ``GNL0`` and ``CL0``). The deck saves no device vector. The post script ``python3 -m padweave.post settle`` prints:
 
@@ -229,7 +257,7 @@ The internal nets that a sign-off bench may read are held as data in ``padweave.
 Results of the transient benches on the schematic
 -------------------------------------------------
 
-``signoff sim signoff/dac8.toml BENCH --corner CORNER --samples 0`` on the schematic gave the figures below, and ``signoff run`` gave the same. ``ripple`` runs at tt only, as its row says.
+The figures below come from ``signoff sim signoff/dac8.toml fft ripple --corner tt,ss,ff --samples 0 -j 3`` and ``signoff sim signoff/dac8.toml settle --corner tt,ss,ff --samples 0 -j 3`` on the schematic, after the devices on model bin edges were moved (``doc/bin_edges.rst``). ``ripple`` runs at tt only in sign-off, as its row says. The ss and ff figures of ``ripple`` come from the same command and are given for the margin.
 
 .. list-table::
    :header-rows: 1
@@ -239,59 +267,105 @@ Results of the transient benches on the schematic
      - ss
      - ff
    * - ``fft.sfdr_dbc`` (at least 50)
-     - 59.61
-     - 59.96
-     - 59.38
+     - 59.12
+     - 59.30
+     - 59.11
    * - ``fft.snr_db``
-     - 50.31
-     - 50.80
-     - 50.16
+     - 49.88
+     - 49.97
+     - 49.82
    * - ``fft.thd_db``
-     - 60.53
-     - 59.09
-     - 60.06
+     - 60.33
+     - 60.02
+     - 60.62
    * - ``fft.sndr_db``
-     - 49.92
-     - 50.20
-     - 49.74
+     - 49.51
+     - 49.56
+     - 49.47
    * - ``fft.enob_bits`` (stretch, at least 7.0)
-     - 8.00
-     - 8.05
-     - 7.97
-   * - ``ripple.spur_dbfs`` (stretch, at most -60)
-     - -94.3
-     -
-     -
+     - 7.931
+     - 7.941
+     - 7.926
+   * - ``fft.window_delay_ns``
+     - 0.611
+     - 0.808
+     - 0.502
+   * - ``fft.residual_spur_dbfs`` (bin), no ripple
+     - -90.7 (55)
+     - -90.1 (29)
+     - -89.5 (42)
+   * - ``fft.residual_harmonic_dbfs`` (bin), no ripple
+     - -78.3 (39)
+     - -71.4 (39)
+     - -82.1 (39)
+   * - ``ripple.spur_dbfs`` (bin) (stretch, at most -60)
+     - -72.07 (16)
+     - -64.91 (16)
+     - -65.58 (16)
+   * - ``ripple.harmonic_dbfs`` (bin)
+     - -79.4 (39)
+     - -70.5 (39)
+     - -80.8 (39)
+   * - ``ripple.gain_mv``
+     - 3.1946
+     - 3.7908
+     - 2.6880
    * - ``settle.settling_ns`` (at most 5)
-     - 2.11
-     - 2.89
-     - 1.68
+     - 2.100
+     - 2.877
+     - 1.674
    * - ``settle.skew_ps`` (stretch, at most 20)
-     - 11.1
-     - 12.5
-     - 8.5
+     - 11.06
+     - 11.89
+     - 10.19
    * - ``settle.crossing_frac`` (stretch, at most 0.15)
-     - 0.0031
-     - 0.0011
+     - 0.0030
+     - 0.0016
      - 0.0042
    * - ``settle.common_node_dip_v``
-     - 0.146
-     - 0.128
-     - 0.170
+     - 0.144
+     - 0.126
+     - 0.168
    * - ``settle.gate_delay_ps``
-     - 428
-     - 604
-     - 321
+     - 422.5
+     - 591.3
+     - 317.2
 
-The record of 256 averages reads 0.1 dB to 0.15 bit above the ideal ceiling of the quantised codes (SFDR 58.9 dBc, ENOB 7.90). The output of each code reaches its level about 0.7 ns after the falling edge, so each average holds about 7 % of the previous code. That is a two-tap filter on the record, which lowers the quantisation noise near half the sample rate, where most of it lies, and changes the pattern of the quantisation harmonics. A test shows the same effect on a hand-made record (below), so the averages are not limited to the ceiling. The fitted gain of ``ripple`` is 3.186 mV per code against 3.198 mV from the static sweep, because the same filter passes the 5 MHz tone at 0.996 of its level.
+``settling_ns``, ``skew_ps`` and ``crossing_frac`` of the deck that reads only the ports and the listed nets equal to every printed digit those of the deck with device vectors after the move, in the same ``spe`` mode (``doc/ci_budget.rst``), so dropping the device vectors changed none of them. The three ``settle`` runs took 90 s of wall time and about 3 minutes of processor time side by side. Before the move, the deck that still saved the conduction currents also printed ``conduction_dip_frac`` (0.76, 0.96 and 0.51 at tt, ss and ff) and ``conduction_skew_ps`` (9.9, 17.9 and 9.2 ps). Its conduction dip was shallowest at ss and deepest at ff, whereas the terminal currents of the channel deck put ss between the two (0.507, 0.300 and -0.040). The two figures are of different currents, and the order over the corners was not traced.
 
-The transient benches run at ngspice's default tolerances, with the trapezoidal rule and the ``klu`` solver (see below). On a copy of the tt ``fft`` deck, ``reltol`` 1e-4 moved the 256 averages by up to 0.125 LSB and gave 60.10 dBc and 8.017 bits, in 694 s of processor time instead of 297 s, and ``method=gear`` at the default tolerance gave 60.12 dBc. The default tolerances therefore read SFDR about 0.5 dB low, on the safe side and 10 dB inside the row. ``klu`` gave the same averages as the default solver to 4e-9 LSB at tt, and the same printed figures of ``fft`` at ss and ff, of ``ripple`` and of ``settle`` at all three corners, with a quarter less processor time for ``fft`` (``doc/ci_budget.rst``). The DC benches keep the default solver, for the reason given above.
+Window delay
+~~~~~~~~~~~~
 
-The ripple spur of -94.3 dBFS is 34 dB inside its row. 50 mV on ``VDDD`` moves the off-gate level of every switch and the delay of the latches and drivers, but the on-gate is at ``VSSD`` and the switch currents come from ``VDDA``. What reaches the output is the change in the delay of each step, whose area the average keeps.
+The output of a code moves about 0.6 ns after the falling ``CLK`` edge that passes it. Averages taken from the edge itself held that share of the previous code, about 7 % at tt, which is a filter of 0.93 plus 0.07 times the previous sample that the DAC output does not have. It lowers the quantisation noise near half the sample rate, where most of it lies, so those figures read above the ideal ceiling of the quantised codes. The windows now start at the edge plus the delay measured in the same run. The first row below is from the last runs with the windows at the edges, on the schematic after the move in ``spe`` mode (``doc/ci_budget.rst``), and the second from the runs of the table above.
 
-The settle rows above come from the deck that still saved the switches' conduction currents, before the devices on model bin edges were moved (see below). That deck also printed ``conduction_dip_frac`` (0.76, 0.96 and 0.51 at tt, ss and ff) and ``conduction_skew_ps`` (9.9, 17.9 and 9.2 ps). Its conduction dip was shallowest at ss and deepest at ff, whereas the terminal currents of the channel deck put ss between the two (0.507, 0.300 and -0.040). The two figures are of different currents, and the order over the corners was not traced.
+.. list-table::
+   :header-rows: 1
 
-After the move, the deck that reads only the ports and the listed nets gave the figures below (``signoff sim signoff/dac8.toml settle --corner tt,ss,ff --samples 0 -j 3``, 90 s of wall time and about 3 minutes of processor time for the three corners side by side). ``settling_ns``, ``skew_ps`` and ``crossing_frac`` equal to every printed digit those of the deck with device vectors after the move, in the same ``spe`` mode (``doc/ci_budget.rst``), so dropping the device vectors changed none of them.
+   * - SFDR (dBc) / ENOB (bit)
+     - tt
+     - ss
+     - ff
+   * - Windows from the falling edge
+     - 59.61 / 8.000
+     - 60.17 / 8.04
+     - 59.55 / 7.98
+   * - Windows shifted by ``window_delay_ns``
+     - 59.12 / 7.931
+     - 59.30 / 7.941
+     - 59.11 / 7.926
+   * - Ideal quantised codes (``tests/test_post_tran.py::test_ideal_record_gives_the_8_bit_ceiling``)
+     - 58.88 / 7.905
+     - 58.88 / 7.905
+     - 58.88 / 7.905
+
+The shifted figures still read above the ceiling, as expected. A linear model of the output, 0.44 ns of delay and a 0.27 ns pole, crosses the middle of a step 0.63 ns after the edge, and a window from there still holds 1.35 % of the previous code and 0.52 % of the next (``test_delay_and_one_pole_leave_a_stated_share_of_the_neighbours``). That model predicts about 59.2 dBc and 7.94 bits at tt, close to the 59.12 dBc and 7.931 bits measured. A figure at or below the ceiling would therefore not prove the fix. What the tests show is that the shifted averages of a record with a pure delay and a known glitch area hold their own code and their own glitch, and that the unshifted ones do not (``test_shifted_windows_hold_their_own_code_and_glitch``).
+
+Ripple sidebands
+~~~~~~~~~~~~~~~~
+
+With the spur read over bins 3, 16, 29, 42 and 55, the ripple spur at tt is -72.07 dBFS in bin 16, 12 dB inside its row, where bin 29 alone had read -94.3 dBFS. At ss it is -64.91 dBFS, 5 dB inside the limit. The ``fft`` residual in the same bins, without ripple, lies at -89.5 dBFS to -90.7 dBFS at the three corners. The greatest harmonic residual is in bin 39, the third harmonic, and is of the same size with ripple and without (-78.3 and -79.4 dBFS at tt).
+
+``python3 -m padweave.sideband --corner CORNER`` gives the hand estimate. It runs the ``fft`` testbench with ``VDDD`` 50 mV low and 50 mV high and only a full-scale step up and back down, at a maximum step of 20 ps, and measures both delays with ``padweave.post.step_delay``. The delay modulation is half the change of the mean delay. Each step of a full-scale tone then moves by that modulation times sin(2 pi f_ripple t), so the error is the tone's slope times the modulation, 2 pi f A x, shared by the two sidebands. Against a full-scale sine each sideband lies at 20 log10(pi f x), with f the tone frequency of 5.078125 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -300,31 +374,38 @@ After the move, the deck that reads only the ports and the listed nets gave the 
      - tt
      - ss
      - ff
-   * - ``settle.settling_ns`` (at most 5)
-     - 2.09998
-     - 2.87691
-     - 1.67353
-   * - ``settle.skew_ps`` (stretch, at most 20)
-     - 11.0643
-     - 11.8945
-     - 10.193
-   * - ``settle.crossing_frac`` (stretch, at most 0.15)
-     - 0.00296556
-     - 0.00155306
-     - 0.00424312
-   * - ``settle.common_node_dip_v``
-     - 0.143727
-     - 0.126345
-     - 0.168294
-   * - ``settle.gate_delay_ps``
-     - 422.503
-     - 591.301
-     - 317.155
+   * - Delay at ``VDDD`` - 50 mV, rising / falling (ps)
+     - 637.70 / 640.44
+     - 840.70 / 841.84
+     - 501.27 / 502.24
+   * - Delay at ``VDDD`` + 50 mV, rising / falling (ps)
+     - 597.45 / 597.80
+     - 773.35 / 774.62
+     - 480.54 / 481.90
+   * - Delay modulation (ps)
+     - 20.72
+     - 33.64
+     - 10.27
+   * - Sideband estimate (dBFS)
+     - -69.61
+     - -65.41
+     - -75.71
+   * - ``ripple.spur_dbfs`` (dBFS)
+     - -72.07
+     - -64.91
+     - -65.58
+
+The estimate lies 2.5 dB above the bench at tt and 0.5 dB below it at ss, within a factor of 2 in amplitude. At ff the bench reads 10 dB, a factor of 3.2, above the estimate. Two further runs account for most of that gap:
+
+* Steps of the binary channels alone move more with ``VDDD`` at ff than the full-scale step. ``python3 -m padweave.sideband --corner ff --code 15`` gives 16.18 ps of modulation and -71.76 dBFS, against 10.27 ps for the full-scale step. At tt and ss the two steps agree within 4 % (19.92 ps and 34.02 ps with ``--code 15``).
+* The bench's maximum step of 0.5 ns, 1 / (20 fs), inflates the sideband at ff. A copy of the ff ``ripple`` deck of the run above with ``.tran 5e-11 2.62e-06 0 5e-11``, run once by ngspice with the same ``.spiceinit`` and not kept, reads -71.14 dBFS in bin 16, 4.4 dB below the bench, and the same copy of ``fft`` reads -94.6 dBFS in the ripple bins and 59.09 dBc (59.11 dBc at 0.5 ns). At tt the same pair of copies reads -72.69 dBFS against -72.07 dBFS, and 59.12 dBc against 59.12 dBc.
+
+A least-squares fit of the ripple's share of the record (the ``ripple`` residual less the ``fft`` residual) to the code step of each sample times the sine and cosine of the ripple phase gives the delay modulation that the record itself holds: 13.4 ps at tt and 16.5 ps at ff with the 50 ps step, 13.2 ps and 32.4 ps with the bench's 0.5 ns step. That fit was made once with numpy on the samples files of these runs and is not a command of the project. At ff the record follows the binary channels' modulation, and at tt it holds about two thirds of what a static shift of ``VDDD`` gives for either step; why was not traced. With the 0.5 ns step the bench reads the ripple spur at least as high as the 50 ps step at tt and ff, on the safe side of its row.
 
 Checks of the transient figures
 -------------------------------
 
-The bench figures of this section, and the ``make sizing`` figures they are compared with, were taken before the devices on model bin edges were moved 5 nm into a bin (``doc/bin_edges.rst``). Apart from the ``settle`` run above, the benches were not run again after the moves, and ``make sizing`` now gives 10.7, 10.1 and 12.1 ps of channel skew, 9.3 ps predicted, and 419.6 ps for 16 units at tt.
+The comparisons of ``settling_ns``, ``skew_ps``, ``crossing_frac``, ``common_node_dip_v`` and ``gate_delay_ps`` below, and the ``make sizing`` figures they are compared with, were taken before the devices on model bin edges were moved 5 nm into a bin (``doc/bin_edges.rst``), and were not made again. After the moves, ``make sizing`` gives 10.7, 10.1 and 12.1 ps of channel skew, 9.3 ps predicted, and 419.6 ps for 16 units at tt.
 
 ``tests/test_tran_benches.py`` and ``tests/test_post_tran.py`` check the generator, the averaging, the settling time and the three post scripts on hand-made waveforms, without ngspice. A missing, empty, garbled, too short or headless output file, and a settle file without one channel's gate or common node, make each post script exit with status 1 and a message that names the file.
 
@@ -336,16 +417,25 @@ The bench figures of this section, and the ``make sizing`` figures they are comp
      - Result
    * - ``sfdr_dbc``, ``enob_bits``
      - The ideal ceiling of the record, from a staircase of the 256 codes that steps at each falling ``CLK`` edge (``test_ideal_record_gives_the_8_bit_ceiling``)
-     - 58.9 dBc and 7.90 bits, within 0.05 dB and 0.005 bit. A staircase that steps half a period late, as windows taken from the rising edges would read it, gives other figures
-   * - All five ``fft`` figures
-     - ``padweave.metrics`` on 0.8 of each code plus 0.2 of the code before, built by hand, against a staircase that steps 0.2 of a period after each edge
-     - within 0.001 dB
+     - 58.9 dBc and 7.90 bits, within 0.05 dB and 0.005 bit
+   * - ``window_delay_ns`` and the five ``fft`` figures
+     - Staircases that step 0.07, 0.5 and 0.98 of a period after each edge (``test_windows_follow_a_pure_delay``); a step 0.99 of a period late passes and one 1.01 late, one before the edge, a record without the full-scale step and a transient that ends at the last edge are refused
+     - the delay to 1 fs, and the ideal ceiling within 0.001 dB
+   * - Windows shifted by the delay
+     - A pure delay of 0.3 of a period and a pulse of known area after each step (``test_shifted_windows_hold_their_own_code_and_glitch``); windows from the edge on a step 0.2 of a period late, against 0.8 of each code plus 0.2 of the code before, built by hand (``test_unshifted_windows_mix_neighbouring_codes_by_hand``)
+     - each shifted average equals its own code plus its own pulse within 2e-7 V, and the unshifted ones miss by more than 2e-5 V; the unshifted mix within 1e-9 V
+   * - Windows after a delay and one pole
+     - 0.44 ns of delay and a 0.27 ns pole, by hand: the delay 0.44 + 0.27 ln 2 ns, and a least-squares fit of each average to the previous, own and next code (``test_delay_and_one_pole_leave_a_stated_share_of_the_neighbours``)
+     - the delay within 2 ps, and 1.35 % and 0.52 % of the previous and next code within 0.1 % of the code (7.1 % of the previous code from the edge)
    * - ``sfdr_dbc``
      - ``scipy.signal.periodogram`` on ``fft_samples.txt``, which the post script wrote
-     - within 0.001 dB. On the tt run of the table above, the metric library and ``scipy.signal.periodogram`` on that run's ``fft_samples.txt`` both gave 59.6103 dBc, and the library gave 7.9996 bits, as printed
-   * - ``spur_dbfs``
-     - A -70 dBFS tone in bin 29 added to the staircase; the average over one period scales a tone by sin(pi f / fs) / (pi f / fs), -0.18 dB in bin 29
-     - -70.18 dBFS within 0.1 dB. The same tone in bin 31 leaves bin 29 below -100 dBFS
+     - within 0.001 dB. On the tt run of the table above, the metric library and ``scipy.signal.periodogram`` on that run's ``fft_samples.txt`` both gave 59.1160 dBc, and the library gave 7.9311 bits, as printed
+   * - ``spur_dbfs``, ``harmonic_dbfs``
+     - A -70 dBFS tone in bin 29 added to the staircase; the average over one period scales a tone by sin(pi f / fs) / (pi f / fs), -0.18 dB in bin 29. Tones of -68 and -72 dBFS in bins 16 and 42, and in 3 and 55, in both orders; a third harmonic at -57 dBc with no ripple; two harmonics in either order
+     - -70.18 dBFS within 0.1 dB. The greater sideband with its bin in either order. The same tone in bin 31 leaves the ripple bins below -100 dBFS, and the third harmonic reads in ``harmonic_dbfs`` (bin 39), never in ``spur_dbfs``
+   * - ``spur_dbfs`` on the schematic
+     - The hand estimate of the sidebands from the delay modulation (``python3 -m padweave.sideband``, above)
+     - within 2.5 dB at tt and ss; 10 dB above it at ff
    * - ``settling_ns``
      - One pole after a delay, by hand: delay + tau ln 510 (``test_settling_of_one_pole_by_hand``, ``test_settle_figures_by_hand``), with the slower of two steps taken in either order
      - within 0.1 % and 5 ps

@@ -178,7 +178,7 @@ Settle
    ``conduction_skew_ps``, 9.5698, 19.262, 9.1284, 12.0924, 19.7521, 13.9776, 9.46065
    ``gate_delay_ps``, 422.503, 591.301, 317.155, 595.926, 444.221, 589.949, 317.515
 
-The settling time stays below that of ss at every crossing, the longest being 2.40 ns at ``slow_cold``.
+The settling time stays below that of ss at every crossing, the longest being 2.40 ns at ``slow_cold``. The two ``conduction`` rows come from the deck of that commit, which still saved the switches' device currents; the ``settle`` deck of sign-off no longer prints them (``doc/benches.rst``), and the other figures of the deck without device vectors are the same at tt, ss and ff.
 
 Bias start-up
 -------------

@@ -39,7 +39,7 @@ Findings
      - A crossing that fails outside CI cannot stand on ``signoff/pending``, because nothing fails under that row in a CI run and sign-off then rejects the row.
      - blocks sign-off when used
      - A failing crossing is mended and kept as an extra ``[[corner]]`` in ``signoff/dac8.toml``, or recorded as a miss in ``doc/crossings.rst`` and in the closing note of the step.
-     - Not built yet, step 7: the crossings run and ``doc/crossings.rst``.
+     - ``doc/crossings.rst``: the one failing crossing, the switch skew at ff, 1.62 V, 125 C (a stretch row), is recorded there as a miss with its cause and stands as ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply``, marked ``xfail(strict=True)``, not as a row of ``signoff/pending``. No binding row fails at a crossing.
    * - 6
      - "One MSB unit source 10 % narrower", read as one 4 uA unit, moves DNL by only -0.1 LSB, which the 0.5 LSB row cannot catch. The plan had silently widened it to all 16 units (-1.6 LSB).
      - blocks sign-off
@@ -143,7 +143,7 @@ Two readers with no part in the design worked cases through the landed schematic
 Fourth reading
 --------------
 
-One reader with no part in the benches worked cases through the benches of steps 4 and 5 with runs at tt on the schematic. A profile of one ``mc`` sample and a probe of the crossings ran beside it. Rows 16 and 17, on the CI time and the model bins, are covered as below. Rows 18 to 22 of that reading are not covered yet and are not in this table.
+One reader with no part in the benches worked cases through the benches of steps 4 and 5 with runs at tt on the schematic. A profile of one ``mc`` sample and a probe of the crossings ran beside it. Rows 16 to 22 are covered as below.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +164,28 @@ One reader with no part in the benches worked cases through the benches of steps
      - costs margin if the model jumps there
      - ``python3 -m padweave.bins`` lists every device of the project's cells and of the decoder's standard cells on an interior edge, and runs each of the project's devices alone at the edge and 2 nm to either side, at tt, ss and ff, in the default and the hsa mode. The edge value must lie within 0.2 % of the mean of its neighbours, and the modes within 0.2 % of each other, in current and ``cgg``. Only a device that fails is moved, with ``make sizing`` and the code mapping run again.
      - ``tests/test_bins.py``: the stand-in cases of the parser (a garbled or unparsed limit line, a missing limit, a model without bins, a missing file), interior and outer edges in both orders of the cards, a device outside every bin, and a live stand-in pair whose bins differ by 10 mV in threshold, which fails. The live run over the kit (``doc/bin_edges.rst``) passes the unit source, the bias and its decoupling devices at every corner (at most 0.061 % between the modes). It found devices of 29 sizes and bias points on edges, against the four named here, and the kit continuous at every edge at tt but jumping at ss and ff: the ``nfet_01v8`` of the latch and drivers at L = 0.18 um by up to 48 % in current between the modes at ss, the drivers' final pull-ups at L = 0.5 um by up to 3.4 %, the cascode by 0.64 % and the 1-unit switch by 0.49 % at ff. The ``nfet_01v8`` at L = 0.18 um also fail at tt through a kink of the current at the edge. Each failing device was then moved 5 nm into the bin that the default mode took at the edge (the ``nfet_01v8`` of the latch and drivers to L = 0.175 um, the final pull-ups and the cascode to L = 0.495 um, the switches to 0.995 um per unit, the 1 um nmos of the latch and the probe of ``guard_ring_p`` to W = 0.995 um), with ``make sizing`` and the code mapping run again. The check now passes every own device at every corner, and ``test_every_own_device_agrees_at_its_edges`` is no longer a listed miss. Only the pull-ups of ``sky130_fd_sc_hd__a21o_1`` at W = 1 um still fail, at ss and ff, and cannot be moved.
+   * - 18
+     - The ripple spur is read in bin 29, but ripple on ``VDDD`` modulates the edge delay and lands at the ripple frequency plus and minus the tone: bins 16 and 42 at -69.8 dBFS at tt, against -94.3 dBFS reported.
+     - costs margin (stretch row, 10 dB of margin instead of 34)
+     - ``spur_dbfs`` is the greatest residual bin among the ripple bin and its products with the tone (bins 3, 16, 29, 42 and 55), printed with its bin; the greatest harmonic residual is printed as its own figure.
+     - ``padweave.post.residual_figures`` and ``padweave.benches.tran.ripple_bins``, with ``tests/test_post_tran.py``: the greater of two sidebands in either order, a -57 dBc third harmonic with no ripple that reads in ``harmonic_dbfs`` (bin 39) and never in ``spur_dbfs``, and a ripple bin whose products fall on a harmonic, refused. The ``ripple`` bench on the schematic (``doc/benches.rst``, Ripple sidebands) reads -72.07 dBFS in bin 16 at tt, -64.91 dBFS at ss and -65.58 dBFS at ff, and the ``fft`` residual in the same bins lies near -90 dBFS. The hand estimate from the delay at ``VDDD`` plus and minus 50 mV (``python3 -m padweave.sideband``) gives -69.61 dBFS at tt and -65.41 dBFS at ss, within 2.5 dB; at ff the bench reads 10 dB above it. There the binary channels' steps move 1.6 times as much with ``VDDD`` as the full-scale step (``--code 15`` gives -71.76 dBFS), and a copy of the ff deck with a 50 ps maximum step reads -71.14 dBFS, so the bench's 0.5 ns step reads the spur high, on the safe side.
+   * - 19
+     - The per-period average starts at the falling ``CLK`` edge, but the output moves 0.7 ns later, so each average holds about 7 % of the previous code. SFDR 59.61 dBc and ENOB 8.00 at tt read above the ideal 8-bit record (58.88 dBc, 7.905).
+     - costs margin (the figures are optimistic)
+     - Each window starts at the falling edge plus the clock-to-output delay measured in the same run, the transient ends one period later, and a delay outside one period is refused.
+     - A full-scale step ahead of the warm-up gives ``window_delay_ns`` in every ``fft`` and ``ripple`` run (0.611, 0.808 and 0.502 ns at tt, ss and ff), and the transient runs one period past the last falling edge. ``tests/test_post_tran.py``: the shifted averages of a record with a pure delay and a known pulse after each step hold their own code and pulse and the unshifted ones do not; a delay and one pole leave 1.35 % and 0.52 % of the neighbours, within 0.1 %; delays just inside and just past one period, before the edge, a missing step and a transient that ends at the last edge. ``fft`` on the schematic: 59.12, 59.30 and 59.11 dBc and 7.931, 7.941 and 7.926 bits at tt, ss and ff, against 59.61, 60.17 and 59.55 dBc with the old windows and the ceiling of 58.88 dBc (``doc/benches.rst``, Window delay).
+   * - 20
+     - ``mc.inl_pass`` and ``mc.dnl_pass`` judge the levels predicted from the 19 currents only. The transistor-level levels at the 36 codes feed ``carry_error_lsb`` alone, so a carry error at transistor level cannot fail the binding INL row.
+     - blocks sign-off (a fault the binding row cannot see)
+     - Each sample is judged on the simulated INL at simulated codes and the simulated step where both codes were simulated, and on the prediction elsewhere; no step mixes the two.
+     - ``padweave.linearity.judged_inl_dnl``, with ``tests/test_linearity.py`` and ``tests/test_post_dc.py``: a simulated 127 to 128 step of 1.6 LSB over a clean prediction fails ``dnl_pass``, a prediction that misses by 1.2 LSB at code 12, which was not simulated, fails ``inl_pass`` while every simulated code passes, the worst taken in both orders, each limit just inside and just past, and the INL at code 127 of the tt fixture sample against a hand calculation (0.018975 LSB). Nine of these tests fail on the old code with a wrong figure. Four samples at tt on the schematic pass both rows either way (``doc/benches.rst``, Mismatch).
+   * - 21
+     - The ``settle`` deck saves device currents and internal nets of the schematic. On an extracted netlist the devices are renumbered and only nets labelled in the top cell keep their names, and one missing vector voids the run with ``settling_ns``.
+     - blocks sign-off after extraction
+     - The deck saves no device vector, and reads ports and a fixed list of nets held in one module by their schematic names; the device-current figures stay in the project's own channel runs on the schematic.
+     - ``padweave.benches.nets`` holds the 57 gate and common nets of ``dac8`` by their schematic names, and ``settle_bench`` refuses a deck that names a device vector or another net. ``tests/test_nets.py`` refuses a deck with a device vector and one with a net outside the list, and a list that names a net the netlist of ``dac8`` lacks; the old deck fails the check. The ``settle`` bench without device vectors gives the same ``settling_ns``, ``skew_ps`` and ``crossing_frac`` at tt, ss and ff to every printed digit (``doc/benches.rst``). It has not run on an extracted netlist, because ``dac8`` has no layout yet.
+   * - 22
+     - At ff, 1.62 V, 125 C the switch skew is 31.8 ps (stretch limit 20 ps). The L0 channel is 31.8 ps early: about 7 ps from the latch and 21 ps from the driver's turn-off edge, set by one 0.42 um pfet whose current per width is 1.44 times that of a wide device there.
+     - costs margin (stretch row at a crossing)
+     - The small channels' final stages use devices of the large channels' finger width; the skew is held at this crossing when the drivers are resized.
+     - ``doc/crossings.rst``: ``static``, ``psrr`` and ``settle`` at four crossings on the schematic (``char/crossings.toml``), with ``bias_startup`` at slow and cold. Every binding row holds at every crossing. The skew at ff, 1.62 V, 125 C is a listed miss, 23.85 ps in ``settle`` on today's devices (the 31.8 ps of the probe came from the final pull-ups at L = 0.5 um, before the move to 0.495 um, and the difference was not traced). ``python3 -m padweave.crossings channel fast_hot`` splits the channel deck's 25.8 ps into 6.9 ps from the latch and 18.9 ps from the driver, and ``python3 -m padweave.crossings pfet`` gives the 0.42 um final pfet 1.43 times the current per width of a 6.72 um one there, against 1.20 to 1.29 elsewhere. ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply`` runs the channel deck there and is marked ``xfail(strict=True)`` until the resized drivers of issue 18 hold it. The static ``VDDD`` current there, 111.5 uA, is the leakage of the off ``pfet_01v8`` devices of the latches (93.6 uA) and drivers (17.9 uA), and the decoder's cells give 0.02 uA.

@@ -161,10 +161,36 @@ def differential(table):
     return table["v(outp)"] - table["v(outn)"]
 
 
-def record_samples(time, value, fs=tran.FS, n=tran.N, warmup=tran.WARMUP):
+def step_delay(time, value, clock, fs=tran.FS):
+    """Delay from a falling CLK edge to the output's crossing of the middle of the step that
+    the edge passes, in either sense. The levels are read half a period before the edge and
+    one period after it, so a delay outside 0 to one clock period is refused."""
+    before, after = clock - 0.5 / fs, clock + 1 / fs
+    low, high = (float(level) for level in np.interp([before, after], time, value))
+    if high == low:
+        raise ValueError(f"the output does not step within one clock period of the CLK edge "
+                         f"at {clock:g} s")
+    delay = waveform.edge(time, value, (low + high) / 2, high > low, before) - clock
+    if not 0 <= delay <= 1 / fs:
+        raise ValueError(f"clock-to-output delay of {delay * 1e9:.4g} ns at {clock:g} s is "
+                         f"outside 0 to one clock period, {1e9 / fs:g} ns")
+    return delay
+
+
+def window_delay(time, value, fs=tran.FS):
+    """The delay of the bench's full-scale step, by which every window of the record is
+    shifted: the clock-to-output delay measured in the same run."""
+    clock = tran.delay_clock(fs)
+    if not np.interp(clock + 1 / fs, time, value) > np.interp(clock - 0.5 / fs, time, value):
+        raise ValueError(f"the output does not rise within one clock period of the full-scale "
+                         f"step at {clock:g} s")
+    return step_delay(time, value, clock, fs)
+
+
+def record_samples(time, value, delay, fs=tran.FS, n=tran.N, warmup=tran.WARMUP):
     """The per-period averages of a waveform over the n samples of the record, each from one
-    falling CLK edge to the next."""
-    starts, stops = tran.record_windows(fs, n, warmup)
+    falling CLK edge to the next, both shifted by the clock-to-output delay."""
+    starts, stops = tran.record_windows(fs, n, warmup, delay)
     return waveform.window_means(time, value, starts, stops)
 
 
@@ -184,39 +210,55 @@ def write_samples(path, samples):
 def _samples(folder, bench):
     name = f"{bench}_out.txt"
     table = read_table(Path(folder) / name, ["time", "v(outp)", "v(outn)"])
+    value = differential(table)
     try:
-        samples = record_samples(table["time"], differential(table))
+        delay = window_delay(table["time"], value)
+        samples = record_samples(table["time"], value, delay)
     except ValueError as error:
         raise _run_error(name, error) from None
     write_samples(Path(folder) / f"{bench}_samples.txt", samples)
-    return name, samples
+    return name, samples, delay
+
+
+def residual_figures(samples, codes=None, m=tran.M, ripple_bin=tran.RIPPLE_BIN):
+    """The record less its least-squares fit of gain times code plus offset, read against a
+    full-scale sine of the fitted gain: spur_dbfs is the greatest of the ripple bin and its
+    products with the tone, harmonic_dbfs the greatest of harmonics 2 to 7, each with its bin.
+    The ripple bins hold no harmonic, so the DAC's own distortion never reads as a ripple spur.
+    """
+    codes = tran.fft_codes(m, len(samples)) if codes is None else codes
+    fit = metrics.residual(samples, codes)
+    # the fit leaves no mean but its rounding, which spectrum would refuse as DC on a record
+    # that follows its codes exactly
+    residual = metrics.remove_dc(fit.residual)
+    full_scale = fit.gain * segments.FULL_SCALE / 2
+    figures = {}
+    for name, bins in (("spur", tran.ripple_bins(m, len(samples), ripple_bin)),
+                       ("harmonic", metrics.harmonic_bins(m, len(samples)))):
+        levels = [metrics.bin_dbfs(residual, m, k, full_scale) for k in bins]
+        worst = int(np.argmax(levels))
+        figures |= {f"{name}_dbfs": levels[worst], f"{name}_bin": bins[worst]}
+    return figures, fit
 
 
 def fft(folder):
-    name, samples = _samples(folder, "fft")
+    name, samples, delay = _samples(folder, "fft")
     try:
         figures = dynamic_figures(samples)
+        residual, _ = residual_figures(samples)
     except ValueError as error:
         raise _run_error(name, error) from None
-    return figures, []
-
-
-def ripple_spur(samples, codes=None, bin_=tran.RIPPLE_BIN, m=tran.M):
-    """spur_dbfs: the power in the ripple bin of the record less its least-squares fit of gain
-    times code plus offset, against a full-scale sine of the fitted gain."""
-    codes = tran.fft_codes(m, len(samples)) if codes is None else codes
-    fit = metrics.residual(samples, codes)
-    full_scale = fit.gain * segments.FULL_SCALE / 2
-    return metrics.bin_dbfs(fit.residual, m, bin_, full_scale), fit
+    figures |= {f"residual_{key}": value for key, value in residual.items()}
+    return figures | {"window_delay_ns": delay * 1e9}, []
 
 
 def ripple(folder):
-    name, samples = _samples(folder, "ripple")
+    name, samples, delay = _samples(folder, "ripple")
     try:
-        spur, fit = ripple_spur(samples)
+        figures, fit = residual_figures(samples)
     except ValueError as error:
         raise _run_error(name, error) from None
-    return {"spur_dbfs": spur, "gain_mv": fit.gain * 1e3}, []
+    return figures | {"gain_mv": fit.gain * 1e3, "window_delay_ns": delay * 1e9}, []
 
 
 def settling(time, value, steps):

@@ -32,18 +32,58 @@ def run(folder, bench, monkeypatch, capsys):
 
 # fft and ripple: an output that follows the codes, changing at chosen times
 
-def staircase(codes, delay=0.0, edge=1e-12, warmup=tran.WARMUP, gain=FULL / 255):
-    """Differential output of gain x code, stepping delay after each falling CLK edge, with
-    the record preceded by its last warmup codes as the bench plays it."""
-    sequence = np.concatenate([codes[len(codes) - warmup:], codes])
+def played(codes, warmup=tran.WARMUP):
+    """Every code that the bench plays: the full-scale step, the warm-up and the record."""
+    return np.concatenate([tran.DELAY_STEP, codes[len(codes) - warmup:], codes])
+
+
+def staircase(codes, delay=0.0, edge=1e-12, gain=FULL / 255, glitches=None):
+    """Differential output of gain x code, stepping delay after each falling CLK edge, as the
+    bench plays the record, to one period past the last edge. glitches gives, for each
+    played sample, the area in V s of a flat pulse 0.8 of a period long that starts as its
+    step ends."""
+    sequence = played(codes)
     times, levels = [0.0], [sequence[0] * gain]
     for k in range(1, len(sequence)):
         when = falling_edge(k, FS) + delay
         times += [when, when + edge]
         levels += [levels[-1], sequence[k] * gain]
-    times.append(falling_edge(len(sequence), FS))
+    times.append(falling_edge(len(sequence) + tran.TAIL, FS))
     levels.append(levels[-1])
-    return np.array(times), np.array(levels)
+    time, value = np.array(times), np.array(levels)
+    if glitches is None:
+        return time, value
+    pulse, heights = [0.0], [0.0]
+    for k in range(1, len(sequence)):
+        start = falling_edge(k, FS) + delay + edge
+        height = glitches[k] / (0.8 * PERIOD - edge)
+        pulse += [start, start + edge, start + 0.8 * PERIOD - edge, start + 0.8 * PERIOD]
+        heights += [0.0, height, height, 0.0]
+    pulse.append(time[-1])
+    heights.append(0.0)
+    fine = np.union1d(time, pulse)
+    return fine, np.interp(fine, time, value) + np.interp(fine, pulse, heights)
+
+
+def one_pole(codes, dead, tau, gain=FULL / 255):
+    """Output of a pure delay followed by one pole, sampled on a fine grid."""
+    sequence = played(codes)
+    time = np.arange(0, falling_edge(len(sequence) + tran.TAIL, FS), 5e-12)
+    value = np.full(time.size, sequence[0] * gain)
+    for k in range(1, len(sequence)):
+        start = falling_edge(k, FS) + dead
+        step = (sequence[k] - sequence[k - 1]) * gain
+        value += step * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    return time, value
+
+
+def finer(time, count):
+    """The points of a staircase and count evenly spread points, none within 1 fs of another,
+    so that the steps stay sharp."""
+    even = np.linspace(0, time[-1], count)
+    index = np.clip(np.searchsorted(time, even), 1, time.size - 1)
+    near = np.minimum(np.abs(even - time[index - 1]), np.abs(even - time[index])) < 1e-15
+    return np.union1d(time, even[~near])
 
 
 def fft_files(folder, time, value, bench="fft"):
@@ -57,27 +97,97 @@ def test_ideal_record_gives_the_8_bit_ceiling(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert figures["sfdr_dbc"] == pytest.approx(58.9, abs=0.05)
     assert figures["enob_bits"] == pytest.approx(7.90, abs=0.005)
-    assert set(figures) == {"sfdr_dbc", "snr_db", "thd_db", "sndr_db", "enob_bits"}
+    assert figures["window_delay_ns"] == pytest.approx(0.0005, abs=1e-6)
+    assert set(figures) == {"sfdr_dbc", "snr_db", "thd_db", "sndr_db", "enob_bits",
+                            "residual_spur_dbfs", "residual_spur_bin", "residual_harmonic_dbfs",
+                            "residual_harmonic_bin", "window_delay_ns"}
 
 
-def test_windows_from_rising_edges_would_read_another_record(tmp_path, monkeypatch, capsys):
-    # steps half a period late put every window across two codes: the swapped-edge case
-    fft_files(tmp_path, *staircase(tran.fft_codes(), delay=PERIOD / 2))
+@pytest.mark.parametrize("delay", [0.07, 0.5, 0.98])
+def test_windows_follow_a_pure_delay(tmp_path, monkeypatch, capsys, delay):
+    # the windows are shifted by the measured delay, so any delay within one period gives the
+    # ideal record, a step half a period late among them
+    fft_files(tmp_path, *staircase(tran.fft_codes(), delay=delay * PERIOD))
     _, figures, _ = run(tmp_path, "fft", monkeypatch, capsys)
-    assert abs(figures["sfdr_dbc"] - 58.885) > 0.5 or abs(figures["enob_bits"] - 7.905) > 0.05
+    assert figures["window_delay_ns"] == pytest.approx(delay * 10 + 0.0005, abs=1e-6)
+    ideal = metrics.remove_dc(tran.fft_codes() * FULL / 255)
+    # half of each 1 ps step falls in the window before, which moves SFDR by 2e-4 dB
+    assert figures["sfdr_dbc"] == pytest.approx(metrics.sfdr(ideal, 13), abs=1e-3)
+    assert figures["enob_bits"] == pytest.approx(metrics.enob(ideal, 13), abs=1e-4)
 
 
-def test_delayed_steps_mix_neighbouring_codes_by_hand(tmp_path, monkeypatch, capsys):
+def test_unshifted_windows_mix_neighbouring_codes_by_hand():
     # a step 0.2 of a period after the edge leaves 0.2 of the previous code in each average
+    # taken from the edge itself
     codes = tran.fft_codes()
-    fft_files(tmp_path, *staircase(codes, delay=0.2 * PERIOD))
-    _, figures, _ = run(tmp_path, "fft", monkeypatch, capsys)
-    expected = metrics.remove_dc((0.8 * codes + 0.2 * np.roll(codes, 1)) * FULL / 255)
-    assert figures["sfdr_dbc"] == pytest.approx(metrics.sfdr(expected, 13), abs=1e-3)
-    assert figures["enob_bits"] == pytest.approx(metrics.enob(expected, 13), abs=1e-3)
-    assert figures["snr_db"] == pytest.approx(metrics.snr(expected, 13), abs=1e-3)
-    assert figures["thd_db"] == pytest.approx(metrics.thd(expected, 13), abs=1e-3)
-    assert figures["sndr_db"] == pytest.approx(metrics.sndr(expected, 13), abs=1e-3)
+    samples = post.record_samples(*staircase(codes, delay=0.2 * PERIOD, edge=1e-15), 0.0)
+    expected = (0.8 * codes + 0.2 * np.roll(codes, 1)) * FULL / 255
+    assert np.allclose(samples, expected, atol=1e-9)
+
+
+def test_shifted_windows_hold_their_own_code_and_glitch(tmp_path):
+    # a pure delay of 0.3 of a period and, after each step, a pulse of its own area
+    codes = tran.fft_codes()
+    areas = 1e-12 * (1 + np.arange(len(played(codes))) % 7)
+    time, value = staircase(codes, delay=0.3 * PERIOD, edge=1e-15, glitches=areas)
+    delay = post.window_delay(time, value)
+    assert delay == pytest.approx(0.3 * PERIOD, abs=1e-15)
+    own = codes * FULL / 255 + areas[-256:] / PERIOD
+    assert np.allclose(post.record_samples(time, value, delay), own, atol=2e-7)
+    unshifted = post.record_samples(time, value, 0.0)
+    assert np.abs(unshifted - own).max() > 100 * 2e-7
+
+
+def test_delay_and_one_pole_leave_a_stated_share_of_the_neighbours():
+    # 0.44 ns of delay and a 0.27 ns pole cross the middle of a step at 0.44 + 0.27 ln 2 ns.
+    # a window from there still holds tau exp(-ln 2) / T = 1.35 % of the previous code and
+    # tau (ln 2 - 1/2) / T = 0.52 % of the next; windows from the clock edge hold 7.1 % of
+    # the previous code
+    codes = tran.fft_codes()
+    dead, tau = 0.44e-9, 0.27e-9
+    time, value = one_pole(codes, dead, tau)
+    delay = post.window_delay(time, value)
+    assert delay == pytest.approx(dead + tau * math.log(2), abs=2e-12)
+    design = np.column_stack([np.roll(codes, 1), codes, np.roll(codes, -1)]) * FULL / 255
+    shares = {}
+    for name, shift in (("shifted", delay), ("unshifted", 0.0)):
+        samples = post.record_samples(time, value, shift)
+        shares[name], *_ = np.linalg.lstsq(design, samples, rcond=None)
+    previous, own, following = shares["shifted"]
+    assert previous == pytest.approx(tau * 0.5 / PERIOD, abs=0.001)
+    assert following == pytest.approx(tau * (math.log(2) - 0.5) / PERIOD, abs=0.001)
+    assert own == pytest.approx(1 - previous - following, abs=0.001)
+    assert shares["unshifted"][0] == pytest.approx((dead + tau) / PERIOD, abs=0.002)
+
+
+@pytest.mark.parametrize("delay, refused", [(0.99, False), (1.01, True)])
+def test_delay_past_one_period_is_refused(tmp_path, monkeypatch, capsys, delay, refused):
+    fft_files(tmp_path, *staircase(tran.fft_codes(), delay=delay * PERIOD, edge=1e-15))
+    status, _, err = run(tmp_path, "fft", monkeypatch, capsys)
+    assert (status == 1 and "one clock period" in err) == refused
+
+
+def test_output_that_moves_before_the_clock_is_refused(tmp_path, monkeypatch, capsys):
+    fft_files(tmp_path, *staircase(tran.fft_codes(), delay=-0.1 * PERIOD))
+    status, _, err = run(tmp_path, "fft", monkeypatch, capsys)
+    assert status == 1 and "outside 0 to one clock period" in err
+
+
+def test_output_without_the_full_scale_step_is_refused(tmp_path, monkeypatch, capsys):
+    time, value = staircase(tran.fft_codes())
+    value = np.where(time <= tran.delay_clock() + 1e-8 + 1e-12, 0.0, value)
+    fft_files(tmp_path, time, value)
+    status, _, err = run(tmp_path, "fft", monkeypatch, capsys)
+    assert status == 1 and "does not rise within one clock period" in err
+
+
+def test_transient_that_ends_at_the_last_edge_is_refused(tmp_path, monkeypatch, capsys):
+    # the last shifted window ends past a transient that stops at the last falling edge
+    time, value = staircase(tran.fft_codes(), delay=0.07 * PERIOD)
+    keep = time <= falling_edge(len(played(tran.fft_codes())), FS)
+    fft_files(tmp_path, time[keep], value[keep])
+    status, _, err = run(tmp_path, "fft", monkeypatch, capsys)
+    assert status == 1 and "outside the waveform" in err
 
 
 def test_samples_file_holds_what_the_figures_were_taken_from(tmp_path, monkeypatch, capsys):
@@ -95,33 +205,88 @@ def test_samples_file_holds_what_the_figures_were_taken_from(tmp_path, monkeypat
                                                 abs=1e-3)
 
 
-def ripple_wave(level_dbfs=-70.0, bin_=tran.RIPPLE_BIN):
+def ripple_wave(tones, delay=0.0):
+    """A staircase of the codes with tones added: (bin, dBFS) pairs, each in phase with the
+    first window of the record."""
     codes = tran.fft_codes()
-    time, value = staircase(codes, edge=1e-12)
-    fine = np.linspace(0, time[-1], 200001)
+    time, value = staircase(codes, delay=delay, edge=1e-12)
+    fine = finer(time, 200001)
     stepped = np.interp(fine, time, value)
-    amplitude = FULL / 2 * 10 ** (level_dbfs / 20)
-    start = tran.record_windows()[0][0]
-    tone = amplitude * np.sin(2 * np.pi * tran.ripple_frequency(bin_=bin_) * (fine - start))
-    return fine, stepped + tone
+    start = tran.record_windows(delay=delay)[0][0]
+    for bin_, level_dbfs in tones:
+        amplitude = FULL / 2 * 10 ** (level_dbfs / 20)
+        stepped += amplitude * np.sin(2 * np.pi * tran.ripple_frequency(bin_=bin_)
+                                      * (fine - start))
+    return fine, stepped
+
+
+def averaged(level_dbfs, bin_):
+    # the per-period average scales a tone by sin(pi f / fs) / (pi f / fs): -0.18 dB in bin 29
+    x = math.pi * bin_ / 256
+    return level_dbfs + 20 * math.log10(math.sin(x) / x)
+
+
+def test_ripple_bins_are_the_ripple_and_its_products_with_the_tone():
+    assert tran.ripple_bins() == [3, 16, 29, 42, 55]
 
 
 def test_ripple_spur_by_hand(tmp_path, monkeypatch, capsys):
-    # the per-period average scales a tone by sin(pi f / fs) / (pi f / fs), -0.18 dB in bin 29
-    fft_files(tmp_path, *ripple_wave(), bench="ripple")
+    fft_files(tmp_path, *ripple_wave([(29, -70.0)]), bench="ripple")
     status, figures, _ = run(tmp_path, "ripple", monkeypatch, capsys)
     assert status == 0
-    x = math.pi * 29 / 256
-    assert figures["spur_dbfs"] == pytest.approx(-70 + 20 * math.log10(math.sin(x) / x),
-                                                 abs=0.1)
+    assert figures["spur_dbfs"] == pytest.approx(averaged(-70, 29), abs=0.1)
+    assert figures["spur_bin"] == 29
     assert figures["gain_mv"] == pytest.approx(FULL / 255 * 1e3, rel=1e-3)
+    assert figures["harmonic_dbfs"] < -100
+    assert set(figures) == {"spur_dbfs", "spur_bin", "harmonic_dbfs", "harmonic_bin",
+                            "gain_mv", "window_delay_ns"}
 
 
-def test_ripple_spur_reads_the_ripple_bin_only(tmp_path, monkeypatch, capsys):
-    # the same tone in bin 31 leaves bin 29 with its rounding only
-    fft_files(tmp_path, *ripple_wave(bin_=31), bench="ripple")
+@pytest.mark.parametrize("bins", [(16, 42), (42, 16), (3, 55), (55, 3)])
+def test_ripple_spur_takes_the_greater_sideband(tmp_path, monkeypatch, capsys, bins):
+    high, low = bins
+    fft_files(tmp_path, *ripple_wave([(high, -68.0), (low, -72.0)], delay=0.7e-9),
+              bench="ripple")
+    _, figures, _ = run(tmp_path, "ripple", monkeypatch, capsys)
+    assert figures["spur_bin"] == high
+    assert figures["spur_dbfs"] == pytest.approx(averaged(-68, high), abs=0.1)
+    assert figures["window_delay_ns"] == pytest.approx(0.7005, abs=1e-4)
+
+
+def test_ripple_spur_reads_only_its_bins(tmp_path, monkeypatch, capsys):
+    # the same tone in bin 31, which is none of 3, 16, 29, 42 and 55, leaves them with their
+    # rounding only
+    fft_files(tmp_path, *ripple_wave([(31, -70.0)]), bench="ripple")
     _, figures, _ = run(tmp_path, "ripple", monkeypatch, capsys)
     assert figures["spur_dbfs"] < -100
+
+
+def test_a_harmonic_never_reads_as_the_ripple_spur(tmp_path, monkeypatch, capsys):
+    # an ideal record with a third harmonic at -57 dBc and no ripple: the spur stays at its
+    # rounding, and the harmonic is printed as its own figure, in bin 39
+    fft_files(tmp_path, *ripple_wave([(39, -57.0)]), bench="ripple")
+    _, figures, _ = run(tmp_path, "ripple", monkeypatch, capsys)
+    assert figures["spur_dbfs"] < -100
+    assert figures["harmonic_bin"] == 39
+    assert figures["harmonic_dbfs"] == pytest.approx(averaged(-57, 39), abs=0.1)
+
+
+@pytest.mark.parametrize("bins", [(39, 65), (65, 39)])
+def test_greatest_harmonic_in_either_order(tmp_path, monkeypatch, capsys, bins):
+    high, low = bins
+    fft_files(tmp_path, *ripple_wave([(high, -60.0), (low, -66.0)]), bench="ripple")
+    _, figures, _ = run(tmp_path, "ripple", monkeypatch, capsys)
+    assert figures["harmonic_bin"] == high
+    assert figures["harmonic_dbfs"] == pytest.approx(averaged(-60, high), abs=0.1)
+
+
+def test_fft_prints_the_residual_in_the_ripple_bins(tmp_path, monkeypatch, capsys):
+    fft_files(tmp_path, *ripple_wave([(42, -75.0), (26, -65.0)]))
+    _, figures, _ = run(tmp_path, "fft", monkeypatch, capsys)
+    assert figures["residual_spur_bin"] == 42
+    assert figures["residual_spur_dbfs"] == pytest.approx(averaged(-75, 42), abs=0.1)
+    assert figures["residual_harmonic_bin"] == 26
+    assert figures["residual_harmonic_dbfs"] == pytest.approx(averaged(-65, 26), abs=0.1)
 
 
 # settle: 19 channels whose gates and common nodes are drawn to order
@@ -305,7 +470,12 @@ def test_settle_refuses_a_missing_channel(tmp_path, monkeypatch, capsys, column)
 
 
 def test_fft_refuses_a_record_without_the_tone(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 2.6e-6, 1001)
-    fft_files(tmp_path, time, 0.01 * np.sin(2 * np.pi * 40 / 256 * FS * time))
+    # the full-scale step, then a tone in bin 40 in place of the record
+    time, value = staircase(tran.fft_codes())
+    fine = finer(time, 20001)
+    value = np.interp(fine, time, value)
+    record = fine > tran.delay_clock() + 1.1e-8
+    value[record] = 0.01 * np.sin(2 * np.pi * 40 / 256 * FS * fine[record])
+    fft_files(tmp_path, fine, value)
     status, _, err = run(tmp_path, "fft", monkeypatch, capsys)
     assert status == 1 and "not the largest" in err

@@ -7,6 +7,7 @@ import pytest
 from padweave import benches, metrics, waveform
 from padweave.benches import nets, tran
 from padweave.benches.__main__ import main
+from test_benches import decode, sources
 
 
 def tran_line(text):
@@ -17,11 +18,26 @@ def tran_line(text):
 
 # fft
 
-def test_fft_bench_runs_the_record_and_its_warmup():
+def test_fft_bench_runs_the_step_the_record_and_one_more_period():
     step, stop, start, limit = tran_line(tran.fft_bench())
     assert step == limit == pytest.approx(1 / (20 * 100e6))
     assert start == 0
-    assert stop == pytest.approx((tran.N + tran.WARMUP + 1) / 100e6)
+    # two samples of the full-scale step, two of warm-up, 256 of the record, the falling edge
+    # at (k + 1) / fs that ends the last, and one period after it
+    assert stop == pytest.approx((2 + tran.WARMUP + tran.N + 1 + 1) / 100e6)
+
+
+def test_fft_bench_plays_the_step_then_the_record_and_holds_the_last_code():
+    text = tran.fft_bench()
+    found = sources(text)
+    codes = np.concatenate([tran.DELAY_STEP, tran.fft_codes()[-tran.WARMUP:], tran.fft_codes()])
+    middles = [benches.falling_edge(k, tran.FS) + 0.5 / tran.FS for k in range(codes.size)]
+    assert np.array_equal(decode(found, np.array(middles)), codes)
+    # nothing changes after the last falling edge, one period before the stop
+    stop = tran_line(text)[1]
+    last = max(points[-1, 0] for points in found.values())
+    assert last < stop - 0.9 / tran.FS
+    assert decode(found, np.array([stop])) == codes[-1]
 
 
 def test_fft_bench_writes_both_outputs():
@@ -34,11 +50,23 @@ def test_fft_bench_writes_both_outputs():
 def test_record_windows_start_at_the_falling_edge_after_the_warmup():
     starts, stops = tran.record_windows()
     assert len(starts) == len(stops) == 256
-    # CLK falls at (k + 1) / fs, and the warmup takes the first two samples
-    assert starts[0] == pytest.approx(30e-9)
-    assert stops[-1] == pytest.approx(2.59e-6)
+    # CLK falls at (k + 1) / fs, and the step and the warmup take the first four samples
+    assert starts[0] == pytest.approx(50e-9)
+    assert stops[-1] == pytest.approx(2.61e-6)
     assert np.allclose(stops - starts, 10e-9)
     assert np.allclose(starts[1:], stops[:-1])
+
+
+def test_record_windows_shift_by_the_delay():
+    starts, stops = tran.record_windows(delay=0.7e-9)
+    assert starts[0] == pytest.approx(50.7e-9)
+    assert stops[-1] == pytest.approx(2.6107e-6)
+
+
+def test_delay_step_is_passed_at_the_second_falling_edge():
+    # code 0 from the operating point, full scale passed at the edge at 20 ns
+    assert tran.delay_clock() == pytest.approx(20e-9)
+    assert tran.DELAY_STEP == (0, 255)
 
 
 def test_fft_codes_are_the_generators():
@@ -72,6 +100,18 @@ def test_ripple_refuses_the_tone_its_harmonics_and_the_edges(bin_):
 @pytest.mark.parametrize("bin_", [1, 127])
 def test_ripple_takes_the_first_and_last_inner_bins(bin_):
     assert tran.ripple_frequency(bin_=bin_) == pytest.approx(bin_ / 256 * 100e6)
+
+
+@pytest.mark.parametrize("m, n, bin_, clash", [(3, 64, 24, "21"), (3, 64, 9, "9")])
+def test_ripple_bins_refuse_a_product_on_a_harmonic(m, n, bin_, clash):
+    # 24 - 3 = 21 is the seventh harmonic of bin 3; 9 is the third
+    with pytest.raises(ValueError, match=f"bin {clash} on a harmonic"):
+        tran.ripple_bins(m, n, bin_)
+
+
+def test_ripple_bins_fold_into_the_first_zone():
+    # 120 + 26 = 146 folds to 110 in a record of 256
+    assert tran.ripple_bins(13, 256, 120) == [94, 107, 110, 120, 123]
 
 
 @pytest.mark.parametrize("amplitude", [0, -0.05, float("nan")])

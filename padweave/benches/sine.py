@@ -96,28 +96,35 @@ def stimulus(codes, fs, bits=BITS, clock="CLK", data="D{bit}"):
     return lines
 
 
-def tran_card(count, fs, step=None):
-    """.tran card for count samples, with a maximum step of at most 1 / (20 fs)."""
+def tran_card(count, fs, step=None, tail=0):
+    """.tran card for count samples and tail more periods with the last code held, with a
+    maximum step of at most 1 / (20 fs)."""
     limit = metrics.max_step(fs)
     if step is None:
         step = limit
     step = metrics.as_positive(step, "step")
     if step > limit:
         raise ValueError(f"maximum step {step:g} s is past 1 / (20 fs) = {limit:g} s")
-    return f".tran {step:.10g} {stop_time(count, fs):.10g} 0 {step:.10g}"
+    tail = metrics.as_integer(tail, "tail")
+    if tail < 0:
+        raise ValueError(f"tail = {tail} periods is negative")
+    return f".tran {step:.10g} {stop_time(count + tail, fs):.10g} 0 {step:.10g}"
 
 
-def sine_bench(m, n, fs, warmup=0, step=None, clock="CLK", data="D{bit}"):
-    """Include file of a coherent sine bench: warmup samples, then the n samples of the
-    record, and the .tran card. Every check is made before any text is built."""
+def sine_bench(m, n, fs, warmup=0, step=None, clock="CLK", data="D{bit}", lead=(), tail=0):
+    """Include file of a coherent sine bench: the lead codes, warmup samples, then the n
+    samples of the record, tail more periods with the last code held, and the .tran card.
+    Every check is made before any text is built."""
     metrics.coherent(m, n, fs)
     check_rate(fs)
     warmup = metrics.as_integer(warmup, "warmup")
     if not 0 <= warmup <= n:
         raise ValueError(f"warmup = {warmup} is not between 0 and n = {n}")
     codes = sine_codes(m, n)
-    sequence = np.concatenate([codes[n - warmup:], codes])
-    card = tran_card(sequence.size, fs, step)
+    lead = np.asarray(lead, dtype=int)
+    sequence = np.concatenate([lead, codes[n - warmup:], codes])
+    card = tran_card(sequence.size, fs, step, tail)
+    start = falling_edge(lead.size + warmup, fs)
     header = [f"* written by python3 -m padweave.benches sine: m = {m}, n = {n}, fs = {fs:g}, "
-              f"warmup = {warmup}; the record starts at {falling_edge(warmup, fs):.10g} s"]
+              f"warmup = {warmup}; the record starts at {start:.10g} s"]
     return "\n".join(header + stimulus(sequence, fs, clock=clock, data=data) + [card]) + "\n"

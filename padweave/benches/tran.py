@@ -19,7 +19,15 @@ N = 256
 # samples from the end of the record played before it, so that the first sample of the record
 # follows the last code as in a periodic record
 WARMUP = 2
+# a full-scale step played before the warm-up, from which the post scripts measure the delay
+# from the falling CLK edge to the output, and shift every window of the record by it
+DELAY_STEP = (0, segments.FULL_SCALE)
+# periods run past the last falling CLK edge, with the last code held, so that the last window
+# still lies inside the transient after its shift
+TAIL = 1
 RIPPLE_BIN = 29
+# products of the ripple with the tone up to this order: bins 29 + j m for |j| <= 2
+RIPPLE_ORDER = 2
 RIPPLE_AMPLITUDE = 0.05
 RIPPLE_SUPPLY = "VDDD"
 SETTLE_CODES = (0, segments.FULL_SCALE, 0)
@@ -38,7 +46,7 @@ CHANNELS = tuple((name.upper(), segments.UNITS[name]) for name in segments.SOURC
 OPTIONS = ".options klu"
 
 
-def _control(saves, table, columns):
+def control(saves, table, columns):
     # only the vectors that the post script reads are kept in memory
     lines = [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
     for start in range(0, len(saves), 4):
@@ -47,11 +55,17 @@ def _control(saves, table, columns):
     return lines
 
 
-def record_windows(fs=FS, n=N, warmup=WARMUP):
+def record_windows(fs=FS, n=N, warmup=WARMUP, delay=0.0):
     """Start and end times of the n samples of the record: sample k lasts from the falling
-    CLK edge that starts it to the next one."""
-    edges = np.array([falling_edge(warmup + k, fs) for k in range(n + 1)])
+    CLK edge that starts it to the next one, both shifted by the clock-to-output delay."""
+    lead = len(DELAY_STEP) + warmup
+    edges = np.array([falling_edge(lead + k, fs) for k in range(n + 1)]) + delay
     return edges[:-1], edges[1:]
+
+
+def delay_clock(fs=FS):
+    """Time of the falling CLK edge that passes the full-scale step ahead of the warm-up."""
+    return falling_edge(len(DELAY_STEP) - 1, fs)
 
 
 def fft_codes(m=M, n=N):
@@ -71,12 +85,24 @@ def _output_columns():
     return [f"v({node})" for node in OUTPUTS]
 
 
+def ripple_bins(m=M, n=N, bin_=RIPPLE_BIN, order=RIPPLE_ORDER):
+    """The ripple bin and its products with the tone, bin_ + j m for |j| <= order, folded into
+    the first zone. None may fall on DC, the tone or a harmonic of it."""
+    bins = sorted({metrics.folded_bin(bin_ + j * m, n) for j in range(-order, order + 1)})
+    taken = {0: "DC", m: "the tone"} | {k: "a harmonic" for k in metrics.harmonic_bins(m, n)}
+    clashes = [f"bin {k} on {taken[k]}" for k in bins if k in taken]
+    if clashes:
+        raise ValueError(f"ripple bin {bin_} and its products with the tone fall on "
+                         f"{', '.join(clashes)}")
+    return bins
+
+
 def fft_bench(m=M, n=N, fs=FS, warmup=WARMUP, table="fft_out.txt"):
-    """Include file of the fft bench: the coherent sine, the .tran card and the control lines
-    that write both outputs."""
+    """Include file of the fft bench: the full-scale step, the coherent sine, the .tran card
+    and the control lines that write both outputs."""
     columns = _output_columns()
-    return (sine_bench(m, n, fs, warmup)
-            + "\n".join(_control(columns, table, columns)) + "\n")
+    return (sine_bench(m, n, fs, warmup, lead=DELAY_STEP, tail=TAIL)
+            + "\n".join(control(columns, table, columns)) + "\n")
 
 
 def ripple_bench(m=M, n=N, fs=FS, warmup=WARMUP, amplitude=RIPPLE_AMPLITUDE,
@@ -85,8 +111,7 @@ def ripple_bench(m=M, n=N, fs=FS, warmup=WARMUP, amplitude=RIPPLE_AMPLITUDE,
     carries a sine of the given amplitude in the given bin of the record."""
     amplitude = metrics.as_positive(amplitude, "ripple amplitude")
     frequency = ripple_frequency(fs, n, bin_)
-    if bin_ == m or bin_ in metrics.harmonic_bins(m, n):
-        raise ValueError(f"ripple bin {bin_} holds the tone or one of its harmonics")
+    ripple_bins(m, n, bin_)
     source = (f"V{RIPPLE_SUPPLY} {RIPPLE_SUPPLY} 0 dc {{vdd}} "
               f"sin({{vdd}} {amplitude:g} {frequency:.10g} 0 0 0)")
     comment = (f"* {RIPPLE_SUPPLY} carries {amplitude:g} V of sine ripple at "
@@ -145,7 +170,7 @@ def settle_bench(codes=SETTLE_CODES, hold=SETTLE_HOLD, fs=FS, step=SETTLE_STEP,
               f"fs = {fs:g}, maximum step {step:g} s"]
     columns = settle_columns()
     text = "\n".join(header + stimulus(sequence, fs) + [tran_card(len(sequence), fs, step)]
-                     + _control(columns, table, columns)) + "\n"
+                     + control(columns, table, columns)) + "\n"
     nets.check_deck(text)
     return text
 

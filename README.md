@@ -46,6 +46,7 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/metrics.py` | INL, DNL, coherent sampling, spectrum, SNR, THD, SNDR, SFDR, ENOB and the least-squares residual, described in `doc/metrics.rst` |
 | `padweave/benches/` | Stimulus and analysis lines that the testbenches include (`python3 -m padweave.benches`), written by `make benches` into `build/stimulus/` |
 | `padweave/pole.py` | Output pole of `dac8` on its schematic and the single-pole estimate of its settling time (`python3 -m padweave.pole --corner tt --delay SECONDS`) |
+| `padweave/sideband.py` | Hand estimate of the ripple sidebands from the clock-to-output delay at `VDDD` plus and minus 50 mV (`python3 -m padweave.sideband --corner tt`) |
 | `padweave/switching.py` | Common-node dip, summed output current and differential-current crossing of a switch pair in a transition |
 | `padweave/segments.py`, `padweave/linearity.py` | Sources that each code turns on, and the figures of the `static` and `mc` benches |
 | `padweave/spice.py`, `char/` | Simulation conditions, decks and the ngspice runner of the project's own runs |
