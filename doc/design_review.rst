@@ -128,7 +128,7 @@ Two readers with no part in the design worked cases through the landed schematic
      - ``crossing_frac`` and ``skew_ps`` read gate voltages only. At tt, 16 units, data rising, the gates cross at 0.17 % of ``VDDD``, yet the common node falls from 0.70 V to 0.49 V and the summed output current drops to 34.5 uA of 64 uA.
      - costs margin
      - The channel deck of ``make sizing`` prints ``common_node_dip_v``, ``current_dip_frac`` and the zero crossing of the differential output current, with ``current_skew_ps`` over the channel sizes, each defined once in ``padweave.switching`` for the ``settle`` bench to reuse.
-     - ``make sizing`` prints the three figures at tt, ss and ff (``doc/sizing.rst``): the dip is 0.15 V to 0.23 V, the least summed current 0.30 of the channel current at ss and -0.04 at ff (gate-drain feed-through of the 13 ps edges), and ``current_skew_ps`` 9.9 ps to 10.9 ps. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` compares the dip of a pair driven by ideal gate ramps with a hand estimate from the on-state gate-source capacitance, the overdrive and the node's capacitance (0.056 V against 0.057 V), and ``test_current_crossing_lies_within_the_gate_edge`` holds the current's zero crossing within the slower gate's edge of the gate crossing. Found on the way: with the real driver the dip is 0.206 V, and most of it comes from the gate of the switch that stays on, which its own driver pulls 0.28 V below ``VSSD`` before the other gate falls, not from the falling gate. The ``settle`` bench prints ``common_node_dip_v`` over all 19 channels of ``dac8`` (0.146 V, 0.128 V and 0.170 V at tt, ss and ff on the schematic). Inside ``dac8`` ngspice gives only the conduction currents of the switches, not the terminal currents that the channel deck measures, so the bench prints its current figures as ``conduction_dip_frac`` (0.76, 0.96 and 0.51) and ``conduction_skew_ps`` (9.9 ps, 17.9 ps and 9.2 ps); ``doc/benches.rst`` gives the difference between the two kinds of current in one channel.
+     - ``make sizing`` prints the three figures at tt, ss and ff (``doc/sizing.rst``): the dip is 0.15 V to 0.23 V, the least summed current 0.30 of the channel current at ss and -0.04 at ff (gate-drain feed-through of the 13 ps edges), and ``current_skew_ps`` 9.9 ps to 10.9 ps. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` compares the dip of a pair driven by ideal gate ramps with a hand estimate from the on-state gate-source capacitance, the overdrive and the node's capacitance (0.056 V against 0.057 V), and ``test_current_crossing_lies_within_the_gate_edge`` holds the current's zero crossing within the slower gate's edge of the gate crossing. Found on the way: with the real driver the dip is 0.206 V, and most of it comes from the gate of the switch that stays on, which its own driver pulls 0.28 V below ``VSSD`` before the other gate falls, not from the falling gate. The ``settle`` bench prints ``common_node_dip_v`` over all 19 channels of ``dac8`` (0.146 V, 0.128 V and 0.170 V at tt, ss and ff on the schematic). Inside ``dac8`` ngspice gives only the conduction currents of the switches, as device vectors that an extracted netlist lacks. The bench printed them as ``conduction_dip_frac`` (0.76, 0.96 and 0.51) and ``conduction_skew_ps`` (9.9 ps, 17.9 ps and 9.2 ps) until row 21 took every device vector out of it, and the current figures now come from the channel deck of ``make sizing`` alone.
    * - 14
      - The latch output stage (48 um / 24 um inverters, sized for the largest driver) and the drivers need about 2 mm of standard-cell row for 19 channels, 22 to 25 rows, against a channel pitch of 4.3 um to 4.9 um and an array 73 um tall.
      - costs area

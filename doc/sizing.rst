@@ -137,12 +137,12 @@ All 19 latches are one cell. Because the drivers scale with their switches, the 
 
 The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps, which every corner meets. About half of it comes from the latch load (6.5 ps at 16 units against 0.4 ps at 1 unit) and the rest from the drivers themselves, whose 1-unit size is about 4 ps faster than the larger ones.
 
-The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 9.3 ps against 10.7 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic (``doc/benches.rst``), with the devices on the bin edges, and was not run again after they were moved.
+The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 9.3 ps against 10.7 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic with the devices on the bin edges, and at 11.1 ps, 11.9 ps and 10.2 ps after they were moved (``doc/benches.rst``).
 
 Common node and output currents
 -------------------------------
 
-The gate figures alone miss what the common node does. The same channel runs also give, for each output change until 100 ps before the next rising clock edge, three figures defined once in ``padweave.switching``, which the ``settle`` bench also uses (``doc/benches.rst``, where its current figures are of the conduction currents):
+The gate figures alone miss what the common node does. The same channel runs also give, for each output change until 100 ps before the next rising clock edge, three figures defined once in ``padweave.switching``. The ``settle`` bench prints the common-node dip of all 19 channels of ``dac8``, and it prints no current figure, because a switch current inside ``dac8`` exists only as a device vector, which an extracted netlist lacks (``doc/benches.rst``):
 
 - ``common_node_dip_v``, the greatest distance of the common node from its voltage at the falling clock edge;
 - ``current_dip_frac``, the least of I(``OUTP``) + I(``OUTN``) as a share of the channel current;
