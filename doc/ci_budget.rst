@@ -706,3 +706,34 @@ The budget of 70 CPU-minutes and 40 minutes on the schematic is not met. The bes
      - costs 13 s
 
 What is left is the DC sweep of the mismatch samples and the transient benches. With the expansion pruned, a ``mc`` sample at ff still takes 38 s to 45 s, half of the ``mc`` bench, because several of its 36 points fall into gmin stepping at -40 C (12 to 20 starts of gmin stepping in each of the four ff samples that were counted, against 8 with mismatch off). ``fft`` and ``ripple`` take 17 to 24 CPU-minutes, most of it in their transients, whose step is bounded by the maximum step of the metric library. A start of each ``mc`` sweep from the nominal operating point, or an order of the codes that crosses fewer logic stages at once, was not tried. The second run came within 3 minutes of the 60-minute limit on 2 cores, so the next step that adds runs must first take time out of ``mc`` at ff or out of the transient benches.
+
+The bench repair
+----------------
+
+The repair of the ripple spur, the FFT windows, the Monte Carlo pass figures and the ``settle`` deck adds little to a run. Each ``fft`` and ``ripple`` transient plays two more samples, the full-scale step that gives ``window_delay_ns``, and runs one period past its last edge, 262 periods instead of 259 (1.2 %). The ``settle`` deck saves 57 nets and four ports instead of those and 38 device currents. pytest gains the synthetic cases of the windows, the ripple bins, the merged pass figures and the deck check, and one live case of the crossings, ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply`` (3.2 s). The synthetic records of ``tests/test_post_tran.py`` were then put on coarser grids, which took that file from 36 s to 21 s on an idle core with no change of its results.
+
+The same two commands as above, on a fresh clone of commit ``5ab14ac`` on 2 cores, took 75 min 34 s and 140.3 CPU-minutes (8,247 s user, 171 s system): ``make`` 18 s, pytest 7 min 43 s (1,155 passed, 2 listed misses), the ``spec`` group 62 min 54 s and the ``faults`` group 4 min 51 s, ending ``SIGNOFF OPEN`` with every figure within its row. That is over the 60-minute limit. The benches that this work did not touch took as much longer as the whole run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ``db12c49``
+     - ``5ab14ac``
+   * - ``mc``, a sample at tt / ss / ff
+     - 27.4 s, 13.7 s, 44.6 s
+     - 34.0 s, 14.6 s, 59.6 s
+   * - ``mc``, all 120 samples
+     - 57.1 CPU-minutes
+     - 72.1 CPU-minutes
+   * - ``static``, 6 runs
+     - 7.0 CPU-minutes
+     - 9.2 CPU-minutes
+   * - ``fft``, 3 runs
+     - 17.7 CPU-minutes
+     - 24.9 CPU-minutes
+   * - ``ripple``, 1 run
+     - 6.4 CPU-minutes
+     - 8.4 CPU-minutes
+
+The ``mc`` and ``static`` decks are the same in both commits, and they took 26 % and 31 % longer. After the run, the tt sample of seed 1 took 38.6 s alone on an idle core of the same machine, against 24.8 s to 27.4 s a sample with two runs at a time in the earlier measurements, so the host ran about half as fast again as then. On all 8 cores a fresh clone of the same benches (commit ``9973b08``, with other simulations running on two of the cores) took 26 min 47 s, pytest 5 min 27 s. The earlier margin of 3 minutes on 2 cores is therefore within the spread of the host, and the limit of 60 minutes on a 2-core machine as slow as this one is not met. Nothing was taken out of ``mc`` at ff or out of the transients in this work. One attempt to cut the gmin stepping of ``mc`` at ff, ``itl2=400`` on the deck of the ff sample of seed 1, took 126.9 s against 85.8 s for the unchanged deck side by side, with 9 starts of gmin stepping against 20, and was not kept.

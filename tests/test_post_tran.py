@@ -68,7 +68,7 @@ def staircase(codes, delay=0.0, edge=1e-12, gain=FULL / 255, glitches=None):
 def one_pole(codes, dead, tau, gain=FULL / 255):
     """Output of a pure delay followed by one pole, sampled on a fine grid."""
     sequence = played(codes)
-    time = np.arange(0, falling_edge(len(sequence) + tran.TAIL, FS), 5e-12)
+    time = np.arange(0, falling_edge(len(sequence) + tran.TAIL, FS), 10e-12)
     value = np.full(time.size, sequence[0] * gain)
     for k in range(1, len(sequence)):
         start = falling_edge(k, FS) + dead
@@ -210,7 +210,7 @@ def ripple_wave(tones, delay=0.0):
     first window of the record."""
     codes = tran.fft_codes()
     time, value = staircase(codes, delay=delay, edge=1e-12)
-    fine = finer(time, 200001)
+    fine = finer(time, 40001)
     stepped = np.interp(fine, time, value)
     start = tran.record_windows(delay=delay)[0][0]
     for bin_, level_dbfs in tones:
