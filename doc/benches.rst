@@ -398,7 +398,7 @@ With the spur read over bins 3, 16, 29, 42 and 55, the ripple spur at tt is -72.
 The estimate lies 2.5 dB above the bench at tt and 0.5 dB below it at ss, within a factor of 2 in amplitude. At ff the bench reads 10 dB, a factor of 3.2, above the estimate. Two further runs account for most of that gap:
 
 * Steps of the binary channels alone move more with ``VDDD`` at ff than the full-scale step. ``python3 -m padweave.sideband --corner ff --code 15`` gives 16.18 ps of modulation and -71.76 dBFS, against 10.27 ps for the full-scale step. At tt and ss the two steps agree within 4 % (19.92 ps and 34.02 ps with ``--code 15``).
-* The bench's maximum step of 0.5 ns, 1 / (20 fs), inflates the sideband at ff. A copy of the ff ``ripple`` deck of the run above with ``.tran 5e-11 2.62e-06 0 5e-11``, run once by ngspice with the same ``.spiceinit`` and not kept, reads -71.14 dBFS in bin 16, 4.4 dB below the bench, and the same copy of ``fft`` reads -94.6 dBFS in the ripple bins and 59.09 dBc (59.11 dBc at 0.5 ns). At tt the same pair of copies reads -72.69 dBFS against -72.07 dBFS, and 59.12 dBc against 59.12 dBc.
+* The bench's maximum step of 0.5 ns, 1 / (20 fs), inflates the sideband at ff. A copy of the ff ``ripple`` deck of the run above with ``.tran 5e-11 2.62e-06 0 5e-11``, run once by ngspice with the same ``.spiceinit`` and not kept, reads -71.14 dBFS in bin 16, 5.6 dB below the bench, and the same copy of ``fft`` reads -94.6 dBFS in the ripple bins and 59.09 dBc (59.11 dBc at 0.5 ns). At tt the same pair of copies reads -72.69 dBFS against -72.07 dBFS, and 59.12 dBc against 59.12 dBc.
 
 A least-squares fit of the ripple's share of the record (the ``ripple`` residual less the ``fft`` residual) to the code step of each sample times the sine and cosine of the ripple phase gives the delay modulation that the record itself holds: 13.4 ps at tt and 16.5 ps at ff with the 50 ps step, 13.2 ps and 32.4 ps with the bench's 0.5 ns step. That fit was made once with numpy on the samples files of these runs and is not a command of the project. At ff the record follows the binary channels' modulation, and at tt it holds about two thirds of what a static shift of ``VDDD`` gives for either step; why was not traced. With the 0.5 ns step the bench reads the ripple spur at least as high as the 50 ps step at tt and ff, on the safe side of its row.
 
