@@ -10,6 +10,7 @@ CASCODE_WIDTH = 2000
 CASCODE_LENGTH = 495
 
 STRAP_WIDTH = 300
+TAP_WIDTH = tech.LICON + 2 * tech.TAP_LICON_ENCLOSURE_ONE
 VDDA_STRAP_WIDTH = 350
 
 
@@ -44,6 +45,8 @@ class UnitPlan:
     dummy_top: Box
     dummy_bottom_contact: Box
     dummy_top_contact: Box
+    tap: Box
+    tap_contact: Box
     vdda_strap: Box
     vbp_strap: Box
     vbc_strap: Box
@@ -81,7 +84,13 @@ def plan(source_width=SOURCE_WIDTH, source_length=SOURCE_LENGTH,
     # dummy poly contacts sit right of the diffusion, on a local interconnect spine
     dummy_pc_left = source_right + tech.POLY_LICON_PDIFF_SPACE
     dummy_right = dummy_pc_left + licon + tech.POLY_LICON_ENCLOSURE
-    width = dummy_right + edge_poly
+
+    # an n-well tap strip at the right edge, so that units in an array stay within the latch-up
+    # distance of a tap and every unit has the same surroundings
+    tap_left = max(dummy_pc_left + licon + tech.POLY_LICON_DIFF_SPACE, dummy_right + tech.POLY_DIFF_SPACE)
+    tap_right = tap_left + TAP_WIDTH
+    width = tap_right + max(tech.POLY_DIFF_SPACE - edge_poly,
+                            tech.POLY_LICON_DIFF_SPACE - (edge_poly + tech.POLY_LICON_ENCLOSURE_ONE))
 
     # rows from the bottom: dummy poly, source contact, source gate, step, cascode gate, drain contact, dummy poly
     dummy_bottom = Box(edge_poly, edge_poly, dummy_right, edge_poly + pc_pad)
@@ -135,6 +144,9 @@ def plan(source_width=SOURCE_WIDTH, source_length=SOURCE_LENGTH,
     dummy_top = Box(edge_poly, diff_top + tech.POLY_DIFF_SPACE, dummy_right,
                     diff_top + tech.POLY_DIFF_SPACE + pc_pad)
     height = dummy_top.y2 + edge_poly
+    tap = Box(tap_left, 0, tap_right, height)
+    tap_contact = Box(tap_left + tech.TAP_LICON_ENCLOSURE_ONE, tech.TAP_LICON_ENCLOSURE_ONE,
+                      tap_right - tech.TAP_LICON_ENCLOSURE_ONE, height - tech.TAP_LICON_ENCLOSURE_ONE)
 
     # the node between the gates is contacted in every unit, so that a dummy can tie it to VDDA
     middle_contact = Box(diff_left + enclosure, source_gate_top + contact_gap,
@@ -175,6 +187,7 @@ def plan(source_width=SOURCE_WIDTH, source_length=SOURCE_LENGTH,
         source_gate_contact=source_gate_contact, cascode_gate_contact=cascode_gate_contact,
         dummy_bottom=dummy_bottom, dummy_top=dummy_top,
         dummy_bottom_contact=dummy_contact(dummy_bottom), dummy_top_contact=dummy_contact(dummy_top),
+        tap=tap, tap_contact=tap_contact,
         vdda_strap=vdda_strap, vbp_strap=vbp_strap, vbc_strap=vbc_strap, drain_strap=drain_strap,
         tracks=tracks,
     )
@@ -216,6 +229,7 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     cell.paint(tech.NWELL, 0, 0, unit.width, unit.height)
     cell.paint(tech.PDIFF, unit.diff_left, unit.diff_bottom, unit.source_right, unit.diff_step)
     cell.paint(tech.PDIFF, unit.diff_left, unit.diff_step, unit.cascode_right, unit.diff_top)
+    cell.paint(tech.NTAP, unit.tap.x1, unit.tap.y1, unit.tap.x2, unit.tap.y2)
 
     # gates and dummy poly
     gates = (unit.source_gate, unit.cascode_gate) if cascode else (unit.source_gate,)
@@ -230,6 +244,8 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     # contacts to diffusion and poly
     for box in (unit.source_contact, unit.middle_contact, unit.drain_contact):
         cell.paint(tech.PDIFF_CONTACT, box.x1, box.y1, box.x2, box.y2)
+    contact = unit.tap_contact
+    cell.paint(tech.NTAP_CONTACT, contact.x1, contact.y1, contact.x2, contact.y2)
     gate_contacts = (unit.source_gate_contact, unit.cascode_gate_contact)[:2 if cascode else 1]
     poly_contacts = gate_contacts + (unit.dummy_bottom_contact, unit.dummy_top_contact)
     for box in poly_contacts:
@@ -246,7 +262,8 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     if dummy:
         middle_li = Box(middle_li.x1, middle_li.y1, spine.x2, middle_li.y2)
         drain_li = Box(drain_li.x1, drain_li.y1, spine.x2, drain_li.y2)
-    for box in (spine, source_li, middle_li, drain_li):
+    tap_li = Box(unit.tap_contact.x1, 0, unit.tap_contact.x2, unit.height)
+    for box in (spine, source_li, middle_li, drain_li, tap_li):
         cell.paint(tech.LI, box.x1, box.y1, box.x2, box.y2)
     if dummy:
         # gates tied to the source on a spine left of the diffusion
@@ -258,8 +275,10 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
         for box in gate_contacts:
             cell.paint(tech.LI, box.x1, box.y1 - reach, box.x2, box.y2 + reach)
 
-    # mcon to the straps
-    mcons = [unit.source_contact, unit.drain_contact]
+    # mcon to the straps, the tap's under the VDDA strap
+    middle = (unit.vdda_strap.y1 + unit.vdda_strap.y2 - tech.MCON_SIZE) // 2 // tech.GRID * tech.GRID
+    tap_mcon = Box(unit.tap_contact.x1, middle, unit.tap_contact.x2, middle + tech.MCON_SIZE)
+    mcons = [unit.source_contact, unit.drain_contact, tap_mcon]
     if not dummy:
         mcons += list(gate_contacts)
     for box in mcons:
