@@ -337,7 +337,7 @@ def test_guard_ring_p_ties_the_probe():
 def test_guard_ring_n_ties_the_unit():
     cell = cells.guard_ring_n()
     assert cell.port_names == ["VDDA", "VSSA", "VBP", "VBC", "OUT"]
-    assert [instance.cell.name for instance in cell.instances] == ["unit_source"]
+    assert [instance.cell.name for instance in cell.instances] == ["unit_source_untapped"]
     devices = dict(devices_and_nets(cell))
     assert sorted(devices) == ["VBC", "VBP"]
     middle = devices["VBP"] - {"VDDA"}
@@ -347,7 +347,7 @@ def test_guard_ring_n_ties_the_unit():
     assert cell.info["inner"] == cell.info["array"].grown(cells.ARRAY_GAP)
     assert closed_loop(cell.boxes(tech.NTAP)) and closed_loop(cell.boxes(tech.PTAP))
     assert all(not tap.overlaps(cell.info["inner"]) for tap in cell.boxes(tech.NTAP))
-    assert (cell.bbox.width, cell.bbox.height) == (11790, 11225)
+    assert (cell.bbox.width, cell.bbox.height) == (12240, 11225)
 
 
 def test_live_unit_outside_the_rings_fails():
@@ -480,8 +480,12 @@ def test_bias_devices_and_nets():
 
 def test_bias_rings_enclose_every_device():
     cell = bias()
-    assert closed_loop(cell.boxes(tech.NTAP)) and closed_loop(cell.boxes(tech.PTAP))
     inner = cell.info["inner"]
+
+    # the units' own tap strips lie inside the n+ ring
+    strips = [box for box in cell.boxes(tech.NTAP) if inner.contains(box)]
+    ring = [box for box in cell.boxes(tech.NTAP) if not inner.contains(box)]
+    assert len(strips) == 10 and closed_loop(ring) and closed_loop(cell.boxes(tech.PTAP))
     pdiff = cell.boxes(tech.PDIFF)
     assert pdiff and all(inner.contains(box) for box in pdiff)
     well = cell.info["n_outer"].grown(well_margin())

@@ -18,13 +18,13 @@ PROBE_WIDTH = 995
 PROBE_LENGTH = 495
 
 
-def units_in_rings(name, rows, columns, outputs):
+def units_in_rings(name, rows, columns, outputs, tap=True):
     """Units on a grid inside an n+ and a p+ ring, with outputs mapping each live (row, column) to its drain port.
 
     Gate straps and drains leave over both rings on metal2, and the supply straps end on the n+ ring.
     """
-    live = unit_source()
-    dummy = unit_source(dummy=True)
+    live = unit_source(tap=tap)
+    dummy = unit_source(dummy=True, tap=tap)
     plan = live.info["plan"]
     track = live.info["track"]
     pitch_x, pitch_y = plan.width, plan.height
@@ -100,7 +100,8 @@ def guard_ring_p():
 
 
 def guard_ring_n():
-    return units_in_rings("guard_ring_n", 1, 1, {(0, 0): "OUT"})
+    # the unit's own tap strip is left out, so that LVS sees the well tied by the ring alone
+    return units_in_rings("guard_ring_n", 1, 1, {(0, 0): "OUT"}, tap=False)
 
 
 def unit_source_tile():

@@ -202,10 +202,12 @@ def li_around(contact):
 
 
 def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LENGTH,
-                cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH, track=None, cascode=True):
+                cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH, track=None, cascode=True,
+                tap=True):
     """A unit current source, or with cascode=False its source device alone in the same outline.
 
     Without the cascode the diffusion runs on to the drain contact, and the VBC strap passes over.
+    With tap=False the n-well tap strip is left out, so that only a ring can tie the well.
     """
     if dummy and not cascode:
         raise ValueError("a dummy unit keeps its cascode")
@@ -223,13 +225,16 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
         name += "_copy"
     if not dummy and track != len(unit.tracks) // 2:
         name += f"_t{track}"
+    if not tap:
+        name += "_untapped"
     cell = Cell(name, outline=Box(0, 0, unit.width, unit.height))
 
     # well and diffusion
     cell.paint(tech.NWELL, 0, 0, unit.width, unit.height)
     cell.paint(tech.PDIFF, unit.diff_left, unit.diff_bottom, unit.source_right, unit.diff_step)
     cell.paint(tech.PDIFF, unit.diff_left, unit.diff_step, unit.cascode_right, unit.diff_top)
-    cell.paint(tech.NTAP, unit.tap.x1, unit.tap.y1, unit.tap.x2, unit.tap.y2)
+    if tap:
+        cell.paint(tech.NTAP, unit.tap.x1, unit.tap.y1, unit.tap.x2, unit.tap.y2)
 
     # gates and dummy poly
     gates = (unit.source_gate, unit.cascode_gate) if cascode else (unit.source_gate,)
@@ -244,8 +249,9 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     # contacts to diffusion and poly
     for box in (unit.source_contact, unit.middle_contact, unit.drain_contact):
         cell.paint(tech.PDIFF_CONTACT, box.x1, box.y1, box.x2, box.y2)
-    contact = unit.tap_contact
-    cell.paint(tech.NTAP_CONTACT, contact.x1, contact.y1, contact.x2, contact.y2)
+    if tap:
+        contact = unit.tap_contact
+        cell.paint(tech.NTAP_CONTACT, contact.x1, contact.y1, contact.x2, contact.y2)
     gate_contacts = (unit.source_gate_contact, unit.cascode_gate_contact)[:2 if cascode else 1]
     poly_contacts = gate_contacts + (unit.dummy_bottom_contact, unit.dummy_top_contact)
     for box in poly_contacts:
@@ -262,8 +268,8 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     if dummy:
         middle_li = Box(middle_li.x1, middle_li.y1, spine.x2, middle_li.y2)
         drain_li = Box(drain_li.x1, drain_li.y1, spine.x2, drain_li.y2)
-    tap_li = Box(unit.tap_contact.x1, 0, unit.tap_contact.x2, unit.height)
-    for box in (spine, source_li, middle_li, drain_li, tap_li):
+    tap_li = (Box(unit.tap_contact.x1, 0, unit.tap_contact.x2, unit.height),) if tap else ()
+    for box in (spine, source_li, middle_li, drain_li) + tap_li:
         cell.paint(tech.LI, box.x1, box.y1, box.x2, box.y2)
     if dummy:
         # gates tied to the source on a spine left of the diffusion
@@ -278,7 +284,7 @@ def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LEN
     # mcon to the straps, the tap's under the VDDA strap
     middle = (unit.vdda_strap.y1 + unit.vdda_strap.y2 - tech.MCON_SIZE) // 2 // tech.GRID * tech.GRID
     tap_mcon = Box(unit.tap_contact.x1, middle, unit.tap_contact.x2, middle + tech.MCON_SIZE)
-    mcons = [unit.source_contact, unit.drain_contact, tap_mcon]
+    mcons = [unit.source_contact, unit.drain_contact] + ([tap_mcon] if tap else [])
     if not dummy:
         mcons += list(gate_contacts)
     for box in mcons:
