@@ -20,7 +20,7 @@ BENCHES := bias_startup static mc psrr fft settle ripple
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 STIMULI := static mc psrr fft settle ripple
 
-.PHONY: all packages layout netlist benches sizing codemap test check characterise tile-mismatch results clean
+.PHONY: all packages layout netlist benches sizing codemap test check characterise tile-mismatch results pictures clean
 
 all: packages layout netlist benches
 
@@ -37,6 +37,15 @@ layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/mag/%.mag)
 
 build/gds/%.gds build/mag/%.mag: $(LAYOUT_SOURCES)
 	$(PYTHON) -m padweave.layout --out build $*
+
+# pictures of the larger cells, from their GDS
+PICTURES := source_array
+
+pictures: $(PICTURES:%=build/pictures/%.png)
+
+build/pictures/%.png: build/gds/%.gds padweave/layout/picture.py
+	@mkdir -p build/pictures
+	$(PYTHON) -m padweave.layout.picture $< $@
 
 # netlists
 netlist: $(NETLISTS)

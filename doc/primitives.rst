@@ -8,7 +8,7 @@ A Magic run fails the build when Magic exits with an error, prints anything on s
 Unit current source
 -------------------
 
-``unit_source(dummy=False)`` draws one ``sky130_fd_pr__pfet_01v8`` current source (4 um x 2 um) in series with one ``sky130_fd_pr__pfet_01v8_lvt`` cascode (2 um x 0.495 um) on a single diffusion. The diffusion narrows from 4 um to 2 um in the node between the gates, and that node is contacted. Gates run horizontally with their contacts on the left, and one strip of dummy poly lies on field below and above the diffusion, tied to ``VDDA``. The unit is 5.15 um x 4.585 um in its own N-well. The cascode length lies 5 nm below the model bin edge at 0.5 um (``doc/bin_edges.rst``).
+``unit_source(dummy=False)`` draws one ``sky130_fd_pr__pfet_01v8`` current source (4 um x 2 um) in series with one ``sky130_fd_pr__pfet_01v8_lvt`` cascode (2 um x 0.495 um) on a single diffusion. The diffusion narrows from 4 um to 2 um in the node between the gates, and that node is contacted. Gates run horizontally with their contacts on the left, and one strip of dummy poly lies on field below and above the diffusion, tied to ``VDDA``. A strip of N-well tap (N+ in the unit's own N-well, 0.41 um wide) runs the full height of the unit at its right edge, contacted to ``VDDA`` in local interconnect and through one mcon under the ``VDDA`` strap, so that units abut into tap columns. The unit is 5.6 um x 4.585 um in its own N-well. The cascode length lies 5 nm below the model bin edge at 0.5 um (``doc/bin_edges.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,9 @@ Unit current source
      - met1 drain bar, with a via to one met2 track
      - drain of the cascode
 
-The straps run the full width of the unit, so units abut into rows with continuous ``VDDA``, ``VBP`` and ``VBC`` lines. The drain bar carries 12 met2 tracks at a pitch of 0.4 um, and ``track`` selects the one that the unit's via lands on, so that each source of an array can have its own vertical drain line. A dummy unit (``dummy=True``) has the same devices and contacts, with gate, source, middle node and drain all tied to ``VDDA`` in local interconnect, so it draws no current.
+The straps run the full width of the unit, so units abut into rows with continuous ``VDDA``, ``VBP`` and ``VBC`` lines. The drain bar carries 13 met2 tracks at a pitch of 0.4 um, and ``track`` selects the one that the unit's via lands on, so that each source of an array can have its own vertical drain line. A dummy unit (``dummy=True``) has the same devices and contacts, with gate, source, middle node and drain all tied to ``VDDA`` in local interconnect, so it draws no current.
 
-With ``cascode=False`` the unit keeps its outline, straps and dummy poly but has the current source alone, its diffusion running on to the drain bar, and the ``VBC`` strap passes over without a contact. The bias uses it for the copy of ``IREF``, which must have no cascode.
+With ``tap=False`` the tap strip is left out, so that only a ring can tie the well; ``guard_ring_n`` uses it. With ``cascode=False`` the unit keeps its outline, straps and dummy poly but has the current source alone, its diffusion running on to the drain bar, and the ``VBC`` strap passes over without a contact. The bias uses it for the copy of ``IREF``, which must have no cascode.
 
 Single transistors
 ------------------
@@ -58,11 +58,11 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
    * - ``unit_source_tile``
      - 2 x 2 live units inside a ring of 12 dummy units, in an N+ ring and a P+ ring
      - ``VDDA VSSA VBP VBC OUT0 OUT1 OUT2 OUT3``
-     - 693.57
+     - 738.99
    * - ``guard_ring_n``
-     - One live unit inside an N+ ring, inside a P+ ring
+     - One live unit without its tap strip inside an N+ ring, inside a P+ ring
      - ``VDDA VSSA VBP VBC OUT``
-     - 138.16
+     - 143.32
    * - ``guard_ring_p``
      - One ``nfet_01v8`` (0.995 um x 0.495 um) with its source on ``VSSA``, inside a P+ ring
      - ``VSSA G D``
@@ -70,18 +70,54 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
    * - ``bias``
      - The bias of ``dac8``, described below
      - ``VDDA VSSA VBP VBC``
-     - 1682.8
+     - 1812.5
+   * - ``source_array``
+     - The source array of ``dac8``, described below
+     - ``VDDA VSSA VBP VBC M1`` to ``M15 L3 L2 L1 L0``
+     - 10650
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs`` on the commit that moved the cascode and the probe off the model bin edges, where all four cells passed DRC and LVS. ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added ``source_array`` and the tap strip of the unit, where every cell passed DRC, LVS and pex (``source_array``: 648 devices and 23 ports match, 3237 fF of wiring). ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
 
 Bias
 ----
 
 ``bias()`` draws the cell ``bias`` of ``xschem/bias.sch``. One row of units holds the 4 reference units and the 4 copy units (``cascode=False``) between two dummy units, so the gate straps ``VBP`` and ``VBC`` run through the row. The reference drains drop on met2 to the ``VBP`` strap, and the copy drains to a met2 bus below the row. Above the row lie the two ``VBP`` capacitors, the ``VBC`` diode (``pfet_01v8_lvt``, drain joined to its gate) and the two ``VBC`` capacitors, each capacitor a ``pfet_01v8`` of 8 um x 8 um with source and drain run up to the N+ ring. Both rows sit inside one N+ ring. The two ``nfet_01v8`` of the mirror (4 um x 2 um) lie below it, and a P+ ring encloses everything. ``VBP`` leaves on met2 to the left and ``VBC`` to the right, each from a met2 riser inside the N+ ring.
 
+Source array
+------------
+
+``source_array()`` draws the 16 x 16 core of ``dac8`` (240 MSB units, 15 units of the binary sources and one dummy) inside one ring of 68 dummy units, in an N+ ring on ``VDDA`` and a P+ ring on ``VSSA``. The placement map is the tuple ``CORE`` in ``padweave.layout.source_array``, one string per row with the top row first, and ``THERMOMETER_ORDER`` beside it names the MSB source that each thermometer line turns on. The map below is ``CORE`` as drawn, with letters for the 15 MSB sources, digits for the binary sources of that many units and a dot for the dummy.
+
+.. code-block:: text
+
+   ACGLMJDBBDJMLGCA
+   BEKLF8BDDB8FLKEB
+   DIOEAFIKKIFAEOID
+   FOI4GNOMMONG4IOF
+   HNCELNJHHJNLECNH
+   JK8HOIFDDFIOH8KJ
+   MHAJLGCAACGLJAHM
+   NGCMKEB2.BEKMCGN
+   NGCMKEB12BEKMCGN
+   MHAJLGCAACGLJAHM
+   JK8HOIFDDFIOH8KJ
+   HNCELNJHHJNLECNH
+   FOI4GNOMMONG4IOF
+   DIOEAFIKKIFAEOID
+   BEKLF8BDDB8FLKEB
+   ACGLMJDBBDJMLGCA
+
+Every MSB source has 4 units in each quadrant, mirrored about both axes through the centre, so its centroid is the centre and a linear gradient in any direction leaves its current unchanged. In the lower left quadrant the 60 MSB places were dealt to the sources in order of their distance from the centre, A to O and back, so that each source holds near and far units. The 8-unit source has 2 units in each quadrant and the 4-unit source one, both mirrored in the same way, on places whose distance from the centre is close to the mean. The 2-unit source is the diagonal pair next to the centre, the 1-unit source the third unit of the centre four, and the dummy of the core the fourth. The thermometer order ``GEFMDNHCLIBOKAJ`` was chosen against the quadratic gradient: each next source is the one that keeps the running sum of the sources' quadratic errors nearest zero. ``doc/gradient.rst`` gives the INL of this map under linear and quadratic gradients.
+
+The units keep their rows of ``VDDA``, ``VBP`` and ``VBC`` straps, as in the tile. ``VDDA`` ends on the N+ ring at both sides, and ``VBP`` and ``VBC`` meet a met2 riser inside the ring, on the left and on the right, and leave over both rings half way up. The tap strip of every unit keeps each diffusion within 0.5 um of an N-well tap with the same surroundings for every unit.
+
+Each channel has one met2 drain line in each core column that holds its units, on a track of its own in that column (at most 8 of the 13 tracks are taken in any column). The line runs from the channel's lowest unit in the column up over the dummy row and both rings into a channel area above the P+ ring, where it meets a met1 bus of its channel. From each bus a met2 riser, on a track that no drain line of its column takes, runs to the top edge, where the 19 ports ``M1`` to ``M15`` and ``L3`` to ``L0`` stand from left to right in the order of the switch row, each within a few um of its place at a pitch of 5.65 um (the width of the P+ ring divided by 19).
+
+The cell is 107.69 um x 98.895 um (10650 um2). Its GDS outline runs 0.125 um past the P+ ring, where the implant of the ring ends. ``make pictures`` writes ``build/pictures/source_array.png`` (1600 pixels wide, about 440 kB, so it is not committed) with ``python3 -m padweave.layout.picture``, a KLayout script that draws the top cell of a GDS with the kit's layer colours. The picture shows the 18 x 18 units in their rows of straps, the drain lines running up through the array and over the rings, and the 19 buses with their risers above.
+
 Build
 -----
 
 ``python3 -m padweave.layout --out build [CELL ...]`` builds the named test cells, or all of them, together with their subcells. ``make`` runs it and netlists the schematics.
 
-The whole array will need taps inside it, because the latch-up rule of the PDK (LU.3, diffusion within 15 um of an N tap, as Magic checks it) is met in the tile by its ring alone and cannot be met that way in an 18 x 18 array of about 93 um x 83 um.
+The latch-up rule of the PDK (LU.3, diffusion within 15 um of an N tap, as Magic checks it) could not be met by the rings alone in an 18 x 18 array, so every unit carries its own tap strip.

@@ -37,7 +37,7 @@ def picture(gds, png, width=1600):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(str(gds), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(layer_properties()))
     view.active_cellview().cell = layout.cell(tops[0].name)
     view.max_hier()
@@ -45,7 +45,6 @@ def picture(gds, png, width=1600):
     box = tops[0].dbbox()
     height = max(1, round(width * box.height() / box.width()))
     view.save_image(str(png), width, height)
-    view.close_layout(index) if hasattr(view, "close_layout") else None
     return width, height
 
 
