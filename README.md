@@ -51,6 +51,7 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/segments.py`, `padweave/linearity.py` | Sources that each code turns on, and the figures of the `static` and `mc` benches |
 | `padweave/spice.py`, `char/` | Simulation conditions, decks and the ngspice runner of the project's own runs |
 | `padweave/crossings.py`, `char/crossings.toml` | The four crossings of `doc/crossings.rst` for `signoff sim`, and the gate delays, skew parts, pfet current per width, headroom and `VDDD` current at them (`python3 -m padweave.crossings`) |
+| `padweave/gradient.py` | INL and DNL of the source array placement under linear and quadratic gradients, against the same map in plain order and a row-by-row placement (`python3 -m padweave.gradient`, described in the study *Gradients across the source array* in `doc/`) |
 | `padweave/spread.py` | Spread of the 19 source currents over the mismatch samples of a sign-off run, against the sizing's prediction and a second run (`python3 -m padweave.spread FOLDER [OTHER]`) |
 | `xschem/` | Schematics and symbols of `dac8` and its cells |
 | `xschem/tb/` | Testbenches, described in `doc/benches.rst` |
