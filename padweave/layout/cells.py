@@ -1,6 +1,7 @@
 from padweave.layout.bias import bias
 from padweave.layout.guard_ring import RING_WIDTH, guard_ring, well_margin
 from padweave.layout.probe import nfet
+from padweave.layout.switch_pair import switch_pair
 from padweave.layout.unit_source import unit_source
 from padweave.magic import Box, Cell
 from padweave.tech import sky130 as tech
@@ -174,9 +175,64 @@ def unit_source_tile():
     return cell
 
 
+def pair_in_rings(units):
+    """One switch pair in an n+ and a p+ ring, its well tied by the n+ ring alone.
+
+    Gates leave over the top of both rings and COM and the drains over the bottom, on metal2.
+    """
+    pair = switch_pair(units)
+    ports = {port.name: port.box for port in pair.ports}
+    inner = pair.bbox.grown(ARRAY_GAP)
+    cell = Cell(f"switch_pair_{units}")
+    cell.place(pair, 0, 0)
+    n_outer, p_outer = ring_pair(cell, inner)
+    cell.outline = p_outer
+
+    # supply strap reaches the n+ ring on both sides
+    strap = ports["VDDA"]
+    cell.paint(tech.MET1, inner.x1, strap.y1, inner.x2, strap.y2)
+
+    # VDDA leaves the n+ ring to the left edge on metal2, half way up
+    via = tech.VIA1_SIZE
+    enclosure = tech.MET1_VIA1_ENCLOSURE_ONE
+    via_x = n_outer.x1 + (RING_WIDTH - via) // 2 // tech.GRID * tech.GRID
+    via_y = (inner.y1 + inner.y2 - via) // 2 // tech.GRID * tech.GRID
+    cell.paint(tech.VIA1, via_x, via_y, via_x + via, via_y + via)
+    vdda = Box(p_outer.x1, via_y - enclosure, via_x + via + enclosure, via_y + via + enclosure)
+    cell.paint(tech.MET2, vdda.x1, vdda.y1, vdda.x2, vdda.y2)
+
+    # metal2 exits to the top and bottom edges
+    edges = {}
+    for name in ("GP", "GN"):
+        box = ports[name]
+        cell.paint(tech.MET2, box.x1, box.y1, box.x2, p_outer.y2)
+        edges[name] = Box(box.x1, p_outer.y2 - box.height, box.x2, p_outer.y2)
+    for name in ("COM", "OUTP", "OUTN"):
+        box = ports[name]
+        cell.paint(tech.MET2, box.x1, p_outer.y1, box.x2, box.y2)
+        edges[name] = Box(box.x1, p_outer.y1, box.x2, p_outer.y1 + box.height)
+
+    cell.port("VDDA", tech.MET2, Box(vdda.x1, vdda.y1, vdda.x1 + vdda.height, vdda.y2))
+    cell.port("VSSA", tech.MET1, side_label(p_outer, RING_WIDTH))
+    for name in ("COM", "GP", "GN", "OUTP", "OUTN"):
+        cell.port(name, tech.MET2, edges[name])
+    cell.info.update(inner=inner, n_outer=n_outer, p_outer=p_outer)
+    return cell
+
+
+def switch_pair_16():
+    return pair_in_rings(16)
+
+
+def switch_pair_1():
+    return pair_in_rings(1)
+
+
 CELLS = {
     "unit_source_tile": unit_source_tile,
     "guard_ring_p": guard_ring_p,
     "guard_ring_n": guard_ring_n,
     "bias": bias,
+    "switch_pair_16": switch_pair_16,
+    "switch_pair_1": switch_pair_1,
 }
