@@ -43,6 +43,96 @@ Guard rings
 
 ``guard_ring(kind, inner_width, inner_height)`` draws a closed tap ring around an opening of the given size. Kind ``"p"`` is a P+ substrate tap for ``VSSA``. Kind ``"n"`` is an N+ well tap for ``VDDA``, with the N-well over the ring and its whole inside. The tap is contacted all round through licon, local interconnect and mcon to a closed met1 ring.
 
+Switch pair
+-----------
+
+``switch_pair(units)`` draws the differential switch of one channel: two ``sky130_fd_pr__pfet_01v8_lvt`` devices with a shared source ``COM``, M1 with gate ``GP`` and drain ``OUTP``, and M2 with gate ``GN`` and drain ``OUTN``. Each device has one finger of 0.995 um x 0.35 um per unit of current, and LVS merges the fingers of a device into the single device of the schematic, whose W is 0.995 um x ``units``. ``units`` must be 1, 2, 4, 8 or 16, and any other value raises ``ValueError``.
+
+All fingers lie on one vertical diffusion 0.995 um wide. Gates run horizontally across it, so the pair grows in height with ``units`` and keeps its width. M1 gates are contacted on the left and M2 gates on the right, each column of gate contacts joined by a met1 gate line. Every diffusion strip between two gates, and the strip at each end, carries a row of contacts and a met1 stub across the diffusion, with a via to the met2 track of its net. One strip of dummy poly lies on field below the diffusion and one above it, tied at both ends through local interconnect spines to the ``VDDA`` strap. The N-well covers the whole outline and has no tap of its own.
+
+The fingers are ordered from the bottom as follows, where ``A`` is a gate of M1, ``B`` a gate of M2, ``DA`` and ``DB`` are drain strips and ``S`` is a source strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Order from the bottom
+   * - 1
+     - ``DA A S B DB``
+   * - 2, 4, 8, 16
+     - ``DA A S B DB B S A DA``, the group ``A B B A`` repeated ``units / 2`` times, with ``DA`` shared where two groups meet
+
+For 2 units and more the two devices have a common centroid. The single-unit pair cannot have one, and its centroids are one gate pitch (0.63 um) apart. ``OUTP`` takes both end strips, so for 16 units it has 9 drain strips against 8 of ``OUTN``, and Magic extracts 2.52 um2 of drain diffusion on ``OUTP`` against 2.23 um2 on ``OUTN``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Fingers per device
+     - W per device (um)
+     - Width (um)
+     - Height (um)
+     - Diffusion height (um)
+   * - 1
+     - 1
+     - 0.995
+     - 3.005
+     - 2.600
+     - 1.550
+   * - 2
+     - 2
+     - 1.99
+     - 3.005
+     - 3.860
+     - 2.810
+   * - 4
+     - 4
+     - 3.98
+     - 3.005
+     - 6.380
+     - 5.330
+   * - 8
+     - 8
+     - 7.96
+     - 3.005
+     - 11.420
+     - 10.370
+   * - 16
+     - 16
+     - 15.92
+     - 3.005
+     - 21.500
+     - 20.450
+
+The ports are at the same x for every size, given from the left edge of the pair. The bottom edge is y = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+     - x (um)
+   * - ``GP``
+     - met2 at the top edge, over a via to the met1 gate line of M1
+     - 0.42 to 0.74
+   * - ``GN``
+     - met2 at the top edge, over a via to the met1 gate line of M2
+     - 2.265 to 2.585
+   * - ``OUTP``
+     - met2 track from the bottom edge up to the last ``DA`` strip
+     - 0.88 to 1.20
+   * - ``COM``
+     - met2 track from the bottom edge up to the last ``S`` strip
+     - 1.34 to 1.66
+   * - ``OUTN``
+     - met2 track from the bottom edge up to the last ``DB`` strip
+     - 1.805 to 2.125
+   * - ``VDDA``
+     - met1 strap along the bottom edge (y = 0.07 to 0.385 um), carrying the dummy poly
+     - 0 to 3.005
+
+The met1 gate lines run the height of the pair. Every shape keeps at least half its spacing rule from the left and right edges, and the ``VDDA`` strap runs from edge to edge, so pairs of any size abut in a row at a pitch of 3.005 um with their wells and straps joined. No row of pairs is a signed-off cell yet. The pair has no well tap, so the cell around it must tie the well to ``VDDA`` and keep an N tap within 15 um of every diffusion (LU.3). The diffusion of a 16-unit pair is 20.45 um tall, so taps at one end of it alone do not reach its other end.
+
 Test cells
 ----------
 
@@ -71,8 +161,18 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
      - The bias of ``dac8``, described below
      - ``VDDA VSSA VBP VBC``
      - 1682.8
+   * - ``switch_pair_16``
+     - One 16-unit switch pair inside an N+ ring, inside a P+ ring
+     - ``VDDA VSSA COM GP GN OUTP OUTN``
+     - 280.92
+   * - ``switch_pair_1``
+     - One 1-unit switch pair inside an N+ ring, inside a P+ ring
+     - ``VDDA VSSA COM GP GN OUTP OUTN``
+     - 93.904
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs`` on the commit that moved the cascode and the probe off the model bin edges, where all four cells passed DRC and LVS. ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
+
+The areas of ``switch_pair_16`` and ``switch_pair_1`` are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added the switch pair, where all six cells passed DRC, LVS and extraction and the four older cells kept the areas above. The same run gave 59.68 fF of wiring capacitance (``CELL.wiring_fF``) for ``switch_pair_16`` and 13.29 fF for ``switch_pair_1``, rings and exits included. ``signoff extract signoff/dac8.toml switch_pair_16`` extracted 32 fingers of 0.995 um x 0.35 um, 16 on ``GP`` between ``COM`` and ``OUTP`` and 16 on ``GN`` between ``COM`` and ``OUTN``, all with their body on ``VDDA``. In each test cell the pair's ``VDDA`` strap runs on to the N+ ring, ``VDDA`` leaves that ring on met2 to the left edge, ``GP`` and ``GN`` leave over the top of both rings and ``COM``, ``OUTP`` and ``OUTN`` over the bottom, all on met2. ``tests/test_switch_pair.py`` compares every drawn finger with the per-unit size of the schematic netlist exactly, and checks equal total widths, equal centroids for 2 units and more, and equal port positions for every size.
 
 Bias
 ----
