@@ -10,7 +10,7 @@ export OMP_NUM_THREADS = 1
 # installed copy of padweave from another clone
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-PACKAGES := numpy pytest scipy
+PACKAGES := numpy pytest scipy klayout
 
 SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n \
 	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
@@ -26,7 +26,7 @@ all: packages layout netlist benches
 
 # the python packages that padweave and its tests import, installed only where one is missing
 packages:
-	@$(PYTHON) -c 'import numpy, pytest, scipy' 2>/dev/null || \
+	@$(PYTHON) -c 'import numpy, pytest, scipy, klayout.db' 2>/dev/null || \
 		$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action ignore $(PACKAGES)
 
 # layouts

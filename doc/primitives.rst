@@ -85,3 +85,54 @@ Build
 ``python3 -m padweave.layout --out build [CELL ...]`` builds the named test cells, or all of them, together with their subcells. ``make`` runs it and netlists the schematics.
 
 The whole array will need taps inside it, because the latch-up rule of the PDK (LU.3, diffusion within 15 um of an N tap, as Magic checks it) is met in the tile by its ring alone and cannot be met that way in an 18 x 18 array of about 93 um x 83 um.
+
+Substrate check
+---------------
+
+``python3 -m padweave.substrate rings GDS [--cell NAME]`` checks the guard rings of one cell in a GDS written by Magic. It reads the file with KLayout's Python module, flattens the named cell (by default the single top cell of the file), merges the shapes of each layer, and requires the following:
+
+- The P+ ring, tap under ``psdm`` and outside ``nwell``, forms exactly one outermost closed loop.
+- The N+ ring, tap under ``nsdm``, forms exactly one outermost closed loop, and it lies inside the hole of the P+ ring.
+- Every merged diffusion shape lies inside the hole of both rings. A shape may touch a ring's inner edge.
+
+A closed loop is a merged tap polygon with a hole. Two pieces of tap that meet only at a corner are not joined, so a ring closed that way counts as open. Tap loops and strips that lie inside the hole of a ring are allowed, and a bar across a hole that splits it in two leaves the ring closed. The cell of the source array must therefore be named with ``--cell`` in a GDS that also holds rings of other parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - GDS layer
+     - Use
+   * - ``diff``
+     - 65/20
+     - shapes that must lie inside both rings
+   * - ``tap``
+     - 65/44
+     - both rings
+   * - ``nsdm``
+     - 93/44
+     - selects the N+ ring
+   * - ``psdm``
+     - 94/20
+     - selects the P+ ring
+   * - ``nwell``
+     - 64/20
+     - taken out of the P+ ring, and may be absent
+
+The layer numbers are those of the kit's KLayout deck and of Magic's GDS output rules, and they are held in ``padweave.tech.sky130``. The command prints one line for each ring (loop count, hole size and other tap shapes of its kind), one for the N+ ring's place in the P+ ring's hole, one for each hole with the diffusion shapes inside and outside it, and a last line ``rings: PASS`` or ``rings: FAIL`` followed by the first reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - ``rings: PASS``
+   * - 1
+     - The layout fails the check
+   * - 2
+     - The check cannot run: the file is missing or cannot be read, the cell is unknown, the file has several top cells and no cell is named, or the cell has no shapes on ``tap``, ``nsdm``, ``psdm`` or ``diff``
+
+This command is the first half of the substrate check. The second half (no analog N-well within 10 um of the digital deep N-well, and every standard cell inside the deep N-well) is not checked by it yet, and its first line says so. Ring width, spacing and contacts are left to DRC, and the connection of each ring to its supply to LVS. The check does not require the N+ ring to lie in N-well, and it ignores tap shapes outside the rings.
+
+``python3 -m padweave.substrate rings build/gds/CELL.gds`` after ``make layout`` passes ``guard_ring_n`` (P+ hole 10.970 um x 10.405 um, N+ hole 8.150 um x 7.585 um, one diffusion shape) and ``unit_source_tile`` (P+ hole 26.420 um x 24.160 um, N+ hole 23.600 um x 21.340 um, 16 diffusion shapes). It fails ``guard_ring_p``, which has no N+ ring, and ``bias``, whose two ``nfet_01v8`` lie between the rings, because both hold diffusion that the check is not meant for.

@@ -36,6 +36,13 @@ MET2 = "metal2"
 # layers that carry a net, lowest first, for port labels
 ROUTING = (LI, MET1, MET2)
 
+# gds layer and datatype of the layers that the substrate check reads, as magic writes them
+GDS_NWELL = (64, 20)
+GDS_DIFF = (65, 20)
+GDS_TAP = (65, 44)
+GDS_NSDM = (93, 44)
+GDS_PSDM = (94, 20)
+
 # diffusion and tap (difftap.3, .8, .10, .11)
 DIFF_SPACE = 270
 NWELL_PDIFF_ENCLOSURE = 180
