@@ -737,3 +737,8 @@ The same two commands as above, on a fresh clone of commit ``5ab14ac`` on 2 core
      - 8.4 CPU-minutes
 
 The ``mc`` and ``static`` decks are the same in both commits, and they took 26 % and 31 % longer. After the run, the tt sample of seed 1 took 38.6 s alone on an idle core of the same machine, against 24.8 s to 27.4 s a sample with two runs at a time in the earlier measurements, so the host ran about half as fast again as then. On all 8 cores a fresh clone of the same benches (commit ``9973b08``, with other simulations running on two of the cores) took 26 min 47 s, pytest 5 min 27 s. The earlier margin of 3 minutes on 2 cores is therefore within the spread of the host, and the limit of 60 minutes on a 2-core machine as slow as this one is not met. Nothing was taken out of ``mc`` at ff or out of the transients in this work. One attempt to cut the gmin stepping of ``mc`` at ff, ``itl2=400`` on the deck of the ff sample of seed 1, took 126.9 s against 85.8 s for the unchanged deck side by side, with 9 starts of gmin stepping against 20, and was not kept.
+
+The source array and the switch pair
+------------------------------------
+
+Step 6a adds three test cells (``source_array``, ``switch_pair_16`` and ``switch_pair_1``) to the ``drc``, ``lvs`` and ``pex`` groups, the ``guard_ring_deleted`` fault, and the tests of the array, the switch pair, the substrate check, the gradient study and the picture script. ``signoff run signoff/dac8.toml --only drc,lvs,pex``, run three times on 8 cores after ``make layout netlist``, took 5.0 s to 5.2 s of wall time and 7.8 s to 8.0 s of user time on a clone of ``468161d`` (four layouts), and 8.2 s to 9.6 s of wall time and 18.2 s to 20.9 s of user time with the three new cells, so they add about 11 s of processor time. ``make layout`` writes the 13 Magic cells of the array (the dummy unit and 12 live units, one for each drain track in use) and the array itself in about 5 s. The new pytest files take about 4 s together.

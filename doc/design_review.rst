@@ -44,7 +44,7 @@ Findings
      - "One MSB unit source 10 % narrower", read as one 4 uA unit, moves DNL by only -0.1 LSB, which the 0.5 LSB row cannot catch. The plan had silently widened it to all 16 units (-1.6 LSB).
      - blocks sign-off
      - Both readings are ``[[fault]]`` entries. The one-unit case stands as a listed miss, and the design is not weakened to catch it.
-     - Not built yet, step 6: both fault entries in ``signoff/dac8.toml``.
+     - Not built yet, step 6: both fault entries in ``signoff/dac8.toml``. The fault of the guard rings is built: ``guard_ring_deleted`` draws ``source_array`` without its N+ and P+ rings in a copy, and the guard-ring check ``python3 -m padweave.substrate rings build/gds/source_array.gds`` fails that copy (``tests/test_substrate.py`` holds its cases, ``doc/primitives.rst`` its rules). The check judges the guard-ring half of the substrate item only; the separation of the analog and digital wells comes with the decoder row.
    * - 7
      - A switch-gate crossing at 40 % of ``VDDD`` turns both PMOS switches off together, because a switch turns off at 18 % to 32 % of ``VDDD`` across the corners. The common node then swings by about 0.5 V at each transition and the cascode leaves saturation at ss.
      - costs margin
@@ -59,7 +59,7 @@ Findings
      - One ``make check`` was estimated at about 120 CPU-minutes (65 to 173), so 35 to 90 minutes on a 2-core machine against the 60-minute limit of CI.
      - blocks sign-off
      - The budget is 95 CPU-minutes. Every bench is timed on the extracted netlist when it first exists, and ``make check`` is run once on 2 cores. CI extracts with ``parasitics = "c"``, and one ``"rc"`` run is compared outside CI.
-     - ``doc/ci_budget.rst`` holds the processor time of every bench run and of ``make check``, measured on this machine. With the three test cells of step 1 and no bench, ``taskset -c 0,1 bash .ci/run`` on a fresh clone took 30 s of wall time and 31 s of processor time. With the sizing runs and the code-mapping check of step 2 (three DC sweeps of the schematic in pytest, and one more on the patched copy of the ``thermometer_swap_mapping`` fault), it took 7 min 12 s of wall time and 10.9 minutes of processor time. With the bias layout and the ``bias_startup`` bench and fault of the second review, the bench at all three corners, it took 8 min 44 s of wall time and 12.1 minutes of processor time (432 tests passed, 1 listed miss). The run before, with the bench at tt and ss only, took 11 min 4 s and 15.7 minutes on the same 2 cores, so the spread between runs is larger than what the ff runs add. With the DC benches of step 4 it took 49 min 15 s and 93.3 CPU-minutes, 78 of them in the 120 ``mc`` samples, so the budget is used up before the transient benches of step 5 exist. With junction areas on every device of the schematic and the DC benches on the default solver (row 12) it took 39 min 41 s and 77.3 CPU-minutes. With the transient benches of step 5 it took 54 min 42 s and 103.9 CPU-minutes on 2 cores (20 min 7 s and 108.0 CPU-minutes for ``make check`` on all 8 cores), about 9 CPU-minutes over the budget of 95 and about 5 minutes inside the 60-minute limit; the 120 ``mc`` samples are about 77 of those CPU-minutes and the four ``fft`` and ``ripple`` runs about 18. This row is therefore not met on its budget: the next step that adds runs must first take CPU time out of ``mc`` or pytest.
+     - ``doc/ci_budget.rst`` holds the processor time of every bench run and of ``make check``, measured on this machine. With the three test cells of step 1 and no bench, ``taskset -c 0,1 bash .ci/run`` on a fresh clone took 30 s of wall time and 31 s of processor time. With the sizing runs and the code-mapping check of step 2 (three DC sweeps of the schematic in pytest, and one more on the patched copy of the ``thermometer_swap_mapping`` fault), it took 7 min 12 s of wall time and 10.9 minutes of processor time. With the bias layout and the ``bias_startup`` bench and fault of the second review, the bench at all three corners, it took 8 min 44 s of wall time and 12.1 minutes of processor time (432 tests passed, 1 listed miss). The run before, with the bench at tt and ss only, took 11 min 4 s and 15.7 minutes on the same 2 cores, so the spread between runs is larger than what the ff runs add. With the DC benches of step 4 it took 49 min 15 s and 93.3 CPU-minutes, 78 of them in the 120 ``mc`` samples, so the budget is used up before the transient benches of step 5 exist. With junction areas on every device of the schematic and the DC benches on the default solver (row 12) it took 39 min 41 s and 77.3 CPU-minutes. With the transient benches of step 5 it took 54 min 42 s and 103.9 CPU-minutes on 2 cores (20 min 7 s and 108.0 CPU-minutes for ``make check`` on all 8 cores), about 9 CPU-minutes over the budget of 95 and about 5 minutes inside the 60-minute limit; the 120 ``mc`` samples are about 77 of those CPU-minutes and the four ``fft`` and ``ripple`` runs about 18. This row is therefore not met on its budget: the next step that adds runs must first take CPU time out of ``mc`` or pytest. The three test cells of step 6a add about 11 s of processor time to the ``drc``, ``lvs`` and ``pex`` groups (``doc/ci_budget.rst``, "The source array and the switch pair").
    * - 10
      - The ripple spur is read in bin 29, which already holds -62 dBFS to -79 dBFS of the ideal record's own quantisation, so the figure measures quantisation rather than ripple. Sampling once per period also hides timing modulation.
      - costs margin
@@ -133,7 +133,7 @@ Two readers with no part in the design worked cases through the landed schematic
      - The latch output stage (48 um / 24 um inverters, sized for the largest driver) and the drivers need about 2 mm of standard-cell row for 19 channels, 22 to 25 rows, against a channel pitch of 4.3 um to 4.9 um and an array 73 um tall.
      - costs area
      - Every latch sees the same load through a pre-driver of one size or dummy gate load, so its output stage is small. The digital strip is no wider than the source array with its rings.
-     - Not built yet: the latch and driver layout step resizes the latch and drivers and draws them, with the strip's size in ``doc/primitives.rst``.
+     - In part. The source array is built at 107.69 um x 98.895 um with its rings, which gives 19 channels a pitch of 5.65 um, and the switch pair is 3.005 um wide at every size (``doc/primitives.rst``, ``signoff run`` with DRC, LVS and pex passing on ``source_array``, ``switch_pair_16`` and ``switch_pair_1``). Not built yet: the latch and driver layout step resizes the latch and drivers and draws them, with the strip's size in ``doc/primitives.rst``.
    * - 15
      - Driver scaling ignores the gate wire. 15 um to 75 um of ``GP`` and ``GN`` wire (1.5 fF to 15 fF) is as large as or larger than the 1-unit switch's own gate load, so its edge would roughly double while the 16-unit channel moves a few percent.
      - costs margin
