@@ -80,7 +80,7 @@ At tt alone the same rule would choose 3.5 um x 1.75 um. The unit of 4 um x 2 um
 Second simulation
 -----------------
 
-The extracted ``unit_source_tile`` (``signoff extract``, four live units among dummies) is run for 40 mismatch samples at tt with ``VBC`` at 0.79 V, the outputs at 0.4 V and ``VBP`` set for 4 uA per unit (``char/tile_mismatch.spice``, run by ``python3 -m padweave.tile_mismatch``, results in ``tests/cases/tile_mismatch.csv``). The pooled sigma of one unit's current is 1.56 % against the predicted 1.61 %, a difference of +3.4 %. ``tests/test_sizing.py::test_prediction_agrees_with_tile`` holds it within 20 %, and ``test_tile_and_layout_hold_the_chosen_unit`` requires the tile and the layout generator to carry the chosen unit.
+The extracted ``unit_source_tile`` (``signoff extract``, four live units among dummies) is run for 40 mismatch samples at tt with ``VBC`` at 0.79 V, the outputs at 0.4 V and ``VBP`` set for 4 uA per unit (``char/tile_mismatch.spice``, run by ``python3 -m padweave.tile_mismatch``, results in ``tests/cases/tile_mismatch.csv``). The pooled sigma of one unit's current is 1.75 % against the predicted 1.61 %, a difference of -7.6 % (prediction against tile), on the tile with the units' tap strips (``make tile-mismatch`` on the commit that added them). The tile before the tap strips, with the same seeds, gave 1.56 %, a difference of +3.4 %. The extracted netlist orders its devices differently, so each sample draws other values for the same devices, and with 160 unit currents the estimate of sigma itself has a standard error of about 6 %. ``tests/test_sizing.py::test_prediction_agrees_with_tile`` holds it within 20 %, and ``test_tile_and_layout_hold_the_chosen_unit`` requires the tile and the layout generator to carry the chosen unit.
 
 Supply current
 --------------
