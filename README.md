@@ -1,6 +1,6 @@
 # Padweave
 
-Padweave is a Python library that writes Magic Tcl for analog layout primitives on SKY130: a unit current source with dummies, P+ and N+ guard rings, and in later steps a common-centroid source array, a matched switch pair, shielded routes and a standard-cell row. Its first block is `dac8`, an 8-bit segmented current-steering DAC on the 1.8 V devices, meant to sit beside digital logic. The arrays, switch pairs and rings are regenerated from source, never redrawn by hand.
+Padweave is a Python library that writes Magic Tcl for analog layout primitives on SKY130: a unit current source with dummies, P+ and N+ guard rings, a common-centroid source array and a matched switch pair, and in later steps shielded routes and a standard-cell row. Its first block is `dac8`, an 8-bit segmented current-steering DAC on the 1.8 V devices, meant to sit beside digital logic. The arrays, switch pairs and rings are regenerated from source, never redrawn by hand.
 
 ## Use
 
@@ -38,7 +38,8 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 |---|---|
 | `padweave/tech/sky130.py` | Design rules, layers and device names of the kit |
 | `padweave/magic.py` | Magic Tcl writer and runner |
-| `padweave/layout/` | Primitives and test cells |
+| `padweave/layout/` | Primitives and test cells (`python3 -m padweave.layout`), and pictures of built cells (`python3 -m padweave.layout.picture GDS PNG`, `make pictures`) |
+| `padweave/substrate.py` | The project's substrate check: the guard rings of a cell (`python3 -m padweave.substrate rings GDS`) |
 | `padweave/sizing/` | Unit sizing from the mismatch budget, switch and driver sizing, headroom |
 | `padweave/codemap.py` | Code-mapping check of the `dac8` schematic |
 | `padweave/bins.py` | Devices on interior bin edges of the kit's models and their operating points at the edges (`python3 -m padweave.bins list` or `check`, `doc/bin_edges.rst`) |
