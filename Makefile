@@ -14,7 +14,7 @@ PACKAGES := numpy pytest scipy klayout
 
 SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n \
 	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
-	decoder source_array switch_pair_16 switch_pair_1 dac8
+	decoder source_array switch_pair_16 switch_pair_1 well_separation dac8
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 BENCHES := bias_startup static mc psrr fft settle ripple
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
@@ -30,13 +30,16 @@ packages:
 		$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action ignore $(PACKAGES)
 
 # layouts
-LAYOUTS := unit_source_tile guard_ring_p guard_ring_n bias source_array switch_pair_16 switch_pair_1
+LAYOUTS := unit_source_tile guard_ring_p guard_ring_n bias source_array switch_pair_16 switch_pair_1 decoder well_separation
 LAYOUT_SOURCES := $(wildcard padweave/*.py padweave/tech/*.py padweave/layout/*.py)
 
 layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/mag/%.mag)
 
 build/gds/%.gds build/mag/%.mag: $(LAYOUT_SOURCES)
 	$(PYTHON) -m padweave.layout --out build $*
+
+# the decoder row is placed and wired from the netlist of its schematic
+build/gds/decoder.gds build/mag/decoder.mag build/gds/well_separation.gds build/mag/well_separation.mag: build/netlist/decoder.spice
 
 # pictures of the larger cells, from their GDS
 PICTURES := source_array

@@ -9,6 +9,10 @@ from padweave.tech import sky130
 
 DONE = "padweave: done"
 
+# printed on standard error while Magic reads the kit's standard cells, whose mask-hint
+# properties it truncates; nothing is drawn from those properties here
+KIT_WARNINGS = ("Mask-hint property number of values is not divisible by four.  Truncated.",)
+
 
 class MagicError(RuntimeError):
     pass
@@ -81,6 +85,8 @@ class Cell:
     instances: list = field(default_factory=list)
     outline: Box | None = None
     info: dict = field(default_factory=dict)
+    # a cell of the kit's libraries, which Magic finds on its search path: never written here
+    kit: bool = False
 
     def paint(self, layer, x1, y1, x2, y2):
         box = Box(x1, y1, x2, y2)
@@ -164,7 +170,7 @@ def tcl_script(cell, labels=True):
     for index, port in enumerate(cell.ports if labels else [], start=1):
         lines += [
             box_command(port.box),
-            f"label {port.name} c {port.layer}",
+            f"label {{{port.name}}} c {port.layer}",
             f"port make {index}",
         ]
 
@@ -221,7 +227,7 @@ def run_script(script, cell_name, mag_dir, gds_dir, subcells=(), magic="magic"):
             raise MagicError(f"magic exited with {result.returncode} on {cell_name} (log {log})")
 
         # magic reports a bad command on stderr and carries on, so any such line fails the run
-        errors = [line for line in result.stderr.splitlines() if line.strip()]
+        errors = [line for line in result.stderr.splitlines() if line.strip() and line.strip() not in KIT_WARNINGS]
         if errors:
             raise MagicError(f"magic reported errors on {cell_name} (log {log}): " + "; ".join(errors[:5]))
         if DONE not in result.stdout:
@@ -241,7 +247,9 @@ def build(cell, out, magic="magic"):
     tcl_dir = out / "tcl"
     tcl_dir.mkdir(parents=True, exist_ok=True)
     for subcell in cell.subcells() + [cell]:
+        if subcell.kit:
+            continue
         script = tcl_dir / f"{subcell.name}.tcl"
         script.write_text(tcl_script(subcell, labels=subcell is cell))
-        names = [child.name for child in subcell.subcells()]
+        names = [child.name for child in subcell.subcells() if not child.kit]
         run_script(script, subcell.name, out / "mag", out / "gds", names, magic=magic)

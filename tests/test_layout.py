@@ -161,7 +161,7 @@ def test_tcl_script_of_a_tiny_cell():
         "paint metal1\n"
         "getcell child child 0 0 parent 2.000um 0.005um\n"
         "box values 0.000um 0.000um 0.340um 0.340um\n"
-        "label A c metal1\n"
+        "label {A} c metal1\n"
         "port make 1\n"
         "select clear\n"
         "save tiny\n"

@@ -1,5 +1,7 @@
 import argparse
+import inspect
 import sys
+from pathlib import Path
 
 from padweave.layout.cells import CELLS
 from padweave.magic import MagicError, build
@@ -18,7 +20,17 @@ def main(argv=None):
 
     for name in arguments.cells or list(CELLS):
         try:
-            build(CELLS[name](), arguments.out)
+            # cells drawn from a netlist read it from the build folder
+            make = CELLS[name]
+            if "netlists" in inspect.signature(make).parameters:
+                cell = make(netlists=Path(arguments.out) / "netlist")
+            else:
+                cell = make()
+            # a subcell is written without labels, so it may not overwrite a test cell
+            clashes = sorted({child.name for child in cell.subcells()} & set(CELLS))
+            if clashes:
+                raise ValueError(f"subcells {', '.join(clashes)} have the names of test cells")
+            build(cell, arguments.out)
         except (MagicError, ValueError) as error:
             print(f"padweave.layout: {name}: {error}", file=sys.stderr)
             return 1

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 from padweave.layout.array import ARRAY_GAP, RING_GAP, ring_pair, side_label, strap_ports, strap_rows
 from padweave.layout.bias import bias
 from padweave.layout.guard_ring import RING_WIDTH, guard_ring
 from padweave.layout.probe import nfet
-from padweave.layout.source_array import source_array
+from padweave.layout.source_array import SWITCH_ROW, source_array
+from padweave.layout.stdcell_row import stdcell_row
 from padweave.layout.switch_pair import switch_pair
 from padweave.layout.unit_source import unit_source
 from padweave.magic import Box, Cell
@@ -165,6 +168,46 @@ def switch_pair_1():
     return pair_in_rings(1)
 
 
+# decoder outputs in the order of the switch row: thermometer line k drives channel Mk, bit b channel Lb
+DECODER_OUTPUTS = tuple(f"T[{name[1:]}]" if name[0] == "M" else f"B[{name[1:]}]" for name in SWITCH_ROW)
+
+
+def decoder(netlists="build/netlist", name="decoder"):
+    return stdcell_row(Path(netlists) / "decoder.spice", DECODER_OUTPUTS, name=name)
+
+
+# the plan's least distance between an analog n-well and the deep n-well of the digital parts
+WELL_SEPARATION = 10000
+
+
+def well_separation(netlists="build/netlist"):
+    """The decoder row in its deep n-well, and beside it the tile's analog n-well in its rings.
+
+    Both parts are copies under names of their own, because a subcell is written without the
+    labels of the test cell of the same name.
+    """
+    row = decoder(netlists, name="separation_decoder")
+    tile = units_in_rings("separation_tile", TILE_ROWS, TILE_COLUMNS,
+                          {place: f"OUT{index}" for place, index in TILE_LIVE.items()})
+    wells = tile.boxes(tech.NWELL)
+    analog = wells[0]
+    for box in wells[1:]:
+        analog = analog.union(box)
+    digital = row.info["outer"]
+    dx = digital.x2 + WELL_SEPARATION - analog.x1
+    dy = digital.y2 - tile.bbox.y2
+
+    cell = Cell("well_separation")
+    cell.place(row, 0, 0)
+    cell.place(tile, dx, dy)
+    for port in row.ports:
+        cell.port(port.name, port.layer, port.box)
+    for port in tile.ports:
+        cell.port(port.name, port.layer, port.box.moved(dx, dy))
+    cell.info.update(digital=digital, analog=analog.moved(dx, dy))
+    return cell
+
+
 CELLS = {
     "unit_source_tile": unit_source_tile,
     "guard_ring_p": guard_ring_p,
@@ -173,4 +216,6 @@ CELLS = {
     "source_array": source_array,
     "switch_pair_16": switch_pair_16,
     "switch_pair_1": switch_pair_1,
+    "decoder": decoder,
+    "well_separation": well_separation,
 }

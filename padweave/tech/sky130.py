@@ -32,9 +32,12 @@ MCON = "viali"
 MET1 = "metal1"
 VIA1 = "via1"
 MET2 = "metal2"
+VIA2 = "via2"
+MET3 = "metal3"
+DNWELL = "dnwell"
 
 # layers that carry a net, lowest first, for port labels
-ROUTING = (LI, MET1, MET2)
+ROUTING = (LI, MET1, MET2, MET3)
 
 # gds layer and datatype of the layers that the substrate check reads, as magic writes them
 GDS_NWELL = (64, 20)
@@ -96,3 +99,30 @@ MET2_VIA1_ENCLOSURE_ONE = 30
 
 # metal2 (met2.2, .5)
 MET2_SPACE = 140
+
+# via2 as magic draws it, cut and metal2 enclosure together (via2.1a, .4, .4a), metal3 (met3.1, .2, .4)
+VIA2_SIZE = 280
+MET2_VIA2_ENCLOSURE_ONE = 45
+MET3_VIA2_ENCLOSURE = 25
+MET3_WIDTH = 300
+MET3_SPACE = 300
+
+# deep n-well and its n-well ring (dnwell.2, nwell.2a, .5a, .6, .7)
+DNWELL_WIDTH = 3000
+NWELL_SPACE = 1270
+DNWELL_NWELL_INSIDE = 1030
+DNWELL_NWELL_OUTSIDE = 400
+NWELL_DNWELL_SPACE = 4500
+
+# standard cells: library, site, tap and fill cells, and the tap distance of the kit's OpenLane
+# set-up (FP_TAPCELL_DIST)
+STDCELL_LIBRARY = "sky130_fd_sc_hd"
+STDCELL_SITE = 460
+STDCELL_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+STDCELL_FILLS = ("sky130_fd_sc_hd__fill_8", "sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_2",
+                 "sky130_fd_sc_hd__fill_1")
+STDCELL_TAP_DISTANCE = 13000
+
+# half the width of a standard cell's supply rails about the row's edges, and the bottom of its n-well
+STDCELL_RAIL = 240
+STDCELL_NWELL_BOTTOM = 1305
