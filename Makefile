@@ -42,7 +42,7 @@ build/gds/%.gds build/mag/%.mag: $(LAYOUT_SOURCES)
 build/gds/decoder.gds build/mag/decoder.mag build/gds/well_separation.gds build/mag/well_separation.mag: build/netlist/decoder.spice
 
 # pictures of the larger cells, from their GDS
-PICTURES := source_array
+PICTURES := source_array decoder well_separation
 
 pictures: $(PICTURES:%=build/pictures/%.png)
 

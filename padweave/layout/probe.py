@@ -1,4 +1,4 @@
-from padweave.layout.unit_source import li_around, snap_up
+from padweave.layout.geometry import li_around, snap_up
 from padweave.magic import Box, Cell
 from padweave.tech import sky130 as tech
 

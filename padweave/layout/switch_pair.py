@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from padweave.layout.unit_source import half_space, li_around, snap_up
+from padweave.layout.geometry import half_space, li_around, snap_up
 from padweave.magic import Box, Cell
 from padweave.tech import sky130 as tech
 

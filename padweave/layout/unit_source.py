@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from padweave.layout.geometry import half_space, li_around, snap_up
 from padweave.magic import Box, Cell
 from padweave.tech import sky130 as tech
 
@@ -14,12 +15,6 @@ TAP_WIDTH = tech.LICON + 2 * tech.TAP_LICON_ENCLOSURE_ONE
 VDDA_STRAP_WIDTH = 350
 
 
-def half_space(space):
-    return -(-space // (2 * tech.GRID)) * tech.GRID
-
-
-def snap_up(value):
-    return -(-value // tech.GRID) * tech.GRID
 
 
 @dataclass(frozen=True)
@@ -192,13 +187,6 @@ def plan(source_width=SOURCE_WIDTH, source_length=SOURCE_LENGTH,
         tracks=tracks,
     )
 
-
-def li_around(contact):
-    """Local interconnect over a contact strip, stretched along its length as li.5 asks."""
-    reach = tech.LI_LICON_ENCLOSURE_ONE
-    if contact.width >= contact.height:
-        return Box(contact.x1 - reach, contact.y1, contact.x2 + reach, contact.y2)
-    return Box(contact.x1, contact.y1 - reach, contact.x2, contact.y2 + reach)
 
 
 def unit_source(dummy=False, source_width=SOURCE_WIDTH, source_length=SOURCE_LENGTH,
