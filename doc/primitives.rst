@@ -225,13 +225,27 @@ The latch-up rule of the PDK (LU.3, diffusion within 15 um of an N tap, as Magic
 Substrate check
 ---------------
 
-``python3 -m padweave.substrate rings GDS [--cell NAME]`` checks the guard rings of one cell in a GDS written by Magic. It reads the file with KLayout's Python module, flattens the named cell (by default the single top cell of the file), merges the shapes of each layer, and requires the following:
+The substrate check reads a GDS written by Magic with KLayout's Python module, flattens one cell (the cell named with ``--cell``, by default the single top cell of the file), merges the shapes of each layer, and judges the cell in two halves. ``rings`` checks the guard rings around the analog devices, and ``wells`` checks that the analog N-wells keep away from the digital deep N-well and that every standard cell lies inside it. ``all`` runs both halves on one file.
 
-- The P+ ring, tap under ``psdm`` and outside ``nwell``, forms exactly one outermost closed loop.
-- The N+ ring, tap under ``nsdm``, forms exactly one outermost closed loop, and it lies inside the hole of the P+ ring.
-- Every merged diffusion shape lies inside the hole of both rings. A shape may touch a ring's inner edge.
+.. code-block:: text
 
-A closed loop is a merged tap polygon with a hole. Two pieces of tap that meet only at a corner are not joined, so a ring closed that way counts as open. Tap loops and strips that lie inside the hole of a ring are allowed, and a bar across a hole that splits it in two leaves the ring closed. The cell of the source array must therefore be named with ``--cell`` in a GDS that also holds rings of other parts.
+   python3 -m padweave.substrate rings GDS [--cell NAME]
+   python3 -m padweave.substrate wells GDS [--cell NAME]
+   python3 -m padweave.substrate all GDS [--cell NAME] [--array-cell NAME]
+
+Each half prints one line for each item with its figures, and a last line ``rings: PASS`` or ``wells: PASS``, or the same name with ``FAIL`` followed by the first reason. ``all`` runs ``rings`` on the cell named with ``--array-cell`` (by default the cell of ``wells``) and then ``wells`` on the cell, prints the lines and the verdict of each, and ends with ``substrate: PASS`` only when both pass. Otherwise its last line is ``substrate: FAIL`` followed by the name of the first failing half and its reason. Both halves are run even when the first one fails or cannot run. In a GDS of the whole block, the array cell must be named, because the rings half requires every diffusion shape of its cell to lie inside the rings. ``check_rings(gds_path, cell=None)`` and ``check_wells(gds_path, cell=None, distance_um=10.0)`` return the same report to Python.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - The half passes, or with ``all`` both halves pass
+   * - 1
+     - The layout fails the check
+   * - 2
+     - The check cannot run: the file is missing or cannot be read, the cell is unknown, the file has several top cells and no cell is named, or a layer that the half needs has no shapes in the cell (``tap``, ``nsdm``, ``psdm`` and ``diff`` for ``rings``, ``dnwell`` for ``wells``). ``all`` exits with the larger code of its two halves.
 
 .. list-table::
    :header-rows: 1
@@ -241,10 +255,10 @@ A closed loop is a merged tap polygon with a hole. Two pieces of tap that meet o
      - Use
    * - ``diff``
      - 65/20
-     - shapes that must lie inside both rings
+     - shapes that must lie inside both rings, and the box of a standard cell without ``prBoundary``
    * - ``tap``
      - 65/44
-     - both rings
+     - both rings, and the box of a standard cell without ``prBoundary``
    * - ``nsdm``
      - 93/44
      - selects the N+ ring
@@ -253,22 +267,47 @@ A closed loop is a merged tap polygon with a hole. Two pieces of tap that meet o
      - selects the P+ ring
    * - ``nwell``
      - 64/20
-     - taken out of the P+ ring, and may be absent
+     - taken out of the P+ ring, split into the digital and the analog N-wells, and may be absent
+   * - ``dnwell``
+     - 64/18
+     - the deep N-well, required by ``wells``
+   * - ``prBoundary``
+     - 235/4
+     - the box of a standard cell
 
-The layer numbers are those of the kit's KLayout deck and of Magic's GDS output rules, and they are held in ``padweave.tech.sky130``. The command prints one line for each ring (loop count, hole size and other tap shapes of its kind), one for the N+ ring's place in the P+ ring's hole, one for each hole with the diffusion shapes inside and outside it, and a last line ``rings: PASS`` or ``rings: FAIL`` followed by the first reason.
+The layer numbers are held in ``padweave.tech.sky130``. ``dnwell`` and the layers of the rings are those of the kit's KLayout DRC deck and of Magic's GDS rules. ``prBoundary`` is the cell boundary layer of Magic's GDS rules and of the kit's KLayout layer properties, and the DRC deck does not read it.
 
-.. list-table::
-   :header-rows: 1
+Guard rings
+~~~~~~~~~~~
 
-   * - Exit code
-     - Meaning
-   * - 0
-     - ``rings: PASS``
-   * - 1
-     - The layout fails the check
-   * - 2
-     - The check cannot run: the file is missing or cannot be read, the cell is unknown, the file has several top cells and no cell is named, or the cell has no shapes on ``tap``, ``nsdm``, ``psdm`` or ``diff``
+``rings`` requires the following:
 
-This command is the first half of the substrate check. The second half (no analog N-well within 10 um of the digital deep N-well, and every standard cell inside the deep N-well) is not checked by it yet, and its first line says so. Ring width, spacing and contacts are left to DRC, and the connection of each ring to its supply to LVS. The check does not require the N+ ring to lie in N-well, and it ignores tap shapes outside the rings.
+- The P+ ring, tap under ``psdm`` and outside ``nwell``, forms exactly one outermost closed loop.
+- The N+ ring, tap under ``nsdm``, forms exactly one outermost closed loop, and it lies inside the hole of the P+ ring.
+- Every merged diffusion shape lies inside the hole of both rings. A shape may touch a ring's inner edge.
+
+A closed loop is a merged tap polygon with a hole. Two pieces of tap that meet only at a corner are not joined, so a ring closed that way counts as open. Tap loops and strips that lie inside the hole of a ring are allowed, and a bar across a hole that splits it in two leaves the ring closed. The cell of the source array must therefore be named in a GDS that also holds rings of other parts.
+
+The command prints one line for each ring (loop count, hole size and other tap shapes of its kind), one for the N+ ring's place in the P+ ring's hole, and one for each hole with the diffusion shapes inside and outside it. Ring width, spacing and contacts are left to DRC, and the connection of each ring to its supply to LVS. The check does not require the N+ ring to lie in N-well, and it ignores tap shapes outside the rings.
 
 ``python3 -m padweave.substrate rings build/gds/CELL.gds`` after ``make layout`` passes ``source_array`` (P+ hole 106.620 um x 88.350 um, N+ hole 103.800 um x 85.530 um, 324 diffusion shapes inside both, and the 18 tap columns of the units as other N+ tap shapes), ``guard_ring_n`` (P+ hole 11.420 um x 10.405 um, N+ hole 8.600 um x 7.585 um, one diffusion shape), ``unit_source_tile`` (P+ hole 28.220 um x 24.160 um, N+ hole 25.400 um x 21.340 um, 16 diffusion shapes) and ``switch_pair_16`` (P+ hole 8.825 um x 27.320 um, N+ hole 6.005 um x 24.500 um, one diffusion shape). It fails ``guard_ring_p``, which has no N+ ring, and ``bias``, whose two ``nfet_01v8`` lie between the rings, because both hold diffusion that the check is not meant for.
+
+Well separation
+~~~~~~~~~~~~~~~
+
+The decoder and the latches sit in a deep N-well whose N-well ring, 0.4 um outside and 1.03 um inside the edge of ``dnwell``, is on ``VDDD`` and isolates their P-well. ``wells`` splits the N-well of the flattened cell into a digital and an analog part and requires the following:
+
+- Every analog N-well keeps at least 10 um, measured as euclidean distance, from the deep N-well merged with the digital N-well, so the part of the ring outside ``dnwell`` counts. A well at exactly 10 um passes, and a well that touches or overlaps that region fails.
+- Every instance of a cell whose name starts with ``sky130_fd_sc_hd__``, at any depth of the hierarchy, lies inside ``dnwell`` where it is placed, with its own transformation and those of every cell above it. Its box may touch the edge of ``dnwell`` from inside.
+
+Every drawn N-well shape of the flattened cell is classified on its own, before the shapes are merged. A shape that overlaps or touches ``dnwell`` belongs to the digital N-well, whatever its size and however far it reaches outside, and every other shape is an analog N-well. An N-well drawn across the edge of the deep N-well is therefore taken as part of the digital well, and the analog wells must keep their distance from it as well. Because drawn shapes are classified rather than merged polygons, a well drawn apart from the ring that touches the ring stays analog and fails, instead of merging into the digital well.
+
+The least distance is searched with KLayout's separation check over a radius that starts just past the limit and doubles until a pair of edges is found, and it is computed exactly from the coordinates of the nearest pair, because KLayout rounds distances to the database unit. The report gives it floored to 1 nm, with the point on the analog well and the point on the deep N-well region between which it lies.
+
+The box of a standard cell is the bounding box of its ``prBoundary`` shapes. Without ``prBoundary`` it is the bounding box of its ``nwell``, ``diff`` and ``tap`` shapes, and a cell with none of these fails, because it cannot be placed. The kit's GDS of the ``sky130_fd_sc_hd`` cells has no ``prBoundary`` (the cell outline is on 236/0), and Magic copies that GDS unchanged for a cell placed from the kit's Magic view. The cells of a decoder row written by Magic are therefore judged by their N-well and diffusion. For ``sky130_fd_sc_hd__inv_1`` that box is 0.19 um wider than the outline on each side and begins 0.235 um above its lower edge.
+
+The command prints one line for the deep N-well (polygons and box), one for the digital N-well (shapes and how far they reach past the bounding box of ``dnwell``), one for the analog N-wells (count, least distance with the limit and where it lies, or the wells that touch), and one for the standard cells (instances, distinct cells, and how many lie inside, partly outside and wholly outside, with the first one outside). A cell without analog N-wells or without standard cells gets a line that says so, and neither is a failure by itself.
+
+The check judges geometry only. The separation of ``VSSA`` from ``VSSD`` and of ``VDDA`` from ``VDDD`` in the extracted netlist is left to LVS, and the kit's width, spacing and enclosure rules of ``dnwell`` and its ring to DRC. Wells of other kinds (P-wells, the isolated P-well inside the deep N-well, high-voltage wells) are not judged. Magic writes the N-well of one cell as rectangles cut from its merged paint, so a well drawn in the same cell as the ring and touching it is written as part of the ring's rectangles and reads as digital. The reach printed on the digital N-well line shows such a well (0.4 um for a ring alone), but no limit is set on it. In the block the analog wells and the ring come from different cells, which keeps them apart.
+
+No cell of the project holds a deep N-well yet, so ``wells`` and ``all`` have been run only on the small hand-drawn layouts of their tests, which ``tests/cases/well_cases.py`` writes. On its case ``exact_limit`` (one analog well 10 um from the ring), ``python3 -m padweave.substrate wells`` reports a least distance of 10.000 um and passes, and on ``one_step_short`` it reports 9.995 um and fails.

@@ -1,6 +1,8 @@
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -11,9 +13,13 @@ LAYERS = {
     "diff": tech.GDS_DIFF,
     "tap": tech.GDS_TAP,
     "nwell": tech.GDS_NWELL,
+    "dnwell": tech.GDS_DNWELL,
     "nsdm": tech.GDS_NSDM,
     "psdm": tech.GDS_PSDM,
+    "boundary": tech.GDS_PR_BOUNDARY,
 }
+
+WELL_DISTANCE_UM = 10.0
 
 
 class SubstrateError(ValueError):
@@ -50,12 +56,28 @@ class Flat:
     cell: str
     dbu: float
     regions: dict
+    layout: db.Layout
+    top: db.Cell
 
     def um(self, value):
         return f"{value * self.dbu:.3f}"
 
     def place(self, box):
         return f"({self.um(box.left)}, {self.um(box.bottom)}) to ({self.um(box.right)}, {self.um(box.top)}) um"
+
+    def point(self, x, y):
+        return f"({self.um(float(x))}, {self.um(float(y))})"
+
+    def shapes(self, name):
+        """The flattened shapes of one layer, each kept on its own."""
+        index = self.layout.find_layer(*LAYERS[name])
+        region = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+        region.merged_semantics = False
+        return region
+
+
+def counted(number, noun, plural=None):
+    return f"{number} {noun if number == 1 else plural or noun + 's'}"
 
 
 def layer_name(name):
@@ -92,7 +114,7 @@ def load(gds_path, cell=None, required=(), optional=()):
         if name in required and region.is_empty():
             raise SubstrateError(f"{chosen.name} in {path} has no shapes on {layer_name(name)}")
         regions[name] = region
-    return Flat(path, chosen.name, layout.dbu, regions)
+    return Flat(path, chosen.name, layout.dbu, regions, layout, chosen)
 
 
 def ring(flat, report, label, taps):
@@ -129,7 +151,7 @@ def check_rings(gds_path, cell=None):
     regions = flat.regions
     report = Report("rings")
     report.add(f"substrate rings: {flat.cell} of {flat.path}, guard rings only "
-               "(the well separation is not checked by this command yet)")
+               "(the well separation is checked by the wells command)")
 
     # rings
     p_taps = (regions["tap"] & regions["psdm"]) - regions["nwell"]
@@ -163,28 +185,228 @@ def check_rings(gds_path, cell=None):
     return report
 
 
-CHECKS = {"rings": check_rings}
+# exact distances between segments, in squared database units
+
+def point_to_segment(point, start, end):
+    """Squared distance from a point to a segment, and the nearest point of the segment."""
+    px, py = point
+    ax, ay = start
+    bx, by = end
+    dx, dy = bx - ax, by - ay
+    length = dx * dx + dy * dy
+    along = (px - ax) * dx + (py - ay) * dy
+    if length == 0 or along <= 0:
+        return (px - ax) ** 2 + (py - ay) ** 2, (ax, ay)
+    if along >= length:
+        return (px - bx) ** 2 + (py - by) ** 2, (bx, by)
+    cross = dx * (py - ay) - dy * (px - ax)
+    t = Fraction(along, length)
+    return Fraction(cross * cross, length), (ax + t * dx, ay + t * dy)
+
+
+def segment_distance(first, second):
+    """Squared distance between two segments that do not cross, with the nearest point on each."""
+    candidates = []
+    for point in first:
+        squared, nearest = point_to_segment(point, *second)
+        candidates.append((squared, point, nearest))
+    for point in second:
+        squared, nearest = point_to_segment(point, *first)
+        candidates.append((squared, nearest, point))
+    return min(candidates, key=lambda candidate: candidate[0])
+
+
+def ends(edge):
+    return (edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)
+
+
+def least_distance(wells, keep_out, limit):
+    """Least euclidean distance from one region to another that it does not touch.
+
+    The separation check finds the candidate edges within a radius that starts just past the limit
+    and doubles until a pair is found. The distance of each pair is computed here, exactly, because
+    KLayout rounds it to the database unit. Returns the squared distance with the nearest point on
+    each region, or None when the radius has passed both regions.
+    """
+    span = wells.bbox() + keep_out.bbox()
+    reach = span.width() + span.height()
+    radius = limit + 1
+    while True:
+        pairs = wells.separation_check(keep_out, radius, True, db.Metrics.Euclidian)
+        if pairs.count():
+            return min((segment_distance(ends(pair.first), ends(pair.second)) for pair in pairs.each()),
+                       key=lambda found: found[0])
+        if radius > reach:
+            return None
+        radius *= 2
+
+
+# well separation
+
+def standard_cell_box(layout, cell):
+    """Box of a standard cell, from its prBoundary, else from its N-well, diffusion and tap.
+
+    The kit's own GDS of the sky130_fd_sc_hd cells carries its outline on 236/0 and nothing on
+    prBoundary, and Magic copies that GDS unchanged for a cell placed from the kit's Magic view, so
+    such a cell is judged by its N-well and diffusion. That box is 0.19 um wider than the outline
+    on both sides and its lower edge is the diffusion's, 0.235 um above the outline's.
+    """
+    for names in (("boundary",), ("nwell", "diff", "tap")):
+        box = db.Box()
+        for name in names:
+            index = layout.find_layer(*LAYERS[name])
+            if index is not None:
+                box += cell.bbox(index)
+        if not box.empty():
+            return box
+    return None
+
+
+def standard_cells(flat):
+    """Every placed standard cell below the checked cell, as (name, placed polygon or None)."""
+    boxes = {}
+    placed = []
+    instances = flat.top.begin_instances_rec()
+    while not instances.at_end():
+        cell = instances.inst_cell()
+        if cell.name.startswith(tech.STD_CELL_PREFIX):
+            if cell.cell_index() not in boxes:
+                boxes[cell.cell_index()] = standard_cell_box(flat.layout, cell)
+            box = boxes[cell.cell_index()]
+            transformation = instances.trans() * instances.inst_trans()
+            placed.append((cell.name, None if box is None else db.Polygon(box).transformed(transformation)))
+        instances.next()
+    return placed
+
+
+def check_standard_cells(flat, report, deep):
+    placed = standard_cells(flat)
+    if not placed:
+        report.add(f"standard cells: no instance of a {tech.STD_CELL_PREFIX}* cell")
+        return
+
+    kinds = len({name for name, _ in placed})
+    unplaceable = [name for name, polygon in placed if polygon is None]
+    partly, wholly = [], []
+    for name, polygon in placed:
+        if polygon is None:
+            continue
+        region = db.Region(polygon)
+        if (region - deep).is_empty():
+            continue
+        (partly if region.overlapping(deep).count() else wholly).append((name, polygon))
+    inside = len(placed) - len(unplaceable) - len(partly) - len(wholly)
+    line = (f"standard cells: {counted(len(placed), 'instance')} of {counted(kinds, 'cell')} "
+            f"named {tech.STD_CELL_PREFIX}*, "
+            f"{inside} inside the deep N-well, {len(partly)} partly outside, {len(wholly)} wholly outside")
+
+    if unplaceable:
+        reason = f"standard cell {unplaceable[0]} has no prBoundary, nwell, diff or tap shape to place it by"
+        report.add(f"{line}, {len(unplaceable)} without a box", reason)
+    elif partly or wholly:
+        name, polygon = (partly + wholly)[0]
+        reason = f"{counted(len(partly) + len(wholly), 'standard cell')} not inside the deep N-well"
+        report.add(f"{line}, first {name} at {flat.place(polygon.bbox())}", reason)
+    else:
+        report.add(line)
+
+
+def check_wells(gds_path, cell=None, distance_um=WELL_DISTANCE_UM):
+    """Analog N-wells at least distance_um from the deep N-well, and every standard cell inside it."""
+    flat = load(gds_path, cell, required=("dnwell",))
+    deep = flat.regions["dnwell"]
+    limit = round(distance_um / flat.dbu)
+    report = Report("wells")
+    report.add(f"substrate wells: {flat.cell} of {flat.path}, well separation and standard-cell placement "
+               "(the guard rings are checked by the rings command)")
+    report.add(f"deep N-well: {counted(deep.count(), 'polygon')}, box {flat.place(deep.bbox())}")
+
+    # each drawn n-well shape on its own, so that a well drawn apart but touching the ring stays analog
+    shapes = flat.shapes("nwell")
+    digital = shapes.interacting(deep)
+    analog = shapes.not_interacting(deep).merged()
+    keep_out = (deep + digital).merged()
+    outer, inner = keep_out.bbox(), deep.bbox()
+    reach = max(inner.left - outer.left, inner.bottom - outer.bottom,
+                outer.right - inner.right, outer.top - inner.top)
+    report.add(f"digital N-well: {counted(digital.count(), 'shape')} overlapping or touching the deep N-well, "
+               f"reaching {flat.um(reach)} um past its box")
+
+    # analog wells
+    wells = analog.count()
+    label = f"analog N-wells: {counted(wells, 'well')}"
+    touching = analog.interacting(keep_out)
+    if not wells:
+        report.add(f"{label}, nothing to keep {flat.um(limit)} um away")
+    elif not touching.is_empty():
+        reason = f"{counted(touching.count(), 'analog N-well')} touching or overlapping the digital N-well"
+        report.add(f"{label}, {touching.count()} touching or overlapping the digital N-well, "
+                   f"first at {flat.place(touching.bbox())}", reason)
+    else:
+        found = least_distance(analog, keep_out, limit)
+        if found is None:
+            raise SubstrateError(f"no distance found between the analog N-wells and the deep N-well of {flat.cell}")
+        squared, near, far = found
+        # floored to the database unit, so that a distance just short of the limit never prints as the limit
+        distance = math.isqrt(math.floor(squared))
+        line = (f"{label}, least distance {flat.um(distance)} um to the deep N-well and its digital N-well "
+                f"(limit {flat.um(limit)} um), from {flat.point(*near)} to {flat.point(*far)} um")
+        if squared >= limit * limit:
+            report.add(line)
+        else:
+            reason = f"analog N-well {flat.um(distance)} um from the deep N-well, less than {flat.um(limit)} um"
+            report.add(line, reason)
+
+    check_standard_cells(flat, report, deep)
+    return report
+
+
+CHECKS = {"rings": check_rings, "wells": check_wells}
+
+
+def run(check, gds_path, cell):
+    """Print the lines and the verdict of one half, and return its exit code and verdict."""
+    try:
+        report = CHECKS[check](gds_path, cell)
+    except SubstrateError as error:
+        print(f"padweave.substrate: {error}", file=sys.stderr)
+        verdict = f"{check}: FAIL cannot run: {error}"
+        print(verdict)
+        return 2, verdict
+    for line in report.lines:
+        print(line)
+    print(report.verdict)
+    return (0 if report.passed else 1), report.verdict
+
+
+def run_all(gds_path, cell, array_cell):
+    codes, verdicts = zip(run("rings", gds_path, array_cell or cell), run("wells", gds_path, cell))
+    failed = [verdict for code, verdict in zip(codes, verdicts) if code]
+    print("substrate: PASS" if not failed else f"substrate: FAIL {failed[0].replace(': FAIL ', ': ', 1)}")
+    return max(codes)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m padweave.substrate",
                                      description="Substrate checks on a GDS written by Magic.")
     commands = parser.add_subparsers(dest="command", required=True, metavar="CHECK")
-    rings = commands.add_parser("rings", help="P+ and N+ guard rings around every diffusion shape")
-    rings.add_argument("gds", metavar="GDS")
-    rings.add_argument("--cell", metavar="NAME", help="cell to flatten (default: the single top cell)")
+    helps = {
+        "rings": "P+ and N+ guard rings around every diffusion shape",
+        "wells": "analog N-wells away from the deep N-well, standard cells inside it",
+        "all": "rings on the array cell and wells on the cell, with one verdict",
+    }
+    for name, text in helps.items():
+        command = commands.add_parser(name, help=text)
+        command.add_argument("gds", metavar="GDS")
+        command.add_argument("--cell", metavar="NAME", help="cell to flatten (default: the single top cell)")
+        if name == "all":
+            command.add_argument("--array-cell", metavar="NAME",
+                                 help="cell that the rings half flattens (default: the same as --cell)")
     arguments = parser.parse_args(argv)
 
-    try:
-        report = CHECKS[arguments.command](arguments.gds, arguments.cell)
-    except SubstrateError as error:
-        print(f"padweave.substrate: {error}", file=sys.stderr)
-        print(f"{arguments.command}: FAIL cannot run: {error}")
-        return 2
-    for line in report.lines:
-        print(line)
-    print(report.verdict)
-    return 0 if report.passed else 1
+    if arguments.command == "all":
+        return run_all(arguments.gds, arguments.cell, arguments.array_cell)
+    return run(arguments.command, arguments.gds, arguments.cell)[0]
 
 
 if __name__ == "__main__":

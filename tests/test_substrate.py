@@ -110,7 +110,7 @@ DIFFUSION = {
 def test_built_cells_pass(name):
     report = check_rings(built(name))
     assert report.passed, report.lines
-    assert "well separation is not checked" in report.lines[0]
+    assert "well separation is checked by the wells command" in report.lines[0]
 
 
 def test_figures_of_the_tile():

@@ -12,6 +12,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
+# standard cells
+STD_CELL_PREFIX = "sky130_fd_sc_hd__"
+
 # magic layer types
 NWELL = "nwell"
 NDIFF = "ndiff"
@@ -37,11 +40,13 @@ MET2 = "metal2"
 ROUTING = (LI, MET1, MET2)
 
 # gds layer and datatype of the layers that the substrate check reads, as magic writes them
+GDS_DNWELL = (64, 18)
 GDS_NWELL = (64, 20)
 GDS_DIFF = (65, 20)
 GDS_TAP = (65, 44)
 GDS_NSDM = (93, 44)
 GDS_PSDM = (94, 20)
+GDS_PR_BOUNDARY = (235, 4)
 
 # diffusion and tap (difftap.3, .8, .10, .11)
 DIFF_SPACE = 270

@@ -39,7 +39,7 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 | `padweave/tech/sky130.py` | Design rules, layers and device names of the kit |
 | `padweave/magic.py` | Magic Tcl writer and runner |
 | `padweave/layout/` | Primitives and test cells (`python3 -m padweave.layout`), and pictures of built cells (`python3 -m padweave.layout.picture GDS PNG`, `make pictures`) |
-| `padweave/substrate.py` | The project's substrate check: the guard rings of a cell (`python3 -m padweave.substrate rings GDS`) |
+| `padweave/substrate.py` | The project's substrate check: the guard rings of a cell (`python3 -m padweave.substrate rings GDS`), the separation of the analog N-wells from the deep N-well and the standard cells inside it (`wells GDS`), and both on one file (`all GDS`) |
 | `padweave/sizing/` | Unit sizing from the mismatch budget, switch and driver sizing, headroom |
 | `padweave/codemap.py` | Code-mapping check of the `dac8` schematic |
 | `padweave/bins.py` | Devices on interior bin edges of the kit's models and their operating points at the edges (`python3 -m padweave.bins list` or `check`, `doc/bin_edges.rst`) |
