@@ -20,7 +20,7 @@ BENCHES := bias_startup static mc psrr fft settle ripple
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 STIMULI := static mc psrr fft settle ripple
 
-.PHONY: all packages layout netlist benches sizing codemap test check characterise tile-mismatch results pictures clean
+.PHONY: substrate all packages layout netlist benches sizing codemap test check characterise tile-mismatch results pictures clean
 
 all: packages layout netlist benches
 
@@ -98,7 +98,13 @@ tile-mismatch: all
 results: characterise tile-mismatch
 
 # tests and sign-off
-test: all
+# the substrate check: the rings of the source array, and both halves on every cell that holds
+# both domains
+substrate: layout
+	$(PYTHON) -m padweave.substrate rings build/gds/source_array.gds
+	$(PYTHON) -m padweave.substrate all build/gds/well_separation.gds --array-cell separation_tile
+
+test: all substrate
 	$(PYTHON) -m pytest -q --durations=15
 
 check: test

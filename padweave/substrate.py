@@ -17,6 +17,7 @@ LAYERS = {
     "nsdm": tech.GDS_NSDM,
     "psdm": tech.GDS_PSDM,
     "boundary": tech.GDS_PR_BOUNDARY,
+    "outline": tech.GDS_CELL_OUTLINE,
 }
 
 WELL_DISTANCE_UM = 10.0
@@ -244,22 +245,18 @@ def least_distance(wells, keep_out, limit):
 # well separation
 
 def standard_cell_box(layout, cell):
-    """Box of a standard cell, from its prBoundary, else from its N-well, diffusion and tap.
+    """Box of a standard cell: its outline (prBoundary, or the 236/0 outline that the kit's own
+    GDS of the sky130_fd_sc_hd cells carries) joined with its N-well, diffusion and tap.
 
-    The kit's own GDS of the sky130_fd_sc_hd cells carries its outline on 236/0 and nothing on
-    prBoundary, and Magic copies that GDS unchanged for a cell placed from the kit's Magic view, so
-    such a cell is judged by its N-well and diffusion. That box is 0.19 um wider than the outline
-    on both sides and its lower edge is the diffusion's, 0.235 um above the outline's.
+    Magic copies the kit's GDS unchanged for a cell placed from the kit's Magic view, so the
+    outline there is on 236/0. The N-well reaches 0.19 um past the outline on both sides.
     """
-    for names in (("boundary",), ("nwell", "diff", "tap")):
-        box = db.Box()
-        for name in names:
-            index = layout.find_layer(*LAYERS[name])
-            if index is not None:
-                box += cell.bbox(index)
-        if not box.empty():
-            return box
-    return None
+    box = db.Box()
+    for name in ("boundary", "outline", "nwell", "diff", "tap"):
+        index = layout.find_layer(*LAYERS[name])
+        if index is not None:
+            box += cell.bbox(index)
+    return None if box.empty() else box
 
 
 def standard_cells(flat):

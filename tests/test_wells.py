@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 from padweave import substrate
-from padweave.substrate import SubstrateError, check_wells, least_distance
+from padweave.substrate import SubstrateError, check_rings, check_wells, least_distance
+from padweave.tech import sky130 as tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -129,7 +130,7 @@ def test_standard_cell_judged_where_placed(tmp_path, x, passed):
     report = check_wells(well_cases.standard_cell_turned(tmp_path / "case.gds", x))
     assert report.passed is passed, report.lines
     if not passed:
-        assert "at (-0.720, 5.000) to (2.000, 6.380) um" in line(report, "standard cells:")
+        assert "at (-0.720, 4.810) to (2.190, 6.570) um" in line(report, "standard cells:")
 
 
 @pytest.mark.parametrize("x, passed", [(190, True), (185, False)])
@@ -230,3 +231,48 @@ def test_all_cannot_run_without_a_deep_well(tmp_path, capsys):
     assert result == 2
     assert "rings: PASS" in lines
     assert lines[-1].startswith("substrate: FAIL wells: cannot run: ")
+
+
+# the built separation cell
+
+SEPARATION = Path(__file__).resolve().parent.parent / "build" / "gds" / "well_separation.gds"
+
+
+def test_built_separation_cell_passes_both_halves():
+    assert SEPARATION.is_file(), f"{SEPARATION} is missing; make layout writes it"
+    wells = check_wells(SEPARATION)
+    assert wells.passed, wells.lines
+    assert any("least distance 10.000 um" in text for text in wells.lines)
+    assert any("34 inside the deep N-well" in text for text in wells.lines)
+    assert check_rings(SEPARATION, cell="separation_tile").passed
+
+
+def moved_tile(tmp_path, dx):
+    layout = db.Layout()
+    layout.read(str(SEPARATION))
+    top = layout.top_cell()
+    tile = layout.cell("separation_tile").cell_index()
+    for instance in list(top.each_inst()):
+        if instance.cell_index == tile:
+            instance.transform(db.Trans(round(dx / layout.dbu / 1000), 0))
+    path = tmp_path / "moved.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_analog_well_at_9_9_um_fails(tmp_path):
+    report = check_wells(moved_tile(tmp_path, -100))
+    assert report.verdict.startswith("wells: FAIL")
+    assert any("least distance 9.900 um" in text for text in report.lines)
+
+
+def test_row_cell_moved_out_of_the_deep_nwell_fails(tmp_path):
+    layout = db.Layout()
+    layout.read(str(SEPARATION))
+    row = layout.cell("separation_decoder")
+    first = next(instance for instance in row.each_inst()
+                 if layout.cell(instance.cell_index).name.startswith(tech.STD_CELL_PREFIX))
+    first.transform(db.Trans(0, round(-3.0 / layout.dbu)))
+    path = tmp_path / "cell_out.gds"
+    layout.write(str(path))
+    assert check_wells(path).verdict == "wells: FAIL 1 standard cell not inside the deep N-well"

@@ -50,6 +50,8 @@ GDS_TAP = (65, 44)
 GDS_NSDM = (93, 44)
 GDS_PSDM = (94, 20)
 GDS_PR_BOUNDARY = (235, 4)
+# the outline of the kit's standard cells in its GDS (areaid.standardc)
+GDS_CELL_OUTLINE = (236, 0)
 
 # diffusion and tap (difftap.3, .8, .10, .11)
 DIFF_SPACE = 270
