@@ -173,8 +173,16 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
      - One 1-unit switch pair inside an N+ ring, inside a P+ ring
      - ``VDDA VSSA COM GP GN OUTP OUTN``
      - 93.904
+   * - ``decoder``
+     - The decoder row in its deep N-well, described below
+     - ``T[1]`` to ``T[15] B[3]`` to ``B[0] D[7]`` to ``D[0] VDDD VSSD``
+     - 1428.5
+   * - ``well_separation``
+     - The decoder row and, 10 um from its deep N-well, the tile in its rings
+     - the ports of both
+     - 2949.1
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added ``source_array`` and the tap strip of the unit, where every cell passed DRC, LVS and pex (``source_array``: 648 devices and 23 ports match, 3237 fF of wiring). ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added ``source_array`` and the tap strip of the unit, where every cell passed DRC, LVS and pex (``source_array``: 648 devices and 23 ports match, 3237 fF of wiring). The areas of ``decoder`` and ``well_separation`` come from the same command on the commit that added them, where all nine cells passed (``decoder``: 202 devices and 29 ports match, 347.3 fF of wiring; ``well_separation``: 234 devices and 37 ports). ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
 
 The areas of ``switch_pair_16`` and ``switch_pair_1`` are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that joined the switch pair and the source array, where all seven cells passed DRC, LVS and pex with the areas above. The same run gave 59.68 fF of wiring capacitance (``CELL.wiring_fF``) for ``switch_pair_16`` and 13.29 fF for ``switch_pair_1``, rings and exits included. ``signoff extract signoff/dac8.toml switch_pair_16`` extracted 32 fingers of 0.995 um x 0.35 um, 16 on ``GP`` between ``COM`` and ``OUTP`` and 16 on ``GN`` between ``COM`` and ``OUTN``, all with their body on ``VDDA``. In each test cell the pair's ``VDDA`` strap runs on to the N+ ring, ``VDDA`` leaves that ring on met2 to the left edge, ``GP`` and ``GN`` leave over the top of both rings and ``COM``, ``OUTP`` and ``OUTN`` over the bottom, all on met2. ``tests/test_switch_pair.py`` compares every drawn finger with the per-unit size of the schematic netlist exactly, and checks equal total widths, equal centroids for 2 units and more, and equal port positions for every size.
 
@@ -214,6 +222,19 @@ The units keep their rows of ``VDDA``, ``VBP`` and ``VBC`` straps, as in the til
 Each channel has one met2 drain line in each core column that holds its units, on a track of its own in that column (at most 8 of the 13 tracks are taken in any column). The line runs from the channel's lowest unit in the column up over the dummy row and both rings into a channel area above the P+ ring, where it meets a met1 bus of its channel. From each bus a met2 riser, on a track that no drain line of its column takes, runs to the top edge, where the 19 ports ``M1`` to ``M15`` and ``L3`` to ``L0`` stand from left to right in the order of the switch row, each within a few um of its place at a pitch of 5.65 um (the width of the P+ ring divided by 19).
 
 The cell is 107.69 um x 98.895 um (10650 um2). Its GDS outline runs 0.125 um past the P+ ring, where the implant of the ring ends. ``make pictures`` writes ``build/pictures/source_array.png`` (1600 pixels wide, about 440 kB, so it is not committed) with ``python3 -m padweave.layout.picture``, a KLayout script that draws the top cell of a GDS with the kit's layer colours. The picture shows the 18 x 18 units in their rows of straps, the drain lines running up through the array and over the rings, and the 19 buses with their risers above.
+
+Standard-cell row
+-----------------
+
+``stdcell_row(netlist, outputs)`` draws the subcircuit of a SPICE netlist written by xschem as one row of the kit's ``sky130_fd_sc_hd`` cells. Magic places each cell from the kit's own view on its search path, so no kit layout is copied or redrawn, and the GDS that Magic writes carries the kit's GDS of each cell. A tap cell (``tapvpwrvgnd_1``) opens and closes the row, and one more stands wherever the next cell would leave more than 13 um between taps (``FP_TAPCELL_DIST`` of the kit's OpenLane set-up). With ``width`` given, fill cells (``fill_8`` down to ``fill_1``) and taps close the row to that width. The gates that drive the ports named in ``outputs`` stand last, in that order, and the others before them in netlist order.
+
+The row sits in a deep N-well. Its N-well ring overlaps the edge of ``dnwell`` by 1.03 um inside and 0.4 um outside and carries an N+ tap ring on met1, which the ``VPWR`` rails of the row join at both ends, so the ring is on the power net of the row (``VDDD``). The N-well is filled over the upper half of the row up to the ring, and the isolated P-well below, 1 um from the cells on three sides, is tied to the ground net of the row (``VSSD``) by the tap cells alone.
+
+Every signal pin gets an mcon on its ``li1`` pin, a met1 pad and a via1, each at an x of its own at least 0.41 um from the next, and a met2 line down from there. Below the ring runs one met3 track for each net that has more than one pin, and each line ends on its net's track with a via2. An output port driven by a single pin runs straight down to the bottom edge, so the outputs stand there in the order given. The other ports leave their tracks on met2 at free places, and the supplies leave the ``VGND`` rail and the bottom side of the ring, all to the bottom edge, which faces the channel strip. A netlist with a cell that the kit does not have, an instance with more or fewer pins than its cell, a net with a single pin that is no port, a port that reaches no cell, or more than one power or ground net is refused with an error that names it.
+
+``decoder`` is the test cell of ``xschem/decoder.sch``: the 25 ``a21o_1`` and the ``conb_1`` of its netlist among 8 tap cells in a row 74.06 um long, 16 met3 tracks, and the cell 78.92 um x 18.1 um with the ring and the tracks. Its outputs stand at the bottom edge in the order of the switch row, ``T[1]`` to ``T[15]`` for ``M1`` to ``M15`` and then ``B[3]`` to ``B[0]`` for ``L3`` to ``L0``, followed by ``D[7]`` to ``D[0]``, ``VDDD`` and ``VSSD``. The row is built from ``build/netlist/decoder.spice``, so ``make`` draws it again whenever the schematic changes. In the extracted netlist of ``signoff run`` every ``nfet_01v8`` of the row has its body on ``VSSD``, so the cells inside the deep N-well keep their P-well on one net. ``make pictures`` writes ``build/pictures/decoder.png`` (about 60 kB, not committed), which shows the row inside its ring and the tracks below it.
+
+``well_separation`` holds a copy of the decoder row and, 10 um from the outer edge of its N-well ring, a copy of ``unit_source_tile`` with its N+ ring on ``VDDA`` and P+ ring on ``VSSA``. Its schematic is the decoder and the tile side by side, so LVS passes only where extraction keeps ``VDDA``, ``VSSA``, ``VDDD`` and ``VSSD`` as four nets. The P+ ring taps the substrate on ``VSSA``, and ``VSSD`` reaches only the isolated P-well, so no substrate marker is drawn. The copies have names of their own (``separation_decoder``, ``separation_tile``), because a subcell is written without the labels of the test cell of the same name, and ``python3 -m padweave.layout`` refuses a cell with a subcell named like a test cell.
 
 Build
 -----
@@ -255,10 +276,10 @@ Each half prints one line for each item with its figures, and a last line ``ring
      - Use
    * - ``diff``
      - 65/20
-     - shapes that must lie inside both rings, and the box of a standard cell without ``prBoundary``
+     - shapes that must lie inside both rings, and part of the box of a standard cell
    * - ``tap``
      - 65/44
-     - both rings, and the box of a standard cell without ``prBoundary``
+     - both rings, and part of the box of a standard cell
    * - ``nsdm``
      - 93/44
      - selects the N+ ring
@@ -273,7 +294,10 @@ Each half prints one line for each item with its figures, and a last line ``ring
      - the deep N-well, required by ``wells``
    * - ``prBoundary``
      - 235/4
-     - the box of a standard cell
+     - part of the box of a standard cell
+   * - outline of a kit cell
+     - 236/0
+     - part of the box of a standard cell
 
 The layer numbers are held in ``padweave.tech.sky130``. ``dnwell`` and the layers of the rings are those of the kit's KLayout DRC deck and of Magic's GDS rules. ``prBoundary`` is the cell boundary layer of Magic's GDS rules and of the kit's KLayout layer properties, and the DRC deck does not read it.
 
@@ -304,10 +328,10 @@ Every drawn N-well shape of the flattened cell is classified on its own, before 
 
 The least distance is searched with KLayout's separation check over a radius that starts just past the limit and doubles until a pair of edges is found, and it is computed exactly from the coordinates of the nearest pair, because KLayout rounds distances to the database unit. The report gives it floored to 1 nm, with the point on the analog well and the point on the deep N-well region between which it lies.
 
-The box of a standard cell is the bounding box of its ``prBoundary`` shapes. Without ``prBoundary`` it is the bounding box of its ``nwell``, ``diff`` and ``tap`` shapes, and a cell with none of these fails, because it cannot be placed. The kit's GDS of the ``sky130_fd_sc_hd`` cells has no ``prBoundary`` (the cell outline is on 236/0), and Magic copies that GDS unchanged for a cell placed from the kit's Magic view. The cells of a decoder row written by Magic are therefore judged by their N-well and diffusion. For ``sky130_fd_sc_hd__inv_1`` that box is 0.19 um wider than the outline on each side and begins 0.235 um above its lower edge.
+The box of a standard cell is the bounding box of its ``prBoundary`` (235/4) and outline (236/0) shapes together with its ``nwell``, ``diff`` and ``tap`` shapes, and a cell with none of these fails, because it cannot be placed. The kit's GDS of the ``sky130_fd_sc_hd`` cells has its outline on 236/0 and no ``prBoundary``, and Magic copies that GDS unchanged for a cell placed from the kit's Magic view. Taking the outline and the N-well together, a cell whose outline leaves the deep N-well at the bottom, below its diffusion, still fails, and so does one whose N-well (0.19 um past the outline on each side) leaves it.
 
 The command prints one line for the deep N-well (polygons and box), one for the digital N-well (shapes and how far they reach past the bounding box of ``dnwell``), one for the analog N-wells (count, least distance with the limit and where it lies, or the wells that touch), and one for the standard cells (instances, distinct cells, and how many lie inside, partly outside and wholly outside, with the first one outside). A cell without analog N-wells or without standard cells gets a line that says so, and neither is a failure by itself.
 
 The check judges geometry only. The separation of ``VSSA`` from ``VSSD`` and of ``VDDA`` from ``VDDD`` in the extracted netlist is left to LVS, and the kit's width, spacing and enclosure rules of ``dnwell`` and its ring to DRC. Wells of other kinds (P-wells, the isolated P-well inside the deep N-well, high-voltage wells) are not judged. Magic writes the N-well of one cell as rectangles cut from its merged paint, so a well drawn in the same cell as the ring and touching it is written as part of the ring's rectangles and reads as digital. The reach printed on the digital N-well line shows such a well (0.4 um for a ring alone), but no limit is set on it. In the block the analog wells and the ring come from different cells, which keeps them apart.
 
-No cell of the project holds a deep N-well yet, so ``wells`` and ``all`` have been run only on the small hand-drawn layouts of their tests, which ``tests/cases/well_cases.py`` writes. On its case ``exact_limit`` (one analog well 10 um from the ring), ``python3 -m padweave.substrate wells`` reports a least distance of 10.000 um and passes, and on ``one_step_short`` it reports 9.995 um and fails.
+On the small hand-drawn layouts of the tests, which ``tests/cases/well_cases.py`` writes, ``python3 -m padweave.substrate wells`` reports a least distance of 10.000 um and passes on the case ``exact_limit`` (one analog well 10 um from the ring), and 9.995 um and fails on ``one_step_short``. ``make check`` runs ``python3 -m padweave.substrate rings build/gds/source_array.gds`` and ``python3 -m padweave.substrate all build/gds/well_separation.gds --array-cell separation_tile``. On ``well_separation`` the second finds the deep N-well of the decoder row with its 38 digital N-well shapes reaching 0.400 um past it, one analog N-well at a least distance of 10.000 um, and 34 standard cells inside, and passes both halves. ``tests/test_wells.py`` moves the analog tile of a copy 0.1 um closer, which reads 9.900 um and fails, and moves one standard cell of a copy 3 um down, out of the deep N-well, which fails.

@@ -1,6 +1,6 @@
 # Padweave
 
-Padweave is a Python library that writes Magic Tcl for analog layout primitives on SKY130: a unit current source with dummies, P+ and N+ guard rings, a common-centroid source array and a matched switch pair, and in later steps shielded routes and a standard-cell row. Its first block is `dac8`, an 8-bit segmented current-steering DAC on the 1.8 V devices, meant to sit beside digital logic. The arrays, switch pairs and rings are regenerated from source, never redrawn by hand.
+Padweave is a Python library that writes Magic Tcl for analog layout primitives on SKY130: a unit current source with dummies, P+ and N+ guard rings, a common-centroid source array, a matched switch pair and a row of standard cells in a deep N-well, and in a later step shielded routes. Its first block is `dac8`, an 8-bit segmented current-steering DAC on the 1.8 V devices, meant to sit beside digital logic. The arrays, switch pairs and rings are regenerated from source, never redrawn by hand.
 
 ## Use
 
