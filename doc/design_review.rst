@@ -44,7 +44,7 @@ Findings
      - "One MSB unit source 10 % narrower", read as one 4 uA unit, moves DNL by only -0.1 LSB, which the 0.5 LSB row cannot catch. The plan had silently widened it to all 16 units (-1.6 LSB).
      - blocks sign-off
      - Both readings are ``[[fault]]`` entries. The one-unit case stands as a listed miss, and the design is not weakened to catch it.
-     - Not built yet, step 6: both fault entries in ``signoff/dac8.toml``. The fault of the guard rings is built: ``guard_ring_deleted`` draws ``source_array`` without its N+ and P+ rings in a copy, and the guard-ring check ``python3 -m padweave.substrate rings build/gds/source_array.gds`` fails that copy (``tests/test_substrate.py`` holds its cases, ``doc/primitives.rst`` its rules). The check judges the guard-ring half of the substrate item only; the separation of the analog and digital wells comes with the decoder row.
+     - Not built yet, step 6: both fault entries in ``signoff/dac8.toml``. The fault of the guard rings is built: ``guard_ring_deleted`` draws ``source_array`` without its N+ and P+ rings in a copy, and the guard-ring check ``python3 -m padweave.substrate rings build/gds/source_array.gds`` fails that copy (``tests/test_substrate.py`` holds its cases, ``doc/primitives.rst`` its rules). Its second half, ``python3 -m padweave.substrate wells``, judges the separation of the analog N-wells from the deep N-well of the decoder row and the standard cells inside it, and ``make check`` runs both halves on ``well_separation``; the check on the whole ``dac8`` waits for its layout.
    * - 7
      - A switch-gate crossing at 40 % of ``VDDD`` turns both PMOS switches off together, because a switch turns off at 18 % to 32 % of ``VDDD`` across the corners. The common node then swings by about 0.5 V at each transition and the cascode leaves saturation at ss.
      - costs margin
