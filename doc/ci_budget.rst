@@ -742,3 +742,10 @@ The source array and the switch pair
 ------------------------------------
 
 Step 6a adds three test cells (``source_array``, ``switch_pair_16`` and ``switch_pair_1``) to the ``drc``, ``lvs`` and ``pex`` groups, the ``guard_ring_deleted`` fault, and the tests of the array, the switch pair, the substrate check, the gradient study and the picture script. ``signoff run signoff/dac8.toml --only drc,lvs,pex``, run three times on 8 cores after ``make layout netlist``, took 5.0 s to 5.2 s of wall time and 7.8 s to 8.0 s of user time on a clone of ``468161d`` (four layouts), and 8.2 s to 9.6 s of wall time and 18.2 s to 20.9 s of user time with the three new cells, so they add about 11 s of processor time. ``make layout`` writes the 13 Magic cells of the array (the dummy unit and 12 live units, one for each drain track in use) and the array itself in about 5 s. The new pytest files take about 4 s together.
+
+``bash .ci/run`` on a fresh clone of ``9b2f414``, which holds step 6a, on all 8 cores with an empty ``HOME``, took 26 min 30 s of wall time and 133.1 CPU-minutes of user time (1,243 tests passed, 2 listed misses, ``faults`` 6 of 6 in 167 s, ``SIGNOFF OPEN``). The ``guard_ring_deleted`` fault rebuilds the layouts of its copy and runs the guard-ring check, a few seconds of the 167 s. The run before step 6a, on ``468161d``, took 27 min 54 s and 124.5 CPU-minutes; the difference lies within the spread between runs of the benches on a shared machine.
+
+The decoder row
+---------------
+
+Step 6b adds the test cells ``decoder`` and ``well_separation``, the ``substrate`` target of ``make check`` and the tests of the row and of the well half of the substrate check. ``signoff run signoff/dac8.toml --only drc,lvs,pex`` with all nine cells, run three times on an otherwise idle machine, took 6.6 s to 7.0 s of wall time and 17.3 s to 18.3 s of user time. That is inside the spread of the runs with seven cells above, which ran beside other jobs, so the two cells add at most a few seconds. ``make substrate`` takes 0.6 s, and ``tests/test_stdcell_row.py`` with ``tests/test_wells.py`` 1.6 s.
