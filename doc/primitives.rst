@@ -176,13 +176,13 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
    * - ``decoder``
      - The decoder row in its deep N-well, described below
      - ``T[1]`` to ``T[15] B[3]`` to ``B[0] D[7]`` to ``D[0] VDDD VSSD``
-     - 1428.5
+     - 1944.7
    * - ``well_separation``
      - The decoder row and, 10 um from its deep N-well, the tile in its rings
      - the ports of both
-     - 2949.1
+     - 3668.7
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added ``source_array`` and the tap strip of the unit, where every cell passed DRC, LVS and pex (``source_array``: 648 devices and 23 ports match, 3237 fF of wiring). The areas of ``decoder`` and ``well_separation`` come from the same command on the commit that added them, where all nine cells passed (``decoder``: 202 devices and 29 ports match, 347.3 fF of wiring; ``well_separation``: 234 devices and 37 ports). ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added ``source_array`` and the tap strip of the unit, where every cell passed DRC, LVS and pex (``source_array``: 648 devices and 23 ports match, 3237 fF of wiring). The areas of ``decoder`` and ``well_separation`` come from the same command on the commit that added them, where all nine cells passed (``decoder``: 202 devices and 29 ports match, 387.9 fF of wiring; ``well_separation``: 234 devices and 37 ports). ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
 
 The areas of ``switch_pair_16`` and ``switch_pair_1`` are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that joined the switch pair and the source array, where all seven cells passed DRC, LVS and pex with the areas above. The same run gave 59.68 fF of wiring capacitance (``CELL.wiring_fF``) for ``switch_pair_16`` and 13.29 fF for ``switch_pair_1``, rings and exits included. ``signoff extract signoff/dac8.toml switch_pair_16`` extracted 32 fingers of 0.995 um x 0.35 um, 16 on ``GP`` between ``COM`` and ``OUTP`` and 16 on ``GN`` between ``COM`` and ``OUTN``, all with their body on ``VDDA``. In each test cell the pair's ``VDDA`` strap runs on to the N+ ring, ``VDDA`` leaves that ring on met2 to the left edge, ``GP`` and ``GN`` leave over the top of both rings and ``COM``, ``OUTP`` and ``OUTN`` over the bottom, all on met2. ``tests/test_switch_pair.py`` compares every drawn finger with the per-unit size of the schematic netlist exactly, and checks equal total widths, equal centroids for 2 units and more, and equal port positions for every size.
 
@@ -232,7 +232,7 @@ The row sits in a deep N-well. Its N-well ring overlaps the edge of ``dnwell`` b
 
 Every signal pin gets an mcon on its ``li1`` pin, a met1 pad and a via1, each at an x of its own at least 0.41 um from the next, and a met2 line down from there. Below the ring runs one met3 track for each net that has more than one pin, and each line ends on its net's track with a via2. An output port driven by a single pin runs straight down to the bottom edge, so the outputs stand there in the order given. The other ports leave their tracks on met2 at free places, and the supplies leave the ``VGND`` rail and the bottom side of the ring, all to the bottom edge, which faces the channel strip. A netlist with a cell that the kit does not have, an instance with more or fewer pins than its cell, a net with a single pin that is no port, a port that reaches no cell, or more than one power or ground net is refused with an error that names it.
 
-``decoder`` is the test cell of ``xschem/decoder.sch``: the 25 ``a21o_1`` and the ``conb_1`` of its netlist among 8 tap cells in a row 74.06 um long, 16 met3 tracks, and the cell 78.92 um x 18.1 um with the ring and the tracks. Its outputs stand at the bottom edge in the order of the switch row, ``T[1]`` to ``T[15]`` for ``M1`` to ``M15`` and then ``B[3]`` to ``B[0]`` for ``L3`` to ``L0``, followed by ``D[7]`` to ``D[0]``, ``VDDD`` and ``VSSD``. The row is built from ``build/netlist/decoder.spice``, so ``make`` draws it again whenever the schematic changes. In the extracted netlist of ``signoff run`` every ``nfet_01v8`` of the row has its body on ``VSSD``, so the cells inside the deep N-well keep their P-well on one net. ``make pictures`` writes ``build/pictures/decoder.png`` (about 60 kB, not committed), which shows the row inside its ring and the tracks below it.
+``decoder`` is the test cell of ``xschem/decoder.sch``: the 25 ``a21o_1`` and the ``conb_1`` of its netlist (74.06 um of cells and taps), filled out with 12 fill cells and 11 tap cells in all to a row of 102.58 um, so that with its ring the cell is exactly as wide as ``source_array`` (107.44 um between the outer edges of its rings). With the 16 met3 tracks below, the cell is 107.44 um x 18.1 um. Its outputs stand at the bottom edge in the order of the switch row, ``T[1]`` to ``T[15]`` for ``M1`` to ``M15`` and then ``B[3]`` to ``B[0]`` for ``L3`` to ``L0``, followed by ``D[7]`` to ``D[0]``, ``VDDD`` and ``VSSD``. The row is built from ``build/netlist/decoder.spice``, so ``make`` draws it again whenever the schematic changes. In the extracted netlist of ``signoff run`` every ``nfet_01v8`` of the row has its body on ``VSSD``, so the cells inside the deep N-well keep their P-well on one net. ``make pictures`` writes ``build/pictures/decoder.png`` (about 60 kB, not committed), which shows the row inside its ring and the tracks below it.
 
 ``well_separation`` holds a copy of the decoder row and, 10 um from the outer edge of its N-well ring, a copy of ``unit_source_tile`` with its N+ ring on ``VDDA`` and P+ ring on ``VSSA``. Its schematic is the decoder and the tile side by side, so LVS passes only where extraction keeps ``VDDA``, ``VSSA``, ``VDDD`` and ``VSSD`` as four nets. The P+ ring taps the substrate on ``VSSA``, and ``VSSD`` reaches only the isolated P-well, so no substrate marker is drawn. The copies have names of their own (``separation_decoder``, ``separation_tile``), because a subcell is written without the labels of the test cell of the same name, and ``python3 -m padweave.layout`` refuses a cell with a subcell named like a test cell.
 
@@ -334,4 +334,4 @@ The command prints one line for the deep N-well (polygons and box), one for the 
 
 The check judges geometry only. The separation of ``VSSA`` from ``VSSD`` and of ``VDDA`` from ``VDDD`` in the extracted netlist is left to LVS, and the kit's width, spacing and enclosure rules of ``dnwell`` and its ring to DRC. Wells of other kinds (P-wells, the isolated P-well inside the deep N-well, high-voltage wells) are not judged. Magic writes the N-well of one cell as rectangles cut from its merged paint, so a well drawn in the same cell as the ring and touching it is written as part of the ring's rectangles and reads as digital. The reach printed on the digital N-well line shows such a well (0.4 um for a ring alone), but no limit is set on it. In the block the analog wells and the ring come from different cells, which keeps them apart.
 
-On the small hand-drawn layouts of the tests, which ``tests/cases/well_cases.py`` writes, ``python3 -m padweave.substrate wells`` reports a least distance of 10.000 um and passes on the case ``exact_limit`` (one analog well 10 um from the ring), and 9.995 um and fails on ``one_step_short``. ``make check`` runs ``python3 -m padweave.substrate rings build/gds/source_array.gds`` and ``python3 -m padweave.substrate all build/gds/well_separation.gds --array-cell separation_tile``. On ``well_separation`` the second finds the deep N-well of the decoder row with its 38 digital N-well shapes reaching 0.400 um past it, one analog N-well at a least distance of 10.000 um, and 34 standard cells inside, and passes both halves. ``tests/test_wells.py`` moves the analog tile of a copy 0.1 um closer, which reads 9.900 um and fails, and moves one standard cell of a copy 3 um down, out of the deep N-well, which fails.
+On the small hand-drawn layouts of the tests, which ``tests/cases/well_cases.py`` writes, ``python3 -m padweave.substrate wells`` reports a least distance of 10.000 um and passes on the case ``exact_limit`` (one analog well 10 um from the ring), and 9.995 um and fails on ``one_step_short``. ``make check`` runs ``python3 -m padweave.substrate rings build/gds/source_array.gds`` and ``python3 -m padweave.substrate all build/gds/well_separation.gds --array-cell separation_tile``. On ``well_separation`` the second finds the deep N-well of the decoder row with its 53 digital N-well shapes reaching 0.400 um past it, one analog N-well at a least distance of 10.000 um, and 49 standard cells inside, and passes both halves. ``tests/test_wells.py`` moves the analog tile of a copy 0.1 um closer, which reads 9.900 um and fails, and moves one standard cell of a copy 3 um down, out of the deep N-well, which fails.

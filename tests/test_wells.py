@@ -243,7 +243,7 @@ def test_built_separation_cell_passes_both_halves():
     wells = check_wells(SEPARATION)
     assert wells.passed, wells.lines
     assert any("least distance 10.000 um" in text for text in wells.lines)
-    assert any("34 inside the deep N-well" in text for text in wells.lines)
+    assert any("49 instances of 7 cells" in text and "49 inside the deep N-well" in text for text in wells.lines)
     assert check_rings(SEPARATION, cell="separation_tile").passed
 
 

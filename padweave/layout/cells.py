@@ -173,7 +173,12 @@ DECODER_OUTPUTS = tuple(f"T[{name[1:]}]" if name[0] == "M" else f"B[{name[1:]}]"
 
 
 def decoder(netlists="build/netlist", name="decoder"):
-    return stdcell_row(Path(netlists) / "decoder.spice", DECODER_OUTPUTS, name=name)
+    """The decoder row, filled out so that it spans the source array with its ring and no more."""
+    plain = stdcell_row(Path(netlists) / "decoder.spice", DECODER_OUTPUTS, name=name)
+    margin = plain.info["outer"].width - plain.info["row_width"]
+    sites = (source_array().bbox.width - margin) // tech.STDCELL_SITE
+    return stdcell_row(Path(netlists) / "decoder.spice", DECODER_OUTPUTS, name=name,
+                       width=sites * tech.STDCELL_SITE)
 
 
 # the plan's least distance between an analog n-well and the deep n-well of the digital parts
