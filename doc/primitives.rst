@@ -232,7 +232,7 @@ The row sits in a deep N-well. Its N-well ring overlaps the edge of ``dnwell`` b
 
 Every signal pin gets an mcon on its ``li1`` pin, a met1 pad and a via1, each at an x of its own at least 0.41 um from the next, and a met2 line down from there. Below the ring runs one met3 track for each net that has more than one pin, and each line ends on its net's track with a via2. An output port driven by a single pin runs straight down to the bottom edge, so the outputs stand there in the order given. The other ports leave their tracks on met2 at free places, and the supplies leave the ``VGND`` rail and the bottom side of the ring, all to the bottom edge, which faces the channel strip. A netlist with a cell that the kit does not have, an instance with more or fewer pins than its cell, a net with a single pin that is no port, a port that reaches no cell, or more than one power or ground net is refused with an error that names it.
 
-``decoder`` is the test cell of ``xschem/decoder.sch``: the 25 ``a21o_1`` and the ``conb_1`` of its netlist (74.06 um of cells and taps), filled out with 12 fill cells and 11 tap cells in all to a row of 102.58 um, so that with its ring the cell is exactly as wide as ``source_array`` (107.44 um between the outer edges of its rings). With the 16 met3 tracks below, the cell is 107.44 um x 18.1 um. Its outputs stand at the bottom edge in the order of the switch row, ``T[1]`` to ``T[15]`` for ``M1`` to ``M15`` and then ``B[3]`` to ``B[0]`` for ``L3`` to ``L0``, followed by ``D[7]`` to ``D[0]``, ``VDDD`` and ``VSSD``. The row is built from ``build/netlist/decoder.spice``, so ``make`` draws it again whenever the schematic changes. In the extracted netlist of ``signoff run`` every ``nfet_01v8`` of the row has its body on ``VSSD``, so the cells inside the deep N-well keep their P-well on one net. ``make pictures`` writes ``build/pictures/decoder.png`` (about 60 kB, not committed), which shows the row inside its ring and the tracks below it.
+``decoder`` is the test cell of ``xschem/decoder.sch``: the 25 ``a21o_1`` and the ``conb_1`` of its netlist (74.06 um of cells and taps), filled out with 12 fill cells and 11 tap cells in all to a row of 102.58 um, so that with its ring the cell is exactly as wide as ``source_array`` (107.44 um between the outer edges of its rings). With the 16 met3 tracks below, the cell is 107.44 um x 18.1 um. Its outputs stand at the bottom edge in the order of the switch row, ``T[1]`` to ``T[15]`` for ``M1`` to ``M15`` and then ``B[3]`` to ``B[0]`` for ``L3`` to ``L0``, followed by ``D[7]`` to ``D[0]``, ``VDDD`` and ``VSSD``. The row is built from ``build/netlist/decoder.spice``, so ``make`` draws it again whenever the schematic changes. In the extracted netlist of ``signoff run`` every ``nfet_01v8`` of the row has its body on ``VSSD``, so the cells inside the deep N-well keep their P-well on one net. ``make pictures`` writes ``build/pictures/decoder.png`` (about 40 kB, not committed), which shows the row inside its ring and the tracks below it.
 
 ``well_separation`` holds a copy of the decoder row and, 10 um from the outer edge of its N-well ring, a copy of ``unit_source_tile`` with its N+ ring on ``VDDA`` and P+ ring on ``VSSA``. Its schematic is the decoder and the tile side by side, so LVS passes only where extraction keeps ``VDDA``, ``VSSA``, ``VDDD`` and ``VSSD`` as four nets. The P+ ring taps the substrate on ``VSSA``, and ``VSSD`` reaches only the isolated P-well, so no substrate marker is drawn. The copies have names of their own (``separation_decoder``, ``separation_tile``), because a subcell is written without the labels of the test cell of the same name, and ``python3 -m padweave.layout`` refuses a cell with a subcell named like a test cell.
 
