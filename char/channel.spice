@@ -13,6 +13,9 @@ vd d 0 pwl(0 0 @rise_one@ 0 {@rise_one@ + 100p} @supply@ @fall_one@ @supply@ {@f
 xlatch vddd vssd d clk q qb latch
 xdriver vddd vssd q qb gp gn driver units=@units@
 xswitch vdda com gp gn outp outn switch_pair units=@units@
+* the planned gate wire
+cwp gp 0 @wire@
+cwn gn 0 @wire@
 icom vdda com @current@
 voutp outp 0 @output@
 voutn outn 0 @output@

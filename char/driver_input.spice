@@ -12,6 +12,9 @@ vq q 0 pwl(0 0 @rise_one@ 0 {@rise_one@ + @edge@} @supply@ @fall_one@ @supply@ {
 vqb qb 0 pwl(0 @supply@ @rise_one@ @supply@ {@rise_one@ + @edge@} 0 @fall_one@ 0 {@fall_one@ + @edge@} @supply@)
 xdriver vddd vssd q qb gp gn driver units=@units@
 xswitch vdda com gp gn outp outn switch_pair units=@units@
+* the planned gate wire
+cwp gp 0 @wire@
+cwn gn 0 @wire@
 icom vdda com @current@
 voutp outp 0 @output@
 voutn outn 0 @output@

@@ -1,3 +1,4 @@
+import ast
 import math
 import os
 import re
@@ -229,14 +230,28 @@ def device_sizes(cell, folder=NETLISTS, units=1):
 
 
 def _value(text, units):
+    """A size expression of numbers and units with +, -, * and parentheses."""
     text = text.strip("'{}")
-    if not re.fullmatch(r"[0-9.*units ]+", text):
-        raise ValueError(f"size expression {text!r} is not a product of numbers and units")
-    product = 1.0
-    for factor in text.split("*"):
-        factor = factor.strip()
-        product *= units if factor == "units" else float(factor)
-    return product
+    if not re.fullmatch(r"[0-9.*+()units -]+", text):
+        raise ValueError(f"size expression {text!r} is not made of numbers, units, +, - and *")
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError:
+        raise ValueError(f"size expression {text!r} cannot be read") from None
+    return _evaluate(tree.body, units, text)
+
+
+def _evaluate(node, units, text):
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        return float(node.value)
+    if isinstance(node, ast.Name) and node.id == "units":
+        return float(units)
+    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult)):
+        left, right = _evaluate(node.left, units, text), _evaluate(node.right, units, text)
+        if isinstance(node.op, ast.Add):
+            return left + right
+        return left - right if isinstance(node.op, ast.Sub) else left * right
+    raise ValueError(f"size expression {text!r} holds something other than numbers, units, +, - and *")
 
 
 def child_cpu():

@@ -186,11 +186,6 @@ def test_the_supply_deck_sets_the_code_and_refuses_one_outside_the_range():
 # the skew miss
 
 @pytest.mark.live
-@pytest.mark.xfail(strict=True, reason="switch skew at ff, 1.62 V, 125 C: 25.8 ps in the channel "
-                   "deck against the 20 ps stretch limit (23.9 ps in settle), 18.9 ps of it from "
-                   "the drivers, where the 0.42 um final pfet of the 1-unit driver gives 1.43 "
-                   "times the current per width of the 6.72 um one (doc/crossings.rst); issue 18 "
-                   "resizes the drivers")
 def test_channel_skew_at_fast_and_hot_with_a_low_supply(tmp_path):
     condition = crossings.condition("fast_hot")
     channels = [driver.channel(units, condition, tmp_path / f"units{units}") for units in (16, 1)]

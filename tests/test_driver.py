@@ -289,9 +289,16 @@ def test_dac8_gives_each_channel_its_units():
         assert sorted(units, reverse=True) == sorted(driver.CHANNEL_UNITS, reverse=True)
 
 
-def test_size_expressions_other_than_products_are_refused():
+@pytest.mark.parametrize("text, value", [("'2*(units+1.25)'", 6.5), ("'0.42*(16-units)+0.42'", 6.3),
+                                         ("0.84*units", 1.68), ("13.44", 13.44)])
+def test_size_expressions_are_evaluated(text, value):
+    assert spice._value(text, 2) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["'units/2'", "'units**2'", "'max(units,2)'", "'2*(units'", "'(1,2)'"])
+def test_other_size_expressions_are_refused(text):
     with pytest.raises(ValueError):
-        spice._value("'units+1'", 2)
+        spice._value(text, 2)
 
 
 # channel transients at the corners
@@ -390,7 +397,9 @@ def test_report_prints_what_the_code_computes(results):
     _, _, fraction = driver.worst_crossing(results[0])
     assert f"highest crossing: {100 * fraction:.2f} % of VDDD" in text
     assert f"predicted skew {1e12 * driver.predicted_skew(*results[1:]):.1f} ps" in text
-    assert f"{16 * driver.FINAL_NMOS[0]:g} x {driver.FINAL_NMOS[1]:g}" in text
+    final = {(role, model): (width, length) for role, model, width, length in driver.driver_devices(16)}
+    width, length = final["final", "nfet_01v8"]
+    assert f"{width:g} x {length:g}" in text
 
 
 def test_bias_netlist_holds_the_sizing():

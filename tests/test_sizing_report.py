@@ -191,13 +191,13 @@ def test_switch_table_shows_each_channel_size(printed):
     text, _, _, _ = printed
     names, rows = printed_table(text, "switch pairs and drivers, per channel")
     assert [int(units) for units in column(names, rows, "units")] == list(driver.SIZES)
-    devices = {"switch lvt": (driver.SWITCH_WIDTH, driver.SWITCH_LENGTH),
-               "pre nmos": driver.PRE_NMOS, "pre pmos": driver.PRE_PMOS,
-               "final nmos": driver.FINAL_NMOS, "final pmos": driver.FINAL_PMOS}
     for row, units in zip(rows, driver.SIZES):
         assert int(row[names.index("channels")]) == driver.CHANNEL_UNITS.count(units)
-        for name, (width, length) in devices.items():
-            assert size_pair(row[names.index(name)]) == pytest.approx((width * units, length))
+        assert size_pair(row[names.index("switch lvt")]) == pytest.approx(
+            (driver.SWITCH_WIDTH * units, driver.SWITCH_LENGTH))
+        for role, model, width, length in driver.driver_devices(units):
+            name = f"{role} {'nmos' if model.startswith('nfet') else 'pmos'}"
+            assert size_pair(row[names.index(name)]) == pytest.approx((width, length))
 
 
 def test_gate_table_shows_each_edge(printed):

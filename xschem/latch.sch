@@ -180,7 +180,7 @@ C {lab_pin.sym} 580 420 0 0 {name=l61 lab=CLK}
 C {lab_pin.sym} 620 420 0 0 {name=l62 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M15
 L=0.15
-W=8
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -192,7 +192,7 @@ C {lab_pin.sym} 780 300 0 0 {name=l65 lab=OA}
 C {lab_pin.sym} 820 300 0 0 {name=l66 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=M16
 L=0.175
-W=4
+W=0.995
 nf=1
 mult=1
 model=nfet_01v8
@@ -204,7 +204,7 @@ C {lab_pin.sym} 780 420 0 0 {name=l69 lab=OA}
 C {lab_pin.sym} 820 420 0 0 {name=l70 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M17
 L=0.15
-W=48
+W=8
 nf=1
 mult=1
 model=pfet_01v8
@@ -216,7 +216,7 @@ C {lab_pin.sym} 980 300 0 0 {name=l73 lab=PA}
 C {lab_pin.sym} 1020 300 0 0 {name=l74 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 420 0 0 {name=M18
 L=0.175
-W=24
+W=4
 nf=1
 mult=1
 model=nfet_01v8
@@ -324,7 +324,7 @@ C {lab_pin.sym} 580 720 0 0 {name=l109 lab=CLK}
 C {lab_pin.sym} 620 720 0 0 {name=l110 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M27
 L=0.15
-W=8
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -336,7 +336,7 @@ C {lab_pin.sym} 780 600 0 0 {name=l113 lab=OB}
 C {lab_pin.sym} 820 600 0 0 {name=l114 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 720 0 0 {name=M28
 L=0.175
-W=4
+W=0.995
 nf=1
 mult=1
 model=nfet_01v8
@@ -348,7 +348,7 @@ C {lab_pin.sym} 780 720 0 0 {name=l117 lab=OB}
 C {lab_pin.sym} 820 720 0 0 {name=l118 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=M29
 L=0.15
-W=48
+W=8
 nf=1
 mult=1
 model=pfet_01v8
@@ -360,7 +360,7 @@ C {lab_pin.sym} 980 600 0 0 {name=l121 lab=PB}
 C {lab_pin.sym} 1020 600 0 0 {name=l122 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 720 0 0 {name=M30
 L=0.175
-W=24
+W=4
 nf=1
 mult=1
 model=nfet_01v8

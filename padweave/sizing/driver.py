@@ -26,25 +26,39 @@ SWITCH_LENGTH = 0.35
 # of dac8 at ff then falls into gmin stepping at every code.
 NMOS_LENGTH = 0.175
 
-# driver, per unit of switch: a balanced pre-driver, then a final inverter whose pull-down is
-# about ten times as strong as its pull-up, so the gate that turns its switch on falls before
-# the other one rises
-PRE_NMOS = (0.42, NMOS_LENGTH)
-PRE_PMOS = (0.84, 0.15)
+# driver: a pre-driver of one size in every channel, so that every latch sees the same load,
+# then a final inverter for each switch gate whose pull-down is about ten times as strong as its
+# pull-up, so the gate that turns its switch on falls before the other one rises. The final
+# inverter is sized per unit of load, which is the switch and the planned gate wire.
+PRE_NMOS = (6.72, NMOS_LENGTH)
+PRE_PMOS = (13.44, 0.15)
 FINAL_NMOS = (2.0, NMOS_LENGTH)
 FINAL_PMOS = (0.42, 0.495)
+# the 1-unit final nmos would be 7 um wide, an edge of the nfet bins, so every final nmos is
+# drawn one grid step narrower
+FINAL_NMOS_STEP = 0.005
+
+# the planned GP and GN wire from the digital strip across the band and the rings to the switch
+# row, 30 um of met2 at 0.15 fF/um. A switch gate loads its final inverter with about 1.8 fF a
+# unit (from the gate rise times of the channel runs), so the wire counts as 2.5 units
+WIRE_LENGTH = 30.0
+WIRE_CAPACITANCE = 4.5e-15
+WIRE_UNITS = 2.5
+
+# gate load on the pre-driver output of the smaller channels, up to that of the 16-unit final
+# inverter, so that every pre-driver sees the same load; the 16-unit channel keeps the least
+PAD_WIDTH = 0.42
 
 # latch, the same cell in every channel: (nmos w, pmos w) of each inverter, and the
-# transmission gates. the two output inverters carry the driver load of every channel, so
-# the latch delay hardly depends on which channel it serves.
+# transmission gates. its outputs drive one pre-driver of the same size in every channel.
 LATCH = {
     "clock": (0.995, 2.0),
     "input": (0.995, 2.0),
     "gate": (0.42, 0.84),
     "store": (0.995, 2.0),
     "keeper": (0.42, 0.42),
-    "buffer": (4.0, 8.0),
-    "output": (24.0, 48.0),
+    "buffer": (0.995, 2.0),
+    "output": (4.0, 8.0),
 }
 LATCH_NMOS_LENGTH = NMOS_LENGTH
 LATCH_PMOS_LENGTH = 0.15
@@ -160,7 +174,7 @@ def channel_edges(table, supply, current, clocks=CLOCK_FALLS):
 def channel(units, condition, folder=None):
     folder = folder or RUNS / "channel" / condition.name / f"units{units}"
     deck = _fill(CHANNEL_DECK, condition, units=units, current=f"{units * UNIT_CURRENT:g}",
-                 output=f"{OUTPUT_VOLTAGE:g}")
+                 output=f"{OUTPUT_VOLTAGE:g}", wire=f"{WIRE_CAPACITANCE:g}")
     return Channel(units, condition.name,
                    channel_edges(spice.run(folder, deck), condition.supply, units * UNIT_CURRENT))
 
@@ -220,7 +234,7 @@ class Driver:
 
 def driver_alone(units, condition):
     deck = _fill(INPUT_DECK, condition, units=units, current=f"{units * UNIT_CURRENT:g}",
-                 output=f"{OUTPUT_VOLTAGE:g}", edge=f"{INPUT_EDGE:g}")
+                 output=f"{OUTPUT_VOLTAGE:g}", edge=f"{INPUT_EDGE:g}", wire=f"{WIRE_CAPACITANCE:g}")
     table = spice.run(RUNS / "input" / condition.name / f"units{units}", deck)
     return Driver(units, input_charge(table, condition.supply), driver_delays(table))
 
@@ -295,11 +309,28 @@ def agrees(predicted, measured, tolerance=SKEW_AGREEMENT):
 
 # netlist sizes
 
+def final_units(units):
+    """Units of load on a final inverter: its switch gate and the planned wire."""
+    return units + WIRE_UNITS
+
+
+def pad_units(units):
+    """Units of final inverter that the pad adds to a pre-driver output."""
+    return MSB_UNITS - units
+
+
+def driver_devices(units):
+    """(role, model, width, length) of each device of one side of the driver."""
+    final, pad = final_units(units), pad_units(units)
+    return [("pre", "pfet_01v8", PRE_PMOS[0], PRE_PMOS[1]), ("pre", "nfet_01v8", PRE_NMOS[0], PRE_NMOS[1]),
+            ("final", "pfet_01v8", round(FINAL_PMOS[0] * final, 6), FINAL_PMOS[1]),
+            ("final", "nfet_01v8", round(FINAL_NMOS[0] * final - FINAL_NMOS_STEP, 6), FINAL_NMOS[1]),
+            ("pad", "pfet_01v8", round(FINAL_PMOS[0] * pad + PAD_WIDTH, 6), FINAL_PMOS[1]),
+            ("pad", "nfet_01v8", round(FINAL_NMOS[0] * pad + PAD_WIDTH, 6), FINAL_NMOS[1])]
+
+
 def expected_driver(units):
-    devices = [("pfet_01v8", *PRE_PMOS), ("nfet_01v8", *PRE_NMOS), ("pfet_01v8", *FINAL_PMOS),
-               ("nfet_01v8", *FINAL_NMOS)]
-    return sorted([(model, round(width * units, 6), length)
-                   for model, width, length in devices] * 2)
+    return sorted([(model, width, length) for _, model, width, length in driver_devices(units)] * 2)
 
 
 def expected_switch(units):
@@ -335,17 +366,18 @@ def report(out=sys.stdout, results=None):
     channels, slope, drivers = results or characterise()
     write = functools.partial(print, file=out)
 
-    write("switch pairs and drivers, per channel (W x L in um)")
+    write(f"switch pairs and drivers, per channel (W x L in um), with {WIRE_LENGTH:g} um of gate wire "
+          f"({1e15 * WIRE_CAPACITANCE:g} fF, {WIRE_UNITS:g} units of switch gate) on each of GP and GN")
     rows = []
     for units in SIZES:
         count = CHANNEL_UNITS.count(units)
+        sizes = {(role, model): f"{width:g} x {length:g}" for role, model, width, length in driver_devices(units)}
         rows.append([units, count, f"{SWITCH_WIDTH * units:g} x {SWITCH_LENGTH:g}",
-                     f"{PRE_NMOS[0] * units:g} x {PRE_NMOS[1]:g}",
-                     f"{PRE_PMOS[0] * units:g} x {PRE_PMOS[1]:g}",
-                     f"{FINAL_NMOS[0] * units:g} x {FINAL_NMOS[1]:g}",
-                     f"{FINAL_PMOS[0] * units:g} x {FINAL_PMOS[1]:g}"])
+                     sizes["pre", "nfet_01v8"], sizes["pre", "pfet_01v8"],
+                     sizes["final", "nfet_01v8"], sizes["final", "pfet_01v8"],
+                     sizes["pad", "nfet_01v8"], sizes["pad", "pfet_01v8"]])
     write(table(["units", "channels", "switch lvt", "pre nmos", "pre pmos", "final nmos",
-                 "final pmos"], rows))
+                 "final pmos", "pad nmos", "pad pmos"], rows))
     write(f"latch, one cell for all channels, nmos l = {LATCH_NMOS_LENGTH:g} um, pmos l = "
           f"{LATCH_PMOS_LENGTH:g} um: " + ", ".join(
         f"{name} {nmos:g}/{pmos:g}" for name, (nmos, pmos) in LATCH.items()) + " (nmos/pmos w)")
