@@ -99,13 +99,47 @@ The headroom of the cascoded stack is in the section "Headroom" below.
 Switches, latch and drivers
 ---------------------------
 
-Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 0.995 um wide per unit of current at L = 0.35 um, so an MSB pair is 15.92 um x 0.35 um and the 1-unit pair 0.995 um x 0.35 um. The driver of each pair scales with it. Per unit of current it has, for each switch gate, a pre-driver of 0.42 um / 0.84 um (nmos / pmos) and a final inverter of 2 um (nmos) against 0.42 um x 0.495 um (pmos). The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 17 ps while the other one rises in about 235 ps (tt), and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
+Every switch pair runs at the same current density. Each ``pfet_01v8_lvt`` switch is 0.995 um wide per unit of current at L = 0.35 um, so an MSB pair is 15.92 um x 0.35 um and the 1-unit pair 0.995 um x 0.35 um. Each switch gate has a driver of two inverters. The pre-driver is the same in every channel, 6.72 um / 13.44 um (nmos / pmos), so every latch sees the same load. The final inverter is sized per unit of its load, 2 um (nmos) against 0.42 um x 0.495 um (pmos) per unit, and its load is the switch gate plus the planned gate wire. That wire runs from the digital strip across the separation band and the rings to the switch row, about 30 um of met2 at 0.15 fF/um (4.5 fF). A switch gate loads its final inverter with about 1.8 fF per unit, a figure read from the ratio of the gate rise times of the 1-unit and 16-unit channels in a first run with the wire counted as 1.25 units, so the wire counts as 2.5 units and a channel of u units has a final inverter of u + 2.5 units. Every final nmos is drawn 5 nm narrower, because the 1-unit one would otherwise lie on the bin edge at W = 7 um. On the pre-driver output of each channel, pad devices (an nmos and a pmos with source, drain and body on their supply) add the gate load of the final inverter that the channel lacks against the 16-unit one, plus 0.42 um, so every pre-driver sees the same load. The final pull-down is about ten times as strong as the pull-up, so the gate that turns its switch on falls in about 18 ps while the other one rises in 253 ps to 310 ps (tt), and the two gates cross close to ``VSSD``. Both switches then conduct through each transition, and the common node never loses its path to the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Final nmos (um)
+     - Final pmos (um)
+     - Pad nmos (um)
+     - Pad pmos (um)
+   * - 16
+     - 36.995 x 0.175
+     - 7.77 x 0.495
+     - 0.42 x 0.175
+     - 0.42 x 0.495
+   * - 8
+     - 20.995 x 0.175
+     - 4.41 x 0.495
+     - 16.42 x 0.175
+     - 3.78 x 0.495
+   * - 4
+     - 12.995 x 0.175
+     - 2.73 x 0.495
+     - 24.42 x 0.175
+     - 5.46 x 0.495
+   * - 2
+     - 8.995 x 0.175
+     - 1.89 x 0.495
+     - 28.42 x 0.175
+     - 6.3 x 0.495
+   * - 1
+     - 6.995 x 0.175
+     - 1.47 x 0.495
+     - 30.42 x 0.175
+     - 6.72 x 0.495
 
 Every nmos of the latch and the drivers is 0.175 um long and every pmos 0.15 um (0.495 um for the final pull-up). At L = 0.15 um and from W = 0.84 um, the kit's ``nfet_01v8`` needs several hundred Newton iterations to settle in triode at -40 C, and a DC sweep of the whole DAC at ff then fell into gmin stepping at every code. At 0.18 um it settled in about ten iterations at every width tried from 0.42 um to 32 um, at ff, tt and ss and -40 C. The sizes 0.18 um and 0.5 um in length and 1 um in width are edges between two bins of the kit's models, which disagree there at ss and ff, so each device that lay on one was moved 5 nm into the bin below (``doc/bin_edges.rst``). The iterations of a single device at 0.175 um were not counted again. After the moves, the ``mc`` bench at ff fell into gmin stepping at 12 and 17 of the 40 points of its three DC sweeps on two mismatch samples, against 6 and 13 before, and took about as long (``doc/bin_edges.rst``).
 
-All 19 latches are one cell. Because the drivers scale with their switches, the latch outputs see between 1.7 fF (1 unit) and 26.3 fF (16 units). Each latch output therefore ends in a buffer of 4 um / 8 um and 24 um / 48 um, whose delay changes by 0.25 ps per fF of load. Rows 14 and 15 of ``doc/design_review.rst`` (latch size and gate wire) change this in the latch and driver layout step.
+All 19 latches are one cell, and every latch output drives one pre-driver of the same size, 26.3 fF at tt (the charge its inputs draw over a full swing). Each latch output therefore ends in a buffer of 0.995 um / 2 um and an output inverter of 4 um / 8 um, where the sizes before rows 14 and 15 of ``doc/design_review.rst`` were 4 um / 8 um and 24 um / 48 um for loads of 1.7 fF to 26.3 fF. The latch delay now grows by 0.84 ps per fF of load, but the load is the same in every channel.
 
-``padweave.sizing.driver`` runs one channel of each size (latch, driver and switch pair, with an ideal source current and the outputs held at 0.2 V) at tt, ss and ff with the clock and data timing of the specification. At both output changes it measures the delay from the falling clock to the crossing of the two gates, the crossing voltage and the gate edges. Every device of these runs has the source and drain areas and perimeters that the kit's symbols compute from W and nf (``doc/schematic.rst``). Before that change the same runs took the junctions as zero, and gave a 16-unit crossing delay of 369.1 ps and a gate rise of 163 ps at tt.
+``padweave.sizing.driver`` runs one channel of each size (latch, driver and switch pair, with 4.5 fF of wire on each gate, an ideal source current and the outputs held at 0.2 V) at tt, ss and ff with the clock and data timing of the specification. At both output changes it measures the delay from the falling clock to the crossing of the two gates, the crossing voltage and the gate edges. Every device of these runs has the source and drain areas and perimeters that the kit's symbols compute from W and nf (``doc/schematic.rst``). Before that change the same runs took the junctions as zero, and gave a 16-unit crossing delay of 369.1 ps and a gate rise of 163 ps at tt.
 
 .. list-table::
    :header-rows: 1
@@ -117,27 +151,27 @@ All 19 latches are one cell. Because the drivers scale with their switches, the 
      - Spread over the five sizes
      - Gate rise, 16 and 1 units
    * - tt
-     - 0.32 %
-     - 419.6 ps
-     - 409.0 ps
-     - 10.7 ps
-     - 237 ps and 210 ps
+     - 0.24 %
+     - 377.0 ps
+     - 377.3 ps
+     - 1.8 ps
+     - 253 ps and 310 ps
    * - ss
-     - 0.18 %
-     - 585.5 ps
-     - 582.0 ps
-     - 10.1 ps
-     - 325 ps and 303 ps
+     - 0.14 %
+     - 531.3 ps
+     - 531.5 ps
+     - 2.5 ps
+     - 346 ps and 421 ps
    * - ff
-     - 0.45 %
-     - 315.5 ps
-     - 303.4 ps
-     - 12.1 ps
-     - 162 ps and 142 ps
+     - 0.43 %
+     - 278.8 ps
+     - 279.3 ps
+     - 1.2 ps
+     - 175 ps and 215 ps
 
-The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps, which every corner meets. About half of it comes from the latch load (6.5 ps at 16 units against 0.4 ps at 1 unit) and the rest from the drivers themselves, whose 1-unit size is about 4 ps faster than the larger ones.
+The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps, which every corner meets with 1.2 ps to 2.5 ps. Before the resize it was 10.1 ps to 12.1 ps, about half of it from the latch load, which differed from channel to channel, and the rest from the 1-unit driver, which was faster than the larger ones. The gate rise of the 1-unit channel is 23 % longer than that of the 16-unit channel at tt, because the switch and the wire do not load the final inverters in exact proportion to their sizes; ``tests/test_driver.py::test_gate_slopes_match_between_channels`` holds the ratio under 1.25 at every corner.
 
-The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 9.3 ps against 10.7 ps from the channel transients. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic with the devices on the bin edges, and at 11.1 ps, 11.9 ps and 10.2 ps after they were moved (``doc/benches.rst``).
+The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 1.8 ps against 1.8 ps from the channel transients, with the planned wire in both decks. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic with the devices on the bin edges, and at 11.1 ps, 11.9 ps and 10.2 ps after they were moved, both before the resize (``doc/benches.rst``); the ``dac8`` schematic has no gate wire.
 
 Common node and output currents
 -------------------------------
@@ -157,26 +191,26 @@ The gate figures alone miss what the common node does. The same channel runs als
      - ``current_dip_frac`` at 16 units, data rising
      - ``current_skew_ps``
    * - tt
-     - 0.203 V (16 units)
-     - 0.497 (8 units)
-     - 0.544
-     - 9.1 ps
+     - 0.188 V (16 units)
+     - 0.611 (8 units)
+     - 0.649
+     - 5.7 ps
    * - ss
-     - 0.179 V (8 units)
-     - 0.382 (1 unit)
-     - 0.786
-     - 6.9 ps
+     - 0.167 V (16 units)
+     - 0.587 (2 units)
+     - 0.758
+     - 6.0 ps
    * - ff
-     - 0.228 V (8 units)
-     - -0.081 (16 units)
-     - 0.042
-     - 10.8 ps
+     - 0.211 V (16 units)
+     - 0.207 (16 units)
+     - 0.207
+     - 9.7 ps
 
-The differential current crosses zero 1.5 ps to 25 ps after the gates cross, well inside the rising gate's edge, and ``tests/test_driver.py::test_current_crossing_lies_within_the_gate_edge`` holds every channel and corner to that; the same test shows that the crossing of the other output change, 20 ns away, fails it. At ff the least summed current is negative at 16 units: the 13 ps gate edges drive current back out of the outputs through the switches' gate-drain capacitance, which the ideal 0.2 V output sources of these runs absorb. The figure is the least value on the 5 ps maximum step of these runs, so it shows the size of that feed-through, not its exact peak.
+The differential current crosses zero 1.5 ps to 25 ps after the gates cross, well inside the rising gate's edge, and ``tests/test_driver.py::test_current_crossing_lies_within_the_gate_edge`` holds every channel and corner to that; the same test shows that the crossing of the other output change, 20 ns away, fails it. At ff the least summed current of the 16-unit channel falls to 0.207 of the channel current (it was negative before the resize): the 15 ps gate edges drive current back out of the outputs through the switches' gate-drain capacitance, which the ideal 0.2 V output sources of these runs absorb. The figure is the least value on the 5 ps maximum step of these runs, so it shows the size of that feed-through, not its exact peak.
 
-The dip does not come mainly from the falling gate. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` drives a 16-unit switch pair at tt from ideal gate ramps (the on-switch's gate held at 0 V, the other gate falling in 20 ps, then the first gate rising in 240 ps). There the switch that turns on takes its channel charge, its on-state gate-source capacitance (16.2 fF from the model at the operating point) times its overdrive (0.699 V less 0.543 V), from the common node, whose capacitance is both on-state gate-source capacitances and both source junctions (44.4 fF). That hand estimate gives 0.057 V, and the run 0.057 V; the test holds them within 30 %. With the real driver the same channel dips by 0.203 V. In that run the gate of the switch that stays on falls 0.28 V below ``VSSD`` while its own driver's input swings, before the other gate has started to fall, and the common node follows that gate as a source follower. The driver's coupling from its input to its output is therefore about three quarters of the dip. The latch and driver layout step resizes the drivers (rows 14 and 15 of ``doc/design_review.rst``) and should reduce this undershoot; the figures above are the schematic's until then.
+The dip does not come mainly from the falling gate. ``tests/test_driver.py::test_common_node_dip_against_a_hand_estimate`` drives a 16-unit switch pair at tt from ideal gate ramps (the on-switch's gate held at 0 V, the other gate falling in 20 ps, then the first gate rising in 240 ps). There the switch that turns on takes its channel charge, its on-state gate-source capacitance (16.2 fF from the model at the operating point) times its overdrive (0.699 V less 0.543 V), from the common node, whose capacitance is both on-state gate-source capacitances and both source junctions (44.4 fF). That hand estimate gives 0.057 V, and the run 0.057 V; the test holds them within 30 %. With the real driver the same channel dipped by 0.203 V before the resize, and dips by 0.188 V after it. In that run the gate of the switch that stays on falls 0.28 V below ``VSSD`` while its own driver's input swings, before the other gate has started to fall, and the common node follows that gate as a source follower. The driver's coupling from its input to its output is therefore about three quarters of the dip. The resize of rows 14 and 15 of ``doc/design_review.rst`` took the dip from 0.203 V to 0.188 V at tt; the undershoot itself was not read again.
 
-``make sizing`` (``python3 -m padweave.sizing``) printed every table of this page from "Switches, latch and drivers" on, on the commit that moved the devices off the bin edges. It took 36.7 s of user and 2.3 s of system time, 17 s of wall time on 8 cores shared with other work, most of it the 15 channel runs, three at a time. The hand estimate of the dip comes from the deck of ``test_common_node_dip_against_a_hand_estimate``, run on the same commit. The undershoot of 0.28 V below ``VSSD`` was read before the move and not read again.
+``make sizing`` (``python3 -m padweave.sizing``) printed every table of this page from "Switches, latch and drivers" on, on the commit that resized the latch and the drivers for rows 14 and 15. It took 37 s of user and 2.5 s of system time, 16 s of wall time on 8 cores shared with other work, most of it the 15 channel runs, three at a time. The hand estimate of the dip comes from the deck of ``test_common_node_dip_against_a_hand_estimate``, run on the same commit. The undershoot of 0.28 V below ``VSSD`` was read before the move and not read again.
 
 Headroom
 --------
