@@ -200,7 +200,7 @@ The row runs ``bias_startup`` at -40 C and 27 C at each corner, so at ``slow_col
 Switch skew at fast and hot with a low supply
 ---------------------------------------------
 
-The skew at ``fast_hot`` is a listed miss. The ``switch_skew`` stretch row reads 23.85 ps there against its limit of 20 ps, because the 1-unit channel ``L0`` switches early. The row holds at the locked corners and at the other three crossings.
+Before the resize of the drivers, the skew at ``fast_hot`` was a listed miss. The ``switch_skew`` stretch row read 23.85 ps there against its limit of 20 ps, because the 1-unit channel ``L0`` switched early. The row holds at the locked corners and at the other three crossings.
 
 ``python3 -m padweave.crossings delays FOLDER`` prints the delay from each falling clock edge to the crossing of the two gates of every channel from the table that a ``settle`` run leaves in its folder (``/tmp/cross24/crossings/spec/settle/fast_hot`` and so on). It takes the edges from ``padweave.post.channel_edges``, the function behind ``skew_ps``, and prints the same skew. First the 0 to 255 step, then the 255 to 0 step, in ps:
 
@@ -234,6 +234,22 @@ The latch part, 5 ps to 7 ps at every condition, comes from the latch, which is 
 Row 22 of the design review gives 31.8 ps and gate delays of 458.9 ps for the MSB channels and 427.1 ps for ``L0`` from an earlier probe, with the final pfet at L = 0.5 um. That pfet is 0.495 um long since commit ``9004d63`` (``doc/bin_edges.rst``). The runs here give 23.9 ps, and the difference from the probe was not traced.
 
 ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply`` runs the channel deck for 16 units and 1 unit at ``fast_hot`` and asserts a skew of at most 20 ps. It is marked ``live`` and ``xfail(strict=True)``, so the test suite fails once the skew passes and the mark must come off. It takes about 6 s of processor time with its two ngspice runs. The drivers are not resized here. When issue 18 resizes them, the skew must also hold at this crossing, and building the final stages of the small channels from devices of the finger width of the large channels is the first thing to try.
+
+After the resize of the drivers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above are those of the drivers before rows 14 and 15 of ``doc/design_review.rst``. Since then every channel has a pre-driver of one size and a final inverter per unit of load with the planned gate wire (``doc/sizing.rst``), and the final pfet of the 1-unit driver is 1.47 um wide against 7.77 um in the 16-unit one. The same two commands, run again on the commit of that resize with ``--runs /tmp/crossruns``, give the following.
+
+.. csv-table::
+   :header: Condition, Skew (ps), Latch part (ps), Driver part (ps), Narrow over wide pfet
+
+   tt, 1.8, +0.0, +1.7, 1.045
+   ss, 2.5, +0.0, +2.4, 1.036
+   ff, 1.2, -0.0, +1.2, 1.062
+   slow_cold, 2.2, -0.0, +2.1, 1.059
+   fast_hot, 3.7, +0.0, +3.6, 1.081
+
+The latch part is gone, because every latch drives the same load, and the narrow and wide final pfets now differ by 4 % to 8 % in current per width. ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply`` passes and is no longer a listed miss. The channel deck carries 4.5 fF of planned wire on each gate. The ``settle`` runs at the crossings were not made again: the table of ``settle`` figures above, with 23.85 ps at ``fast_hot``, is that of the drivers before the resize, and the schematic of ``dac8`` has no gate wire.
 
 Digital supply current at fast and hot
 --------------------------------------

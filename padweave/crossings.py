@@ -19,8 +19,9 @@ RUNS = spice.ROOT / "build" / "char" / "crossings"
 WORKERS = 3
 
 # one final pfet of the drivers, at 1 unit and at 16 units
-NARROW = driver.FINAL_PMOS[0]
-WIDE = driver.FINAL_PMOS[0] * segments.UNITS["m1"]
+NARROW, WIDE = (next(width for role, model, width, _ in driver.driver_devices(units)
+                     if (role, model) == ("final", "pfet_01v8"))
+                for units in (1, segments.UNITS["m1"]))
 
 
 # conditions
