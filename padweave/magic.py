@@ -83,6 +83,8 @@ class Cell:
     paints: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    # names of inner nets, labelled without a port so that an extracted netlist keeps them
+    labels: list = field(default_factory=list)
     outline: Box | None = None
     info: dict = field(default_factory=dict)
     # a cell of the kit's libraries, which Magic finds on its search path: never written here
@@ -101,6 +103,13 @@ class Cell:
         if not any(box_layer == layer and shape.contains(box) for box_layer, shape in self.shapes()):
             raise ValueError(f"port {name} of {self.name} is not on {layer}")
         self.ports.append(Port(name, layer, box))
+
+    def label(self, name, layer, box):
+        if layer not in sky130.ROUTING:
+            raise ValueError(f"label {name} on {layer}, which carries no net")
+        if not any(box_layer == layer and shape.contains(box) for box_layer, shape in self.shapes()):
+            raise ValueError(f"label {name} of {self.name} is not on {layer}")
+        self.labels.append(Port(name, layer, box))
 
     def place(self, cell, x, y):
         self.instances.append(Instance(cell, x, y))
@@ -173,6 +182,9 @@ def tcl_script(cell, labels=True):
             f"label {{{port.name}}} c {port.layer}",
             f"port make {index}",
         ]
+
+    for label in cell.labels if labels else []:
+        lines += [box_command(label.box), f"label {{{label.name}}} c {label.layer}"]
 
     lines += [
         "select clear",
