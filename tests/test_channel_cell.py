@@ -33,12 +33,11 @@ def test_rows_compare_each_edge_and_the_skew():
     assert skew[2:4] == pytest.approx([1.0, 24.0]) and skew[4] is None
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_skew_takes_the_greatest_spread_in_either_order(order):
+@pytest.mark.parametrize("delays, skew", [([380e-12, 390e-12], 12.0), ([390e-12, 380e-12], 13.0)])
+def test_skew_takes_the_greatest_spread_in_either_order(delays, skew):
     schematic = channel(16, [377e-12, 378e-12])
-    extracted = channel(16, [[380e-12, 390e-12], [390e-12, 380e-12]][order[0]])
     small = channel(1, [377e-12, 378e-12])
-    assert cell.rows(extracted, schematic, small)[-1][3] == pytest.approx(12.0)
+    assert cell.rows(channel(16, delays), schematic, small)[-1][3] == pytest.approx(skew)
 
 
 def test_a_missing_or_foreign_netlist_is_refused(tmp_path):
