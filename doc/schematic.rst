@@ -57,9 +57,9 @@ Cells
    * - ``switch_pair``
      - Two ``pfet_01v8_lvt`` of W = 0.995 um x ``units`` and L = 0.35 um with a shared source, bulk on ``VDDA``
    * - ``latch``
-     - The same cell in all 19 channels. Two static half-latches, each a transmission gate into an inverter with a clocked keeper, take the data and its complement, so ``Q`` and ``QB`` leave through equal paths. Each output has a buffer of two inverters, the last 24 um / 48 um, which carries every channel's driver load. Every nmos is 0.175 um long and every pmos 0.15 um. The nmos of the clock, input and storage inverters are 0.995 um wide.
+     - The same cell in all 19 channels. Two static half-latches, each a transmission gate into an inverter with a clocked keeper, take the data and its complement, so ``Q`` and ``QB`` leave through equal paths. Each output has a buffer of two inverters, the last 4 um / 8 um, which drives the pre-driver of one size that every channel has. Every nmos is 0.175 um long and every pmos 0.15 um. The nmos of the clock, input and storage inverters are 0.995 um wide.
    * - ``driver``
-     - Per switch gate a pre-driver (0.42 um / 0.84 um per unit) and a final inverter whose pull-down (2 um x 0.175 um per unit) is about ten times as strong as its pull-up (0.42 um x 0.495 um per unit)
+     - Per switch gate a pre-driver of one size (6.72 um / 13.44 um), a final inverter for ``units`` + 2.5 units of load (the switch and the planned gate wire) whose pull-down (2 um x 0.175 um per unit, less 5 nm) is about ten times as strong as its pull-up (0.42 um x 0.495 um per unit), and pad devices that give every pre-driver the load of the 16-unit final inverter
    * - ``bias``
      - Reference of 4 unit sources whose output is ``VBP``. A copy of 4 ``pfet_01v8`` 4 um x 2 um on ``VBP``, with no cascode, feeds an ``nfet_01v8`` diode, whose mirror sinks 16 uA from the ``pfet_01v8_lvt`` diode (4 um x 2 um) on ``VDDA`` that sets ``VBC``. Two ``pfet_01v8`` capacitors of 8 um x 8 um decouple each of ``VBP`` and ``VBC`` to ``VDDA``.
    * - ``loads``
