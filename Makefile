@@ -14,7 +14,7 @@ PACKAGES := numpy pytest scipy klayout
 
 SCHEMATICS := unit_source unit_source_dummy unit_source_tile guard_ring_p guard_ring_n \
 	msb_source binary_source8 binary_source4 binary_source2 switch_pair latch driver bias loads \
-	decoder source_array switch_pair_16 switch_pair_1 well_separation dac8
+	decoder source_array switch_pair_16 switch_pair_1 well_separation latch_cell driver_16 driver_1 dac8
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 BENCHES := bias_startup static mc psrr fft settle ripple
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
@@ -30,7 +30,8 @@ packages:
 		$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action ignore $(PACKAGES)
 
 # layouts
-LAYOUTS := unit_source_tile guard_ring_p guard_ring_n bias source_array switch_pair_16 switch_pair_1 decoder well_separation
+LAYOUTS := unit_source_tile guard_ring_p guard_ring_n bias source_array switch_pair_16 switch_pair_1 decoder well_separation \
+	latch_cell driver_16 driver_1
 LAYOUT_SOURCES := $(wildcard padweave/*.py padweave/tech/*.py padweave/layout/*.py)
 
 layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/mag/%.mag)

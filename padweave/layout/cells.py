@@ -2,6 +2,10 @@ from pathlib import Path
 
 from padweave.layout.array import ARRAY_GAP, RING_GAP, ring_pair, side_label, strap_ports, strap_rows
 from padweave.layout.bias import bias
+from padweave.layout.deep_nwell import deep_nwell
+from padweave.layout.driver import driver
+from padweave.layout.latch import latch
+from padweave.layout.geometry import half_space
 from padweave.layout.guard_ring import RING_WIDTH, guard_ring
 from padweave.layout.probe import nfet
 from padweave.layout.source_array import SWITCH_ROW, source_array
@@ -213,6 +217,90 @@ def well_separation(netlists="build/netlist"):
     return cell
 
 
+# room between a channel cell and the n-well ring of its deep n-well, for the VSSD strap
+CHANNEL_MARGIN = 1000
+
+
+def channel_in_deep_nwell(name, inner):
+    """A latch or driver in a deep n-well whose n-well ring is on VDDD, with its p-well on VSSD.
+
+    The cell's n-wells run out to the ring, its VDDD rails end on the ring, and its VSSD rails
+    meet a metal2 strap on the right, which leaves to the right edge. Signal ports leave over
+    the ring on metal2 to the top or bottom edge.
+    """
+    area = inner.bbox
+    hole = area.grown(CHANNEL_MARGIN)
+    fills = []
+    for box in inner.boxes(tech.NWELL):
+        y1 = hole.y1 if box.y1 == area.y1 else box.y1
+        y2 = hole.y2 if box.y2 == area.y2 else box.y2
+        fills.append(Box(hole.x1, y1, hole.x2, y2))
+
+    cell = Cell(name)
+    cell.place(inner, 0, 0)
+    outer, met1_ring, _ = deep_nwell(cell, hole, fills)
+    ring_inner = met1_ring.grown(-RING_WIDTH)
+    cell.outline = outer
+
+    via = tech.VIA1_SIZE
+    enclosure = tech.MET1_VIA1_ENCLOSURE_ONE
+    pad = via + 2 * enclosure
+    rails = inner.info["rails"]
+    for net, strip in rails:
+        if net == "VDDD":
+            cell.paint(tech.MET1, ring_inner.x1, strip.y1, area.x1, strip.y2)
+            cell.paint(tech.MET1, area.x2, strip.y1, ring_inner.x2, strip.y2)
+
+    # VSSD rails to a strap in the right margin
+    strap_x = area.x2 + half_space(tech.MET1_SPACE) * 2
+    grounds = [strip for net, strip in rails if net == "VSSD"]
+    for strip in grounds:
+        middle = (strip.y1 + strip.y2) // 2 // tech.GRID * tech.GRID
+        cell.paint(tech.MET1, area.x2, strip.y1, strap_x + pad, strip.y2)
+        cell.paint(tech.VIA1, strap_x + enclosure, middle - via // 2, strap_x + enclosure + via, middle - via // 2 + via)
+    low = min(strip.y1 for strip in grounds)
+    high = max(strip.y2 for strip in grounds)
+    cell.paint(tech.MET2, strap_x, low, strap_x + pad, high)
+    exit_strip = grounds[0]
+    cell.paint(tech.MET2, strap_x, exit_strip.y1, outer.x2, exit_strip.y1 + pad)
+    vssd = Box(outer.x2 - pad, exit_strip.y1, outer.x2, exit_strip.y1 + pad)
+
+    # VDDD from the ring to the left edge
+    supply = next(strip for net, strip in rails if net == "VDDD")
+    via_x = met1_ring.x1 + (RING_WIDTH - via) // 2 // tech.GRID * tech.GRID
+    via_y = (supply.y1 + supply.y2 - via) // 2 // tech.GRID * tech.GRID
+    cell.paint(tech.VIA1, via_x, via_y, via_x + via, via_y + via)
+    cell.paint(tech.MET2, outer.x1, via_y - enclosure, via_x + via + enclosure, via_y + via + enclosure)
+    vddd = Box(outer.x1, via_y - enclosure, outer.x1 + pad, via_y + via + enclosure)
+
+    cell.port("VDDD", tech.MET2, vddd)
+    cell.port("VSSD", tech.MET2, vssd)
+    for port in inner.ports:
+        if port.name in ("VDDD", "VSSD"):
+            continue
+        box = port.box
+        if box.y2 == area.y2:
+            cell.paint(tech.MET2, box.x1, box.y1, box.x2, outer.y2)
+            cell.port(port.name, tech.MET2, Box(box.x1, outer.y2 - box.height, box.x2, outer.y2))
+        else:
+            cell.paint(tech.MET2, box.x1, outer.y1, box.x2, box.y2)
+            cell.port(port.name, tech.MET2, Box(box.x1, outer.y1, box.x2, outer.y1 + box.height))
+    cell.info.update(inner=inner, hole=hole, outer=outer)
+    return cell
+
+
+def latch_cell():
+    return channel_in_deep_nwell("latch_cell", latch())
+
+
+def driver_16():
+    return channel_in_deep_nwell("driver_16", driver(16))
+
+
+def driver_1():
+    return channel_in_deep_nwell("driver_1", driver(1))
+
+
 CELLS = {
     "unit_source_tile": unit_source_tile,
     "guard_ring_p": guard_ring_p,
@@ -223,4 +311,7 @@ CELLS = {
     "switch_pair_1": switch_pair_1,
     "decoder": decoder,
     "well_separation": well_separation,
+    "latch_cell": latch_cell,
+    "driver_16": driver_16,
+    "driver_1": driver_1,
 }

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from padweave.layout.guard_ring import RING_WIDTH, ring_boxes
+from padweave.layout.deep_nwell import deep_nwell
+from padweave.layout.guard_ring import RING_WIDTH
 from padweave.magic import Box, Cell
 from padweave.tech import sky130 as tech
 
@@ -327,31 +328,6 @@ def via2_on_track(cell, x, track):
     return box
 
 
-def deep_nwell(cell, hole, fill_from):
-    """A deep n-well under an isolated p-well hole, its n-well ring and n+ tap ring on met1, and
-    n-well filled over the hole from fill_from up. Returns the n-well's outer box and the met1 ring."""
-    dnwell = hole.grown(tech.DNWELL_NWELL_INSIDE)
-    outer = dnwell.grown(tech.DNWELL_NWELL_OUTSIDE)
-    band = tech.DNWELL_NWELL_INSIDE + tech.DNWELL_NWELL_OUTSIDE
-    ring_width = RING_WIDTH
-    tap_inner = hole.grown((band - ring_width) // 2 // tech.GRID * tech.GRID)
-
-    cell.paint(tech.DNWELL, dnwell.x1, dnwell.y1, dnwell.x2, dnwell.y2)
-    for box in ring_boxes(hole, band):
-        cell.paint(tech.NWELL, box.x1, box.y1, box.x2, box.y2)
-    cell.paint(tech.NWELL, hole.x1, fill_from, hole.x2, hole.y2)
-    for box in ring_boxes(tap_inner, ring_width):
-        cell.paint(tech.NTAP, box.x1, box.y1, box.x2, box.y2)
-    for box in ring_boxes(tap_inner.grown(tech.TAP_LICON_ENCLOSURE_ONE), tech.LICON):
-        cell.paint(tech.NTAP_CONTACT, box.x1, box.y1, box.x2, box.y2)
-    for layer in (tech.LI, tech.MET1):
-        for box in ring_boxes(tap_inner, ring_width):
-            cell.paint(layer, box.x1, box.y1, box.x2, box.y2)
-    for box in ring_boxes(tap_inner.grown(tech.TAP_LICON_ENCLOSURE_ONE), tech.MCON_SIZE):
-        cell.paint(tech.MCON, box.x1, box.y1, box.x2, box.y2)
-    return outer, tap_inner.grown(ring_width), dnwell
-
-
 def stdcell_row(netlist_path, outputs, name=None, width=None):
     """The cells of a netlist in one row in a deep n-well, wired on met2 and met3 below it, with
     every port at the bottom edge: the outputs in the given order, then the inputs and supplies."""
@@ -386,7 +362,7 @@ def stdcell_row(netlist_path, outputs, name=None, width=None):
     height = kit_cells()[tech.STDCELL_TAP].height
     hole = Box(-WELL_MARGIN, -WELL_MARGIN, row_width + WELL_MARGIN, height + tech.STDCELL_RAIL + WELL_MARGIN // 2)
     fill_from = tech.STDCELL_NWELL_BOTTOM
-    outer, met1_ring, dnwell = deep_nwell(cell, hole, fill_from)
+    outer, met1_ring, dnwell = deep_nwell(cell, hole, [Box(hole.x1, fill_from, hole.x2, hole.y2)])
     for x1, x2 in ((met1_ring.x1, 0), (row_width, met1_ring.x2)):
         cell.paint(tech.MET1, x1, height - tech.STDCELL_RAIL, x2, height + tech.STDCELL_RAIL)
 

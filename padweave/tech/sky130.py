@@ -53,9 +53,10 @@ GDS_PR_BOUNDARY = (235, 4)
 # the outline of the kit's standard cells in its GDS (areaid.standardc)
 GDS_CELL_OUTLINE = (236, 0)
 
-# diffusion and tap (difftap.3, .8, .10, .11)
+# diffusion and tap (difftap.3, .8, .9, .10, .11)
 DIFF_SPACE = 270
 NWELL_PDIFF_ENCLOSURE = 180
+NDIFF_NWELL_SPACE = 340
 NWELL_NTAP_ENCLOSURE = 180
 PTAP_NWELL_SPACE = 130
 
@@ -65,6 +66,10 @@ MOS_MIN_LENGTH = 150
 
 # n-well (nwell.1)
 NWELL_WIDTH = 840
+
+# edges in W of the binned models of nfet_01v8 and pfet_01v8 at every length used here, where
+# neighbouring bins disagree; no finger may lie on one
+MOS_WIDTH_BIN_EDGES = (550, 1000, 3000, 5000, 7000)
 
 # poly (poly.2, .4, .7, .8)
 POLY_SPACE = 210
