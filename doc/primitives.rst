@@ -181,6 +181,18 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
      - The decoder row and, 10 um from its deep N-well, the tile in its rings
      - the ports of both
      - 3668.7
+   * - ``latch_cell``
+     - The latch of one channel in a deep N-well, described below
+     - ``VDDD VSSD D CLK Q QB``
+     - 320.61
+   * - ``driver_16``
+     - The driver of a 16-unit channel in a deep N-well, described below
+     - ``VDDD VSSD Q QB GP GN``
+     - 329.28
+   * - ``driver_1``
+     - The driver of a 1-unit channel in a deep N-well, described below
+     - ``VDDD VSSD Q QB GP GN``
+     - 329.28
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added ``source_array`` and the tap strip of the unit, where every cell passed DRC, LVS and pex (``source_array``: 648 devices and 23 ports match, 3237 fF of wiring). The areas of ``decoder`` and ``well_separation`` come from the same command on the commit that added them, where all nine cells passed (``decoder``: 202 devices and 29 ports match, 387.9 fF of wiring; ``well_separation``: 234 devices and 37 ports). ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
 
@@ -235,6 +247,107 @@ Every signal pin gets an mcon on its ``li1`` pin, a met1 pad and a via1, each at
 ``decoder`` is the test cell of ``xschem/decoder.sch``: the 25 ``a21o_1`` and the ``conb_1`` of its netlist (74.06 um of cells and taps), filled out with 12 fill cells and 11 tap cells in all to a row of 102.58 um, so that with its ring the cell is exactly as wide as ``source_array`` (107.44 um between the outer edges of its rings). With the 16 met3 tracks below, the cell is 107.44 um x 18.1 um. Its outputs stand at the bottom edge in the order of the switch row, ``T[1]`` to ``T[15]`` for ``M1`` to ``M15`` and then ``B[3]`` to ``B[0]`` for ``L3`` to ``L0``, followed by ``D[7]`` to ``D[0]``, ``VDDD`` and ``VSSD``. The row is built from ``build/netlist/decoder.spice``, so ``make`` draws it again whenever the schematic changes. In the extracted netlist of ``signoff run`` every ``nfet_01v8`` of the row has its body on ``VSSD``, so the cells inside the deep N-well keep their P-well on one net. ``make pictures`` writes ``build/pictures/decoder.png`` (about 40 kB, not committed), which shows the row inside its ring and the tracks below it.
 
 ``well_separation`` holds a copy of the decoder row and, 10 um from the outer edge of its N-well ring, a copy of ``unit_source_tile`` with its N+ ring on ``VDDA`` and P+ ring on ``VSSA``. Its schematic is the decoder and the tile side by side, so LVS passes only where extraction keeps ``VDDA``, ``VSSA``, ``VDDD`` and ``VSSD`` as four nets. The P+ ring taps the substrate on ``VSSA``, and ``VSSD`` reaches only the isolated P-well, so no substrate marker is drawn. The copies have names of their own (``separation_decoder``, ``separation_tile``), because a subcell is written without the labels of the test cell of the same name, and ``python3 -m padweave.layout`` refuses a cell with a subcell named like a test cell.
+
+Latch and driver
+----------------
+
+Each of the 19 channels of ``dac8`` has one latch and one driver, drawn from layers as cells of the channel width, 5.65 um, so that the channels stand side by side in the digital strip above the switch row. ``latch()`` draws the 30 devices of ``xschem/latch.sch`` and ``driver(units)`` the 12 devices of ``xschem/driver.sch`` for ``units`` of 1, 2, 4, 8 or 16, with the sizes of ``padweave.sizing.driver`` (``LATCH`` and ``driver_devices(units)``). Any other ``units`` raises ``ValueError``. Both cells are built by ``device_rows`` in ``padweave.layout.device_rows``, which stacks rows of devices in two columns, each column 2.825 um wide and the right one the mirror image of the left one.
+
+A row has a rail band at its bottom and at its top edge, each a contacted tap strip under a met1 rail 0.41 um high across the whole cell: an N+ tap in N-well on ``VDDD``, or a P+ tap on ``VSSD``. The pfets of a row lie in one N-well band next to the ``VDDD`` rail and the nfets next to the ``VSSD`` rail, and neighbouring rows are flipped against each other so that they share a rail. Where a band of nfets would hold diffusion more than 14 um from its rail, a second P+ strip is drawn at the well edge, tied to the ``VSSD`` track of each column, so that every diffusion keeps a tap within the 15 um of LU.2.1 and LU.3. The driver has one such strip.
+
+Finger stacks
+~~~~~~~~~~~~~
+
+``mos_stack(kind, width, length, column)`` draws one ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8`` as a column of fingers with horizontal gates, as the switch pair does. The diffusion starts 0.59 um from the left edge of its column and is at most 2.0 um wide, which is what a column of 2.825 um leaves once the gate poly of both columns keeps its spacing at the middle of the cell. Gates are contacted on the left through poly pads, joined by a vertical local interconnect line and a met1 gate line over an mcon on every contact. Every diffusion strip between two gates, and each end strip, has a row of contacts and a met1 stub, and strips alternate source and drain. Gates lie at a pitch of 0.48 um for lengths of 0.15 um and 0.175 um (the poly pads of neighbouring contacts set it) and 0.775 um for 0.495 um.
+
+``finger_widths(total, length, widest)`` splits the width of a device into fingers of equal width on the 5 nm grid, or into equal fingers and one narrower one, so that the sum is exactly the schematic's W. A narrower finger sits on a diffusion of its own above the others, because a step in a shared diffusion next to a gate breaks the poly spacing to diffusion. No finger may lie on an edge of the model bins in W (0.55, 1, 3, 5 and 7 um for both device kinds at every length used here), and of the finger counts that qualify the one with the lowest stack is taken. LVS merges the fingers of a device, and the extracted netlist keeps each finger as an instance, so these are the sizes that pex simulates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (side P, side N)
+     - W x L (um)
+     - Fingers (um)
+   * - pre-driver pfet (``M1``, ``M7``)
+     - 13.44 x 0.15
+     - 7 x 1.92
+   * - pre-driver nfet (``M2``, ``M8``)
+     - 6.72 x 0.175
+     - 4 x 1.68
+   * - final pfet (``M3``, ``M9``), 16 units
+     - 7.77 x 0.495
+     - 3 x 1.945 + 1.935
+   * - final nfet (``M4``, ``M10``), 16 units
+     - 36.995 x 0.175
+     - 18 x 1.95 + 1.895
+   * - pad pfet and nfet (``M5``, ``M6``, ``M11``, ``M12``), 16 units
+     - 0.42 x 0.495 and 0.42 x 0.175
+     - 1 each
+   * - final pfet and nfet, 1 unit
+     - 1.47 x 0.495 and 6.995 x 0.175
+     - 1 x 1.47 and 3 x 1.75 + 1.745
+   * - pad pfet and nfet, 1 unit
+     - 6.72 x 0.495 and 30.42 x 0.175
+     - 4 x 1.68 and 15 x 1.905 + 1.845
+   * - latch output pfet (``M17``, ``M29``)
+     - 8 x 0.15
+     - 4 x 2.0
+   * - latch output nfet (``M18``, ``M30``)
+     - 4 x 0.175
+     - 2 x 2.0
+
+Every other latch device is one finger of its schematic size (2.0, 0.84 or 0.42 um pfets at 0.15 um, 0.995 or 0.42 um nfets at 0.175 um).
+
+Wiring
+~~~~~~
+
+Each column has six met2 tracks. Track 0 lies over the gate lines and carries nets that reach only gates, through a via on the gate line. Tracks 1 to 5 lie over the diffusion at a pitch of 0.46 um, and a strip reaches the track of its net by its stub and a via. A device whose gate net is on tracks 1 to 4 has a met1 gate stub below it, in a diffusion gap widened to 0.63 um, and neighbouring devices with the same gate net share one gate line and one stub. Every net takes one track in its column, and nets on the same track must lie in different parts of the cell, which ``device_rows`` checks and refuses otherwise. Track 5 takes ``VDDD`` and ``VSSD``, a span per band from its rail. A net with tracks in both columns is joined across the cell by one met3 line.
+
+Each side of the driver is one column, side P (``QB``, ``AP``, ``GP``) on the left and side N (``Q``, ``AN``, ``GN``) on the right. From the ``VSSD`` rail up come the pre-driver nfet, the pad nfet and the final nfet, then the boundary tap, the final pfet, the pad pfet and the pre-driver pfet under the ``VDDD`` rail. The input takes track 1, the pre-driver output track 2 and the output track 3. Every size of the driver is 26.47 um high.
+
+The latch has three rows, 25.645 um high in all. The bottom row, next to the driver, holds the buffer and output inverters, the middle row the store and keeper inverters with the feedback transmission gates, and the top row the input inverters, the clock inverter and the input transmission gates. Side B (``QB``) is the left column and side A (``Q``) the right one, so that ``Q`` and ``QB`` leave the bottom edge at the places of the driver's inputs. ``CLK``, ``CLKB`` and ``DB`` cross between the columns on met3.
+
+The ports are at the same places for every size of the driver, given from the left edge of the cell. The ``VSSD`` rails of the latch at two heights, and its ``VDDD`` rails, are joined only outside the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Layer and place
+     - x (um)
+   * - driver
+     - ``QB``, ``Q``
+     - met2 at the top edge
+     - 0.57 to 0.89, 4.76 to 5.08
+   * - driver
+     - ``GP``, ``GN``
+     - met2 at the bottom edge
+     - 1.49 to 1.81, 3.84 to 4.16
+   * - driver
+     - ``VSSD``, ``VDDD``
+     - met1 rails at y = 0.18 to 0.59 um and 25.88 to 26.29 um
+     - 0 to 5.65
+   * - latch
+     - ``D``, ``CLK``
+     - met2 at the top edge
+     - 4.76 to 5.08, 5.22 to 5.54
+   * - latch
+     - ``QB``, ``Q``
+     - met2 at the bottom edge
+     - 0.57 to 0.89, 4.76 to 5.08
+   * - latch
+     - ``VDDD``
+     - met1 rails at y = 0.18 to 0.59 um and 17.07 to 17.48 um
+     - 0 to 5.65
+   * - latch
+     - ``VSSD``
+     - met1 rails at y = 8.365 to 8.775 um and 25.055 to 25.465 um
+     - 0 to 5.65
+
+Every shape keeps at least half its spacing rule from the left and right edges, and the rails, taps and N-well bands run from edge to edge, so channels abut at the pitch of 5.65 um with their rails and wells joined. The latch is meant to stand on the driver, its bottom ``VDDD`` rail band against the driver's top one, which gives a channel 52.115 um high. No cell that joins the two is drawn yet.
+
+The test cells ``latch_cell``, ``driver_16`` and ``driver_1`` hold one cell each in a deep N-well whose N-well ring is on ``VDDD``, 1 um from the cell on every side (``deep_nwell`` in ``padweave.layout.deep_nwell``, which the decoder row uses as well). The cell's N-well bands run out to the ring, its ``VDDD`` rails end on the met1 ring, and its ``VSSD`` rails meet a met2 strap to the right of the cell that leaves over the ring to the right edge. ``VDDD`` leaves the ring on met2 to the left edge, and the signal ports run on met2 to the top and bottom edges. Each schematic holds one instance of the symbol, as ``xschem/switch_pair_16.sch`` does (``units=16`` and ``units=1`` for the drivers). ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added them passed all twelve cells, with the areas above, 30 devices and 6 ports matched for ``latch_cell`` and 12 devices and 6 ports for each driver, and 116.85 fF (``latch_cell``), 132.75 fF (``driver_16``) and 119.81 fF (``driver_1``) of wiring capacitance, rings and exits included. That run took 12.4 s of wall time and 28.2 s of processor time. ``tests/test_latch_driver.py`` compares the drawn sizes, with the fingers that share their nets summed, with the schematic netlists exactly, and checks the channel width, the port places and the bin edges.
 
 Build
 -----

@@ -4,9 +4,9 @@ from padweave.layout.array import ARRAY_GAP, RING_GAP, ring_pair, side_label, st
 from padweave.layout.bias import bias
 from padweave.layout.deep_nwell import deep_nwell
 from padweave.layout.driver import driver
-from padweave.layout.latch import latch
 from padweave.layout.geometry import half_space
 from padweave.layout.guard_ring import RING_WIDTH, guard_ring
+from padweave.layout.latch import latch
 from padweave.layout.probe import nfet
 from padweave.layout.source_array import SWITCH_ROW, source_array
 from padweave.layout.stdcell_row import stdcell_row

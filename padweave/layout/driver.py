@@ -1,6 +1,6 @@
 from padweave.layout.device_rows import Device, Half, Row, device_rows
-from padweave.sizing.driver import driver_devices
 from padweave.layout.switch_pair import UNITS
+from padweave.sizing.driver import driver_devices
 
 # side P takes QB and drives GP, side N takes Q and drives GN
 SIDES = {"left": ("QB", "AP", "GP"), "right": ("Q", "AN", "GN")}
