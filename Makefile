@@ -20,7 +20,7 @@ BENCHES := bias_startup static mc psrr fft settle ripple
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 STIMULI := static mc psrr fft settle ripple
 
-.PHONY: substrate all packages layout netlist benches sizing codemap test check characterise tile-mismatch results pictures clean
+.PHONY: substrate all packages layout netlist benches sizing channel-cell codemap test check characterise tile-mismatch results pictures clean
 
 all: packages layout netlist benches
 
@@ -31,7 +31,7 @@ packages:
 
 # layouts
 LAYOUTS := unit_source_tile guard_ring_p guard_ring_n bias source_array switch_pair_16 switch_pair_1 decoder well_separation \
-	latch_cell driver_16 driver_1
+	latch_cell driver_16 driver_1 channel
 LAYOUT_SOURCES := $(wildcard padweave/*.py padweave/tech/*.py padweave/layout/*.py)
 
 layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/mag/%.mag)
@@ -81,6 +81,11 @@ build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 sizing: netlist
 	$(PYTHON) -m padweave.sizing
 
+# the channel figures of the extracted channel cell beside the schematic's
+channel-cell: layout netlist
+	$(SIGNOFF) extract signoff/dac8.toml channel
+	$(PYTHON) -m padweave.sizing.cell build/extracted/channel.spice
+
 # code mapping on the schematic
 codemap: netlist
 	$(PYTHON) -m padweave.codemap --corner tt
@@ -104,6 +109,7 @@ results: characterise tile-mismatch
 substrate: layout
 	$(PYTHON) -m padweave.substrate rings build/gds/source_array.gds
 	$(PYTHON) -m padweave.substrate all build/gds/well_separation.gds --array-cell separation_tile
+	$(PYTHON) -m padweave.substrate all build/gds/channel.gds --array-cell channel_switch_pair
 
 test: all substrate
 	$(PYTHON) -m pytest -q --durations=15

@@ -120,3 +120,26 @@ def test_test_cells_sit_in_a_deep_nwell_with_ports_on_the_edge(name):
     assert dnwell.contains(cell.info["inner"].bbox)
     for port in cell.ports:
         assert port.box.x1 == edge.x1 or port.box.x2 == edge.x2 or port.box.y1 == edge.y1 or port.box.y2 == edge.y2
+
+
+# one whole channel
+
+def test_channel_gate_wires_have_the_planned_length():
+    from padweave.sizing import driver as sizing
+    cell = cells.channel()
+    lengths = cell.info["lengths"]
+    assert abs(lengths["GP"] - lengths["GN"]) <= tech.GRID
+    assert min(lengths.values()) == cells.GATE_WIRE == round(1000 * sizing.WIRE_LENGTH)
+
+
+def test_channel_keeps_the_switch_pair_apart_from_the_deep_nwell():
+    cell = cells.channel()
+    assert cell.info["digital"].y1 - cell.info["analog"].y2 >= cells.WELL_SEPARATION
+    assert set(cell.port_names) == {"VDDD", "VSSD", "VDDA", "VSSA", "D", "CLK", "COM", "OUTP", "OUTN"}
+    assert [label.name for label in cell.labels] == ["GP", "GN"]
+
+
+def test_nineteen_channels_fit_the_source_array():
+    from padweave.layout.source_array import SWITCH_ROW, source_array
+    width = latch().bbox.width
+    assert len(SWITCH_ROW) * width <= source_array().bbox.width

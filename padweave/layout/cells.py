@@ -119,7 +119,7 @@ def unit_source_tile():
     return cell
 
 
-def pair_in_rings(units):
+def pair_in_rings(units, name=None):
     """One switch pair in an n+ and a p+ ring, its well tied by the n+ ring alone.
 
     Gates leave over the top of both rings and COM and the drains over the bottom, on metal2.
@@ -127,7 +127,7 @@ def pair_in_rings(units):
     pair = switch_pair(units)
     ports = {port.name: port.box for port in pair.ports}
     inner = pair.bbox.grown(ARRAY_GAP)
-    cell = Cell(f"switch_pair_{units}")
+    cell = Cell(name or f"switch_pair_{units}")
     cell.place(pair, 0, 0)
     n_outer, p_outer = ring_pair(cell, inner)
     cell.outline = p_outer
@@ -301,6 +301,67 @@ def driver_1():
     return channel_in_deep_nwell("driver_1", driver(1))
 
 
+# the planned length of GP and GN from the digital strip to the switch row, as the driver sizing
+# takes it (padweave.sizing.driver.WIRE_LENGTH)
+GATE_WIRE = 30000
+
+
+def channel_column():
+    """The latch on top of the 16-unit driver, Q and QB meeting at the cells' common edge."""
+    lower, upper = driver(16), latch()
+    column = Cell("channel_column")
+    column.place(lower, 0, 0)
+    column.place(upper, 0, lower.bbox.height)
+    for port in upper.ports:
+        if port.name in ("D", "CLK"):
+            column.port(port.name, port.layer, port.box.moved(0, lower.bbox.height))
+    for port in lower.ports:
+        if port.name in ("GP", "GN"):
+            column.port(port.name, port.layer, port.box)
+    rails = lower.info["rails"] + [(net, strip.moved(0, lower.bbox.height)) for net, strip in upper.info["rails"]]
+    column.info.update(rails=rails)
+    return column
+
+
+def channel():
+    """One channel: latch and 16-unit driver in their deep n-well, and the 16-unit switch pair in
+    its own rings below, joined by GP and GN of the planned length with equal jogs."""
+    digital = channel_in_deep_nwell("channel_digital", channel_column())
+    analog = pair_in_rings(16, name="channel_switch_pair")
+    top = {port.name: port.box for port in digital.ports}
+    below = {port.name: port.box for port in analog.ports}
+
+    # the gates jog towards each other by about the same amount, so both wires are equally long
+    shift = ((top["GN"].x1 - top["GP"].x1) - (below["GN"].x1 - below["GP"].x1)) // 2
+    shift = shift // tech.GRID * tech.GRID
+    dx = top["GP"].x1 + shift - below["GP"].x1
+    drop = GATE_WIRE - shift
+    dy = digital.info["outer"].y1 - drop - analog.info["p_outer"].y2
+
+    cell = Cell("channel")
+    cell.place(digital, 0, 0)
+    cell.place(analog, dx, dy)
+    middle = (digital.info["outer"].y1 + analog.info["p_outer"].y2 + dy) // 2 // tech.GRID * tech.GRID
+    lengths = {}
+    for name in ("GP", "GN"):
+        start, end = top[name], below[name].moved(dx, dy)
+        width = start.width
+        cell.paint(tech.MET2, start.x1, middle, start.x2, start.y1)
+        cell.paint(tech.MET2, min(start.x1, end.x1), middle, max(start.x2, end.x2), middle + width)
+        cell.paint(tech.MET2, end.x1, end.y2, end.x2, middle + width)
+        cell.label(name, tech.MET2, Box(start.x1, middle, start.x2, middle + width))
+        lengths[name] = start.y1 - end.y2 + abs(end.x1 - start.x1)
+    for port in digital.ports:
+        if port.name not in ("GP", "GN"):
+            cell.port(port.name, port.layer, port.box)
+    for port in analog.ports:
+        if port.name not in ("GP", "GN"):
+            cell.port(port.name, port.layer, port.box.moved(dx, dy))
+    cell.info.update(lengths=lengths, digital=digital.info["outer"],
+                     analog=analog.info["p_outer"].moved(dx, dy))
+    return cell
+
+
 CELLS = {
     "unit_source_tile": unit_source_tile,
     "guard_ring_p": guard_ring_p,
@@ -314,4 +375,5 @@ CELLS = {
     "latch_cell": latch_cell,
     "driver_16": driver_16,
     "driver_1": driver_1,
+    "channel": channel,
 }
