@@ -193,6 +193,10 @@ Each primitive is built alone as a test cell with its own taps and an xschem sch
      - The driver of a 1-unit channel in a deep N-well, described below
      - ``VDDD VSSD Q QB GP GN``
      - 329.28
+   * - ``channel``
+     - One whole channel, described below
+     - ``VDDD VSSD VDDA VSSA D CLK COM OUTP OUTN``
+     - 1208.5
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added ``source_array`` and the tap strip of the unit, where every cell passed DRC, LVS and pex (``source_array``: 648 devices and 23 ports match, 3237 fF of wiring). The areas of ``decoder`` and ``well_separation`` come from the same command on the commit that added them, where all nine cells passed (``decoder``: 202 devices and 29 ports match, 387.9 fF of wiring; ``well_separation``: 234 devices and 37 ports). ``signoff extract signoff/dac8.toml unit_source_tile bias guard_ring_p guard_ring_n`` on the same commit extracted the cascodes at 2 um x 0.495 um and the probe at 0.995 um x 0.495 um. LVS accepts sizes within 1 %, so ``tests/test_layout.py::test_drawn_sizes_are_those_of_the_schematic`` compares the drawn sizes of the unit, the dummy unit and the probe with the schematic netlists exactly.
 
@@ -348,6 +352,13 @@ The ports are at the same places for every size of the driver, given from the le
 Every shape keeps at least half its spacing rule from the left and right edges, and the rails, taps and N-well bands run from edge to edge, so channels abut at the pitch of 5.65 um with their rails and wells joined. The latch is meant to stand on the driver, its bottom ``VDDD`` rail band against the driver's top one, which gives a channel 52.115 um high. No cell that joins the two is drawn yet.
 
 The test cells ``latch_cell``, ``driver_16`` and ``driver_1`` hold one cell each in a deep N-well whose N-well ring is on ``VDDD``, 1 um from the cell on every side (``deep_nwell`` in ``padweave.layout.deep_nwell``, which the decoder row uses as well). The cell's N-well bands run out to the ring, its ``VDDD`` rails end on the met1 ring, and its ``VSSD`` rails meet a met2 strap to the right of the cell that leaves over the ring to the right edge. ``VDDD`` leaves the ring on met2 to the left edge, and the signal ports run on met2 to the top and bottom edges. Each schematic holds one instance of the symbol, as ``xschem/switch_pair_16.sch`` does (``units=16`` and ``units=1`` for the drivers). ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added them passed all twelve cells, with the areas above, 30 devices and 6 ports matched for ``latch_cell`` and 12 devices and 6 ports for each driver, and 116.85 fF (``latch_cell``), 132.75 fF (``driver_16``) and 119.81 fF (``driver_1``) of wiring capacitance, rings and exits included. That run took 12.4 s of wall time and 28.2 s of processor time. ``tests/test_latch_driver.py`` compares the drawn sizes, with the fingers that share their nets summed, with the schematic netlists exactly, and checks the channel width, the port places and the bin edges.
+
+Channel
+~~~~~~~
+
+The test cell ``channel`` is one whole 16-unit channel as the floorplan stacks it. The latch stands on the 16-unit driver, so that ``Q`` and ``QB`` meet at the common edge, and both sit in one deep N-well with its ring on ``VDDD``. Below it stands the 16-unit switch pair in its own N+ ring on ``VDDA`` and P+ ring on ``VSSA``. ``GP`` and ``GN`` run on met2 from the bottom of the digital part to the top of the switch pair, each 30 um long (the ``WIRE_LENGTH`` of ``padweave.sizing.driver``) with jogs of 250 nm and 255 nm towards each other, so the two differ by one grid step. They carry labels, so the extracted netlist keeps their names. The switch pair's N-well lies 30.9 um from the deep N-well and its ring, which ``make check`` confirms with ``python3 -m padweave.substrate all build/gds/channel.gds --array-cell channel_switch_pair``.
+
+One channel (latch and driver) is 5.65 um wide and 52.115 um tall (25.645 um of latch on 26.47 um of driver), so the 19 channels of one row are 107.35 um wide against the 107.44 um between the outer edges of the P+ ring of ``source_array``. The ``channel`` cell is 10.51 um x 114.99 um. ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the commit that added it passed all thirteen cells, with 44 devices and 9 ports matched for ``channel`` and 306.2 fF of wiring capacitance. ``doc/sizing.rst`` compares its extracted netlist with the schematic.
 
 Build
 -----

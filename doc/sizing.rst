@@ -173,6 +173,51 @@ The crossing stays far below the 15 % of ``VDDD`` at which both switches could t
 
 The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 1.8 ps against 1.8 ps from the channel transients, with the planned wire in both decks. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic with the devices on the bin edges, and at 11.1 ps, 11.9 ps and 10.2 ps after they were moved, both before the resize (``doc/benches.rst``); the ``dac8`` schematic has no gate wire.
 
+Extracted channel
+-----------------
+
+``make channel-cell`` extracts the test cell ``channel`` (``signoff extract signoff/dac8.toml channel``) and runs ``python3 -m padweave.sizing.cell`` on it: the deck ``char/channel_cell.spice`` drives the extracted cell with the clock, data, source current and output voltages of the channel deck, and reads the same figures through the same functions (``padweave.sizing.driver.channel_edges``). The cell carries its own drawn gate wire, so the deck adds none. Beside each figure stands the schematic's 16-unit channel with 4.5 fF of planned wire on each gate, and the skew is that of the extracted 16-unit channel against the schematic's 1-unit channel. The table gives the output change with the data rising; the falling one differs by less than 3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic / extracted
+     - ss, schematic / extracted
+     - ff, schematic / extracted
+   * - Crossing delay
+     - 377.0 / 577.8 ps
+     - 531.3 / 807.0 ps
+     - 278.8 / 422.9 ps
+   * - Crossing
+     - 0.24 / 0.12 % of ``VDDD``
+     - 0.14 / 0.10 %
+     - 0.43 / 0.25 %
+   * - Gate fall
+     - 18.6 / 24.3 ps
+     - 25.0 / 32.7 ps
+     - 15.0 / 19.8 ps
+   * - Gate rise
+     - 252.8 / 322.9 ps
+     - 345.7 / 432.9 ps
+     - 174.5 / 225.6 ps
+   * - ``common_node_dip_v``
+     - 0.188 / 0.217 V
+     - 0.167 / 0.159 V
+     - 0.211 / 0.248 V
+   * - ``current_dip_frac``
+     - 0.649 / -2.699
+     - 0.758 / -1.347
+     - 0.207 / -3.013
+   * - Skew against the schematic's 1 unit
+     - 0.5 / 200.4 ps
+     - 0.4 / 275.5 ps
+     - 0.5 / 143.6 ps
+
+Only the crossing, which stays far below its 15 % limit, and the common-node dip lie within 20 %, and the differences above that have these causes, as far as they were traced. The extracted latch is slow: with the same deck, its node ``PA`` (the input of the output inverter) switches 328 ps after the falling clock against 183 ps in the schematic netlist of the same cell, and ``Q`` 395 ps against 234 ps. The six met2 tracks that run the height of each column of the latch and driver put 5 fF to 9.5 fF of wiring capacitance on the small internal nodes, much of it between neighbours (9.5 fF between ``FA`` and ``OA``, the input and output of a keeper, 9.3 fF between ``DD`` and ``SB``), where the schematic has only the devices. That delay is common to every channel, because the latch is one cell, so it moves the crossing delay and not the skew between extracted channels; the skew against the schematic's 1-unit channel therefore measures the latch's wiring, not the channels' spread, and no extracted 1-unit channel was run. The gate edges are about 30 % slower, because each gate carries 26.8 fF of wiring in the extraction (the 30 um wire, the driver's own routing, and 8.8 fF to ``VSSD`` and 4.2 fF each to ``VDDA`` and the pre-driver output) against the 4.5 fF planned. The least summed output current falls below zero in the extraction, to -2.7 times the channel current at tt at the moment the falling gate crosses. The extraction adds 1.5 fF of wiring between each gate and its own output and 1.2 fF to ``COM``, but the size of the swing was not traced further, so the figure is reported and not explained. The rows of the specification are judged on the whole ``dac8``, which has no layout yet.
+
+The comparison took 31.5 s of processor time for its nine runs (three extracted cells and six schematic channels), on the commit that added the channel cell. ``tests/test_channel_cell.py`` checks the comparison on hand-made channels: the share of each difference, the skew in both orders of the edges, and a missing netlist or one without the ``channel`` subcircuit, which fail.
+
 Common node and output currents
 -------------------------------
 
