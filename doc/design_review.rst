@@ -133,12 +133,12 @@ Two readers with no part in the design worked cases through the landed schematic
      - The latch output stage (48 um / 24 um inverters, sized for the largest driver) and the drivers need about 2 mm of standard-cell row for 19 channels, 22 to 25 rows, against a channel pitch of 4.3 um to 4.9 um and an array 73 um tall.
      - costs area
      - Every latch sees the same load through a pre-driver of one size or dummy gate load, so its output stage is small. The digital strip is no wider than the source array with its rings.
-     - In part. The source array is built at 107.69 um x 98.895 um with its rings, which gives 19 channels a pitch of 5.65 um, and the switch pair is 3.005 um wide at every size (``doc/primitives.rst``, ``signoff run`` with DRC, LVS and pex passing on ``source_array``, ``switch_pair_16`` and ``switch_pair_1``). Not built yet: the latch and driver layout step resizes the latch and drivers and draws them, with the strip's size in ``doc/primitives.rst``.
+     - In part. The source array is built at 107.69 um x 98.895 um with its rings, which gives 19 channels a pitch of 5.65 um, and the switch pair is 3.005 um wide at every size (``doc/primitives.rst``, ``signoff run`` with DRC, LVS and pex passing on ``source_array``, ``switch_pair_16`` and ``switch_pair_1``). Every channel has a pre-driver of one size (6.72 um / 13.44 um), so every latch output sees 26.3 fF, and the latch ends in inverters of 0.995 um / 2 um and 4 um / 8 um instead of 4 um / 8 um and 24 um / 48 um (``doc/sizing.rst``). The latch and the driver are drawn as cells 5.65 um wide, the pitch of the switch row, and 25.645 um and 26.47 um tall, so 19 channels in one row are 107.35 um wide against 107.44 um for the source array with its rings (``doc/primitives.rst``). ``signoff run`` passes DRC, LVS and pex on ``latch_cell``, ``driver_16``, ``driver_1`` and ``channel``, and ``tests/test_latch_driver.py::test_nineteen_channels_fit_the_source_array`` holds the width.
    * - 15
      - Driver scaling ignores the gate wire. 15 um to 75 um of ``GP`` and ``GN`` wire (1.5 fF to 15 fF) is as large as or larger than the 1-unit switch's own gate load, so its edge would roughly double while the 16-unit channel moves a few percent.
      - costs margin
      - The final driver stage is sized for its switch plus the routed wire, and ``GP`` and ``GN`` of a channel are routed with equal length.
-     - Not built yet: the latch and driver layout step sizes the final stages for the wire and compares the extracted channel with the schematic's.
+     - The final inverter of a channel of u units is sized for u + 2.5 units of load, the switch and 30 um of planned wire (4.5 fF), and pads give every pre-driver the same load. ``make sizing`` gives a gate-crossing skew of 1.8 ps, 2.5 ps and 1.2 ps at tt, ss and ff with the wire in the channel deck, and ``tests/test_driver.py::test_gate_slopes_match_between_channels`` holds the gate edges of the five sizes within 25 % of each other. The test cell ``channel`` draws ``GP`` and ``GN`` 30 um long, within one grid step of each other. ``make channel-cell`` compares its extracted netlist with the schematic at tt, ss and ff (``doc/sizing.rst``, "Extracted channel"): each gate carries 26.8 fF of wiring there, about six times the planned 4.5 fF, and its edges are about 30 % slower, while the crossing stays at or below 0.25 % of ``VDDD``.
 
 Fourth reading
 --------------
@@ -188,4 +188,4 @@ One reader with no part in the benches worked cases through the benches of steps
      - At ff, 1.62 V, 125 C the switch skew is 31.8 ps (stretch limit 20 ps). The L0 channel is 31.8 ps early: about 7 ps from the latch and 21 ps from the driver's turn-off edge, set by one 0.42 um pfet whose current per width is 1.44 times that of a wide device there.
      - costs margin (stretch row at a crossing)
      - The small channels' final stages use devices of the large channels' finger width; the skew is held at this crossing when the drivers are resized.
-     - ``doc/crossings.rst``: ``static``, ``psrr`` and ``settle`` at four crossings on the schematic (``char/crossings.toml``), with ``bias_startup`` at slow and cold. Every binding row holds at every crossing. The skew at ff, 1.62 V, 125 C is a listed miss, 23.85 ps in ``settle`` on today's devices (the 31.8 ps of the probe came from the final pull-ups at L = 0.5 um, before the move to 0.495 um, and the difference was not traced). ``python3 -m padweave.crossings channel fast_hot`` splits the channel deck's 25.8 ps into 6.9 ps from the latch and 18.9 ps from the driver, and ``python3 -m padweave.crossings pfet`` gives the 0.42 um final pfet 1.43 times the current per width of a 6.72 um one there, against 1.20 to 1.29 elsewhere. ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply`` runs the channel deck there and is marked ``xfail(strict=True)`` until the resized drivers of issue 18 hold it. The static ``VDDD`` current there, 111.5 uA, is the leakage of the off ``pfet_01v8`` devices of the latches (93.6 uA) and drivers (17.9 uA), and the decoder's cells give 0.02 uA.
+     - ``doc/crossings.rst``: ``static``, ``psrr`` and ``settle`` at four crossings on the schematic (``char/crossings.toml``), with ``bias_startup`` at slow and cold. Every binding row holds at every crossing. After the resize of rows 14 and 15 the channel deck gives 3.7 ps of skew at ff, 1.62 V, 125 C, and ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply`` passes; ``settle`` was not run again at the crossings. Before the resize the skew there was a listed miss, 23.85 ps in ``settle`` on today's devices (the 31.8 ps of the probe came from the final pull-ups at L = 0.5 um, before the move to 0.495 um, and the difference was not traced). ``python3 -m padweave.crossings channel fast_hot`` splits the channel deck's 25.8 ps into 6.9 ps from the latch and 18.9 ps from the driver, and ``python3 -m padweave.crossings pfet`` gives the 0.42 um final pfet 1.43 times the current per width of a 6.72 um one there, against 1.20 to 1.29 elsewhere. ``tests/test_crossings.py::test_channel_skew_at_fast_and_hot_with_a_low_supply`` runs the channel deck there and is marked ``xfail(strict=True)`` until the resized drivers of issue 18 hold it. The static ``VDDD`` current there, 111.5 uA, is the leakage of the off ``pfet_01v8`` devices of the latches (93.6 uA) and drivers (17.9 uA), and the decoder's cells give 0.02 uA.
