@@ -84,10 +84,11 @@ def test_split_refuses_too_few_or_broken_channels(shares):
 
 
 def test_width_ratio_by_hand():
-    assert crossings.NARROW == pytest.approx(0.42)
-    assert crossings.WIDE == pytest.approx(6.72)
-    assert crossings.width_ratio(21e-6, 336e-6) == pytest.approx(1.0)
-    assert crossings.width_ratio(1.44 * 21e-6, 336e-6) == pytest.approx(1.44)
+    # the final pfets of the 1-unit and 16-unit drivers, 0.42 um per unit of 3.5 and 18.5 units
+    assert crossings.NARROW == pytest.approx(1.47)
+    assert crossings.WIDE == pytest.approx(7.77)
+    assert crossings.width_ratio(73.5e-6, 388.5e-6) == pytest.approx(1.0)
+    assert crossings.width_ratio(1.44 * 73.5e-6, 388.5e-6) == pytest.approx(1.44)
     for narrow, wide in ((0.0, 336e-6), (21e-6, -1e-6), (math.nan, 336e-6)):
         with pytest.raises(ValueError):
             crossings.width_ratio(narrow, wide)
