@@ -749,3 +749,10 @@ The decoder row
 ---------------
 
 Step 6b adds the test cells ``decoder`` and ``well_separation``, the ``substrate`` target of ``make check`` and the tests of the row and of the well half of the substrate check. ``signoff run signoff/dac8.toml --only drc,lvs,pex`` with all nine cells, run three times on an otherwise idle machine, took 6.6 s to 7.0 s of wall time and 17.3 s to 18.3 s of user time. That is inside the spread of the runs with seven cells above, which ran beside other jobs, so the two cells add at most a few seconds. ``make substrate`` takes 0.6 s, and ``tests/test_stdcell_row.py`` with ``tests/test_wells.py`` 1.6 s.
+
+``bash .ci/run`` on a fresh clone of ``9f3c140``, which holds steps 6a and 6b, on all 8 cores with an empty ``HOME``, took 24 min 45 s of wall time and 116.4 CPU-minutes of user time (1,295 tests passed, 2 listed misses, ``faults`` 6 of 6 in 166 s, ``SIGNOFF OPEN``).
+
+The latch and driver cells
+--------------------------
+
+Step 6c adds the test cells ``latch_cell``, ``driver_16``, ``driver_1`` and ``channel``, the substrate check on ``channel``, the pad devices of every driver (four more devices in each of the 19 drivers of ``dac8``), and the tests of the cells and of the channel comparison. ``signoff run signoff/dac8.toml --only drc,lvs,pex`` with the four cells took 12.4 s of wall time and 28.2 s of processor time for twelve cells, and about as long with ``channel`` as the thirteenth. The full pytest suite took 4 min 43 s in a worktree (1,337 passed, 1 listed miss). ``make channel-cell``, which is not part of ``make check``, takes about 35 s of processor time with its extraction.
