@@ -407,6 +407,13 @@ def test_runner_fails_on_error_message(tmp_path, kit):
         run(tmp_path, 'echo m > tiny.mag; echo g > tiny.gds; echo "Unrecognized layer: x" >&2; echo "padweave: done"')
 
 
+def test_runner_passes_the_kit_cells_warning_alone(tmp_path, kit):
+    warning = magic.KIT_WARNINGS[0]
+    run(tmp_path, f'echo m > tiny.mag; echo g > tiny.gds; echo "{warning}" >&2; echo "padweave: done"')
+    with pytest.raises(MagicError, match="Truncated"):
+        run(tmp_path, f'echo m > tiny.mag; echo g > tiny.gds; echo "{warning} More." >&2; echo "padweave: done"')
+
+
 def test_runner_fails_on_exit_status(tmp_path, kit):
     with pytest.raises(MagicError, match="exited with 3"):
         run(tmp_path, "exit 3")
