@@ -756,3 +756,5 @@ The latch and driver cells
 --------------------------
 
 Step 6c adds the test cells ``latch_cell``, ``driver_16``, ``driver_1`` and ``channel``, the substrate check on ``channel``, the pad devices of every driver (four more devices in each of the 19 drivers of ``dac8``), and the tests of the cells and of the channel comparison. ``signoff run signoff/dac8.toml --only drc,lvs,pex`` with the four cells took 12.4 s of wall time and 28.2 s of processor time for twelve cells, and about as long with ``channel`` as the thirteenth. The full pytest suite took 4 min 43 s in a worktree (1,337 passed, 1 listed miss). ``make channel-cell``, which is not part of ``make check``, takes about 35 s of processor time with its extraction.
+
+``bash .ci/run`` on a fresh clone of the commit that added the CI budget of step 6c, on all 8 cores with an empty ``HOME``, took 22 min 13 s of wall time and 103.3 CPU-minutes of user time (1,337 tests passed, 1 listed miss, ``spec`` 818 s, ``faults`` 6 of 6 in 188 s, ``SIGNOFF OPEN``). The machine was less loaded than in the runs above, so the drop from 116.4 CPU-minutes is not a saving of the step.

@@ -171,7 +171,7 @@ All 19 latches are one cell, and every latch output drives one pre-driver of the
 
 The crossing stays far below the 15 % of ``VDDD`` at which both switches could turn off together. The spread of the crossing delays is the switch-gate skew between channels, against the stretch limit of 20 ps, which every corner meets with 1.2 ps to 2.5 ps. Before the resize it was 10.1 ps to 12.1 ps, about half of it from the latch load, which differed from channel to channel, and the rest from the 1-unit driver, which was faster than the larger ones. The gate rise of the 1-unit channel is 23 % longer than that of the 16-unit channel at tt, because the switch and the wire do not load the final inverters in exact proportion to their sizes; ``tests/test_driver.py::test_gate_slopes_match_between_channels`` holds the ratio under 1.25 at every corner.
 
-The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 1.8 ps against 1.8 ps from the channel transients, with the planned wire in both decks. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic with the devices on the bin edges, and at 11.1 ps, 11.9 ps and 10.2 ps after they were moved, both before the resize (``doc/benches.rst``); the ``dac8`` schematic has no gate wire.
+The skew is also predicted stage by stage. The latch delay grows by the slope measured with two ideal capacitive loads (5 fF and 60 fF) times the input capacitance of each driver (the charge its inputs draw over a full swing), and each driver adds its own delay from an ideal 50 ps input edge. At tt this gives 1.8 ps against 1.8 ps from the channel transients, with the planned wire in both decks. ``tests/test_driver.py::test_skew_prediction_agrees_with_the_channel_transients`` holds the two within 35 % of each other, so a factor of 2 in either would fail. The ``settle`` bench measured the skew of all 19 channels inside ``dac8`` at 11.1 ps, 12.5 ps and 8.5 ps at tt, ss and ff on the schematic with the devices on the bin edges, and at 11.1 ps, 11.9 ps and 10.2 ps after they were moved, both before the resize (``doc/benches.rst``); the ``dac8`` schematic has no gate wire. After the resize, the ``signoff run`` of ``bash .ci/run`` on a fresh clone of the commit that added the channel cell gave ``skew_ps`` of 7.5 ps, 8.6 ps and 3.8 ps and ``crossing_frac`` of 0.17 %, 0.10 % and 0.50 % at tt, ss and ff, ``settling_ns`` of 2.06 ns, 2.82 ns and 1.64 ns, and a ripple spur of -81.0 dBFS at tt (-72.1 dBFS before).
 
 Extracted channel
 -----------------
