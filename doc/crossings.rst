@@ -156,6 +156,8 @@ Every source and cascode stays in saturation at full scale. The least margin is 
 PSRR
 ----
 
+Both figures are taken with an ideal 16 uA sink on ``IREF``, as in every DC bench.
+
 .. csv-table::
    :header: Figure, tt, ss, ff, slow_cold, fast_hot, slow_rc_low, fast_rc_high
 

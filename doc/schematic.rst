@@ -26,7 +26,7 @@ Ports
    * - ``IREF``
      - input
      - analog
-     - 16 uA sunk from this pin to ``VSSA``. The pin is the ``VBP`` node of the bias.
+     - 16 uA sunk from this pin to ``VSSA``. The pin is the ``VBP`` node of the bias, so the output resistance of the sink sets PSRR at full scale. The datasheet of ``dac8`` (Static figures) gives the sink under which its PSRR figures hold.
    * - ``OUTP``, ``OUTN``
      - output
      - analog
