@@ -54,7 +54,7 @@ Findings
      - The binding PSRR row at code 128 cannot fail, because only a one-unit imbalance reaches the differential output there (96 dB to 103 dB against 48 dB to 55 dB at code 255 for the same sources).
      - costs margin
      - The row stays as specified. The stretch row ``psrr_full_scale`` at code 255 is printed beside it.
-     - The ``psrr`` bench prints ``psrr_db`` (code 128) and ``psrr_fs_db`` (code 255) from one AC point at 1 MHz each. On the schematic with junction areas and an ideal 16 uA sink on ``IREF`` ``signoff run`` gave 96.0 dB to 102.0 dB at code 128 and 46.3 dB to 52.6 dB at code 255 over tt, ss and ff, so with that sink the stretch row has 6.3 dB of margin where the binding row has 56 dB. A real sink lowers both (the datasheet of ``dac8``, Static figures). ``tests/test_dc_benches.py::test_psrr_against_a_transient_ripple`` compares both with a transient of 10 mV of ripple within 1 dB.
+     - The ``psrr`` bench prints ``psrr_db`` (code 128) and ``psrr_fs_db`` (code 255) from one AC point at 1 MHz each. On the schematic with junction areas and an ideal 16 uA sink on ``IREF``, ``signoff run`` gave 96.0 dB to 102.0 dB at code 128 and 46.3 dB to 52.6 dB at code 255 over tt, ss and ff, so with that sink the stretch row has 6.3 dB of margin where the binding row has 56 dB. A real sink lowers both (the datasheet of ``dac8``, Static figures). ``tests/test_dc_benches.py::test_psrr_against_a_transient_ripple`` compares both with a transient of 10 mV of ripple within 1 dB.
    * - 9
      - One ``make check`` was estimated at about 120 CPU-minutes (65 to 173), so 35 to 90 minutes on a 2-core machine against the 60-minute limit of CI.
      - blocks sign-off
